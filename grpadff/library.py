@@ -1,0 +1,45 @@
+"""Every grpadff cell, by name, as a function of a layout (the generators live in cells/<family>/)."""
+import importlib.util
+import sys
+from functools import cache
+
+from grpadff.cmos import row_cell
+from grpadff.template import REPO
+
+
+def _load(rel: str):
+    path = REPO / "cells" / rel
+    name = "grpadff_cells_" + rel.replace("/", "_").removesuffix(".py")
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@cache
+def generators() -> dict:
+    """cell name -> function(layout) drawing it"""
+    gens = {}
+    tap = _load("tap/tap.py")
+    gens["grpadff_tap"] = tap.tap
+    fill = _load("fill/fill.py")
+    for n in fill.FILL_SITES:
+        gens[f"grpadff_fill_{n}"] = lambda ly, n=n: fill.fill(ly, n)
+    for fam in ("tie", "inv", "buf"):
+        for spec in _load(f"{fam}/cells.py").CELLS:
+            gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
+    return gens
+
+
+def family(cell: str) -> str:
+    core = cell.removeprefix("grpadff_")
+    for fam in ("tap", "fill", "tie", "inv", "buf"):
+        if core.startswith(fam):
+            return fam
+    raise SystemExit(f"grpadff: no family for cell {cell}")
+
+
+TAPLESS = lambda cell: cell != "grpadff_tap"  # noqa: E731
