@@ -1,0 +1,56 @@
+"""What each cell does: the one table the Verilog, the Liberty and the functional benches read."""
+import itertools
+import re
+
+from grpadff.schematic import library_text, subckt_pins
+
+# family prefix -> {output: boolean expression (Liberty syntax: ! & | ^)}
+FUNCTIONS = {
+    "grpadff_inv_": {"Y": "!A"},
+    "grpadff_buf_": {"X": "A"},
+    "grpadff_tiehi": {"L_HI": "1"},
+    "grpadff_tielo": {"L_LO": "0"},
+}
+SUPPLIES = ("VDD", "VSS")
+
+
+def function(cell: str) -> dict:
+    for prefix, f in FUNCTIONS.items():
+        if cell.startswith(prefix):
+            return f
+    return {}
+
+
+def pins(cell: str) -> tuple:
+    """(inputs, outputs) in schematic order"""
+    all_pins = [p for p in subckt_pins(library_text())[cell] if p not in SUPPLIES]
+    outs = list(function(cell))
+    return [p for p in all_pins if p not in outs], outs
+
+
+def evaluate(expr: str, values: dict) -> int:
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or") else f"_v['{m.group(1)}']", py)
+    return int(bool(eval(py, {"_v": values})))  # noqa: S307 - expressions come from the table above
+
+
+def truth_table(cell: str):
+    ins, outs = pins(cell)
+    f = function(cell)
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        vals = dict(zip(ins, bits))
+        yield vals, {o: evaluate(f[o], vals) for o in outs}
+
+
+def unate(cell: str, out: str, inp: str) -> str:
+    """positive_unate / negative_unate / non_unate of out on inp, from the truth table"""
+    rises, falls = False, False
+    ins, _ = pins(cell)
+    others = [p for p in ins if p != inp]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        base = dict(zip(others, bits))
+        lo = evaluate(function(cell)[out], {**base, inp: 0})
+        hi = evaluate(function(cell)[out], {**base, inp: 1})
+        rises |= hi > lo
+        falls |= hi < lo
+    return "non_unate" if rises and falls else "positive_unate" if rises else "negative_unate"

@@ -1,0 +1,60 @@
+"""make pex: Magic extraction (devices and coupling C) of every cell into build/pex/<cell>.spice.
+Row cells carry no ties: the substrate node becomes VSS and the NWell node VDD, as the taps make them."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from grpadff import kit
+from grpadff.library import generators
+from grpadff.template import BUILD
+
+TCL = """gds read {gds}
+load {cell}
+select top cell
+extract all
+ext2spice subcircuit top on
+ext2spice cthresh 0 rthresh 0
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def tie_bodies(text: str) -> str:
+    text = text.replace(" **FLOATING", "")
+    text = re.sub(r"(?<=\s)sub(?=\s)", "VSS", text)
+    text = re.sub(r"(?<=\s)w_[-0-9_]+#(?=\s)", "VDD", text)
+    same = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s")
+    return "\n".join(line for line in text.splitlines() if not ((m := same.match(line)) and m.group(1) == m.group(2))) + "\n"
+
+
+def extract(cell: str, gds=None, out_dir=None) -> str:
+    out_dir = out_dir or BUILD / "pex"
+    work = out_dir / cell
+    work.mkdir(parents=True, exist_ok=True)
+    gds = gds or BUILD / "gds" / f"{cell}.gds"
+    raw = work / f"{cell}.raw.spice"
+    (work / "extract.tcl").write_text(TCL.format(gds=gds, cell=cell, out=raw))
+    rc = kit.kit_file("libs.tech/magic/ihp-sg13g2.magicrc")
+    with (work / "magic.log").open("w") as fh:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=work,
+                       stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=300,
+                       env={**os.environ, "PDK": "ihp-sg13g2"})
+    if not raw.exists():
+        raise SystemExit(f"[pex] {cell}: Magic wrote no netlist; see {work / 'magic.log'}")
+    final = out_dir / f"{cell}.spice"
+    final.write_text(tie_bodies(raw.read_text()))
+    return str(final)
+
+
+def main(names=None):
+    names = names or list(generators())
+    with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
+        for cell, path in zip(names, pool.map(extract, names)):
+            devices = sum(1 for line in open(path) if line.startswith("X"))
+            print(f"[pex] {cell:20s} {devices} devices -> build/pex/{cell}.spice", flush=True)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:] or None)
