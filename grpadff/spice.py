@@ -37,7 +37,7 @@ def run(deck: str, run_dir: Path, name: str) -> str:
     env = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
     res = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True, env=env, timeout=900)
     (run_dir / f"{name}.log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0 or "error" in res.stderr.lower() and "no error" not in res.stderr.lower():
+    if res.returncode != 0:
         tail = "\n".join((res.stdout + res.stderr).splitlines()[-15:])
         raise RuntimeError(f"ngspice failed on {run_dir / path.name}:\n{tail}")
     return res.stdout

@@ -1,0 +1,199 @@
+"""make views: lib/grpadff.cdl, lib/grpadff.lef, lib/grpadff.v and the Liberty of every corner.
+LEF pins are read back from the generated GDS; Liberty and Verilog delays from build/char."""
+import json
+import sys
+
+import jinja2
+import klayout.db as kdb
+
+from grpadff import kit
+from grpadff.char import kit_axes, out_path
+from grpadff.library import generators
+from grpadff.logic import function, pins
+from grpadff.schematic import CDL, library_text
+from grpadff.template import BUILD, REPO, site, table, value
+
+LIB = REPO / "lib"
+LEF = LIB / "grpadff.lef"
+VERILOG = LIB / "grpadff.v"
+SPECIFY_POINT = (1, 1)  # (slew index, load index) of the Liberty table used in the Verilog specify blocks
+
+
+def liberty_path(corner):
+    return LIB / f"{value('corners')[corner]['lib']}.lib"
+
+
+def fmt(x):
+    return f"{x:.6g}"
+
+
+def table_text(rows):
+    return ", \\\n            ".join('"' + ", ".join(fmt(v) for v in r) + '"' for r in rows)
+
+
+def load_gds(cell):
+    ly = kdb.Layout()
+    ly.read(str(BUILD / "gds" / f"{cell}.gds"))
+    return ly, ly.cell(cell)
+
+
+def cell_size(cell):
+    ly, c = load_gds(cell)
+    box = c.dbbox_per_layer(ly.layer(*kit.layer("prBoundary.boundary")))
+    return box.width(), box.height()
+
+
+def physical_only(cell):
+    return not function(cell)
+
+
+def liberty_cells(corner):
+    cells = []
+    for name in generators():
+        w, h = cell_size(name)
+        ins, outs = pins(name)
+        entry = {"name": name, "area": fmt(w * h), "physical": physical_only(name), "inputs": [], "outputs": []}
+        if physical_only(name):
+            entry.update(leakage=[], leakage_avg=0)
+            cells.append(entry)
+            continue
+        res = json.loads(out_path(name, corner).read_text())
+        entry["leakage"] = [(w_, fmt(v)) for w_, v in res["leakage"]]
+        entry["leakage_avg"] = fmt(sum(v for _, v in res["leakage"]) / len(res["leakage"]))
+        for p in ins:
+            c = res["pins"][p]
+            entry["inputs"].append({"name": p, "cap": fmt((c["rise_capacitance"] + c["fall_capacitance"]) / 2),
+                                    "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"])})
+        for o in outs:
+            arcs = []
+            for a in (a for a in res["arcs"] if a["to"] == o):
+                arcs.append({"from": a["from"], "sense": a["sense"],
+                             "cell_rise": table_text(a["rise_delay"]), "rise_transition": table_text(a["rise_slew"]),
+                             "cell_fall": table_text(a["fall_delay"]), "fall_transition": table_text(a["fall_slew"]),
+                             "rise_power": table_text(a["rise_energy"]), "fall_power": table_text(a["fall_energy"])})
+            entry["outputs"].append({"name": o, "function": function(name)[o], "arcs": arcs})
+        cells.append(entry)
+    return cells
+
+
+def env():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(REPO / "grpadff" / "templates"), keep_trailing_newline=True)
+
+
+def liberty_text(corner):
+    c = value("corners")[corner]
+    ax = kit_axes(corner)
+    return env().get_template("liberty.lib.j2").render(
+        name=c["lib"], corner=c, slews=ax["slews"], loads=ax["loads"], thresholds=ax["thresholds"],
+        cells=liberty_cells(corner))
+
+
+# ---- LEF
+
+def shapes_by_label(ly, cell, layer):
+    """net -> [DBox] of pin shapes carrying that net's label"""
+    pin_li = ly.layer(*kit.layer(f"{layer}.pin"))
+    txt_li = ly.layer(*kit.layer(f"{layer}.text"))
+    texts = [(s.text.string, s.text.trans.disp) for s in cell.shapes(txt_li).each() if s.is_text()]
+    region = kdb.Region(cell.begin_shapes_rec(pin_li)).merged()
+    out = {}
+    for net, pt in texts:
+        for poly in region.each():
+            if poly.bbox().enlarged(1, 1).contains(pt):
+                out.setdefault(net, []).append(poly.bbox().to_dtype(ly.dbu))
+    return out
+
+
+def obstructions(ly, cell, pin_boxes):
+    """Metal1 that is not a rail, as merged rectangles"""
+    li = ly.layer(*kit.layer("Metal1"))
+    reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
+    for b in pin_boxes:
+        reg -= kdb.Region(b.to_itype(ly.dbu))
+    return [p.to_dtype(ly.dbu) for p in reg.decompose_trapezoids_to_region().each()]
+
+
+LEF_CLASS = {"grpadff_tap": "CORE WELLTAP", "grpadff_tiehi": "CORE TIEHIGH", "grpadff_tielo": "CORE TIELOW"}
+
+
+def rect(b):
+    return f"RECT {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} ;"
+
+
+def lef_macro(cell):
+    ly, c = load_gds(cell)
+    w, h = cell_size(cell)
+    ins, outs = pins(cell) if function(cell) else ([], [])
+    lines = [f"MACRO {cell}",
+             f"  CLASS {LEF_CLASS.get(cell, 'CORE SPACER' if cell.startswith('grpadff_fill') else 'CORE')} ;",
+             "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;", f"  SIZE {w:.3f} BY {h:.3f} ;",
+             "  SYMMETRY X Y ;", f"  SITE {site()['name']} ;"]
+    rails = shapes_by_label(ly, c, "Metal1")
+    sig = shapes_by_label(ly, c, "Metal2")
+    for net in ins + outs:
+        if net not in sig:
+            raise SystemExit(f"[views] {cell}: pin {net} has no labelled Metal2 pin shape in the GDS")
+        d = "INPUT" if net in ins else "OUTPUT"
+        lines += [f"  PIN {net}", f"    DIRECTION {d} ;", "    USE SIGNAL ;", "    PORT", "      LAYER Metal2 ;"]
+        lines += [f"        {rect(b)}" for b in sig[net]] + ["    END", f"  END {net}"]
+    for net, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT",
+                  "      LAYER Metal1 ;"]
+        lines += [f"        {rect(b)}" for b in rails[net]] + ["    END", f"  END {net}"]
+    obs = obstructions(ly, c, [b for bs in rails.values() for b in bs])
+    if obs:
+        lines += ["  OBS", "    LAYER Metal1 ;"] + [f"      {rect(p.bbox())}" for p in obs] + ["  END"]
+    return "\n".join(lines + [f"END {cell}", ""])
+
+
+def lef_text():
+    s = site()
+    head = [f"# grpadff cell abstracts: generated by grpadff.views from build/gds (make views)",
+            "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+            f"SITE {s['name']}", "  CLASS CORE ;", "  SYMMETRY X Y ;", f"  SIZE {s['width']:.3f} BY {s['height']:.3f} ;",
+            f"END {s['name']}", ""]
+    return "\n".join(head) + "\n".join(lef_macro(c) for c in generators()) + "\nEND LIBRARY\n"
+
+
+# ---- Verilog
+
+def verilog_text():
+    tt = next(iter(value("corners")))
+    out = [f"// grpadff behavioural models: generated by grpadff.views (make views).",
+           f"// specify delays: corner {tt}, Liberty table point (slew index, load index) = {SPECIFY_POINT}.",
+           "`timescale 1ns/1ps", ""]
+    si, li = SPECIFY_POINT
+    for cell in generators():
+        ins, outs = pins(cell) if function(cell) else ([], [])
+        ports = outs + ins
+        out.append(f"module {cell} ({', '.join(ports)});")
+        out += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins]
+        for o in outs:
+            expr = function(cell)[o].replace("!", "~")
+            expr = {"1": "1'b1", "0": "1'b0"}.get(expr, expr)
+            out.append(f"  assign {o} = {expr};")
+        res = json.loads(out_path(cell, tt).read_text()) if ins else None
+        out.append("  specify")
+        for a in (res or {}).get("arcs", []):
+            out.append(f"    ({a['from']} => {a['to']}) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
+        out += ["  endspecify", "endmodule", ""]
+    return "\n".join(out)
+
+
+def targets():
+    """committed view -> text it must hold"""
+    views = {CDL: library_text, LEF: lef_text, VERILOG: verilog_text}
+    for corner in value("corners"):
+        views[liberty_path(corner)] = lambda corner=corner: liberty_text(corner)
+    return views
+
+
+def main():
+    LIB.mkdir(exist_ok=True)
+    for path, make in targets().items():
+        path.write_text(make())
+        print(f"[views] {path.relative_to(REPO)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
