@@ -10,7 +10,7 @@ from functools import cache
 
 from grpadff import kit, spice
 from grpadff.library import generators
-from grpadff.logic import function, pins, truth_table, unate
+from grpadff.logic import evaluate, function, pins, truth_table, unate
 from grpadff.template import BUILD, value
 
 KIT_LIB = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
@@ -65,9 +65,10 @@ def arc_deck(cell, netlist, corner, inp, out, sense, slew, loads, side_inputs):
             f"cload {out} 0 1f\nXDUT {port_line} {cell}\n.control\n{loop}\nquit\n.endc\n.end\n"), o_first
 
 
-def run_arc(cell, netlist, corner, inp, out, slew, loads, tag):
-    sense = unate(cell, out, inp)
-    side = side_values(cell, out, inp)
+def run_arc(cell, netlist, corner, inp, out, slew, loads, tag, model=None):
+    """model: the grpadff cell whose function applies (a kit twin is simulated under its own name)"""
+    sense = unate(model or cell, out, inp)
+    side = side_values(model or cell, out, inp)
     deck, o_first = arc_deck(cell, netlist, corner, inp, out, sense, slew, loads, side)
     run_dir = BUILD / "char" / corner / "runs" / tag / cell
     stdout = spice.run(deck, run_dir, f"{inp}_{out}_{slew}")
@@ -93,18 +94,18 @@ def side_values(cell, out, inp):
     ins, _ = pins(cell)
     for vals, _o in truth_table(cell):
         if vals[inp] == 0:
-            from grpadff.logic import evaluate
             if evaluate(function(cell)[out], {**vals, inp: 1}) != evaluate(function(cell)[out], vals):
                 return {p: v for p, v in vals.items() if p != inp}
     raise SystemExit(f"{cell}: {inp} never controls {out}")
 
 
-def leakage(cell, netlist, corner, tag):
+def leakage(cell, netlist, corner, tag, model=None):
     """[(when, leakage in pW)] for every input state"""
     text = netlist.read_text()
     port_line = " ".join(spice.subckt_ports(text, cell))
-    ins, outs = pins(cell)
-    states = list(truth_table(cell)) if ins else [({}, {o: int(function(cell)[o]) for o in outs})]
+    model = model or cell
+    ins, outs = pins(model)
+    states = list(truth_table(model)) if ins else [({}, {o: int(function(model)[o]) for o in outs})]
     res = []
     vdd = spice.corner(corner)["vdd"]
     for i, (vals, outv) in enumerate(states):
@@ -117,17 +118,18 @@ def leakage(cell, netlist, corner, tag):
     return res
 
 
-def characterize(cell, corner, netlist=None, tag="grpadff", slews=None, loads=None):
+def characterize(cell, corner, netlist=None, tag="grpadff", slews=None, loads=None, model=None):
     netlist = netlist or BUILD / "pex" / f"{cell}.spice"
     ax = kit_axes(corner)
     slews, loads = slews or ax["slews"], loads or ax["loads"]
-    ins, outs = pins(cell)
+    model = model or cell
+    ins, outs = pins(model)
     result = {"cell": cell, "corner": corner, "slews": slews, "loads": loads, "arcs": [], "pins": {},
-              "leakage": leakage(cell, netlist, corner, tag)}
+              "leakage": leakage(cell, netlist, corner, tag, model)}
     for out in outs:
         for inp in ins:
-            tables = [run_arc(cell, netlist, corner, inp, out, s, loads, tag) for s in slews]
-            arc = {"from": inp, "to": out, "sense": unate(cell, out, inp)}
+            tables = [run_arc(cell, netlist, corner, inp, out, s, loads, tag, model) for s in slews]
+            arc = {"from": inp, "to": out, "sense": unate(model, out, inp)}
             for edge in ("rise", "fall"):
                 for q in ("delay", "slew", "energy"):
                     arc[f"{edge}_{q}"] = [[row[edge][q] for row in rows] for rows in tables]

@@ -1,0 +1,61 @@
+# grpadff: build, verify and characterize the library.  make library = everything; make test = the suite.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the kit must be in $$PDK_ROOT/ihp-sg13g2)
+endif
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+.PHONY: library setup cells drc lvs pex func char views refs report flow test clean
+
+library: setup refs cells drc lvs pex func char views report
+
+setup: $(STAMP)
+$(STAMP): requirements.txt
+	@echo "[setup] venv with the Python packages the project imports"
+	@test -x $(PY) || python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
+	@$(PY) -m pip install -q -r requirements.txt
+	@touch $@
+
+cells: setup
+	@$(PY) -m grpadff.build_cells
+
+drc: cells
+	@$(PY) -m grpadff.drc
+
+lvs: cells
+	@$(PY) -m grpadff.lvs
+
+pex: cells
+	@$(PY) -m grpadff.pex
+
+func: pex
+	@$(PY) -m grpadff.functional
+
+char: pex
+	@$(PY) -m grpadff.char
+
+views: char
+	@$(PY) -m grpadff.views
+
+report: views
+	@$(PY) -m grpadff.report
+
+refs:
+	@mkdir -p docs/references
+	@cp ../shared/seeds/*.txt docs/references/
+	@( echo "# Reference documents"; echo; echo "Copied unchanged from ../shared/seeds by \`make refs\`; titles are each file's first line."; echo; \
+	   echo "| file | title |"; echo "|---|---|"; \
+	   for f in docs/references/*.txt; do echo "| $$(basename $$f) | $$(grep -m1 -v '^[[:space:]]*$$' $$f | sed 's/^ *# *//') |"; done ) > docs/references/INDEX.md
+	@echo "[refs] docs/references (copied from ../shared/seeds)"
+
+flow: views
+	@$(MAKE) -C flow flow
+
+test: setup
+	@$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+# Row cells beside the kit's
+
+Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): grpadff from the Magic-extracted netlists (devices and coupling C), kit cells from `libs.ref/sg13g2_stdcell/spice` (schematic netlists, no wiring C). Delay 50 %-50 %, ideal ramp input.
+
+## tt: mos_tt, 1.2 V, 25 C; input slew 0.0966 ns (20-80 %), load 0.0234 pF
+
+| cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| grpadff_inv_1 | 10.89 | 119.1 | 106.2 | 4.72 | 47.4 | sg13g2_inv_1 | 5.44 | 115.9 | 103.6 | 3.75 | 47.4 |
+| grpadff_inv_2 | 10.89 | 85.3 | 76.2 | 8.29 | 93.7 | sg13g2_inv_2 | 7.26 | 81.8 | 76.0 | 6.72 | 94.5 |
+| grpadff_buf_2 | 18.14 | 133.4 | 134.1 | 4.55 | 164.9 | sg13g2_buf_2 | 9.07 | 117.5 | 119.2 | 3.30 | 162.4 |
+| grpadff_buf_4 | 21.77 | 134.4 | 120.6 | 6.00 | 309.1 | sg13g2_buf_4 | 14.52 | 115.5 | 105.2 | 4.52 | 308.4 |
+| grpadff_tiehi | 10.89 | - | - | - | 16.4 | sg13g2_tiehi | 7.26 | - | - | - | 58.0 |
+| grpadff_tielo | 10.89 | - | - | - | 21.5 | sg13g2_tielo | 7.26 | - | - | - | 57.8 |
+
+## ss: mos_ss, 1.08 V, 125 C; input slew 0.0966 ns (20-80 %), load 0.0234 pF
+
+| cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| grpadff_inv_1 | 10.89 | 165.3 | 149.1 | 4.53 | 301.9 | sg13g2_inv_1 | 5.44 | 160.2 | 144.7 | 3.56 | 301.9 |
+| grpadff_inv_2 | 10.89 | 112.9 | 99.0 | 7.92 | 628.2 | sg13g2_inv_2 | 7.26 | 106.3 | 98.8 | 6.33 | 603.5 |
+| grpadff_buf_2 | 18.14 | 190.6 | 189.9 | 4.38 | 898.7 | sg13g2_buf_2 | 9.07 | 164.0 | 166.9 | 3.13 | 873.4 |
+| grpadff_buf_4 | 21.77 | 192.1 | 167.6 | 5.75 | 1684.0 | sg13g2_buf_4 | 14.52 | 159.5 | 143.1 | 4.28 | 1637.8 |
+| grpadff_tiehi | 10.89 | - | - | - | 5.9 | sg13g2_tiehi | 7.26 | - | - | - | 14.3 |
+| grpadff_tielo | 10.89 | - | - | - | 5.0 | sg13g2_tielo | 7.26 | - | - | - | 12.6 |
+
+Physical cells (no kit twin measured): grpadff_tap 0.96 x 7.56 um, grpadff_fill_1 0.48 x 7.56 um, grpadff_fill_2 0.96 x 7.56 um, grpadff_fill_4 1.92 x 7.56 um
