@@ -1,0 +1,96 @@
+# make flow: place and route grpadff_chain16 (grpadff cells only) on rows of
+# grpadff_site with OpenROAD-flow-scripts, then check the result.
+# Needs FLOW_HOME (ORFS flow directory) and PDK_ROOT. Outputs go to build/flow/.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+# OpenMP threads sleep instead of spinning while waiting: on a loaded machine
+# spinning made global placement of this 66-cell block take 35 s instead of 0.3 s.
+export OMP_WAIT_POLICY := passive
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set: it must point at the OpenROAD-flow-scripts flow directory)
+endif
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: the kit must be in $$PDK_ROOT/ihp-sg13g2)
+endif
+
+ROOT      := $(abspath $(CURDIR)/..)
+WORK      := $(ROOT)/build/flow
+NUM_CORES ?= $(shell nproc)
+PY        ?= python3
+# Python with klayout.db for the kit DRC/LVS scripts: GRPADFF_KIT_PYTHON (as grpadff/drc.py),
+# else the PYTHON_EXE that ORFS uses.
+KIT_PY    ?= $(or $(GRPADFF_KIT_PYTHON),$(PYTHON_EXE),python3)
+DESIGN    := grpadff_chain16
+RESULTS   := $(WORK)/results/ihp-sg13g2/$(DESIGN)/base
+LIB_GDS   := $(ROOT)/build/gds/grpadff.gds
+STAGES    := synth floorplan place cts route finish
+# ORFS targets per stage. After synth the do-<stage> targets run a stage from the
+# previous stage's results: with SYNTH_NETLIST_FILES the Yosys canonicalize
+# output is never written, so the plain targets would redo every stage each time.
+orfs_target = $(if $(filter synth,$(1)),synth,$(if $(filter finish,$(1)),do-finish do-gds,do-$(1)))
+
+ORFS = env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+       DESIGN_CONFIG=$(CURDIR)/config.mk WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES)
+
+.PHONY: flow orfs kit-drc kit-lvs check clean-flow
+
+flow: orfs kit-drc kit-lvs check
+
+$(LIB_GDS):
+	@echo "[flow] building the grpadff GDS"
+	@cd $(ROOT) && $(ROOT)/.venv/bin/python -m grpadff.build_cells
+
+# One progress line per ORFS stage; full logs in build/flow/make_<stage>.log.
+orfs: $(LIB_GDS)
+	@rm -rf $(WORK)/results $(WORK)/logs $(WORK)/reports $(WORK)/objects
+	@mkdir -p $(WORK)
+	@date +%s > $(WORK)/flow_start
+	@$(foreach s,$(STAGES),\
+	  t0=$$(date +%s); \
+	  if $(ORFS) $(call orfs_target,$(s)) > $(WORK)/make_$(s).log 2>&1; then \
+	    echo "[flow] $(s) done in $$(( $$(date +%s) - t0 )) s"; \
+	  else \
+	    echo "[flow] $(s) FAILED after $$(( $$(date +%s) - t0 )) s: see build/flow/make_$(s).log"; \
+	    tail -n 15 $(WORK)/make_$(s).log; exit 1; \
+	  fi;) true
+	@date +%s > $(WORK)/flow_end
+
+# Kit KLayout DRC on the final GDS (main and maximal decks, no density).
+# Information only: the verdict is the lyrdb item count, read by check_flow.py.
+kit-drc:
+	@rm -rf $(WORK)/kit_drc && mkdir -p $(WORK)/kit_drc
+	@t0=$$(date +%s); \
+	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	  --path=$(RESULTS)/6_final.gds --topcell=$(DESIGN) --run_dir=$(WORK)/kit_drc --no_density \
+	  > $(WORK)/kit_drc/run.log 2>&1; rc=$$?; \
+	echo "[flow] kit DRC done in $$(( $$(date +%s) - t0 )) s (exit $$rc; item count in reports/flow.md)"
+
+# Kit KLayout LVS of 6_final.gds against the CDL written from 6_final.odb with
+# the grpadff cell netlists. Information only: the verdict is read from the
+# lvsdb by check_flow.py (run_lvs.py exits 0 even on a mismatch).
+kit-lvs:
+	@rm -rf $(WORK)/kit_lvs && mkdir -p $(WORK)/kit_lvs
+	@t0=$$(date +%s); \
+	GRPADFF_ODB=$(RESULTS)/6_final.odb GRPADFF_CDL=$(ROOT)/lib/grpadff.cdl \
+	GRPADFF_OUT_CDL=$(WORK)/kit_lvs/$(DESIGN).cdl \
+	  openroad -exit -no_init -no_splash $(CURDIR)/write_cdl.tcl > $(WORK)/kit_lvs/write_cdl.log 2>&1 && \
+	cat $(ROOT)/lib/grpadff.cdl >> $(WORK)/kit_lvs/$(DESIGN).cdl && \
+	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+	  --layout=$(RESULTS)/6_final.gds --netlist=$(WORK)/kit_lvs/$(DESIGN).cdl --topcell=$(DESIGN) \
+	  --run_dir=$(WORK)/kit_lvs > $(WORK)/kit_lvs/run.log 2>&1; rc=$$?; \
+	echo "[flow] kit LVS done in $$(( $$(date +%s) - t0 )) s (exit $$rc; verdict in reports/flow.md)"
+	@$(KIT_PY) $(CURDIR)/lvs_cell_labels.py xref $(WORK)/kit_lvs > $(WORK)/kit_lvs/xref.txt 2>&1 || true
+	@# Diagnostic only (not the verdict): same LVS on a copy without the subcell pin labels.
+	@rm -rf $(WORK)/kit_lvs_diag && mkdir -p $(WORK)/kit_lvs_diag
+	@$(KIT_PY) $(CURDIR)/lvs_cell_labels.py strip $(RESULTS)/6_final.gds $(WORK)/kit_lvs_diag/6_final_nocelllabels.gds \
+	  > $(WORK)/kit_lvs_diag/strip.log 2>&1 && \
+	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+	  --layout=$(WORK)/kit_lvs_diag/6_final_nocelllabels.gds --netlist=$(WORK)/kit_lvs/$(DESIGN).cdl \
+	  --topcell=$(DESIGN) --run_dir=$(WORK)/kit_lvs_diag > $(WORK)/kit_lvs_diag/run.log 2>&1 || true
+
+check:
+	@$(PY) $(CURDIR)/check_flow.py --work $(WORK) --design $(DESIGN) --root $(ROOT) \
+	  --out $(ROOT)/reports/flow.md
+
+clean-flow:
+	rm -rf $(WORK)

@@ -1,0 +1,53 @@
+# grpadff_chain16 on rows of grpadff_site: ORFS design config (platform ihp-sg13g2).
+# Included by $(FLOW_HOME)/Makefile through DESIGN_CONFIG (see flow/Makefile).
+GRPADFF_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+GRPADFF_FLOW := $(GRPADFF_ROOT)/flow
+GRPADFF_LIB  := $(GRPADFF_ROOT)/lib
+GRPADFF_YAML := $(GRPADFF_ROOT)/template/grpadff.yaml
+
+# Template values, read from the template table (never retyped here).
+GRPADFF_TPL = $(if $(1),$(shell python3 -c "import yaml,functools;d=yaml.safe_load(open('$(GRPADFF_YAML)'));print(functools.reduce(lambda a,k:a[k],'$(1)'.split('.'),d))"))
+export GRPADFF_SITE        := $(call GRPADFF_TPL,site.name)
+export GRPADFF_SITE_HEIGHT := $(call GRPADFF_TPL,site.height)
+export GRPADFF_RAIL_LAYER  := $(call GRPADFF_TPL,rails.layer)
+export GRPADFF_RAIL_WIDTH  := $(call GRPADFF_TPL,rails.width)
+export GRPADFF_TAP_PITCH   := $(call GRPADFF_TPL,taps.pitch)
+export GRPADFF_LIBNAME     := $(call GRPADFF_TPL,library)
+
+export PLATFORM    = ihp-sg13g2
+export DESIGN_NAME = grpadff_chain16
+export DESIGN_NICKNAME = grpadff_chain16
+
+# Structural netlist of grpadff cells only: Yosys is bypassed, the netlist is read as is.
+export SYNTH_NETLIST_FILES = $(GRPADFF_FLOW)/designs/grpadff_chain16.v
+export VERILOG_FILES       = $(GRPADFF_FLOW)/designs/grpadff_chain16.v
+export SDC_FILE            = $(GRPADFF_FLOW)/designs/grpadff_chain16.sdc
+
+# grpadff cell views. Timing uses the grpadff Liberty only, so no optimisation
+# step can insert a kit sg13g2 cell.
+export ADDITIONAL_LEFS = $(GRPADFF_LIB)/grpadff.lef
+export ADDITIONAL_GDS  = $(GRPADFF_ROOT)/build/gds/grpadff.gds
+export TYP_LIB_FILES   = $(GRPADFF_LIB)/grpadff_typ_1p20V_25C.lib
+export SLOW_LIB_FILES  = $(GRPADFF_LIB)/grpadff_slow_1p08V_125C.lib
+export LIB_FILES       = $(TYP_LIB_FILES)
+
+# Rows of grpadff_site (platform config assigns PLACE_SITE with '=': override).
+override export PLACE_SITE = $(GRPADFF_SITE)
+export MAKE_TRACKS = $(GRPADFF_FLOW)/make_tracks.tcl
+export PDN_TCL     = $(GRPADFF_FLOW)/pdn.tcl
+export TAPCELL_TCL = $(GRPADFF_FLOW)/tapcell.tcl
+export PRE_FLOORPLAN_TCL = $(GRPADFF_FLOW)/dont_touch.tcl
+
+# Cells ORFS may insert: grpadff ones only.
+override export TIEHI_CELL_AND_PORT    = grpadff_tiehi L_HI
+override export TIELO_CELL_AND_PORT    = grpadff_tielo L_LO
+override export MIN_BUF_CELL_AND_PORTS = grpadff_buf_2 A X
+override export ABC_DRIVER_CELL        = grpadff_buf_4
+export FILL_CELLS = grpadff_fill_1 grpadff_fill_2 grpadff_fill_4
+
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 8
+export PLACE_DENSITY = 0.60
+export MIN_ROUTING_LAYER = Metal2
+export MAX_ROUTING_LAYER = Metal5
