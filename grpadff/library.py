@@ -6,6 +6,8 @@ from functools import cache
 from grpadff.cmos import row_cell
 from grpadff.template import REPO
 
+FAMILIES = ("tap", "fill", "tie", "inv", "buf")  # cells/<family>/ folders that make up the library
+
 
 def _load(rel: str):
     path = REPO / "cells" / rel
@@ -36,7 +38,7 @@ def generators() -> dict:
 
 def family(cell: str) -> str:
     core = cell.removeprefix("grpadff_")
-    for fam in ("tap", "fill", "tie", "inv", "buf"):
+    for fam in FAMILIES:
         if core.startswith(fam):
             return fam
     raise SystemExit(f"grpadff: no family for cell {cell}")

@@ -89,7 +89,12 @@ def run_one(cell: str, run_dir: Path, gds_cell: str = None, netlist_text: str = 
     dbs = list(run_dir.glob("*.lvsdb"))
     if not dbs:
         return False, f"no lvsdb written; see {run_dir / 'lvs.log'}"
-    return verdict(dbs[0])
+    ok, why = verdict(dbs[0])
+    log = (run_dir / "lvs.log").read_text()
+    if "Congratulations! Netlists match" not in log:  # the deck checks top ports outside the cross-reference
+        errs = [line.split("ERROR", 1)[-1].strip(" :") for line in log.splitlines() if "ERROR" in line]
+        return False, "\n".join([why] + errs[:5]).strip()
+    return ok, why
 
 
 def main(names=None):

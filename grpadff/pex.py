@@ -22,11 +22,23 @@ quit -noprompt
 
 
 def tie_bodies(text: str) -> str:
+    """bodies to the rails, then a canonical netlist: Magic lists the same caps in a varying order"""
     text = text.replace(" **FLOATING", "")
     text = re.sub(r"(?<=\s)sub(?=\s)", "VSS", text)
     text = re.sub(r"(?<=\s)w_[-0-9_]+#(?=\s)", "VDD", text)
-    same = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s")
-    return "\n".join(line for line in text.splitlines() if not ((m := same.match(line)) and m.group(1) == m.group(2))) + "\n"
+    head, devices, caps = [], [], {}
+    for line in text.splitlines():
+        m = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?\s*$", line)
+        if m:
+            a, b = sorted(m.group(1, 2))
+            if a != b:
+                caps.setdefault((a, b), []).append(float(m.group(3)))
+        elif line.startswith("X"):
+            devices.append(line)
+        elif line.strip() and line.strip() != ".ends":
+            head.append(line)
+    body = sorted(devices) + [f"C{i} {a} {b} {sum(sorted(v)):.5f}f" for i, ((a, b), v) in enumerate(sorted(caps.items()))]
+    return "\n".join(head + body + [".ends"]) + "\n"
 
 
 def extract(cell: str, gds=None, out_dir=None) -> str:

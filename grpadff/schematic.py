@@ -7,7 +7,8 @@ CDL = REPO / "lib" / "grpadff.cdl"
 
 
 def sources() -> list:
-    return sorted((REPO / "cells").glob("*/*.cdl"))
+    from grpadff.library import FAMILIES
+    return sorted(p for fam in FAMILIES for p in (REPO / "cells" / fam).glob("*.cdl"))
 
 
 def library_text() -> str:
@@ -29,7 +30,9 @@ def wrapper(cell: str, text: str, right: str = "grpadff_tap", tap: str = "grpadf
     if right == tap:
         rline = f"XR VDD VSS {tap}"
     else:
-        rpins = [p if p in ("VDD", "VSS") else f"probe_{p}" for p in pins[right]]
+        rpins = list(pins[right])  # the probe's labels become top ports under their own names
+        if set(rpins) & set(ports) - {"VDD", "VSS"}:
+            raise SystemExit(f"{cell}: shares a pin name with the LVS probe {right}")
         ports += [p for p in rpins if p not in ports]
         rline = f"XR {' '.join(rpins)} {right}"
     return (f".subckt lvs_{cell} {' '.join(ports)}\n"

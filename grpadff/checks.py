@@ -1,0 +1,151 @@
+"""Checks on the views: LEF against GDS, committed against regenerated, OpenSTA reading, Liberty
+against a fresh simulation, and no grpadff cell equal to a kit cell (XOR of Activ, GatPoly, Metal1)."""
+import json
+import random
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import klayout.db as kdb
+
+from grpadff import kit
+from grpadff.char import characterize
+from grpadff.logic import function
+from grpadff.template import BUILD
+
+NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+# ---- LEF against GDS
+
+def lef_pins(lef_text: str) -> dict:
+    """(macro, pin) -> [(layer, x0, y0, x1, y1)]"""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", lef_text, re.S | re.M):
+        for p in re.finditer(r"^  PIN (\S+)(.*?)^  END \1", m.group(2), re.S | re.M):
+            layer = None
+            for line in p.group(2).splitlines():
+                lm = re.match(r"\s*LAYER (\S+) ;", line)
+                if lm:
+                    layer = lm.group(1)
+                rm = re.match(r"\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", line)
+                if rm:
+                    out.setdefault((m.group(1), p.group(1)), []).append((layer, *map(float, rm.groups())))
+    return out
+
+
+def lef_vs_gds(lef_text: str, gds_dir: Path = None) -> list:
+    """every LEF pin rectangle must be a labelled pin shape of that net in the cell's GDS"""
+    gds_dir = gds_dir or BUILD / "gds"
+    errors = []
+    for (macro, pin), rects in lef_pins(lef_text).items():
+        ly = kdb.Layout()
+        ly.read(str(gds_dir / f"{macro}.gds"))
+        cell = ly.cell(macro)
+        for layer, x0, y0, x1, y1 in rects:
+            pin_li = ly.layer(*kit.layer(f"{layer}.pin"))
+            txt_li = ly.layer(*kit.layer(f"{layer}.text"))
+            box = kdb.DBox(x0, y0, x1, y1).to_itype(ly.dbu)
+            shapes = kdb.Region(cell.begin_shapes_rec(pin_li)).merged()
+            inside = shapes & kdb.Region(box)
+            if inside.area() != box.area():
+                errors.append(f"{macro}: LEF pin {pin} {x0},{y0} {x1},{y1} is not covered by {layer}.pin in the GDS")
+                continue
+            labels = [s.text.string for s in cell.shapes(txt_li).each()
+                      if s.is_text() and shapes.interacting(kdb.Region(box)).bbox().contains(s.text.trans.disp)]
+            if pin not in labels:
+                errors.append(f"{macro}: LEF pin {pin} sits on a {layer} shape labelled {labels or 'nothing'}")
+    return errors
+
+
+# ---- committed views against regenerated ones
+
+def same_text(a: str, b: str, rel: float = 1e-4) -> list:
+    """differences between two view texts: words must be equal, numbers equal to rel"""
+    ta, tb = re.findall(r"[^\s,;()\"\\]+", a), re.findall(r"[^\s,;()\"\\]+", b)
+    if len(ta) != len(tb):
+        return [f"{len(ta)} words against {len(tb)}"]
+    diffs = []
+    for i, (x, y) in enumerate(zip(ta, tb)):
+        if NUM.match(x) and NUM.match(y):
+            fx, fy = float(x), float(y)
+            if abs(fx - fy) > rel * max(abs(fx), abs(fy)) + 1e-12:
+                diffs.append(f"word {i}: {x} against {y}")
+        elif x != y:
+            diffs.append(f"word {i}: {x} against {y}")
+    return diffs[:10]
+
+
+# ---- OpenSTA
+
+def sta_messages(lib: Path) -> str:
+    """what OpenSTA prints while reading the Liberty and listing its cells"""
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as fh:
+        fh.write(f"read_liberty {lib}\nputs \"cells [llength [get_lib_cells */*]]\"\nexit\n")
+    res = subprocess.run(["sta", "-no_splash", "-exit", fh.name], capture_output=True, text=True, timeout=120)
+    return res.stdout + res.stderr
+
+
+# ---- Liberty against a fresh simulation
+
+def liberty_table(lib_text: str, cell: str, related: str, table: str) -> tuple:
+    """(index_1, index_2, values) of one table of one cell"""
+    body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    t = re.search(rf'related_pin : "{related}";.*?{table} \(\w+\) \{{\s*values \((.*?)\);', body, re.S).group(1)
+    rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', t)]
+    name = re.search(rf"{table} \((\w+)\)", body).group(1)
+    tmpl = re.search(rf"_template \({name}\) \{{.*?index_1 \(\"([^\"]+)\"\);.*?index_2 \(\"([^\"]+)\"\);", lib_text, re.S)
+    return [float(x) for x in tmpl.group(1).split(",")], [float(x) for x in tmpl.group(2).split(",")], rows
+
+
+def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dict:
+    """one arc of the cell at a random table point: Liberty value against a new ngspice run"""
+    rng = random.Random(f"{seed}-{cell}-{corner}")
+    res_arcs = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())["arcs"]
+    arc = rng.choice(res_arcs)
+    edge = rng.choice(("rise", "fall"))
+    slews, loads, rows = liberty_table(lib_text, cell, arc["from"], f"cell_{edge}")
+    i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
+    fresh = characterize(cell, corner, netlist=netlist, tag="resim", slews=[slews[i]], loads=[loads[j]])
+    sim = next(a for a in fresh["arcs"] if a["from"] == arc["from"] and a["to"] == arc["to"])[f"{edge}_delay"][0][0]
+    return {"cell": cell, "arc": f"{arc['from']}->{arc['to']} {edge}", "slew": slews[i], "load": loads[j],
+            "table": rows[i][j], "sim": sim, "error": abs(rows[i][j] - sim) / abs(sim)}
+
+
+# ---- no kit cell copied: XOR of Activ, GatPoly, Metal1
+
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def layer_regions(ly, cell):
+    return [kdb.Region(cell.begin_shapes_rec(ly.layer(*kit.layer(name)))).merged() for name in XOR_LAYERS]
+
+
+def equal_to_kit(our_gds: Path, our_cells, kit_gds: Path = None) -> list:
+    """[(our cell, kit cell)] whose Activ, GatPoly and Metal1 XOR to nothing (as placed, or mirrored in x or y)"""
+    kit_gds = kit_gds or kit.kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    kly = kdb.Layout()
+    kly.read(str(kit_gds))
+    oly = kdb.Layout()
+    oly.read(str(our_gds))
+    kit_regs = {c.name: layer_regions(kly, c) for c in kly.each_cell() if c.name.startswith("sg13g2_")}
+    hits = []
+    for name in our_cells:
+        ours = layer_regions(oly, oly.cell(name))
+        for kname, kregs in kit_regs.items():
+            for t in (kdb.ICplxTrans(), kdb.ICplxTrans(kdb.ICplxTrans.M0), kdb.ICplxTrans(kdb.ICplxTrans.M90)):
+                moved = [r.transformed(t) for r in ours]
+                # align lower-left corners before comparing
+                if not all(m.is_empty() == k.is_empty() for m, k in zip(moved, kregs)):
+                    break
+                shift = [k.bbox().p1 - m.bbox().p1 for m, k in zip(moved, kregs) if not m.is_empty()]
+                d = shift[0] if shift else kdb.Vector()
+                if all((m.moved(d) ^ k).is_empty() for m, k in zip(moved, kregs)):
+                    hits.append((name, kname))
+                    break
+    return hits
+
+
+def logic_cells(names):
+    return [n for n in names if function(n)]

@@ -1,0 +1,8 @@
+# Damaged copies made by the tests from a fresh build; each must be caught by the named check.
+drc_spacing:    {cell: grpadff_inv_1, damage: poly_spacing, caught_by: drc, rule: Gat.b}
+lvs_contact:    {cell: grpadff_inv_1, damage: gate_contact_removed, caught_by: lvs}
+lvs_inner_cut:  {cell: grpadff_buf_2, damage: link_cut, caught_by: [lvs, functional]}
+lef_pin_moved:  {cell: grpadff_inv_1, pin: A, dx: 0.48, caught_by: lef_vs_gds}
+liberty_halved: {cell: grpadff_inv_2, table: cell_rise, factor: 0.5, caught_by: [resim, views_equal]}
+sta_bad_related_pin: {caught_by: sta, cell: grpadff_inv_1, old: 'related_pin : "A";', new: 'related_pin : "B";'}
+template_bad:   {file: bad_template.yaml, caught_by: template}

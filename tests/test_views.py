@@ -1,0 +1,76 @@
+import random
+
+import pytest
+
+from grpadff import checks, damage, views
+from grpadff.library import generators
+from grpadff.logic import function
+from grpadff.template import value
+
+CORNERS = list(value("corners"))
+
+
+def test_committed_views_equal_regenerated(fresh):
+    for path, make in views.targets().items():
+        assert path.exists(), f"{path.name} is not committed"
+        assert checks.same_text(path.read_text(), make()) == [], f"{path.name} differs from the regenerated view"
+
+
+def test_damaged_liberty_differs_from_regenerated(fresh, damages):
+    case = damages["liberty_halved"]
+    text = views.liberty_path(CORNERS[0]).read_text()
+    bad = damage.liberty_delay_scaled(text, case["cell"], case["table"], case["factor"])
+    assert checks.same_text(bad, views.liberty_text(CORNERS[0]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_the_liberty_without_warnings(corner):
+    out = checks.sta_messages(views.liberty_path(corner))
+    assert "Warning" not in out and "Error" not in out, out
+    assert f"cells {len(list(generators()))}" in out, out
+
+
+def test_opensta_check_catches_a_timing_arc_from_a_missing_pin(damages, tmp_path):
+    case = damages["sta_bad_related_pin"]
+    text = views.liberty_path(CORNERS[0]).read_text()
+    at = text.index(f"cell ({case['cell']})")
+    bad = text[:at] + text[at:].replace(case["old"], case["new"], 1)
+    path = tmp_path / "bad.lib"
+    path.write_text(bad)
+    out = checks.sta_messages(path)
+    assert "Warning" in out or "Error" in out
+
+
+def test_lef_pins_sit_on_their_gds_pin_shapes(fresh):
+    assert checks.lef_vs_gds(views.LEF.read_text()) == []
+
+
+def test_moved_lef_pin_is_caught(fresh, damages):
+    case = damages["lef_pin_moved"]
+    bad = damage.lef_pin_moved(views.LEF.read_text(), case["cell"], case["pin"], case["dx"])
+    errs = checks.lef_vs_gds(bad)
+    assert any(case["cell"] in e and f"pin {case['pin']}" in e for e in errs), errs
+
+
+SEED = random.SystemRandom().randrange(1 << 30)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", [n for n in generators() if function(n) and n.startswith(("grpadff_inv", "grpadff_buf"))])
+def test_one_arc_resimulates_within_10_percent(fresh, cell, corner):
+    r = checks.resim(views.liberty_path(corner).read_text(), cell, corner, SEED)
+    print(f"seed {SEED}: {r}")
+    assert r["error"] <= 0.10, r
+
+
+def test_halved_liberty_delay_is_caught_by_resim(fresh, damages):
+    case = damages["liberty_halved"]
+    text = views.liberty_path(CORNERS[0]).read_text()
+    bad = damage.liberty_delay_scaled(text, case["cell"], case["table"], case["factor"])
+    # the re-simulated arc must be the damaged one: pick the rise edge by seed until it is
+    for seed in range(50):
+        r = checks.resim(bad, case["cell"], CORNERS[0], seed)
+        if r["arc"].endswith("rise"):
+            assert r["error"] > 0.10, r
+            return
+    pytest.fail("no seed picked the damaged edge")

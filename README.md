@@ -1,0 +1,49 @@
+# grpadff
+
+```sh
+make library     # build the whole library: every cell from source, kit DRC, kit LVS, extraction, characterization, views
+make test        # run the test suite (what CI runs)
+```
+
+Both commands install what they need (a venv `.venv` with the Python packages in `requirements.txt`); the
+kit must be in `$PDK_ROOT/ihp-sg13g2` and the EDA tools (KLayout, Magic, ngspice, OpenSTA) on `PATH`.
+Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
+
+grpadff is an open cell library for the IHP SG13G2 130 nm SiGe BiCMOS kit, made for a pin-limited
+I/O ring: one input per pad slice (as wide as the kit's `sg13g2_IOPadIn`, read from the kit LEF), each slice
+holding a single-ended dynamic-reference ECL receiver, an ECL-to-CMOS converter and upset-tolerant capture
+flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 7.56 um (18 Metal1 tracks).
+
+## What is here
+
+| path | what |
+|---|---|
+| `template/grpadff.yaml` | the template table: site, rails, well/implant edges, device band, tap pitch, pins, receiver strap, corners. Every generator, view writer and test reads it (`grpadff/template.py`); `grpadff/template_check.py` checks it against the kit |
+| `grpadff/kit.py` | every kit value (rule values, layer numbers, routing pitches, pad width) read from the kit's own files |
+| `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
+| `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`) |
+| `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib` |
+| `reports/` | short measured reports (`row_cells.md`) |
+| `tests/` | pytest suite; `tests/cases/` holds the damaged-copy recipes and a bad template table |
+| `docs/references/` | the reference papers, copied by `make refs` |
+
+## Make targets
+
+| target | does | output |
+|---|---|---|
+| `cells` | GDS of every cell (KLayout Python, `klayout.db`) | `build/gds/<cell>.gds`, `build/gds/grpadff.gds` |
+| `drc` | kit `run_drc.py --no_density` on every tapless cell between two taps and on an abutment array (every ordered pair of cells side by side, 4 rows, alternately flipped) | violations per cell and rule |
+| `lvs` | kit `run_lvs.py`, each cell between taps (cells without devices: tap, cell, inverter probe) against `lib/grpadff.cdl`; verdict from the lvsdb and the deck's "Netlists match" line | match per cell |
+| `pex` | Magic extraction (devices and coupling C); bodies tied as the taps tie them | `build/pex/<cell>.spice` |
+| `func` | extracted netlists at tt and ss against the cell functions (whole truth table, ties at DC, fill/tap leakage) | ok per cell and corner |
+| `char` | ngspice NLDM (7x7, the kit's own index ranges and thresholds), input caps, internal energy, leakage | `build/char/<corner>/<cell>.json` |
+| `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
+| `report` | the row cells beside the kit's, same bench | `reports/row_cells.md` |
+| `flow` | a block placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows | `build/flow/` |
+
+Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C.
+
+## Substitutions
+
+- Schematics are hand-written SPICE/CDL (`cells/<family>/*.cdl`), which the issue allows in place of xschem.
+- Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex.
