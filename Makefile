@@ -51,7 +51,7 @@ refs:
 	   for f in docs/references/*.txt; do echo "| $$(basename $$f) | $$(grep -m1 -v '^[[:space:]]*$$' $$f | sed 's/^ *# *//') |"; done ) > docs/references/INDEX.md
 	@echo "[refs] docs/references (copied from ../shared/seeds)"
 
-flow: views
+flow: cells
 	@$(MAKE) -C flow flow
 
 test: setup

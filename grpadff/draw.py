@@ -47,7 +47,8 @@ class CellDrawing:
         self.box("prBoundary.boundary", 0, 0, width, h)
         self.pin("Metal1", "VSS", 0, -rw / 2, width, rw / 2)
         self.pin("Metal1", "VDD", 0, h - rw / 2, width, h + rw / 2)
-        self.box("NWell", 0, value("wells.nwell_bottom"), width, h + value("wells.nwell_overhang"))
+        side = max(0.0, kit.rule("NW_c") - value("devices.activ_edge_inset"))  # NW.c for a cell alone at a row end
+        self.box("NWell", -side, value("wells.nwell_bottom"), width + side, h + value("wells.nwell_overhang"))
 
     def psd_band(self):
         """pSD over the PMOS half; it stops pSD.d1 short of the NWell ties under VDD of any row"""

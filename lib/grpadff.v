@@ -41,7 +41,7 @@ module grpadff_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1191, 0.1062);
+    (A => Y) = (0.1069, 0.1061);
   endspecify
 endmodule
 
@@ -50,7 +50,7 @@ module grpadff_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0853, 0.0762);
+    (A => Y) = (0.0760, 0.0760);
   endspecify
 endmodule
 
@@ -59,7 +59,7 @@ module grpadff_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.1334, 0.1341);
+    (A => X) = (0.1275, 0.1351);
   endspecify
 endmodule
 
@@ -68,6 +68,6 @@ module grpadff_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.1344, 0.1206);
+    (A => X) = (0.1287, 0.1172);
   endspecify
 endmodule
