@@ -264,6 +264,8 @@ def generate(ly, cell, cdl, damage=""):
     # tracks
     for n, y in track.items():
         C.box("Metal3", 0.3, y - TRACK_W / 2, width - 0.3, y + TRACK_W / 2)
+        if n not in pins:     # inner nets named as in the schematic (extracted netlists keep the names)
+            C.text("Metal3", n, width - 0.6, y)
     used = {n for n, _, _ in stubs}
     for n, xx, yy in stubs:
         C.stub(xx, yy, track[n])
