@@ -6,7 +6,7 @@ from functools import cache
 from grpadff.cmos import row_cell
 from grpadff.template import REPO
 
-FAMILIES = ("tap", "fill", "tie", "inv", "buf")  # cells/<family>/ folders that make up the library
+FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff")  # cells/<family>/ folders that make up the library
 
 
 def _load(rel: str):

@@ -1,0 +1,129 @@
+"""Sequential bench for the D flip-flops with asynchronous reset: capture on the rising CLK edge, hold
+between edges (D moves while CLK is low and while it is high), reset with CLK low and high, reset
+priority over a capturing edge, release. Expected values come from a reference model of the flop, not
+from the stimulus table, so the bench checks Q and Q_N at every sample point.
+
+  PDK_ROOT=... python -m grpadff.seqbench [schematic|pex] [cell]
+"""
+import re
+import sys
+from pathlib import Path
+
+from grpadff import spice
+from grpadff.schematic import library_text
+from grpadff.template import BUILD
+
+PERIOD = 4.0     # ns; CLK rises at 2 + 4k, falls at 4 + 4k
+EDGE = 0.05      # ns, input transition time
+LOAD_FF = 5.0
+END = 36.0
+# (time ns, pin, value) of D and RESET_B changes
+STIMULUS = [
+    (0.0, "RESET_B", 0), (0.0, "D", 1),          # reset with CLK low, then with a capturing edge at 2
+    (5.0, "RESET_B", 1),                          # release while CLK low
+    (8.5, "D", 0),                                # D moves while CLK low: no change before the edge at 10
+    (10.5, "D", 1),                               # D moves while CLK high: Q keeps the value captured at 10
+    (15.0, "RESET_B", 0), (16.5, "RESET_B", 1),   # reset while CLK high, release while CLK low
+    (20.5, "RESET_B", 0), (21.2, "RESET_B", 1), (21.3, "D", 0),  # reset pulse with CLK low
+    (22.5, "D", 1), (28.5, "D", 0), (32.5, "D", 1),
+]
+SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 15.5, 15.9, 17.5, 19.5, 20.9, 21.6, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
+
+
+def clk(t):
+    ph = t % PERIOD
+    return 1 if (t >= 2.0 and 2.0 <= ph + 0.0 < 4.0) else 0
+
+
+def model(t):
+    """Q of the reference flop at time t (ns): rising-edge capture of D, RESET_B low forces Q = 0"""
+    q = 0
+    edges = [2.0 + k * PERIOD for k in range(int(END / PERIOD) + 1)]
+    events = sorted([(e, "edge") for e in edges if e <= t] + [(s[0], "in") for s in STIMULUS if s[0] <= t])
+    for time, kind in events:
+        r, d = level("RESET_B", time), level("D", time)
+        if not r:
+            q = 0
+        elif kind == "edge":
+            q = d
+    return q
+
+
+def level(pin, t):
+    v = None
+    for time, p, val in STIMULUS:
+        if p == pin and time <= t:
+            v = val
+    return v
+
+
+def pwl(pin, vdd):
+    pts = [f"0 {vdd if level(pin, 0) else 0}"]
+    for time, p, val in STIMULUS:
+        if p == pin and time > 0:
+            pts.append(f"{time}n {vdd if not val else 0}")
+            pts.append(f"{time + EDGE}n {vdd if val else 0}")
+    return f"V{pin} {pin} 0 PWL({' '.join(pts)})"
+
+
+def schematic_spice(cell: str) -> str:
+    """the hand-written CDL subcircuit with its M devices as X instances (the kit models are subcircuits)"""
+    text = library_text()
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends[^\n]*$", text, re.M | re.S).group(0)
+    return re.sub(r"^M(\S+)\s+(.*?)W=(\S+)\s+L=(\S+)", r"XM\1 \2w=\3 l=\4", body, flags=re.M) + "\n"
+
+
+def deck(cell, netlist_file, corner, ports):
+    vdd = spice.corner(corner)["vdd"]
+    lines = [f"* {cell} sequential bench at {corner}", spice.header(corner).rstrip(), f".include {netlist_file}",
+             "VDD VDD 0 {vdd}", "VSS VSS 0 0",
+             f"VCLK CLK 0 PULSE(0 {vdd} 2n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
+             pwl("D", vdd), pwl("RESET_B", vdd), f"CQ Q 0 {LOAD_FF}f", f"CQN Q_N 0 {LOAD_FF}f",
+             f"XDUT {' '.join(ports)} {cell}", f".tran 5p {END}n"]
+    for i, t in enumerate(SAMPLES):
+        lines += [f".meas tran q_{i} find v(Q) at={t}n", f".meas tran qn_{i} find v(Q_N) at={t}n"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def check(cell, netlist_file: Path, corner: str, run_dir: Path) -> list:
+    """failures (empty when Q and Q_N follow the reference model at every sample)"""
+    text = Path(netlist_file).read_text()
+    ports = spice.subckt_ports(text, cell)
+    missing = [p for p in ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS") if p not in ports]
+    if missing:
+        return [f"{cell}: netlist lacks port(s) {', '.join(missing)}"]
+    vdd = spice.corner(corner)["vdd"]
+    m = spice.measures(spice.run(deck(cell, Path(netlist_file).resolve(), corner, ports), run_dir, "seq"))
+    fails = []
+    for i, t in enumerate(SAMPLES):
+        want = model(t)
+        for name, w in ((f"q_{i}", want), (f"qn_{i}", 1 - want)):
+            got = m.get(name)
+            if got is None or not (got > 0.9 * vdd if w else got < 0.1 * vdd):
+                fails.append(f"{cell} {corner} t={t} ns: {name.split('_')[0].upper()} = {got} V, model says {w}")
+    return fails
+
+
+def netlist_for(cell, kind, out_dir: Path) -> Path:
+    if kind == "pex":
+        return BUILD / "pex" / f"{cell}.spice"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.sch.spice"
+    path.write_text(schematic_spice(cell))
+    return path
+
+
+def main(kind="pex", cell="grpadff_dfrbp_1"):
+    bad = 0
+    for corner in ("tt", "ss"):
+        run_dir = BUILD / "seq" / kind / corner / cell
+        fails = check(cell, netlist_for(cell, kind, run_dir), corner, run_dir)
+        print(f"[seq] {cell} {kind} {corner}: {'ok' if not fails else 'FAIL'} ({len(SAMPLES)} samples)", flush=True)
+        for f in fails:
+            print("      " + f)
+        bad += bool(fails)
+    return bad
+
+
+if __name__ == "__main__":
+    sys.exit(1 if main(*sys.argv[1:]) else 0)
