@@ -262,10 +262,20 @@ def generate(ly, cell, cdl, damage=""):
     C.via1(width - 0.9, yt_b)
     C.via1(width - 1.8, yt_t)
     # tracks
+    px_of = {}
+    px = 0.8
+    for p in pins:
+        if p in PINS:
+            px_of[p] = px
+            px += 1.2
+    vx = 0.8 + 1.2 * len([p for p in pins if p in PINS])
     for n, y in track.items():
-        C.box("Metal3", 0.3, y - TRACK_W / 2, width - 0.3, y + TRACK_W / 2)
+        # each track spans only its own stubs (short tracks: little coupling between nets)
+        xs_n = [sx for m, sx, _ in stubs if m == n] + ([px_of[n]] if n in px_of else []) + ([vx] if n == "VCC_RX" else [])
+        x0, x1 = min(xs_n) - 0.3, max(xs_n) + 0.3
+        C.box("Metal3", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
         if n not in pins:     # inner nets named as in the schematic (extracted netlists keep the names)
-            C.text("Metal3", n, width - 0.6, y)
+            C.text("Metal3", n, (x0 + x1) / 2, y)
     used = {n for n, _, _ in stubs}
     for n, xx, yy in stubs:
         C.stub(xx, yy, track[n])
