@@ -30,7 +30,7 @@ def generators() -> dict:
     fill = _load("fill/fill.py")
     for n in fill.FILL_SITES:
         gens[f"grpadff_fill_{n}"] = lambda ly, n=n: fill.fill(ly, n)
-    for fam in ("tie", "inv", "buf"):
+    for fam in ("tie", "inv", "buf", "dff"):
         for spec in _load(f"{fam}/cells.py").CELLS:
             gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
     return gens

@@ -24,10 +24,10 @@ STIMULUS = [
     (8.5, "D", 0),                                # D moves while CLK low: no change before the edge at 10
     (10.5, "D", 1),                               # D moves while CLK high: Q keeps the value captured at 10
     (15.0, "RESET_B", 0), (16.5, "RESET_B", 1),   # reset while CLK high, release while CLK low
-    (20.5, "RESET_B", 0), (21.2, "RESET_B", 1), (21.3, "D", 0),  # reset pulse with CLK low
+    (20.5, "RESET_B", 0), (21.5, "RESET_B", 1), (21.6, "D", 0),  # reset pulse with CLK low
     (22.5, "D", 1), (28.5, "D", 0), (32.5, "D", 1),
 ]
-SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 15.5, 15.9, 17.5, 19.5, 20.9, 21.6, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
+SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 15.5, 15.9, 17.5, 19.5, 21.3, 21.9, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
 
 
 def clk(t):
@@ -93,7 +93,10 @@ def check(cell, netlist_file: Path, corner: str, run_dir: Path) -> list:
     if missing:
         return [f"{cell}: netlist lacks port(s) {', '.join(missing)}"]
     vdd = spice.corner(corner)["vdd"]
-    m = spice.measures(spice.run(deck(cell, Path(netlist_file).resolve(), corner, ports), run_dir, "seq"))
+    try:
+        m = spice.measures(spice.run(deck(cell, Path(netlist_file).resolve(), corner, ports), run_dir, "seq"))
+    except RuntimeError as err:  # a netlist that does not simulate (e.g. a floating gate) fails the bench
+        return [f"{cell} {corner}: the simulation failed: {str(err).splitlines()[0]}"]
     fails = []
     for i, t in enumerate(SAMPLES):
         want = model(t)
@@ -104,10 +107,18 @@ def check(cell, netlist_file: Path, corner: str, run_dir: Path) -> list:
     return fails
 
 
-def netlist_for(cell, kind, out_dir: Path) -> Path:
-    if kind == "pex":
-        return BUILD / "pex" / f"{cell}.spice"
+def wells_to_vdd(text: str) -> str:
+    """NWell nodes to VDD, as the taps tie them (Magic names a well at a negative x w_n26_756#, which
+    grpadff.pex's w_[-0-9_]+# pattern misses)"""
+    return re.sub(r"(?<=\s)w_[-0-9n_]+#(?=\s)", "VDD", text)
+
+
+def netlist_for(cell, kind, out_dir: Path, source: Path = None) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
+    if kind == "pex":
+        path = out_dir / f"{cell}.pex.spice"
+        path.write_text(wells_to_vdd(Path(source or BUILD / "pex" / f"{cell}.spice").read_text()))
+        return path
     path = out_dir / f"{cell}.sch.spice"
     path.write_text(schematic_spice(cell))
     return path

@@ -1,0 +1,40 @@
+"""Damaged copies of a fresh flip-flop, made by the tests (the flop counterpart of grpadff.damage)."""
+import klayout.db as kdb
+
+from grpadff import kit
+from grpadff.cmos import RowCell, point_x
+from grpadff.draw import new_layout
+from grpadff.library import _load
+from grpadff.template import BUILD
+
+
+def spec_of(cell):
+    return next(s for s in _load("dff/cells.py").CELLS if s["name"] == cell)
+
+
+def link_box(cell, net, level):
+    """(x0, y0, x1, y1) in um of the Metal1 bar of a link of the cell data"""
+    spec = spec_of(cell)
+    link = next(it for it in spec["links"] if it["net"] == net and it["level"] == level)
+    rc = RowCell(new_layout(), spec)
+    pts = [point_x(spec, rc.x, c, rc.rl) for c in link["columns"]]
+    y = rc.level_y(level)
+    return min(x - e for x, e in pts), y - rc.rl.bar / 2, max(x + e for x, e in pts), y + rc.rl.bar / 2
+
+
+def storage_link_cut(cell, out_dir, net="m1", level=0):
+    """the Metal1 bar that carries the master storage node m1 from its jumper to the gate of the
+    m2 inverter, removed"""
+    ly = kdb.Layout()
+    ly.read(str(BUILD / "gds" / f"{cell}.gds"))
+    c = ly.cell(cell)
+    li = ly.layer(*kit.layer("Metal1"))
+    want = kdb.DBox(*link_box(cell, net, level))
+    hit = [s for s in c.shapes(li).each() if s.dbox == want]
+    if len(hit) != 1:
+        raise SystemExit(f"{cell}: expected one {net} bar at level {level}, found {len(hit)}")
+    c.shapes(li).erase(hit[0])
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.gds"
+    ly.write(str(path))
+    return path
