@@ -82,3 +82,21 @@ def test_damaged_layout_caught_by_lvs(layouts, which):
     gds = layouts[1] if which == "r3" else layouts[2]
     ok, why = physical.lvs("grpadff_drecl", gds)      # top cell keeps its name; run dir follows the file name
     assert not ok and why
+
+
+def test_damaged_r3_contact_layout_caught_by_swing_bench(layouts, tmp_path):
+    """the same damaged layout (R3's only contact removed), extracted with klayout-pex: swing bench fails"""
+    from cells.receiver import pex
+    try:
+        pex.kpex_exe()
+    except SystemExit:
+        pytest.skip("klayout-pex not installed (build/kpex-venv)")
+    spice = pex.extract("grpadff_drecl", layouts[1], tmp_path / "kpex")
+    text = pex.to_cdl_form(spice.read_text(), "grpadff_drecl", nl.cdl_text())
+    converter = nl.cdl_text().split(".ends grpadff_vbb", 1)[1]      # schematic converter as the load
+    good = bench.swing_check("tt", pex.to_cdl_form(
+        pex.extract("grpadff_drecl", layouts[0]["grpadff_drecl"], tmp_path / "kpex_good").read_text(),
+        "grpadff_drecl", nl.cdl_text()) + converter)
+    assert abs(good["swing_err"]) < 0.10, good
+    r = bench.swing_check("tt", text + converter)
+    assert abs(r["swing_err"]) > 0.10 or r["swing"] < 0.5 * r["swing_eq"], r

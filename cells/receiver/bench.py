@@ -113,7 +113,7 @@ def dc_sweep(corner: str, text: str, cell: str, lo: float, hi: float, tag=None) 
 def swing_check(corner: str, text: str, cell: str = "grpadff_drecl") -> dict:
     s = supplies(corner)
     d = dc_sweep(corner, text, cell, s["vcc"] - 1.8, s["vcc"] - 0.3)
-    r = resistor_values(corner, text, cell)
+    r = resistor_values(corner, nl.cdl_text(), cell)     # Eqs. (1)-(3) from the schematic's own resistor values
     res = {}
     for side, i in (("low_in", 0), ("high_in", -1)):
         vbe4 = d["vcs"][i] - d["xd.et"][i]
@@ -153,7 +153,7 @@ def transient(corner: str, text: str, cell: str, vc: float, rate_gbps: float, bi
     deck = deck_head(corner, text) + chain(cell, pwl(bits, vc, amp, ui, 0.25 * ui)) + "Vm vcc_rx vcc_m 0\nVmd vdd vdd_m 0\n"
     deck = deck.replace("VCC VCC_RX 0", "VCC vcc_m 0").replace("VDD VDD 0", "VDD vdd_m 0")
     vce = vce_vectors(text, cell)
-    names = ["vin", "q", "qb", "out", "xc.x", "xc.xb"]
+    names = ["vin", "q", "qb", "out", "xc.x", "xc.xb", "xc.da", "xc.db", "xc.y"]
     pairs = [p for pair in vce.values() for p in pair if p != "0"]
     names += [p for p in dict.fromkeys(pairs) if p not in names]
     tstop = len(bits) * ui

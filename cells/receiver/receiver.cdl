@@ -8,9 +8,9 @@
 *  Q5 output follower on C1 -> Q;  Q6 follower on C3 -> QB (R4 = complementary load of Q3).
 *  QC1/QC3: cascodes (base at A = VCC_RX - R1*I) keeping every Vce below BVCEO with a 1.2-1.4 V-class HBT.
 .subckt grpadff_drecl VIN Q QB VCS VCC_RX VSS
-R1 VCC_RX A VSS rppd w=1u l=1.6u b=0 m=1
-R3 A C1 VSS rppd w=1u l=2u b=0 m=1
-R4 A C3 VSS rppd w=1u l=2u b=0 m=1
+R1 VCC_RX A VSS rppd w=1u l=2.15u b=0 m=1
+R3 A C1 VSS rppd w=1u l=2.65u b=0 m=1
+R4 A C3 VSS rppd w=1u l=2.65u b=0 m=1
 R2 REF VSS VSS rhigh w=0.5u l=11u b=0 m=1
 RE ET VSS VSS rppd w=0.5u l=1.6u b=0 m=1
 Q1 X1 VIN EC VSS npn13G2 we=0.07u le=0.9u Nx=1
@@ -26,9 +26,9 @@ Q6 VCC_RX C3 QB VSS npn13G2 we=0.07u le=0.9u Nx=1
 * grpadff_vbb: the conventional single-ended receiver, same devices, Q2 driven from a fixed divider
 * (RB1/RB2) instead of C1: the reference VBB = V(VBN) - VBE(Q2) does not move with the input.
 .subckt grpadff_vbb VIN Q QB VCS VCC_RX VSS
-R1 VCC_RX A VSS rppd w=1u l=1.6u b=0 m=1
-R3 A C1 VSS rppd w=1u l=2u b=0 m=1
-R4 A C3 VSS rppd w=1u l=2u b=0 m=1
+R1 VCC_RX A VSS rppd w=1u l=2.15u b=0 m=1
+R3 A C1 VSS rppd w=1u l=2.65u b=0 m=1
+R4 A C3 VSS rppd w=1u l=2.65u b=0 m=1
 R2 REF VSS VSS rhigh w=0.5u l=11u b=0 m=1
 RE ET VSS VSS rppd w=0.5u l=1.6u b=0 m=1
 RB1 VCC_RX VBN VSS rppd w=0.5u l=6u b=0 m=1
@@ -50,10 +50,10 @@ Q6 VCC_RX C3 QB VSS npn13G2 we=0.07u le=0.9u Nx=1
 *  INV1 (MN7/MP7) with feedback RF holds X at its trip point (current input, symmetric edges);
 *  the output inverter restores full swing. OUT follows INP.
 .subckt grpadff_ecl2cmos INP INN OUT VDD VSS
-RLP INP P VSS rhigh w=0.5u l=3.4u b=0 m=1
-RBP P VSS VSS rhigh w=0.5u l=6u b=0 m=1
-RLN INN N VSS rhigh w=0.5u l=3.4u b=0 m=1
-RBN N VSS VSS rhigh w=0.5u l=6u b=0 m=1
+RLP INP P VSS rhigh w=0.5u l=1.7u b=0 m=1
+RBP P VSS VSS rhigh w=0.5u l=3u b=0 m=1
+RLN INN N VSS rhigh w=0.5u l=1.7u b=0 m=1
+RBN N VSS VSS rhigh w=0.5u l=3u b=0 m=1
 RT ET VSS VSS rppd w=0.5u l=2u b=0 m=1
 QA DA P ET VSS npn13G2 we=0.07u le=0.9u Nx=1
 QB DB N ET VSS npn13G2 we=0.07u le=0.9u Nx=1
