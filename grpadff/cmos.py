@@ -15,6 +15,7 @@ Extensions for multi-chain cells (flip-flops); cells that do not use them are dr
   diff (n, p, "split")   a column whose NMOS and PMOS sides carry the same net but do not join through
                          the middle band: the NMOS strip stops at its lowest bar, the PMOS at its highest
                          (the two sides meet through a Metal2 jumper)
+  diff (n, p, "bare")    an uncontacted column between two series devices: the gates sit Gat.b apart
   link column tN         a Metal2 track: the bar ends there on a Via1
   jumpers                Metal2 strips on tracks: net, track, levels (low, high), each end on a link's Via1
   compact                placement spaces gates only from through columns (all bars kept off the
@@ -69,6 +70,10 @@ def through_net(diff) -> bool:
         return False
     n, p = diff
     return n == p and n not in RAILS
+
+
+def is_bare(diff) -> bool:
+    return len(diff) > 2 and diff[2] == "bare"
 
 
 def is_break(gate) -> bool:
@@ -141,13 +146,14 @@ def _place(spec, rl, extra):
             xs[f"d{k+1}"] = x = snap(xd + extra.get(f"d{k+1}", 0))
             continue
         contact = gate.get("contact", True)
-        xg = snap(x + rl.pitch)
+        bare = is_bare(spec["diffs"][k])
+        xg = snap(x + (rl.l + rl.poly_space) / 2 if bare else x + rl.pitch)
         while contact and f"d{k}" in mid and xg - gate_m1_reach(spec, k, xg, rl)[0] < x + rl.cnt / 2 + rl.m1_space:
             xg = snap(xg + grid)
             if xg > x + 4 * rl.pitch:
                 raise SystemExit(f"{spec['name']}: gate g{k} cannot clear the Metal1 of d{k}: move its pin to a track further right")
         xs[f"g{k}"] = xg
-        xd = snap(xg + rl.pitch)
+        xd = snap(xg + ((rl.l + rl.poly_space) / 2 if is_bare(spec["diffs"][k + 1]) else rl.pitch))
         if contact and f"d{k+1}" in mid:
             xd = max(xd, snap(xg + gate_m1_reach(spec, k, xg, rl)[1] + rl.m1_space + rl.cnt / 2))
         xs[f"d{k+1}"] = x = snap(xd + extra.get(f"d{k+1}", 0))
@@ -305,6 +311,8 @@ class RowCell:
         return first, snap(first + span)
 
     def draw_diff(self, k, diff):
+        if is_bare(diff):
+            return
         rl, x = self.rl, self.x[f"d{k}"]
         nnet, pnet = diff[:2]
         n_lo, n_hi = self.contact_column(x, self.yn0, self.yn0 + self.diff_height(k, "wn"))

@@ -3,9 +3,10 @@
 Five diffusion chains separated by breaks (column nets as NMOS, PMOS):
   clock   cb | CLK | rails | cb | c
   master  VSS,m1 | RESET_B | y,VDD | D | x,a | cb/c | m1 | c/cb | x2,a2 | m2 | z,VDD | RESET_B | VSS,m1
-  slave   m2 | m1 | rails | m2 | x3,a3 | c/cb | s1 | cb/c | x4,a4 | s2 | y4,VDD | RESET_B | VSS,s1
-  output  Q | s1 | rails | s1 | s2
-  output  rails | s2 | Q_N
+  slave   m2 | m1 | rails | m2 | x3,a3 | c/cb | s1 | cb/c | x4,a4 | Q | y4,VDD | RESET_B | VSS,s1
+  output  Q | s1 | rails | Q | Q_N
+The series nodes x, a (x2 a2, x3 a3, x4 a4) are bare columns: their gates sit Gat.b apart, the gate
+left of one has its poly contact on the left.
 Routing: every node that joins its NMOS and PMOS sides does it on a Metal2 jumper (split columns), so
 the middle band is free for horizontal Metal1 bars on levels -3..3; level -4 holds the NMOS stubs to
 the jumpers, level 4 the PMOS stubs and PMOS-side links. Vertical paths: gate poly and the jumpers.
@@ -13,35 +14,34 @@ the jumpers, level 4 the PMOS stubs and PMOS-side links. Vertical paths: gate po
 
 WN, WP = 0.64, 0.90          # clock, master and slave stages
 WN_OUT, WP_OUT = 0.74, 1.12  # Q and Q_N drivers
-WN_S2, WP_S2 = 0.42, 0.64    # slave storage inverter (s2 = !s1)
 LO, HI = -4, 4               # stub levels
 
 
-def g(net, level, wn=WN, wp=WP):
-    return {"net": net, "wn": wn, "wp": wp, "pad": "right", "level": level}
+def g(net, level, wn=WN, wp=WP, pad="right"):
+    return {"net": net, "wn": wn, "wp": wp, "pad": pad, "level": level}
 
 
-def split(nnet, pnet, nlevel, plevel):
-    return {"net": (nnet, pnet), "wn": WN, "wp": WP, "pad": "right", "level": (nlevel, plevel)}
+def split(nnet, pnet, nlevel, plevel, pad="right"):
+    return {"net": (nnet, pnet), "wn": WN, "wp": WP, "pad": pad, "level": (nlevel, plevel)}
 
 
 BREAK = {"break": True}
-S = "split"
+S, B = "split", "bare"
 
 
 def dfrbp(tracks: dict) -> dict:
     t = tracks
     diffs = [("cb", "cb", S), ("VSS", "VDD"), ("c", "c", S),
-             ("VSS", "m1"), ("y", "VDD"), ("x", "a"), ("m1", "m1", S), ("x2", "a2"), ("z", "VDD"), ("VSS", "m1"),
-             ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3"), ("s1", "s1", S), ("x4", "a4"), ("y4", "VDD"), ("VSS", "s1"),
-             ("Q", "Q", S), ("VSS", "VDD"), ("s2", "s2", S),
-             ("VSS", "VDD"), ("Q_N", "Q_N", S)]
+             ("VSS", "m1"), ("y", "VDD"), ("x", "a", B), ("m1", "m1", S), ("x2", "a2", B), ("z", "VDD"), ("VSS", "m1"),
+             ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
+             ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)]
     gates = [g("CLK", 0), g("cb", -3), BREAK,
-             g("RESET_B", -1), g("D", 0), split("cb", "c", -3, 3), split("c", "cb", -2, 2), g("m2", 1), g("RESET_B", -1), BREAK,
-             g("m1", 0), g("m2", 1), split("c", "cb", -2, 2), split("cb", "c", -3, 3), g("s2", 1), g("RESET_B", -1), BREAK,
-             g("s1", 0, WN_OUT, WP_OUT), g("s1", 0, WN_S2, WP_S2), BREAK,
-             g("s2", 1, WN_OUT, WP_OUT)]
-    jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "Q": "d17", "s2": "d19", "Q_N": "d21"}
+             g("RESET_B", -1), g("D", 0, pad="left"), split("cb", "c", -3, 3), split("c", "cb", -2, 2, pad="left"),
+             g("m2", 1), g("RESET_B", -1), BREAK,
+             g("m1", 0), g("m2", 1, pad="left"), split("c", "cb", -2, 2), split("cb", "c", -3, 3, pad="left"),
+             g("Q", 1), g("RESET_B", -1), BREAK,
+             g("s1", 0, WN_OUT, WP_OUT), g("Q", 1, WN_OUT, WP_OUT)]
+    jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "Q": "d17", "Q_N": "d19"}
     links, jumpers = [], []
     for net, col in jump.items():
         tr = f"t{t[net]}"
@@ -61,8 +61,8 @@ def dfrbp(tracks: dict) -> dict:
         {"net": "RESET_B", "level": -1, "columns": ["g3", "g8", "g15"]},
         {"net": "m1", "level": 0, "columns": [f"t{t['m1']}", "g10"]},
         {"net": "m2", "level": 1, "columns": ["g7", f"t{t['m2']}", "g11"]},
-        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"]},
-        {"net": "s2", "level": 1, "columns": ["g14", f"t{t['s2']}", "g20"]},
+        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17"]},
+        {"net": "Q", "level": 1, "columns": ["g14", f"t{t['Q']}", "g18"]},
     ]
     pins = [
         {"net": "CLK", "column": "g0", "track": t["CLK"], "level": 0},
@@ -75,5 +75,5 @@ def dfrbp(tracks: dict) -> dict:
             "links": links, "jumpers": jumpers, "pins": pins}
 
 
-TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 7, "m2": 11, "s1": 14, "Q": 19, "s2": 21, "Q_N": 22}
+TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 6, "m2": 10, "s1": 13, "Q": 17, "Q_N": 19}
 CELLS = [dfrbp(TRACKS)]
