@@ -261,10 +261,8 @@ def main():
         "",
         "Notes:",
         "",
-        "- Row ends carry a grpadff_tap (tapcell end cap): the logic cells have P+ Activ 0.18 um from a"
-        " cell edge with NWell ending at that edge, so a logic cell alone at a row end fails kit rule"
-        " NW.c (NWell enclosure of P+Activ 0.31 um); seen as 2 NW.c items (inv_1 at the left row end)"
-        " before the end caps were added.",
+        "- Row ends carry a grpadff_tap (tapcell end cap). The cells' NWell now reaches NW.c past the"
+        " cell edge, so a logic cell alone at a row end is clean as well (it was not before).",
         "- Kit LVS, flat mode: the netlist comparison of the top circuit matches, but the strict port"
         " check fails because each net is named after every label on it: a top port net reads"
         " e.g. `A|in[7]` (grpadff cell pin label A plus top pin in[7]). The diagnostic run on a copy"
