@@ -270,3 +270,26 @@ def window(corner: str, text: str, cell: str, rate=None, step=0.025, span=(1.25,
             "levels": levels, "errors": [e for e, _ in res], "vce_max": max(v for _, v in res),
             "window": [best[0] - step / 2, best[-1] + step / 2] if best else None,
             "width_mv": 1000 * (len(best) * step) if best else 0.0, "error_free_levels": ok}
+
+
+def max_rate(corner: str, text: str, cell: str = "grpadff_drecl", rates=(2, 3, 4, 5, 6, 7, 8)) -> dict:
+    """highest rate (Gb/s) with an error-free PRBS7 at the cell's threshold, 0.3 Vpp, full chain"""
+    s = supplies(corner)
+    vth = threshold(corner, text, cell)
+    res, info = {}, {}
+    for r in rates:
+        d = transient(corner, text, cell, vth, r, tag=f"rate_{corner}_{cell}_{r}")
+        lat = latency(d, s["vdd"])
+        res[r] = errors(d, s["vdd"], float(np.nanmean(lat)))
+        if r == nl.design()["rate_gbps"]:
+            icc, idd = float(-d["i(vm)"].mean()), float(-d["i(vmd)"].mean())
+            info = {"icc_ma": icc * 1e3, "idd_ma": idd * 1e3, "power_mw": (icc * s["vcc"] + idd * s["vdd"]) * 1e3,
+                    "delay_rise_ps": lat[0] * 1e12, "delay_fall_ps": lat[1] * 1e12, "rate_gbps": r,
+                    "vce_max": max(float(v.max()) for v in d["vce"].values())}
+    ok = [r for r in rates if res[r] == 0]
+    best = 0
+    for r in rates:          # highest rate below the first failing one
+        if res[r] != 0:
+            break
+        best = r
+    return {"corner": corner, "cell": cell, "errors": res, "max_rate_gbps": best, "any_ok": ok, "threshold": vth, **info}

@@ -53,12 +53,24 @@ def do_bench(which: str, window_step: float = 0.025) -> dict:
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m cells.receiver.flow")
-    ap.add_argument("step", choices=["bench", "layout", "drc", "lvs", "pex", "lef"])
+    ap.add_argument("step", choices=["bench", "rate", "layout", "drc", "lvs", "pex", "lef", "report"])
     ap.add_argument("--netlist", default="schematic", choices=["schematic", "pex"])
     ap.add_argument("--step-mv", type=float, default=25.0)
     a = ap.parse_args(argv)
     if a.step == "bench":
         do_bench(a.netlist, a.step_mv / 1000)
+        return 0
+    if a.step == "rate":
+        text = netlist_text(a.netlist)
+        out = {c: {cell: bench.max_rate(c, text, cell) for cell in ("grpadff_drecl", "grpadff_vbb")} for c in CORNERS}
+        for c, v in out.items():
+            for cell, r in v.items():
+                print(f"[rate] {a.netlist} {c} {cell}: max error-free {r['max_rate_gbps']} Gb/s  errors {r['errors']}")
+        (BUILD / "receiver" / f"rate_{a.netlist}.json").write_text(json.dumps(out, indent=1))
+        return 0
+    if a.step == "report":
+        from cells.receiver import report
+        report.main()
         return 0
     from cells.receiver import physical
     return physical.main(a.step)

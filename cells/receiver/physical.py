@@ -54,6 +54,14 @@ def lvs(cell: str, gds: Path = None, cdl: Path = None) -> tuple:
     return verdict(dbs[0])
 
 
+def record(step: str, cell: str, value):
+    import json
+    path = BUILD / "receiver" / "physical.json"
+    data = json.loads(path.read_text()) if path.exists() else {}
+    data.setdefault(step, {})[cell] = value
+    path.write_text(json.dumps(data, indent=1))
+
+
 def main(step: str, cells=CELLS) -> int:
     bad = 0
     if step == "layout":
@@ -62,11 +70,13 @@ def main(step: str, cells=CELLS) -> int:
         for c in cells:
             v = drc(c)
             print(f"[drc] {c}: {sum(v.values())} violations {dict(v)}")
+            record("drc", c, dict(v))
             bad += sum(v.values())
     elif step == "lvs":
         for c in cells:
             ok, why = lvs(c)
             print(f"[lvs] {c}: {'match' if ok else 'MISMATCH'}\n{why}")
+            record("lvs", c, "match" if ok else why)
             bad += not ok
     elif step == "pex":
         from cells.receiver import pex

@@ -64,8 +64,8 @@ MP4 Y DB VDD VDD sg13_lv_pmos W=4u L=0.13u
 MN5 Y Y VSS VSS sg13_lv_nmos W=2u L=0.13u
 MN6 X Y VSS VSS sg13_lv_nmos W=2u L=0.13u
 RF XB X VSS rhigh w=0.5u l=3.6u b=0 m=1
-MN7 XB X VSS VSS sg13_lv_nmos W=2u L=0.13u
-MP7 XB X VDD VDD sg13_lv_pmos W=3u L=0.13u
-MN8 OUT XB VSS VSS sg13_lv_nmos W=1.5u L=0.13u
-MP8 OUT XB VDD VDD sg13_lv_pmos W=2.25u L=0.13u
+MN7 XB X VSS VSS sg13_lv_nmos W=4u L=0.13u
+MP7 XB X VDD VDD sg13_lv_pmos W=6u L=0.13u
+MN8 OUT XB VSS VSS sg13_lv_nmos W=3u L=0.13u
+MP8 OUT XB VDD VDD sg13_lv_pmos W=4.5u L=0.13u
 .ends grpadff_ecl2cmos
