@@ -12,8 +12,8 @@ the middle band is free for horizontal Metal1 bars on levels -3..3; level -4 hol
 the jumpers, level 4 the PMOS stubs and PMOS-side links. Vertical paths: gate poly and the jumpers.
 """
 
-WN, WP = 0.64, 0.90          # clock, master and slave stages
-WN_OUT, WP_OUT = 0.74, 1.12  # Q and Q_N drivers
+WN, WP = 0.64, 0.90          # master stages, slave feedback
+WN_OUT, WP_OUT = 0.74, 1.12  # clock inverters, slave forward stage (clock to Q path), Q and Q_N drivers
 LO, HI = -4, 4               # stub levels
 
 
@@ -21,8 +21,8 @@ def g(net, level, wn=WN, wp=WP, pad="right"):
     return {"net": net, "wn": wn, "wp": wp, "pad": pad, "level": level}
 
 
-def split(nnet, pnet, nlevel, plevel, pad="right"):
-    return {"net": (nnet, pnet), "wn": WN, "wp": WP, "pad": pad, "level": (nlevel, plevel)}
+def split(nnet, pnet, nlevel, plevel, pad="right", wn=WN, wp=WP):
+    return {"net": (nnet, pnet), "wn": wn, "wp": wp, "pad": pad, "level": (nlevel, plevel)}
 
 
 BREAK = {"break": True}
@@ -35,10 +35,10 @@ def dfrbp(tracks: dict) -> dict:
              ("VSS", "m1"), ("y", "VDD"), ("x", "a", B), ("m1", "m1", S), ("x2", "a2", B), ("z", "VDD"), ("VSS", "m1"),
              ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
              ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)]
-    gates = [g("CLK", 0), g("cb", -3), BREAK,
+    gates = [g("CLK", 0, WN_OUT, WP_OUT), g("cb", -3, WN_OUT, WP_OUT), BREAK,
              g("RESET_B", -1), g("D", 0, pad="left"), split("cb", "c", -3, 3), split("c", "cb", -2, 2, pad="left"),
              g("m2", 1), g("RESET_B", -1), BREAK,
-             g("m1", 0), g("m2", 1, pad="left"), split("c", "cb", -2, 2), split("cb", "c", -3, 3, pad="left"),
+             g("m1", 0), g("m2", 1, WN_OUT, WP_OUT, pad="left"), split("c", "cb", -2, 2, wn=WN_OUT, wp=WP_OUT), split("cb", "c", -3, 3, pad="left"),
              g("Q", 1), g("RESET_B", -1), BREAK,
              g("s1", 0, WN_OUT, WP_OUT), g("Q", 1, WN_OUT, WP_OUT)]
     jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "Q": "d17", "Q_N": "d19"}

@@ -9,10 +9,10 @@
 * Device order follows the layout columns (chains separated by diffusion breaks).
 .subckt grpadff_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
 * clock inverters
-MN0 cb CLK VSS VSS sg13_lv_nmos W=0.64u L=0.13u
-MP0 cb CLK VDD VDD sg13_lv_pmos W=0.90u L=0.13u
-MN1 c cb VSS VSS sg13_lv_nmos W=0.64u L=0.13u
-MP1 c cb VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN0 cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP0 cb CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MN1 c cb VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP1 c cb VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 * master input stage: clocked NAND(D, RESET_B) -> m1 while CLK low
 MN3 VSS RESET_B y VSS sg13_lv_nmos W=0.64u L=0.13u
 MP3 m1 RESET_B VDD VDD sg13_lv_pmos W=0.90u L=0.13u
@@ -31,10 +31,10 @@ MP8 VDD RESET_B m1 VDD sg13_lv_pmos W=0.90u L=0.13u
 MN10 m2 m1 VSS VSS sg13_lv_nmos W=0.64u L=0.13u
 MP10 m2 m1 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 * slave forward: s1 = !m2 while CLK high
-MN11 VSS m2 x3 VSS sg13_lv_nmos W=0.64u L=0.13u
-MP11 VDD m2 a3 VDD sg13_lv_pmos W=0.90u L=0.13u
-MN12 x3 c s1 VSS sg13_lv_nmos W=0.64u L=0.13u
-MP12 a3 cb s1 VDD sg13_lv_pmos W=0.90u L=0.13u
+MN11 VSS m2 x3 VSS sg13_lv_nmos W=0.74u L=0.13u
+MP11 VDD m2 a3 VDD sg13_lv_pmos W=1.12u L=0.13u
+MN12 x3 c s1 VSS sg13_lv_nmos W=0.74u L=0.13u
+MP12 a3 cb s1 VDD sg13_lv_pmos W=1.12u L=0.13u
 * slave feedback: clocked NAND(Q, RESET_B) -> s1 while CLK low
 MN13 s1 cb x4 VSS sg13_lv_nmos W=0.64u L=0.13u
 MP13 s1 c a4 VDD sg13_lv_pmos W=0.90u L=0.13u
