@@ -8,7 +8,8 @@ Five diffusion chains separated by breaks (column nets as NMOS, PMOS):
 The series nodes x, a (x2 a2, x3 a3, x4 a4) are bare columns: their gates sit Gat.b apart, the gate
 left of one has its poly contact on the left.
 Routing: every node that joins its NMOS and PMOS sides does it on a Metal2 jumper (split columns), so
-the middle band is free for horizontal Metal1 bars on levels -3..3; level -4 holds the NMOS stubs to
+the middle band is free for horizontal Metal1 bars on levels -3..3 (the clock phases never on
+neighbouring levels: cb -3 and 1, c -1 and 3, RESET_B -2, data 0 and 2); level -4 holds the NMOS stubs to
 the jumpers, level 4 the PMOS stubs and PMOS-side links. Vertical paths: gate poly and the jumpers.
 """
 
@@ -36,11 +37,12 @@ def dfrbp(tracks: dict) -> dict:
              ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
              ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)]
     gates = [g("CLK", 0, WN_OUT, WP_OUT), g("cb", -3, WN_OUT, WP_OUT), BREAK,
-             g("RESET_B", -1), g("D", 0, pad="left"), split("cb", "c", -3, 3), split("c", "cb", -2, 2, pad="left"),
-             g("m2", 1), g("RESET_B", -1), BREAK,
-             g("m1", 0), g("m2", 1, WN_OUT, WP_OUT, pad="left"), split("c", "cb", -2, 2, wn=WN_OUT, wp=WP_OUT), split("cb", "c", -3, 3, pad="left"),
-             g("Q", 1), g("RESET_B", -1), BREAK,
-             g("s1", 0, WN_OUT, WP_OUT), g("Q", 1, WN_OUT, WP_OUT)]
+             g("RESET_B", -2), g("D", 0, pad="left"), split("cb", "c", -3, 3), split("c", "cb", -1, 1, pad="left"),
+             g("m2", 2), g("RESET_B", -2), BREAK,
+             g("m1", 0), g("m2", 2, WN_OUT, WP_OUT, pad="left"), split("c", "cb", -1, 1, wn=WN_OUT, wp=WP_OUT),
+             split("cb", "c", -3, 3, pad="left"),
+             g("Q", 2), g("RESET_B", -2), BREAK,
+             g("s1", 0, WN_OUT, WP_OUT), g("Q", 2, WN_OUT, WP_OUT)]
     jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "Q": "d17", "Q_N": "d19"}
     links, jumpers = [], []
     for net, col in jump.items():
@@ -55,19 +57,19 @@ def dfrbp(tracks: dict) -> dict:
         jumpers.append({"net": net, "track": t[net], "levels": (LO, HI)})
     links += [
         {"net": "cb", "level": -3, "columns": [f"t{t['cb']}", "g1", "g5n", "g13n"]},
-        {"net": "cb", "level": 2, "columns": [f"t{t['cb']}", "g6p", "g12p"]},
-        {"net": "c", "level": -2, "columns": [f"t{t['c']}", "g6n", "g12n"]},
+        {"net": "cb", "level": 1, "columns": [f"t{t['cb']}", "g6p", "g12p"]},
+        {"net": "c", "level": -1, "columns": [f"t{t['c']}", "g6n", "g12n"]},
         {"net": "c", "level": 3, "columns": [f"t{t['c']}", "g5p", "g13p"]},
-        {"net": "RESET_B", "level": -1, "columns": ["g3", "g8", "g15"]},
+        {"net": "RESET_B", "level": -2, "columns": ["g3", "g8", "g15"]},
         {"net": "m1", "level": 0, "columns": [f"t{t['m1']}", "g10"]},
-        {"net": "m2", "level": 1, "columns": ["g7", f"t{t['m2']}", "g11"]},
+        {"net": "m2", "level": 2, "columns": ["g7", f"t{t['m2']}", "g11"]},
         {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17"]},
-        {"net": "Q", "level": 1, "columns": ["g14", f"t{t['Q']}", "g18"]},
+        {"net": "Q", "level": 2, "columns": ["g14", f"t{t['Q']}", "g18"]},
     ]
     pins = [
         {"net": "CLK", "column": "g0", "track": t["CLK"], "level": 0},
         {"net": "D", "column": "g4", "track": t["D"], "level": 0},
-        {"net": "RESET_B", "column": "g3", "track": t["RESET_B"], "level": -1},
+        {"net": "RESET_B", "column": "g3", "track": t["RESET_B"], "level": -2},
         {"net": "Q", "column": None, "track": t["Q"], "level": 0},
         {"net": "Q_N", "column": None, "track": t["Q_N"], "level": 0},
     ]
