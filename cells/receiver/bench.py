@@ -157,7 +157,13 @@ def transient(corner: str, text: str, cell: str, vc: float, rate_gbps: float, bi
     pairs = [p for pair in vce.values() for p in pair if p != "0"]
     names += [p for p in dict.fromkeys(pairs) if p not in names]
     tstop = len(bits) * ui
-    d = run_vectors(deck, f"tran 1p {tstop * 1e12:.1f}p 0 2p", names + ["i(vm)", "i(vmd)"], tag or f"tr_{corner}_{cell}")
+    try:
+        d = run_vectors(deck, f"tran 1p {tstop * 1e12:.1f}p 0 2p", names + ["i(vm)", "i(vmd)"], tag or f"tr_{corner}_{cell}")
+    except RuntimeError:
+        # the HBT self-heating model occasionally stops on a PWL corner ("timestep too small"): rerun once
+        # with the same pattern and edges 1 ps longer (breakpoints moved), smaller maximum step
+        deck = deck.replace(pwl(bits, vc, amp, ui, 0.25 * ui), pwl(bits, vc, amp, ui, 0.25 * ui + 1e-12))
+        d = run_vectors(deck, f"tran 0.5p {tstop * 1e12:.1f}p 0 1p", names + ["i(vm)", "i(vmd)"], tag or f"tr_{corner}_{cell}")
     get = lambda n: d[n] if n != "0" else 0 * d["x"]
     d["vce"] = {q: get(c) - get(e) for q, (c, e) in vce.items()}
     d["bits"], d["ui"] = bits, ui
@@ -272,7 +278,7 @@ def window(corner: str, text: str, cell: str, rate=None, step=0.025, span=(1.25,
             "width_mv": 1000 * (len(best) * step) if best else 0.0, "error_free_levels": ok}
 
 
-def max_rate(corner: str, text: str, cell: str = "grpadff_drecl", rates=(2, 3, 4, 5, 6, 7, 8)) -> dict:
+def max_rate(corner: str, text: str, cell: str = "grpadff_drecl", rates=(2, 3, 4, 5, 6)) -> dict:
     """highest rate (Gb/s) with an error-free PRBS7 at the cell's threshold, 0.3 Vpp, full chain"""
     s = supplies(corner)
     vth = threshold(corner, text, cell)

@@ -3,7 +3,7 @@
 same benches run on schematic and extracted netlists.
 
 klayout-pex needs Python 3.12: $KPEX or build/kpex-venv/bin/kpex
-  /root/.pyenv/versions/3.12.1/bin/python -m venv build/kpex-venv   (any Python 3.12)
+  python3.12 -m venv build/kpex-venv
   build/kpex-venv/bin/pip install klayout-pex
 """
 import os
