@@ -138,3 +138,13 @@ def main(kind="pex", cell="grpadff_dfrbp_1"):
 
 if __name__ == "__main__":
     sys.exit(1 if main(*sys.argv[1:]) else 0)
+
+
+SEQUENTIAL = ("grpadff_dfrbp_1",)  # cells this bench checks in place of the truth-table bench
+
+
+def check_extracted(cell, corner, pex_dir=None) -> list:
+    """the functional.check counterpart for a flop: build/pex (or pex_dir) netlist, one corner"""
+    pex_dir = pex_dir or BUILD / "pex"
+    run_dir = BUILD / "func" / corner / cell
+    return check(cell, netlist_for(cell, "pex", run_dir, source=Path(pex_dir) / f"{cell}.spice"), corner, run_dir)

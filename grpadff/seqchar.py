@@ -2,7 +2,8 @@
 clock slew and load, setup and hold of D by bisection, for a grpadff flop (extracted netlist) and for
 the kit's sg13g2_dfrbp_1 (its schematic SPICE netlist) on the same bench.
 
-  python -m grpadff.seqchar            # both flops at every corner, printed as a table
+  python -m grpadff.seqchar [pex|schematic]   # both flops at every corner, printed as a table
+(pex: the grpadff flop from build/pex; schematic: from its hand-written CDL, as the kit's is simulated)
 Setup/hold criterion: the edge still captures the new D value and clk->Q stays within PUSHOUT of its
 value with D settled long before (and after) the edge.
 """
@@ -71,7 +72,7 @@ def bisect(ok, lo, hi):
 def measure(cell, netlist, corner):
     netlist = Path(netlist).resolve()
     ports = spice.subckt_ports(netlist.read_text(), cell)
-    run_dir = BUILD / "seqchar" / corner / cell
+    run_dir = BUILD / "seqchar" / corner / cell / netlist.stem
     res = {}
     for v, edge in ((1, "rise"), (0, "fall")):
         nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}")
@@ -92,18 +93,19 @@ def measure(cell, netlist, corner):
     return res
 
 
-def flops():
+def flops(kind="pex"):
     kit_net = kit.kit_file("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return {"grpadff_dfrbp_1": lambda c: netlist_for("grpadff_dfrbp_1", "pex", BUILD / "seqchar" / c / "nets"),
+    return {"grpadff_dfrbp_1": lambda c: netlist_for("grpadff_dfrbp_1", kind, BUILD / "seqchar" / c / f"nets_{kind}"),
             "sg13g2_dfrbp_1": lambda c: kit_net}
 
 
-def main():
-    jobs = [(cell, c) for cell in flops() for c in value("corners")]
+def main(kind="pex"):
+    nets = flops(kind)
+    jobs = [(cell, c) for cell in nets for c in value("corners")]
     with ThreadPoolExecutor(4) as pool:
-        results = list(pool.map(lambda j: measure(j[0], flops()[j[0]](j[1]), j[1]), jobs))
+        results = list(pool.map(lambda j: measure(j[0], nets[j[0]](j[1]), j[1]), jobs))
     keys = ["clk_q_rise", "clk_q_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall"]
-    print(f"clock slew {SLEW_NS * 1000:.1f} ps, load {LOAD_PF * 1000:.0f} fF, times in ps")
+    print(f"grpadff_dfrbp_1 from its {kind} netlist; clock slew {SLEW_NS * 1000:.1f} ps, load {LOAD_PF * 1000:.0f} fF, times in ps")
     print(f"{'cell':18s} {'corner':6s} " + " ".join(f"{k:>10s}" for k in keys))
     for (cell, c), r in zip(jobs, results):
         print(f"{cell:18s} {c:6s} " + " ".join(f"{r[k] * 1000:10.1f}" for k in keys), flush=True)
@@ -111,5 +113,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
     sys.exit(0)
