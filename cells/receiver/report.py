@@ -43,7 +43,7 @@ def main():
          "- grpadff_ecl2cmos: current-mode converter (input dividers, NPN pair, PMOS mirrors, NMOS mirror, "
          "resistive-feedback first inverter holding X at its trip point, output inverter). OUT follows INP.",
          f"- Tail bias (bench, not in the cells): VCS from a diode-connected npn13G2 + RE replica fed through "
-         f"{d['bias_ref_res'] / 1e3:.1f} kohm from VCC_RX; its current is counted in ICC.", ""]
+         f"{float(d['bias_ref_res']) / 1e3:.1f} kohm from VCC_RX; its current is counted in ICC.", ""]
     L += ["## Physical checks", "", "| cell | size (um) | kit DRC --no_density | kit LVS (lvsdb verdict) |", "|---|---|---|---|"]
     lef = (REPO / "lib" / "grpadff_receiver.lef").read_text() if (REPO / "lib" / "grpadff_receiver.lef").exists() else ""
     import re
@@ -92,7 +92,8 @@ def main():
             for key, name in (("icc_ma", "ICC incl. bias (mA)"), ("idd_ma", "IDD converter (mA)"), ("power_mw", "power receiver + converter (mW)"),
                               ("delay_rise_ps", "VIN to OUT delay, rising (ps)"), ("delay_fall_ps", "VIN to OUT delay, falling (ps)"),
                               ("max_rate_gbps", "max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1)")):
-                L.append(f"| drecl {name} [`{rcmd}`] | " + " | ".join(f(rt[c]['grpadff_drecl'].get(key)) for c in ("tt", "ss")) + " |")
+                nd = 3 if key.endswith("_ma") else 2 if key.endswith("_mw") else 0 if key.endswith("_ps") else 1
+                L.append(f"| drecl {name} [`{rcmd}`] | " + " | ".join(f(rt[c]['grpadff_drecl'].get(key), nd) for c in ("tt", "ss")) + " |")
             L.append(f"| vbb max error-free rate (Gb/s) [`{rcmd}`] | " + " | ".join(f(rt[c]['grpadff_vbb'].get('max_rate_gbps')) for c in ("tt", "ss")) + " |")
         L.append("")
         L += [f"Window sweep detail ({which}): centre level (V) : errors out of the PRBS7 bits", ""]
@@ -114,6 +115,17 @@ def main():
           "- Damaged copies (tests/test_receiver.py): R3's only connection to C1 removed (via omitted in the layout; net "
           "opened in a schematic copy) is caught by the swing bench (schematic copy and klayout-pex extraction of the damaged "
           "layout) and by LVS; Q3's base wired to VCS (a fixed level) instead of REF is caught by LVS.", ""]
+    L += ["## Not met / open", "",
+          "- Target >= 5 Gb/s error-free after extraction at ss: not met. The schematic chain is error-free to 5 Gb/s at ss "
+          "(6 at tt); after klayout-pex it is 3 Gb/s at ss (4 at tt). The loss is in the converter (wiring capacitance on "
+          "X, XB, DA/DB, OUT of a one-row, 78 um wide placement); a compact converter placement is the next step.",
+          "- Converter rise/fall mismatch at ss is above the 5 % aim (see tables); at tt it is below.",
+          "- The drecl window is only about 1.1-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the "
+          "dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb "
+          "reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.",
+          "- Schematics are hand-written CDL (cells/receiver/receiver.cdl); no xschem drawings yet.",
+          "- The cells are taller than one 7.56 um row (about 35-42 um); widths fit the pad slice for the receivers "
+          f"(pad slice {kit.pad_slice_width():.0f} um).", ""]
     OUT.parent.mkdir(exist_ok=True)
     OUT.write_text("\n".join(L) + "\n")
     print(f"[report] -> {OUT.relative_to(REPO)}")
