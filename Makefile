@@ -8,11 +8,20 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-.PHONY: library setup cells drc lvs pex func char views refs report flow test clean
+KPEX := build/kpex-venv/bin/kpex
 
-library: setup refs cells drc lvs pex func char views report
+.PHONY: library setup cells drc lvs pex func char views refs report receiver flow test clean
 
-setup: $(STAMP)
+library: setup refs cells drc lvs pex func char views report receiver
+
+setup: $(STAMP) $(KPEX)
+
+# klayout-pex (bipolar cells: Magic drops npn13G2 Nx) needs Python 3.12: its own venv
+$(KPEX):
+	@echo "[setup] klayout-pex venv (Python 3.12) in build/kpex-venv"
+	@mkdir -p build
+	@PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '^3\.12' | head -n 1) python3.12 -m venv build/kpex-venv
+	@build/kpex-venv/bin/pip install -q klayout-pex
 $(STAMP): requirements.txt
 	@echo "[setup] venv with the Python packages the project imports"
 	@test -x $(PY) || python3.11 -m venv $(VENV) || python3 -m venv $(VENV)
@@ -50,6 +59,10 @@ refs:
 	   echo "| file | title |"; echo "|---|---|"; \
 	   for f in docs/references/*.txt; do echo "| $$(basename $$f) | $$(grep -m1 -v '^[[:space:]]*$$' $$f | sed 's/^ *# *//') |"; done ) > docs/references/INDEX.md
 	@echo "[refs] docs/references (copied from ../shared/seeds)"
+
+RX_STEPS := layout drc lvs pex lef bench "bench --netlist pex" "rate --netlist pex" report
+receiver: setup
+	@for s in $(RX_STEPS); do echo "[receiver] $$s"; PYTHONPATH=. $(PY) -m cells.receiver.flow $$s || exit 1; done
 
 flow: cells
 	@$(MAKE) -C flow flow

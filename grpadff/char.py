@@ -10,7 +10,7 @@ from functools import cache
 
 from grpadff import kit, spice
 from grpadff.library import generators
-from grpadff.logic import evaluate, function, pins, truth_table, unate
+from grpadff.logic import evaluate, function, pins, sequential, truth_table, unate
 from grpadff.template import BUILD, value
 
 KIT_LIB = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
@@ -145,7 +145,11 @@ def out_path(cell, corner):
 
 def char_one(args):
     cell, corner = args
-    res = characterize(cell, corner)
+    if sequential(cell):
+        from grpadff.flopchar import characterize_flop
+        res = characterize_flop(cell, corner, BUILD / "pex" / f"{cell}.spice")
+    else:
+        res = characterize(cell, corner)
     path = out_path(cell, corner)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(res, indent=1))

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import spice
 from grpadff.library import generators
-from grpadff.logic import function, pins, truth_table
+from grpadff.logic import function, pins, sequential, truth_table
 from grpadff.template import BUILD, value
 
 STEP_NS = 2.0
@@ -54,6 +54,9 @@ def check(cell, corner, pex_dir=None):
     missing = [p for p in pins(cell)[0] + pins(cell)[1] + ["VDD", "VSS"] if p not in ports]
     if missing:
         return [f"{cell}: extracted netlist lacks port(s) {', '.join(missing)} (open or short)"]
+    if sequential(cell):
+        from grpadff import seqbench
+        return seqbench.check_extracted(cell, corner, pex_dir)
     run_dir = BUILD / "func" / corner / cell
     vdd = spice.corner(corner)["vdd"]
     fails = []

@@ -13,12 +13,26 @@ FUNCTIONS = {
 }
 SUPPLIES = ("VDD", "VSS")
 
+# family prefix -> flip-flop: Liberty ff group (state IQ/IQN) and the outputs it drives
+SEQUENTIAL = {
+    "grpadff_dfrbp_": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B",
+                       "outputs": {"Q": "IQ", "Q_N": "IQN"}},
+}
 
-def function(cell: str) -> dict:
-    for prefix, f in FUNCTIONS.items():
+
+def sequential(cell: str) -> dict:
+    for prefix, f in SEQUENTIAL.items():
         if cell.startswith(prefix):
             return f
     return {}
+
+
+def function(cell: str) -> dict:
+    """output -> Liberty function (a flop's outputs follow its state IQ / IQN)"""
+    for prefix, f in FUNCTIONS.items():
+        if cell.startswith(prefix):
+            return f
+    return dict(sequential(cell).get("outputs", {}))
 
 
 def pins(cell: str) -> tuple:

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from grpadff import kit
@@ -25,8 +26,13 @@ def header(corner_name: str) -> str:
 
 def prepare(run_dir: Path):
     run_dir.mkdir(parents=True, exist_ok=True)
-    init = kit.kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (run_dir / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    init = kit.kit_file("libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
+    target = run_dir / ".spiceinit"
+    if target.exists() and target.read_text() == init:
+        return
+    tmp = run_dir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(init)
+    tmp.replace(target)  # atomic: parallel runs in one folder never read half a file
 
 
 def run(deck: str, run_dir: Path, name: str) -> str:

@@ -9,7 +9,7 @@ import klayout.db as kdb
 from grpadff import kit
 from grpadff.char import kit_axes, out_path
 from grpadff.library import generators
-from grpadff.logic import function, pins
+from grpadff.logic import function, pins, sequential
 from grpadff.schematic import CDL, library_text
 from grpadff.template import BUILD, REPO, site, table, value
 
@@ -52,7 +52,9 @@ def liberty_cells(corner):
     for name in generators():
         w, h = cell_size(name)
         ins, outs = pins(name)
-        entry = {"name": name, "area": fmt(w * h), "physical": physical_only(name), "inputs": [], "outputs": []}
+        ff = sequential(name)
+        entry = {"name": name, "area": fmt(w * h), "physical": physical_only(name), "inputs": [], "outputs": [],
+                 "ff": ff or None}
         if physical_only(name):
             entry.update(leakage=[], leakage_avg=0)
             cells.append(entry)
@@ -62,12 +64,15 @@ def liberty_cells(corner):
         entry["leakage_avg"] = fmt(sum(v for _, v in res["leakage"]) / len(res["leakage"]))
         for p in ins:
             c = res["pins"][p]
+            cons = [{"related": res["clock"], "type": t, "rise": fmt(v[0]), "fall": fmt(v[1])}
+                    for t, v in res.get("constraints", {}).get(p, {}).items()]
             entry["inputs"].append({"name": p, "cap": fmt((c["rise_capacitance"] + c["fall_capacitance"]) / 2),
-                                    "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"])})
+                                    "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"]),
+                                    "clock": p == res.get("clock"), "constraints": cons})
         for o in outs:
             arcs = []
             for a in (a for a in res["arcs"] if a["to"] == o):
-                arcs.append({"from": a["from"], "sense": a["sense"],
+                arcs.append({"from": a["from"], "sense": a["sense"], "type": a.get("type", "combinational"),
                              "cell_rise": table_text(a["rise_delay"]), "rise_transition": table_text(a["rise_slew"]),
                              "cell_fall": table_text(a["fall_delay"]), "fall_transition": table_text(a["fall_slew"]),
                              "rise_power": table_text(a["rise_energy"]), "fall_power": table_text(a["fall_energy"])})
@@ -168,6 +173,10 @@ def verilog_text():
         ports = outs + ins
         out.append(f"module {cell} ({', '.join(ports)});")
         out += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins]
+        ff = sequential(cell)
+        if ff:
+            out += verilog_flop(cell, ff, outs, si, li, tt)
+            continue
         for o in outs:
             expr = function(cell)[o].replace("!", "~")
             expr = {"1": "1'b1", "0": "1'b0"}.get(expr, expr)
@@ -178,6 +187,25 @@ def verilog_text():
             out.append(f"    ({a['from']} => {a['to']}) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
         out += ["  endspecify", "endmodule", ""]
     return "\n".join(out)
+
+
+def verilog_flop(cell, ff, outs, si, li, corner):
+    """behavioural flop with the Liberty's clk->Q delays and its setup/hold as timing checks"""
+    res = json.loads(out_path(cell, corner).read_text())
+    clk, d, clr = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
+    q, qn = outs
+    lines = ["  reg iq;", "  reg notifier;", f"  always @(posedge {clk} or negedge {clr})",
+             f"    if (!{clr}) iq <= 1'b0;", f"    else iq <= {d};", f"  assign {q} = iq;", f"  assign {qn} = ~iq;",
+             "  specify"]
+    for a in res["arcs"]:
+        pol = "+" if a["to"] == q else "-"
+        lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
+    cons = res.get("constraints", {}).get(d, {})
+    if cons:
+        setup = max(cons["setup_rising"])
+        hold = max(cons["hold_rising"])
+        lines.append(f"    $setuphold(posedge {clk}, {d}, {setup:.4f}, {hold:.4f}, notifier);")
+    return lines + ["  endspecify", "endmodule", ""]
 
 
 def targets():

@@ -71,3 +71,23 @@ module grpadff_buf_4 (X, A);
     (A => X) = (0.1287, 0.1172);
   endspecify
 endmodule
+
+module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= D;
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3309, 0.2804);
+    (posedge CLK => (Q_N -: D)) = (0.4127, 0.4686);
+    $setuphold(posedge CLK, D, 0.1516, -0.0488, notifier);
+  endspecify
+endmodule
