@@ -18,14 +18,14 @@ def timeline(ramp):
     return t1, t2, t2 + SETTLE_NS
 
 
-def deck(cell, netlist, corner, slew, loads):
+def deck(cell, netlist, corner, slew, loads, model=None):
     c = spice.corner(corner)
     vdd = c["vdd"]
     th = kit_axes(corner)["thresholds"]
     lo, hi = th["slew_lower_threshold_pct_rise"] / 100, th["slew_upper_threshold_pct_rise"] / 100
     ramp = slew / (hi - lo)
     t1, t2, tend = timeline(ramp)
-    ff = sequential(cell)
+    ff = sequential(model or cell)
     clk, d = ff["clocked_on"], ff["next_state"]
     rst = ff["clear"].lstrip("!")
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
@@ -55,8 +55,8 @@ def deck(cell, netlist, corner, slew, loads):
             f"cq Q 0 1f\ncqn Q_N 0 1f\nXDUT {port_line} {cell}\n.control\n{loop}\nquit\n.endc\n.end\n"), vals
 
 
-def run_slew(cell, netlist, corner, slew, loads, tag):
-    text, names = deck(cell, netlist, corner, slew, loads)
+def run_slew(cell, netlist, corner, slew, loads, tag, model=None):
+    text, names = deck(cell, netlist, corner, slew, loads, model)
     out = spice.run(text, BUILD / "char" / corner / "runs" / tag / cell, f"clk_{slew}")
     rows = []
     for line in out.splitlines():
@@ -68,10 +68,10 @@ def run_slew(cell, netlist, corner, slew, loads, tag):
     return rows
 
 
-def leakage_in_reset(cell, netlist, corner, tag):
+def leakage_in_reset(cell, netlist, corner, tag, model=None):
     """[(when, pW)] at DC with the clear asserted (a defined state for the operating point), CLK and D at
     each level"""
-    ff = sequential(cell)
+    ff = sequential(model or cell)
     clk, d, rst = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     vdd = spice.corner(corner)["vdd"]
@@ -87,13 +87,14 @@ def leakage_in_reset(cell, netlist, corner, tag):
     return out
 
 
-def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=None, constraints=True):
+def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=None, constraints=True, model=None):
+    """model: the grpadff flop whose pins and function apply (a kit twin is simulated under its own name)"""
     ax = kit_axes(corner)
     slews, loads = slews or ax["slews"], loads or ax["loads"]
     vdd = spice.corner(corner)["vdd"]
     with ThreadPoolExecutor(len(slews)) as pool:
-        tables = list(pool.map(lambda s: run_slew(cell, netlist, corner, s, loads, tag), slews))
-    ff = sequential(cell)
+        tables = list(pool.map(lambda s: run_slew(cell, netlist, corner, s, loads, tag, model), slews))
+    ff = sequential(model or cell)
     arcs = []
     for out, node in (("Q", "Q"), ("QN", "Q_N")):
         arc = {"from": ff["clocked_on"], "to": node, "sense": "non_unate", "type": "rising_edge"}
@@ -106,11 +107,11 @@ def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=No
         arc["rise_energy"] = arc["fall_energy"] = energy
         arcs.append(arc)
     r0 = tables[0][0]
-    ins, _ = pins(cell)
+    ins, _ = pins(model or cell)
     caps = {ff["clocked_on"]: abs(r0["qclk"]), ff["next_state"]: abs(r0["qd"]), ff["clear"].lstrip("!"): abs(r0["qr"])}
     result = {"cell": cell, "corner": corner, "slews": slews, "loads": loads, "arcs": arcs,
               "pins": {p: {"rise_capacitance": caps[p] / vdd * 1e12, "fall_capacitance": caps[p] / vdd * 1e12} for p in ins},
-              "leakage": leakage_in_reset(cell, netlist, corner, tag),
+              "leakage": leakage_in_reset(cell, netlist, corner, tag, model),
               "clock": ff["clocked_on"]}
     if constraints:
         from grpadff import seqchar

@@ -36,10 +36,16 @@ def generators() -> dict:
     return gens
 
 
+FAMILY_OF_PREFIX = {"df": "dff", "sdf": "dff"}  # flop names do not start with their folder name
+
+
 def family(cell: str) -> str:
     core = cell.removeprefix("grpadff_")
     for fam in FAMILIES:
         if core.startswith(fam):
+            return fam
+    for prefix, fam in FAMILY_OF_PREFIX.items():
+        if core.startswith(prefix):
             return fam
     raise SystemExit(f"grpadff: no family for cell {cell}")
 

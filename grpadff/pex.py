@@ -25,7 +25,7 @@ def tie_bodies(text: str) -> str:
     """bodies to the rails, then a canonical netlist: Magic lists the same caps in a varying order"""
     text = text.replace(" **FLOATING", "")
     text = re.sub(r"(?<=\s)sub(?=\s)", "VSS", text)
-    text = re.sub(r"(?<=\s)w_[-0-9_]+#(?=\s)", "VDD", text)
+    text = re.sub(r"(?<=\s)w_[-0-9n_]+#(?=\s)", "VDD", text)
     head, devices, caps = [], [], {}
     for line in text.splitlines():
         m = re.match(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f?\s*$", line)

@@ -76,5 +76,52 @@ def main():
     print(f"[report] {REPORT.relative_to(REPO)}")
 
 
+FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1"}
+FLOP_REPORT = REPO / "reports" / "flops.md"
+
+
+def flop_summary(args):
+    """clk->Q, setup, hold (ps), internal energy per clock (fJ), leakage (pW) at the seqchar point"""
+    from grpadff import seqchar
+    from grpadff.flopchar import characterize_flop
+    ours, corner, twin = args
+    cell = twin or ours
+    net = kit.kit_file(KIT_SPICE) if twin else (REPO / "build" / "pex" / f"{ours}.spice")
+    r = characterize_flop(cell, corner, net, tag="report", slews=[seqchar.SLEW_NS], loads=[seqchar.LOAD_PF], model=ours)
+    q = r["arcs"][0]
+    k = r["constraints"]["D"]
+    return {"cq_r": q["rise_delay"][0][0] * 1e3, "cq_f": q["fall_delay"][0][0] * 1e3,
+            "su": max(k["setup_rising"]) * 1e3, "ho": max(k["hold_rising"]) * 1e3,
+            "e": (q["rise_energy"][0][0] + q["fall_energy"][0][0]) * 1e3,
+            "leak": sum(v for _, v in r["leakage"]) / len(r["leakage"])}
+
+
+def flops_report():
+    from grpadff import seqchar
+    corners = list(value("corners"))
+    jobs = [(o, c, t) for o, tw in FLOP_TWINS.items() for c in corners for t in (None, tw)]
+    with ThreadPoolExecutor(4) as pool:
+        res = dict(zip(jobs, pool.map(flop_summary, jobs)))
+    lines = ["# Flip-flops beside the kit's", "",
+             f"Same ngspice bench for both (`python -m grpadff.report`): clock slew {seqchar.SLEW_NS} ns (20-80 %), "
+             f"load {seqchar.LOAD_PF} pF on Q and Q_N; setup/hold by bisection (clk->Q push-out {seqchar.PUSHOUT}), the worse "
+             "of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B low "
+             "(mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.", "",
+             "| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | energy fJ/clock | leakage pW |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for o, tw in FLOP_TWINS.items():
+        for c in corners:
+            for name, t in ((o, None), (tw, tw)):
+                w, h = cell_size(o) if t is None else kit.kit_cell_size(tw)
+                r = res[(o, c, t)]
+                lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
+                             f"{r['ho']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
+    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrbp_1, sdfrsbp_1, sdfrbp_2 (kit dfrbp_2, sdfrbp_1/2 "
+              "not compared for that reason).", ""]
+    FLOP_REPORT.write_text("\n".join(lines))
+    print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
+
+
 if __name__ == "__main__":
     main()
+    flops_report()

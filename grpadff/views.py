@@ -201,11 +201,16 @@ def verilog_flop(cell, ff, outs, si, li, corner):
         pol = "+" if a["to"] == q else "-"
         lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
     cons = res.get("constraints", {}).get(d, {})
-    if cons:
-        setup = max(cons["setup_rising"])
-        hold = max(cons["hold_rising"])
-        lines.append(f"    $setuphold(posedge {clk}, {d}, {setup:.4f}, {hold:.4f}, notifier);")
-    return lines + ["  endspecify", "endmodule", ""]
+    if not cons:
+        return lines + ["  endspecify", "endmodule", ""]
+    setup, hold = max(cons["setup_rising"]), max(cons["hold_rising"])
+    lines += [f"    $setuphold(posedge {clk}, {d}, {setup:.4f}, {hold:.4f}, notifier);", "  endspecify",
+              "  // the same setup check in procedural form, for simulators without timing checks (Icarus)",
+              "  realtime t_d;", f"  initial t_d = -1.0e9;", f"  always @({d}) t_d = $realtime;",
+              f"  always @(posedge {clk})",
+              f"    if ({clr} === 1'b1 && $realtime - t_d < {setup:.4f})",
+              f"      $display(\"%t %m: setup violation: {d} changed %.4f ns before posedge {clk} (limit {setup:.4f} ns)\", $realtime, $realtime - t_d);"]
+    return lines + ["endmodule", ""]
 
 
 def targets():

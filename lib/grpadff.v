@@ -41,7 +41,7 @@ module grpadff_inv_1 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.1069, 0.1061);
+    (A => Y) = (0.1191, 0.1062);
   endspecify
 endmodule
 
@@ -50,7 +50,7 @@ module grpadff_inv_2 (Y, A);
   input A;
   assign Y = ~A;
   specify
-    (A => Y) = (0.0760, 0.0760);
+    (A => Y) = (0.0853, 0.0762);
   endspecify
 endmodule
 
@@ -59,7 +59,7 @@ module grpadff_buf_2 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.1275, 0.1351);
+    (A => X) = (0.1334, 0.1341);
   endspecify
 endmodule
 
@@ -68,7 +68,7 @@ module grpadff_buf_4 (X, A);
   input A;
   assign X = A;
   specify
-    (A => X) = (0.1287, 0.1172);
+    (A => X) = (0.1344, 0.1206);
   endspecify
 endmodule
 
@@ -86,8 +86,15 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3309, 0.2804);
-    (posedge CLK => (Q_N -: D)) = (0.4127, 0.4686);
-    $setuphold(posedge CLK, D, 0.1516, -0.0488, notifier);
+    (posedge CLK => (Q +: D)) = (0.3466, 0.2868);
+    (posedge CLK => (Q_N -: D)) = (0.4246, 0.4885);
+    $setuphold(posedge CLK, D, 0.1630, -0.0526, notifier);
   endspecify
+  // the same setup check in procedural form, for simulators without timing checks (Icarus)
+  realtime t_d;
+  initial t_d = -1.0e9;
+  always @(D) t_d = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && $realtime - t_d < 0.1630)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1630 ns)", $realtime, $realtime - t_d);
 endmodule

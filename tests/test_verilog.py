@@ -1,0 +1,30 @@
+"""The Verilog models with their specify blocks under Icarus: a setup violation is flagged, a clean
+capture is not (the clean run is the check's counterpart that must stay silent)."""
+import re
+import subprocess
+
+import pytest
+
+from grpadff import views
+from grpadff.template import REPO
+
+
+def setup_limit():
+    m = re.search(r"\$setuphold\(posedge CLK, D, ([\d.]+),", views.VERILOG.read_text())
+    return float(m.group(1))
+
+
+def simulate(tmp_path, delta):
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", f"-DDELTA={delta}", "-o", str(exe), str(views.VERILOG),
+                    str(REPO / "tests" / "cases" / "tb_dfrbp_setup.v")], check=True, capture_output=True, text=True)
+    res = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, timeout=60)
+    return res.stdout + res.stderr
+
+
+@pytest.mark.parametrize("violates", [True, False])
+def test_setup_violation_is_flagged_only_when_it_happens(tmp_path, violates):
+    limit = setup_limit()
+    out = simulate(tmp_path, round(limit / 2, 4) if violates else round(limit * 4 + 1, 4))
+    flagged = "setup" in out.lower() and "violation" in out.lower()
+    assert flagged == violates, out
