@@ -80,10 +80,16 @@ def run_one(cell: str, run_dir: Path, gds_cell: str = None, netlist_text: str = 
     ly.write(str(gds))
     cdl = run_dir / f"lvs_{cell}.cdl"
     cdl.write_text(text + "\n" + wrapper(cell, text, right))
+    return run_kit_lvs(gds, cdl, top.name, run_dir)
+
+
+def run_kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> tuple:
+    """the kit's run_lvs.py; (match, why) from the lvsdb cross-reference and the deck's own verdict line"""
+    run_dir.mkdir(parents=True, exist_ok=True)
     for old in run_dir.glob("*.lvsdb"):
         old.unlink()
     script = kit.kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
-    cmd = [KIT_PY, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top.name}", f"--run_dir={run_dir}"]
+    cmd = [KIT_PY, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", f"--run_dir={run_dir}"]
     with (run_dir / "lvs.log").open("w") as fh:
         subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
     dbs = list(run_dir.glob("*.lvsdb"))

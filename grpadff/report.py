@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import kit
 from grpadff.char import characterize, kit_axes, out_path
-from grpadff.logic import function, pins
+
 from grpadff.template import REPO, value
 from grpadff.views import SPECIFY_POINT, cell_size
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from grpadff import spice
 from grpadff.schematic import library_text
-from grpadff.template import BUILD
+from grpadff.template import BUILD, value
 
 PERIOD = 4.0     # ns; CLK rises at 2 + 4k, falls at 4 + 4k
 EDGE = 0.05      # ns, input transition time
@@ -126,7 +126,7 @@ def netlist_for(cell, kind, out_dir: Path, source: Path = None) -> Path:
 
 def main(kind="pex", cell="grpadff_dfrbp_1"):
     bad = 0
-    for corner in ("tt", "ss"):
+    for corner in value("corners"):
         run_dir = BUILD / "seq" / kind / corner / cell
         fails = check(cell, netlist_for(cell, kind, run_dir), corner, run_dir)
         print(f"[seq] {cell} {kind} {corner}: {'ok' if not fails else 'FAIL'} ({len(SAMPLES)} samples)", flush=True)
@@ -136,11 +136,6 @@ def main(kind="pex", cell="grpadff_dfrbp_1"):
     return bad
 
 
-if __name__ == "__main__":
-    sys.exit(1 if main(*sys.argv[1:]) else 0)
-
-
-SEQUENTIAL = ("grpadff_dfrbp_1",)  # cells this bench checks in place of the truth-table bench
 
 
 def check_extracted(cell, corner, pex_dir=None) -> list:
@@ -148,3 +143,7 @@ def check_extracted(cell, corner, pex_dir=None) -> list:
     pex_dir = pex_dir or BUILD / "pex"
     run_dir = BUILD / "func" / corner / cell
     return check(cell, netlist_for(cell, "pex", run_dir, source=Path(pex_dir) / f"{cell}.spice"), corner, run_dir)
+
+
+if __name__ == "__main__":
+    sys.exit(1 if main(*sys.argv[1:]) else 0)

@@ -1,7 +1,7 @@
 """make views: lib/grpadff.cdl, lib/grpadff.lef, lib/grpadff.v and the Liberty of every corner.
 LEF pins are read back from the generated GDS; Liberty and Verilog delays from build/char."""
 import json
-import sys
+
 
 import jinja2
 import klayout.db as kdb
@@ -11,7 +11,7 @@ from grpadff.char import kit_axes, out_path
 from grpadff.library import generators
 from grpadff.logic import function, pins, sequential
 from grpadff.schematic import CDL, library_text
-from grpadff.template import BUILD, REPO, site, table, value
+from grpadff.template import BUILD, REPO, site, value
 
 LIB = REPO / "lib"
 LEF = LIB / "grpadff.lef"

@@ -1,7 +1,6 @@
 from grpadff import damage, drc
 from grpadff.arrays import abutment, flanked
 from grpadff.library import generators
-from grpadff.template import BUILD
 
 
 def test_every_cell_between_taps_and_the_abutment_array_are_drc_clean(fresh):

@@ -2,7 +2,6 @@ import pytest
 
 from grpadff import damage, lvs
 from grpadff.library import generators
-from grpadff.template import BUILD
 
 CELLS = [n for n in generators() if n != "grpadff_tap"]
 

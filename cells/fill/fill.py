@@ -1,6 +1,6 @@
 """grpadff_fill_<n>: rails, NWell and the pSD band only, n sites wide."""
 from grpadff.draw import CellDrawing
-from grpadff.template import site, value
+from grpadff.template import site
 
 FILL_SITES = (1, 2, 4)
 

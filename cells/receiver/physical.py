@@ -6,9 +6,9 @@ from collections import Counter
 from pathlib import Path
 
 from grpadff import kit
-from grpadff.drc import KIT_PY, run_kit_drc
-from grpadff.lvs import verdict
-from grpadff.template import BUILD, REPO
+from grpadff.drc import run_kit_drc
+from grpadff.lvs import run_kit_lvs
+from grpadff.template import BUILD
 
 HERE = Path(__file__).resolve().parent
 CELLS = ("grpadff_drecl", "grpadff_vbb", "grpadff_ecl2cmos")
@@ -40,18 +40,7 @@ def drc(cell: str, gds: Path = None) -> Counter:
 def lvs(cell: str, gds: Path = None, cdl: Path = None) -> tuple:
     gds = gds or GDS / f"{cell}.gds"
     cdl = cdl or HERE / "receiver.cdl"
-    run_dir = BUILD / "receiver" / "lvs" / gds.stem
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lvsdb"):
-        old.unlink()
-    script = kit.kit_file("libs.tech/klayout/tech/lvs/run_lvs.py")
-    cmd = [KIT_PY, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={cell}", f"--run_dir={run_dir}"]
-    with (run_dir / "lvs.log").open("w") as fh:
-        subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
-    dbs = list(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        return False, f"no lvsdb; see {run_dir / 'lvs.log'}"
-    return verdict(dbs[0])
+    return run_kit_lvs(gds, cdl, cell, BUILD / "receiver" / "lvs" / gds.stem)
 
 
 def record(step: str, cell: str, value):
