@@ -21,9 +21,9 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `template/grpadff.yaml` | the template table: site, rails, well/implant edges, device band, tap pitch, pins, receiver strap, corners. Every generator, view writer and test reads it (`grpadff/template.py`); `grpadff/template_check.py` checks it against the kit |
 | `grpadff/kit.py` | every kit value (rule values, layer numbers, routing pitches, pad width) read from the kit's own files |
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
-| `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`) |
+| `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
 | `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib` |
-| `reports/` | short measured reports (`row_cells.md`) |
+| `reports/` | short measured reports: `row_cells.md`, `flops.md`, `receiver.md`, `flow.md` |
 | `tests/` | pytest suite; `tests/cases/` holds the damaged-copy recipes and a bad template table |
 | `docs/references/` | the reference papers, copied by `make refs` |
 
@@ -38,12 +38,23 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `func` | extracted netlists at tt and ss against the cell functions (whole truth table, ties at DC, fill/tap leakage) | ok per cell and corner |
 | `char` | ngspice NLDM (7x7, the kit's own index ranges and thresholds), input caps, internal energy, leakage | `build/char/<corner>/<cell>.json` |
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
-| `report` | the row cells beside the kit's, same bench | `reports/row_cells.md` |
+| `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
+| `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
 | `flow` | a block placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows | `build/flow/` |
 
 Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C.
 
+## Cells
+
+| family | cells | status |
+|---|---|---|
+| row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss benches, Liberty tt/ss, routed in `make flow` |
+| flop | `grpadff_dfrbp_1` | kit DRC 0, LVS match, extracted sequential bench tt/ss, Liberty ff group (CLK->Q NLDM, setup/hold), Verilog with `$setuphold`; the other flops of the plan are not built yet |
+| receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
+
 ## Substitutions
 
 - Schematics are hand-written SPICE/CDL (`cells/<family>/*.cdl`), which the issue allows in place of xschem.
-- Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex.
+- Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex
+  (PyPI `klayout-pex`, in its own Python 3.12 venv `build/kpex-venv`, made by `make setup`).
+- Icarus does not run `specify` timing checks: the flop models carry the same setup check in procedural form too.
