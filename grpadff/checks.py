@@ -11,7 +11,7 @@ import klayout.db as kdb
 
 from grpadff import kit
 from grpadff.char import characterize
-from grpadff.logic import function
+from grpadff.logic import function, sequential
 from grpadff.template import BUILD
 
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -107,7 +107,12 @@ def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dic
     edge = rng.choice(("rise", "fall"))
     slews, loads, rows = liberty_table(lib_text, cell, arc["from"], f"cell_{edge}")
     i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
-    fresh = characterize(cell, corner, netlist=netlist, tag="resim", slews=[slews[i]], loads=[loads[j]])
+    if sequential(cell):
+        from grpadff.flopchar import characterize_flop
+        fresh = characterize_flop(cell, corner, netlist or BUILD / "pex" / f"{cell}.spice", tag="resim",
+                                  slews=[slews[i]], loads=[loads[j]], constraints=False)
+    else:
+        fresh = characterize(cell, corner, netlist=netlist, tag="resim", slews=[slews[i]], loads=[loads[j]])
     sim = next(a for a in fresh["arcs"] if a["from"] == arc["from"] and a["to"] == arc["to"])[f"{edge}_delay"][0][0]
     return {"cell": cell, "arc": f"{arc['from']}->{arc['to']} {edge}", "slew": slews[i], "load": loads[j],
             "table": rows[i][j], "sim": sim, "error": abs(rows[i][j] - sim) / abs(sim)}
