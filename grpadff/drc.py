@@ -12,7 +12,8 @@ from grpadff.arrays import abutment, flanked
 from grpadff.library import generators
 from grpadff.template import BUILD, site
 
-KIT_PY = os.environ.get("GRPADFF_KIT_PYTHON", "/opt/eda/bin/python")
+# the Python (with klayout) that runs the kit's DRC/LVS scripts: GRPADFF_KIT_PYTHON, else the machine's PYTHON_EXE
+KIT_PY = os.environ.get("GRPADFF_KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "python3"
 
 
 def run_kit_drc(gds: Path, top: str, run_dir: Path) -> list:

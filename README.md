@@ -6,7 +6,8 @@ make test        # run the test suite (what CI runs)
 ```
 
 Both commands install what they need (a venv `.venv` with the Python packages in `requirements.txt`); the
-kit must be in `$PDK_ROOT/ihp-sg13g2` and the EDA tools (KLayout, Magic, ngspice, OpenSTA) on `PATH`.
+kit must be in `$PDK_ROOT/ihp-sg13g2`, the EDA tools (KLayout, Magic, ngspice, OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts
+in `$FLOW_HOME`) on `PATH`, and the kit DRC/LVS scripts run with `$GRPADFF_KIT_PYTHON`, else the machine's `$PYTHON_EXE`.
 Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
 
 grpadff is an open cell library for the IHP SG13G2 130 nm SiGe BiCMOS kit, made for a pin-limited
