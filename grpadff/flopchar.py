@@ -56,8 +56,17 @@ def deck(cell, netlist, corner, slew, loads, model=None):
 
 
 def run_slew(cell, netlist, corner, slew, loads, tag, model=None):
+    """one ngspice process per load: a flop's operating point must not start from the previous run's state"""
+    rows = []
+    for load in loads:
+        rows += run_point(cell, netlist, corner, slew, load, tag, model)
+    return rows
+
+
+def run_point(cell, netlist, corner, slew, load, tag, model=None):
+    loads = [load]
     text, names = deck(cell, netlist, corner, slew, loads, model)
-    out = spice.run(text, BUILD / "char" / corner / "runs" / tag / cell, f"clk_{slew}")
+    out = spice.run(text, BUILD / "char" / corner / "runs" / tag / cell, f"clk_{slew}_{load}")
     rows = []
     for line in out.splitlines():
         if line.startswith("R "):
