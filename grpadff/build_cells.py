@@ -3,7 +3,7 @@ import sys
 
 from grpadff.draw import new_layout
 from grpadff.library import generators
-from grpadff.template import BUILD
+from grpadff.template import BUILD, site
 
 
 def build(selected=None):
@@ -17,7 +17,7 @@ def build(selected=None):
         d = gen(ly)
         ly.write(str(out / f"{name}.gds"))
         gen(lib)
-        print(f"[cells] {name:20s} {d.width:5.2f} x 7.56 um  -> build/gds/{name}.gds", flush=True)
+        print(f"[cells] {name:20s} {d.width:5.2f} x {site()["height"]} um  -> build/gds/{name}.gds", flush=True)
     lib.write(str(out / "grpadff.gds"))
     print("[cells] library -> build/gds/grpadff.gds")
 
