@@ -17,7 +17,7 @@ def build(selected=None):
         d = gen(ly)
         ly.write(str(out / f"{name}.gds"))
         gen(lib)
-        print(f"[cells] {name:20s} {d.width:5.2f} x {site()["height"]} um  -> build/gds/{name}.gds", flush=True)
+        print(f"[cells] {name:20s} {d.width:5.2f} x {site()['height']} um  -> build/gds/{name}.gds", flush=True)
     lib.write(str(out / "grpadff.gds"))
     print("[cells] library -> build/gds/grpadff.gds")
 
