@@ -89,9 +89,10 @@ def sta_messages(lib: Path) -> str:
 
 # ---- Liberty against a fresh simulation
 
-def liberty_table(lib_text: str, cell: str, related: str, table: str) -> tuple:
-    """(index_1, index_2, values) of one table of one cell"""
-    body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) -> tuple:
+    """(index_1, index_2, values) of one table of one output pin of one cell"""
+    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
     t = re.search(rf'related_pin : "{related}";.*?{table} \(\w+\) \{{\s*values \((.*?)\);', body, re.S).group(1)
     rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', t)]
     name = re.search(rf"{table} \((\w+)\)", body).group(1)
@@ -105,7 +106,7 @@ def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dic
     res_arcs = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())["arcs"]
     arc = rng.choice(res_arcs)
     edge = rng.choice(("rise", "fall"))
-    slews, loads, rows = liberty_table(lib_text, cell, arc["from"], f"cell_{edge}")
+    slews, loads, rows = liberty_table(lib_text, cell, arc["to"], arc["from"], f"cell_{edge}")
     i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
     if sequential(cell):
         from grpadff.flopchar import characterize_flop

@@ -74,3 +74,12 @@ def test_halved_liberty_delay_is_caught_by_resim(fresh, damages):
             assert r["error"] > 0.10, r
             return
     pytest.fail("no seed picked the damaged edge")
+
+
+def test_liberty_table_reads_the_named_output_pin():
+    """a two-output flop: the CLK->Q and CLK->Q_N tables are told apart (reading the first CLK table for
+    both once made the re-simulation check compare Q_N against Q's numbers)"""
+    text = views.liberty_path(CORNERS[0]).read_text()
+    q = checks.liberty_table(text, "grpadff_dfrbp_1", "Q", "CLK", "cell_fall")[2]
+    qn = checks.liberty_table(text, "grpadff_dfrbp_1", "Q_N", "CLK", "cell_fall")[2]
+    assert q != qn
