@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 
 KPEX := build/kpex-venv/bin/kpex
 
-.PHONY: library setup cells drc lvs pex func char views refs report receiver flow test clean
+.PHONY: library setup cells drc lvs pex func char views refs report receiver flow test schematics clean
 
 library: setup refs cells drc lvs pex func char views report receiver
 
@@ -72,3 +72,6 @@ test: setup
 
 clean:
 	rm -rf build
+
+schematics:
+	@PYTHONPATH=. $(PY) -m grpadff.xschem

@@ -1,0 +1,78 @@
+"""Hand-drawn xschem schematics against the hand-written CDL (netlisted by xschem, compared by netgen)."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from grpadff import xschem
+
+pytestmark = pytest.mark.skipif(shutil.which("xschem") is None or shutil.which("netgen") is None,
+                                reason="xschem and netgen must be on PATH")
+
+
+@pytest.mark.parametrize("cell", list(xschem.CELLS))
+def test_schematic_matches_cdl(cell, tmp_path):
+    r = xschem.check(cell, outdir=tmp_path)
+    assert r.ok, f"{cell}: {r.verdict}\n" + "\n".join(r.details)
+
+
+def _gate_labels(lines, device):
+    """indices of the wires and lab_pins on the gate of an unrotated, unflipped MOS instance"""
+    inst = next(l for l in lines if l.startswith("C {") and re.search(rf"\bname={device}\b", l))
+    x, y, rot, flip = (float(v) for v in inst.split("}", 1)[1].split()[:4])
+    assert rot == 0 and flip == 0, "the damage helper expects an unrotated device"
+    points, found, grew = {(x - 20, y)}, set(), True      # gate pin of sg13_lv_nmos/pmos at (-20, 0)
+    while grew:
+        grew = False
+        for i, l in enumerate(lines):
+            if l.startswith("N ") and i not in found:
+                x1, y1, x2, y2 = (float(v) for v in l.split()[1:5])
+                if (x1, y1) in points or (x2, y2) in points:
+                    found.add(i)
+                    points |= {(x1, y1), (x2, y2)}
+                    grew = True
+    for i, l in enumerate(lines):
+        if l.startswith("C {lab_pin.sym}"):
+            px, py = (float(v) for v in l.split("}", 1)[1].split()[:2])
+            if (px, py) in points:
+                found.add(i)
+    return found
+
+
+def _relabel(lines, idx, old, new):
+    for i in idx:
+        assert f"lab={old}" in lines[i]
+        lines[i] = re.sub(rf"\blab={old}\b", f"lab={new}", lines[i])
+
+
+def test_swapped_gates_are_caught(tmp_path):
+    """copy of the flop schematic with D and RESET_B exchanged between MN4 and MN3 (the series stack)"""
+    cell = "grpadff_dfrbp_1"
+    src = xschem.ROOT / xschem.CELLS[cell][0]
+    work = tmp_path / "damaged"
+    work.mkdir()
+    shutil.copy(src.with_suffix(".sym"), work)
+    lines = src.read_text().splitlines()
+    mn4, mn3 = _gate_labels(lines, "MN4"), _gate_labels(lines, "MN3")
+    _relabel(lines, mn4, "D", "RESET_B")
+    _relabel(lines, mn3, "RESET_B", "D")
+    (work / src.name).write_text("\n".join(lines) + "\n")
+
+    r = xschem.check(cell, sch=work / src.name, outdir=tmp_path / "out")
+    assert not r.ok
+    assert r.verdict == "Netlists do not match.", r.verdict      # netgen itself sees the swap
+    assert any("MN4" in d for d in r.details) and any("MN3" in d for d in r.details), r.details
+
+
+def test_cdl_size_drift_is_reported(tmp_path):
+    """the CDL is read at run time: a size change there (here an Nx) fails the cell"""
+    cell = "grpadff_drecl"
+    cdl = (xschem.ROOT / xschem.CELLS[cell][1]).read_text()
+    body = cdl.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    line = next(l for l in body.splitlines() if l.startswith("Q5 "))
+    changed = re.sub(r"Nx=\d+", "Nx=3", line)
+    (tmp_path / "drift.cdl").write_text(cdl.replace(line, changed))
+    r = xschem.check(cell, cdl=tmp_path / "drift.cdl", outdir=tmp_path / "out")
+    assert not r.ok and "property errors" in r.verdict
+    assert any(d.strip().startswith("Q5:") and "nx" in d for d in r.details), r.details
