@@ -24,11 +24,12 @@ T = yaml.safe_load(open(os.path.join(REPO, "template", "grpadff.yaml")))
 G = kit.manufacturing_grid()
 R = kit.rule
 PITCH3 = kit.routing_pitch()["Metal3"]
-V1, V2 = R("V1_a"), R("V2_a")
 STUB = 0.30                      # Metal2 stub width (>= M2.a, encloses Via1/Via2 with the end-of-line margin)
 TRACK_W = T["receiver"]["strap_width"]
-TRACK_STEP = 2 * PITCH3          # one Metal3 track every second routing track
+SIG_W = R("M3_a")                # signal tracks at minimum width (less area and side capacitance)
+TRACK_STEP = 1.5 * PITCH3        # channel track step: a Via2 landing pad clears the next track (M3.b)
 DEV_PITCH_NPN = 7.6
+MOS_PITCH = 3.4                  # MOS cursor step: S via clears the previous PMOS tie stub by the 0.65 stub spacing
 PINS = ("VIN", "Q", "QB", "VCS", "INP", "INN", "OUT", "VDD", "VSS")
 
 
@@ -49,19 +50,19 @@ class Cell:
         li = self.ly.layer(*kit.layer(layer + ".text"))
         self.cell.shapes(li).insert(pya.DText(s, pya.DTrans(sn(x), sn(y))))
 
+    def via(self, n, x, y):
+        """Via<n> square at (x, y) with its Metal<n> / Metal<n+1> landing pads (rule V<n>_c1 end margin)"""
+        h = R(f"V{n}_a") / 2
+        self.box(f"Via{n}", x - h, y - h, x + h, y + h)
+        e = h + R(f"V{n}_c1")
+        self.box(f"Metal{n}", x - e, y - e, x + e, y + e)
+        self.box(f"Metal{n + 1}", x - e, y - e, x + e, y + e)
+
     def via1(self, x, y):
-        h = V1 / 2
-        self.box("Via1", x - h, y - h, x + h, y + h)
-        e = h + R("V1_c1")
-        self.box("Metal1", x - e, y - e, x + e, y + e)
-        self.box("Metal2", x - e, y - e, x + e, y + e)
+        self.via(1, x, y)
 
     def via2(self, x, y):
-        h = V2 / 2
-        self.box("Via2", x - h, y - h, x + h, y + h)
-        e = h + R("V2_c1")
-        self.box("Metal2", x - e, y - e, x + e, y + e)
-        self.box("Metal3", x - e, y - e, x + e, y + e)
+        self.via(2, x, y)
 
     def stub(self, x, y0, y1):
         self.box("Metal2", x - STUB / 2, min(y0, y1) - STUB / 2, x + STUB / 2, max(y0, y1) + STUB / 2)
@@ -140,13 +141,78 @@ def mos_terminals(C, t, ox, oy, w, l, stubs, pwell_boxes):
         pwell_boxes.append((ox - 0.31, ty - 0.15 - 0.31, ox + 2.2 + 0.31, oy + w + 0.31))
 
 
+POWER = ("VCC_RX", "VDD", "VSS")
+
+
+def _stub_offsets(t, w):
+    """(net, x offset from the placement cursor) of a lower-row device's Metal2 stubs, and the cursor advance
+    (the same geometry as the drawing code in generate: resistor contacts, MOS S/G/D vias, PMOS n+ tie)"""
+    if t[0][0].upper() == "R":      # PCell left edge -0.2: body at +0.2, top contact at the centre, jog beyond
+        ox = 0.2
+        return [(t[2], ox + w / 2), (t[1], ox + w + 0.8)], w + 2.4
+    ox = 0.31 if "pmos" in t[5] else 0.0
+    out = [(t[3], ox - 0.7), (t[2], ox + 0.405), (t[1], ox + 1.5)] + ([(t[4], ox + 2.05)] if "pmos" in t[5] else [])
+    return out, ox + MOS_PITCH
+
+
+def _estimate(lower, upper, x_low, x_up):
+    """net -> estimated stub x positions for a lower-row order, an npn order and the npn row's start"""
+    at = {}
+    xs = x_low
+    first_p = True
+    for t, w in lower:
+        if t[0][0].upper() == "M" and "pmos" in t[5] and first_p:
+            xs += 2.5
+            first_p = False
+        offs, adv = _stub_offsets(t, w)
+        for n, dx in offs:
+            at.setdefault(n, []).append(xs + dx)
+        xs += adv
+    for i, t in enumerate(upper):
+        ox = x_up + i * DEV_PITCH_NPN + 3.35
+        for n, dx in ((t[1], 2.0), (t[2], -2.0), (t[3], 0.0)):
+            at.setdefault(n, []).append(ox + dx)
+    return at, xs, x_up + len(upper) * DEV_PITCH_NPN
+
+
+def _cost(at):
+    return sum(max(v) - min(v) for n, v in at.items() if n not in POWER)
+
+
+def plan(lower, upper, x0):
+    """Placement order that keeps every signal net short: pairwise swaps within the lower row (resistors and
+    NMOS mixed, PMOS kept together at the right end under one NWell) and within the npn row, and the npn row's
+    start, until no swap shortens the summed estimated net spans. Deterministic."""
+    lower, upper = list(lower), list(upper)
+    is_p = lambda e: e[0][0][0].upper() == "M" and "pmos" in e[0][5]
+    lower.sort(key=is_p)                       # stable: PMOS at the end, schematic order otherwise
+    def best_offset(lo, up):
+        _, lw, _ = _estimate(lo, up, x0, x0)
+        span = max(0.0, lw - x0 - len(up) * DEV_PITCH_NPN)
+        cands = [x0 + 0.5 * k for k in range(int(span / 0.5) + 1)]
+        return min(((_cost(_estimate(lo, up, x0, c)[0]), c) for c in cands))
+    cost, xu = best_offset(lower, upper)
+    improved = True
+    while improved:
+        improved = False
+        for seq in (lower, upper):
+            for i in range(len(seq)):
+                for j in range(i + 1, len(seq)):
+                    if seq is lower and is_p(seq[i]) != is_p(seq[j]):
+                        continue
+                    seq[i], seq[j] = seq[j], seq[i]
+                    c, x = best_offset(lower, upper)
+                    if c < cost - 1e-9:
+                        cost, xu, improved = c, x, True
+                    else:
+                        seq[i], seq[j] = seq[j], seq[i]
+    return lower, upper, xu
+
+
 def generate(ly, cell, cdl, damage=""):
     pins, devs = parse_cdl(cdl, cell)
     C = Cell(ly, cell)
-    terms = []            # (net, x, y_from, kind)  kind: 'top' device row above channel / 'bot' below
-    # ---------------- lower row: resistors and MOS (terminals go up into the channel) ----------------
-    x = 0.8 + 1.2 * (len([p for p in pins if p in PINS]) + 1)  # left column reserved for pin and strap stubs
-    lower_top = 0.0                                           # relative; shifted later
+    sig_pins = [p for p in pins if p in PINS]
     lower = []
     pwell_boxes = []
     for t in devs:
@@ -160,9 +226,23 @@ def generate(ly, cell, cdl, damage=""):
             w, l = float(p["w"].rstrip("u")), float(p["l"].rstrip("u"))
             kind = "pmos" if "pmos" in t[5] else "nmos"
             lower.append((t, pcell(ly, kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), w, l))
-    rank = lambda e: 0 if e[0][0][0].upper() == "R" else (1 if "nmos" in e[0][5] else 2)
-    lower.sort(key=rank)
     upper = [t for t in devs if t[0][0].upper() == "Q"]
+    # pins: power pins in the left column; a signal pin goes to the left or the right column, whichever is
+    # nearer its devices (decided on the first plan, with every signal pin counted on the left)
+    x_all = 0.8 + 1.2 * (len(sig_pins) + 1)
+    lo_e = [(t, w) for t, _, w, _ in lower]
+    lo_e, up_e, xu = plan(lo_e, upper, x_all)
+    at, lw, uw = _estimate(lo_e, up_e, x_all, xu)
+    mid = (x_all + max(lw, uw)) / 2
+    right_pins = [p for p in sig_pins if p not in POWER and p in at and sum(at[p]) / len(at[p]) > mid]
+    left_pins = [p for p in sig_pins if p not in right_pins]
+    x = 0.8 + 1.2 * (len(left_pins) + 1)         # left column reserved for pin and strap stubs
+    lo_e, up_e, xu = plan(lo_e, upper, x)
+    order = {id(t): i for i, (t, _) in enumerate(lo_e)}
+    lower.sort(key=lambda e: order[id(e[0])])
+    upper = up_e
+    # channel tracks, one per net, bottom to top by the share of the net's stubs that come from the npn row
+    # above (the cell is shifted afterwards so that its bottom edge is y = 0)
     nets = []
     for t in devs:
         for n in (t[1:3] if t[0][0].upper() == "R" else t[1:4]):
@@ -173,12 +253,19 @@ def generate(ly, cell, cdl, damage=""):
             nets.append(p)
     if "VSS" not in nets:
         nets.append("VSS")
-    # channel tracks, one per net (the cell is shifted afterwards so that its bottom edge is y = 0)
+    up_share = {n: 0 for n in nets}
+    n_stubs = {n: 0 for n in nets}
+    for t in devs:
+        for n in (t[1:4] if t[0][0].upper() == "Q" else (t[1:3] if t[0][0].upper() == "R" else t[1:5])):
+            n_stubs[n] += 1
+            up_share[n] += t[0][0].upper() == "Q"
+    nets.sort(key=lambda n: up_share[n] / max(1, n_stubs[n] + (n in sig_pins)))
     track = {n: i * TRACK_STEP for i, n in enumerate(nets)}
+    track_w = {n: TRACK_W if n in POWER else SIG_W for n in nets}
     ch_lo = min(track.values()) - TRACK_W / 2 - 0.6
     ch_hi = max(track.values()) + TRACK_W / 2 + 0.6
     # upper row: npn13G2 above the channel
-    xs = x
+    xs = xu
     row_top = ch_hi
     stubs = []           # (net, x, y_terminal)
     npn_proto = {}
@@ -226,7 +313,7 @@ def generate(ly, cell, cdl, damage=""):
             mos_terminals(C, t, ox, oy, w, l, stubs, pwell_boxes)
             row_bottom = min(row_bottom, oy - (2.4 if 'pmos' in t[5] else 0.9))
             taken += [ox - 0.7, ox + 0.405, ox + 1.5, ox + 2.05]
-            xs = ox + 3.6
+            xs = ox + MOS_PITCH
             continue
         a_net, b_net = t[1], t[2]
         # terminal 1 = bottom contact (y ~ -0.3), terminal 2 = top contact (y ~ l + 0.3)
@@ -246,7 +333,15 @@ def generate(ly, cell, cdl, damage=""):
         taken += [xc, xj]
         xs = xj + 0.6 + 0.8
     lower_right = xs
-    width = max(upper_right, lower_right) + 2.4
+    # right pin column after the last device, then the tie stubs
+    px_of = {}
+    xr = max(upper_right, lower_right)
+    for i, p in enumerate(right_pins):
+        px_of[p] = xr + 0.2 + 1.2 * i
+    width = (xr + 0.2 + 1.2 * len(right_pins) + 1.2 if right_pins else xr) + 2.4
+    if width > kit.pad_slice_width():
+        print(f"layout_gen: ERROR {cell} is {width:.2f} um wide", flush=True)
+        raise SystemExit(f"layout_gen: {cell} is {width:.2f} um wide, over the pad slice ({kit.pad_slice_width()} um)")
     # PMOS: one NWell over each PMOS with its own n+ tie to VDD
     if pwell_boxes:     # all PMOS sit side by side at the end of the row: one NWell (body = VDD)
         C.box("NWell", min(b[0] for b in pwell_boxes), min(b[1] for b in pwell_boxes),
@@ -262,27 +357,23 @@ def generate(ly, cell, cdl, damage=""):
     C.via1(width - 0.9, yt_b)
     C.via1(width - 1.8, yt_t)
     # tracks
-    px_of = {}
     px = 0.8
-    for p in pins:
-        if p in PINS:
-            px_of[p] = px
-            px += 1.2
-    vx = 0.8 + 1.2 * len([p for p in pins if p in PINS])
+    for p in left_pins:
+        px_of[p] = px
+        px += 1.2
+    vx = 0.8 + 1.2 * len(left_pins)
     for n, y in track.items():
         # each track spans only its own stubs (short tracks: little coupling between nets)
         xs_n = [sx for m, sx, _ in stubs if m == n] + ([px_of[n]] if n in px_of else []) + ([vx] if n == "VCC_RX" else [])
         x0, x1 = min(xs_n) - 0.3, max(xs_n) + 0.3
-        C.box("Metal3", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+        C.box("Metal3", x0, y - track_w[n] / 2, x1, y + track_w[n] / 2)
         if n not in pins:     # inner nets named as in the schematic (extracted netlists keep the names)
             C.text("Metal3", n, (x0 + x1) / 2, y)
     used = {n for n, _, _ in stubs}
     for n, xx, yy in stubs:
         C.stub(xx, yy, track[n])
         C.via2(xx, track[n])
-    # pins: Metal2 stubs from the track to the bottom edge (left column), VCC_RX = Metal3 strap
-    px = 0.8
-    vx = 0.8 + 1.2 * len([p for p in pins if p in PINS])
+    # pins: Metal2 stubs from the track to the bottom edge (left or right column), VCC_RX = Metal3 strap
     for p in pins:
         if p == "VCC_RX":
             # receiver supply: the Metal3 strap on the template's strap track (from the cell's bottom edge),
@@ -297,11 +388,11 @@ def generate(ly, cell, cdl, damage=""):
             continue
         if p not in PINS:
             continue
+        px = px_of[p]
         C.stub(px, y_bottom + STUB / 2, track[p])
         C.via2(px, track[p])
         C.box("Metal2.pin", px - STUB / 2, y_bottom, px + STUB / 2, y_bottom + 1.0)
         C.text("Metal2", p, px, y_bottom + 0.5)
-        px += 1.2
     C.box("prBoundary.boundary", 0.0, y_bottom, width, y_top)
     C.cell.transform(pya.DTrans(pya.DVector(0, sn(-y_bottom))))
     track = {n: y - y_bottom for n, y in track.items()}

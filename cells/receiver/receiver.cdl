@@ -47,6 +47,7 @@ Q6 VCC_RX C3 QB VSS npn13G2 we=0.07u le=0.9u Nx=1
 *  Input dividers (RL/RB) shift the ECL levels into the 1.2 V domain; QA/QB pair with resistor tail RT;
 *  PMOS diodes MP1/MP2 take the collector currents; MP3 mirrors QA's current into X, MP4 -> MN5 -> MN6
 *  mirrors QB's current out of X: both edges are driven by the same mirrored current (symmetric delays).
+*  Mirrors 1:1 (MP1/MP2 = MP3/MP4); MN6 10 % wider than MN5 offsets the slower second mirror stage (fall edge).
 *  INV1 (MN7/MP7) with feedback RF holds X at its trip point (current input, symmetric edges);
 *  the output inverter restores full swing. OUT follows INP.
 .subckt grpadff_ecl2cmos INP INN OUT VDD VSS
@@ -54,16 +55,16 @@ RLP INP P VSS rhigh w=0.5u l=1.7u b=0 m=1
 RBP P VSS VSS rhigh w=0.5u l=3u b=0 m=1
 RLN INN N VSS rhigh w=0.5u l=1.7u b=0 m=1
 RBN N VSS VSS rhigh w=0.5u l=3u b=0 m=1
-RT ET VSS VSS rppd w=0.5u l=2u b=0 m=1
+RT ET VSS VSS rppd w=0.5u l=1.6u b=0 m=1
 QA DA P ET VSS npn13G2 we=0.07u le=0.9u Nx=1
 QB DB N ET VSS npn13G2 we=0.07u le=0.9u Nx=1
-MP1 DA DA VDD VDD sg13_lv_pmos W=8u L=0.13u
-MP2 DB DB VDD VDD sg13_lv_pmos W=8u L=0.13u
+MP1 DA DA VDD VDD sg13_lv_pmos W=4u L=0.13u
+MP2 DB DB VDD VDD sg13_lv_pmos W=4u L=0.13u
 MP3 X DA VDD VDD sg13_lv_pmos W=4u L=0.13u
 MP4 Y DB VDD VDD sg13_lv_pmos W=4u L=0.13u
 MN5 Y Y VSS VSS sg13_lv_nmos W=2u L=0.13u
-MN6 X Y VSS VSS sg13_lv_nmos W=2u L=0.13u
-RF XB X VSS rhigh w=0.5u l=3.6u b=0 m=1
+MN6 X Y VSS VSS sg13_lv_nmos W=2.2u L=0.13u
+RF XB X VSS rhigh w=0.5u l=2.4u b=0 m=1
 MN7 XB X VSS VSS sg13_lv_nmos W=4u L=0.13u
 MP7 XB X VDD VDD sg13_lv_pmos W=6u L=0.13u
 MN8 OUT XB VSS VSS sg13_lv_nmos W=3u L=0.13u

@@ -51,13 +51,13 @@ N 630 200 590 200 {lab=N}
 C {lab_pin.sym} 590 200 0 0 {name=l20 sig_type=std_logic lab=N}
 N 670 200 750 200 {lab=VSS}
 C {lab_pin.sym} 750 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 520 450 0 0 {name=RT w=0.5u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 450 0 0 {name=RT w=0.5u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 420 520 390 {lab=ET}
 C {lab_pin.sym} 520 390 0 1 {name=l22 sig_type=std_logic lab=ET}
 N 520 480 520 510 {lab=VSS}
 C {lab_pin.sym} 520 510 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {PMOS diode loads and mirrors} 320 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 -330 420 -360 {lab=VDD}
 C {lab_pin.sym} 420 -360 0 1 {name=l24 sig_type=std_logic lab=VDD}
 N 420 -270 420 -240 {lab=DA}
@@ -66,7 +66,7 @@ N 380 -300 340 -300 {lab=DA}
 C {lab_pin.sym} 340 -300 0 0 {name=l26 sig_type=std_logic lab=DA}
 N 420 -300 500 -300 {lab=VDD}
 C {lab_pin.sym} 500 -300 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -300 0 0 {name=MP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -300 0 0 {name=MP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 670 -330 670 -360 {lab=VDD}
 C {lab_pin.sym} 670 -360 0 1 {name=l28 sig_type=std_logic lab=VDD}
 N 670 -270 670 -240 {lab=DB}
@@ -103,7 +103,7 @@ N 1130 200 1090 200 {lab=Y}
 C {lab_pin.sym} 1090 200 0 0 {name=l42 sig_type=std_logic lab=Y}
 N 1170 200 1250 200 {lab=VSS}
 C {lab_pin.sym} 1250 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MN6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MN6 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 920 170 920 140 {lab=X}
 C {lab_pin.sym} 920 140 0 1 {name=l44 sig_type=std_logic lab=X}
 N 920 230 920 260 {lab=VSS}
@@ -131,7 +131,7 @@ N 1430 200 1390 200 {lab=X}
 C {lab_pin.sym} 1390 200 0 0 {name=l54 sig_type=std_logic lab=X}
 N 1470 200 1550 200 {lab=VSS}
 C {lab_pin.sym} 1550 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1450 450 0 0 {name=RF w=0.5u l=3.6u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1450 450 0 0 {name=RF w=0.5u l=2.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1450 420 1450 390 {lab=XB}
 C {lab_pin.sym} 1450 390 0 1 {name=l56 sig_type=std_logic lab=XB}
 N 1450 480 1450 510 {lab=X}
