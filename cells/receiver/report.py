@@ -115,17 +115,28 @@ def main():
           "- Damaged copies (tests/test_receiver.py): R3's only connection to C1 removed (via omitted in the layout; net "
           "opened in a schematic copy) is caught by the swing bench (schematic copy and klayout-pex extraction of the damaged "
           "layout) and by LVS; Q3's base wired to VCS (a fixed level) instead of REF is caught by LVS.", ""]
-    L += ["## Not met / open", "",
-          "- Target >= 5 Gb/s error-free after extraction at ss: not met. The schematic chain is error-free to 5 Gb/s at ss "
-          "(6 at tt); after klayout-pex it is 3 Gb/s at ss (4 at tt). The loss is in the converter (wiring capacitance on "
-          "X, XB, DA/DB, OUT of a one-row, 78 um wide placement); a compact converter placement is the next step.",
-          "- Converter rise/fall mismatch at ss is above the 5 % aim (see tables); at tt it is below.",
-          "- The drecl window is only about 1.1-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the "
+    L += ["## Not met / open", ""]
+    rp, rs, bp = rate["pex"], rate["schematic"], bench["pex"]
+    mr = lambda r, c: "-" if not r else f"{r[c]['grpadff_drecl']['max_rate_gbps']}"
+    if rp and rp["ss"]["grpadff_drecl"]["max_rate_gbps"] < 5:
+        L.append(f"- Target >= 5 Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free "
+                 f"to {mr(rp, 'ss')} Gb/s at ss ({mr(rp, 'tt')} at tt); the schematic chain reaches {mr(rs, 'ss')} at ss "
+                 f"({mr(rs, 'tt')} at tt). The loss is in the converter: at 5 Gb/s ss isolated 0 bits after a run of 1s "
+                 "do not reach VDD/2 on OUT (the XB swing of the RF-feedback stage is about 0.3 V at 5 GHz, and OUT carries "
+                 "about 8 fF of wiring); the converter's lower row (resistors and MOS in one row, about 78 um) is what "
+                 "keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage "
+                 "within the 2 mW budget (tt is at about 1.96 mW).")
+    if bp:
+        bad = [c for c in ("tt", "ss") if bp["corners"][c]["converter"]["mismatch_pct"] > 5.0]
+        if bad:
+            L.append(f"- Converter rise/fall mismatch after extraction above the 5 % aim at {', '.join(bad)} (see tables).")
+    L += ["- The drecl window is only about 1.0-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the "
           "dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb "
           "reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.",
-          "- Schematics are hand-written CDL (cells/receiver/receiver.cdl); no xschem drawings yet.",
-          "- The cells are taller than one 7.56 um row (about 35-42 um); widths fit the pad slice for the receivers "
-          f"(pad slice {kit.pad_slice_width():.0f} um).", ""]
+          "- Schematics: hand-written CDL (cells/receiver/receiver.cdl) with hand-drawn xschem copies "
+          "(cells/receiver/xschem, compared with the CDL by `python -m grpadff.xschem`).",
+          "- The cells are several 7.56 um rows tall (see Physical checks); widths fit the pad slice "
+          f"(pad slice {kit.pad_slice_width():.0f} um, checked by the layout generator).", ""]
     OUT.parent.mkdir(exist_ok=True)
     OUT.write_text("\n".join(L) + "\n")
     print(f"[report] -> {OUT.relative_to(REPO)}")

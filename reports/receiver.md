@@ -16,9 +16,9 @@ Reproduce everything: `export PDK=ihp-sg13g2`, then `python -m cells.receiver.fl
 
 | cell | size (um) | kit DRC --no_density | kit LVS (lvsdb verdict) |
 |---|---|---|---|
-| grpadff_drecl | 71.200 x 36.650 | 0 violations | match |
-| grpadff_vbb | 71.200 x 42.490 | 0 violations | match |
-| grpadff_ecl2cmos | 78.460 x 34.990 | 0 violations | match |
+| grpadff_drecl | 72.600 x 33.920 | 0 violations | match |
+| grpadff_vbb | 72.600 x 39.550 | 0 violations | match |
+| grpadff_ecl2cmos | 78.660 x 30.470 | 0 violations | match |
 
 Commands: `python -m cells.receiver.flow layout`, `python -m cells.receiver.flow drc`, `python -m cells.receiver.flow lvs`; block LEF `lib/grpadff_receiver.lef` from `python -m cells.receiver.flow lef`.
 
@@ -29,33 +29,33 @@ Command: `python -m cells.receiver.flow bench` (results build/receiver/bench_sch
 | quantity | tt | ss |
 |---|---|---|
 | VCC_RX / VDD (V) | 2.50 / 1.20 | 2.25 / 1.08 |
-| drecl Q swing, simulated (mV) | 114.3 | 110.9 |
+| drecl Q swing, simulated (mV) | 114.3 | 110.8 |
 | drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 116.2 | 114.9 |
-| swing error vs Eq. (3) (%) | -1.6 | -3.5 |
+| swing error vs Eq. (3) (%) | -1.6 | -3.6 |
 | VH sim / Eq. (1) (V) | 1.611 / 1.612 | 1.457 / 1.457 |
 | VL sim / Eq. (2) (V) | 1.497 / 1.497 | 1.346 / 1.345 |
 | tail current (uA) | 154.4 | 138.6 |
 | max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.378 | 1.327 |
 | drecl error-free centre window at 3.0 Gb/s (V) | 1.438 .. 1.712 (275 mV) | 1.312 .. 1.562 (250 mV) |
-| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.312 .. 1.537 (225 mV) |
-| window drecl / vbb | 1.10 | 1.11 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 212 / 218 | 271 / 294 |
-| converter rise/fall mismatch (%) | 2.9 | 8.2 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 49.0 | 51.6 |
+| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.312 .. 1.562 (250 mV) |
+| window drecl / vbb | 1.10 | 1.00 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 191 / 192 | 238 / 255 |
+| converter rise/fall mismatch (%) | 0.6 | 6.9 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 48.2 | 50.7 |
 | drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.343 | 0.291 |
-| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.78 | 1.43 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 242 | 305 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 235 | 316 |
-| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate`] | 6.0 | 5.0 |
-| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate`] | 6.0 | 5.0 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.477 | 0.403 |
+| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.94 | 1.55 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 221 | 272 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 209 | 277 |
+| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
+| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
 
 Window sweep detail (schematic): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:23, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
-- ss grpadff_vbb (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:15, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Measured, post-extraction (klayout-pex 2.5D CC)
 
@@ -64,33 +64,33 @@ Command: `python -m cells.receiver.flow bench --netlist pex` (results build/rece
 | quantity | tt | ss |
 |---|---|---|
 | VCC_RX / VDD (V) | 2.50 / 1.20 | 2.25 / 1.08 |
-| drecl Q swing, simulated (mV) | 114.3 | 110.9 |
+| drecl Q swing, simulated (mV) | 114.3 | 110.8 |
 | drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 116.2 | 114.9 |
-| swing error vs Eq. (3) (%) | -1.6 | -3.5 |
+| swing error vs Eq. (3) (%) | -1.6 | -3.6 |
 | VH sim / Eq. (1) (V) | 1.611 / 1.612 | 1.457 / 1.457 |
 | VL sim / Eq. (2) (V) | 1.497 / 1.497 | 1.346 / 1.345 |
 | tail current (uA) | 154.4 | 138.6 |
-| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.341 | 1.293 |
-| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.363 .. 1.512 (150 mV) |
-| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.688 (225 mV) | 1.363 .. 1.488 (125 mV) |
-| window drecl / vbb | 1.11 | 1.20 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 328 / 334 | 426 / 459 |
-| converter rise/fall mismatch (%) | 1.8 | 7.5 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 48.9 | 53.3 |
+| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.349 | 1.302 |
+| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.562 (225 mV) |
+| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.537 (200 mV) |
+| window drecl / vbb | 1.00 | 1.12 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 260 / 260 | 332 / 351 |
+| converter rise/fall mismatch (%) | 0.2 | 5.7 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 48.0 | 51.3 |
 | drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.365 | 0.303 |
-| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.81 | 1.45 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 371 | 476 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 364 | 501 |
-| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 4.0 | 3.0 |
-| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 4.0 | 3.0 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.493 | 0.414 |
+| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.96 | 1.57 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 298 | 375 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 285 | 384 |
+| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
+| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
 
 Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:23, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:8, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:16, 1.350:4, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:4, 1.550:15, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
-- ss grpadff_vbb (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:20, 1.350:8, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:15, 1.525:15, 1.550:31, 1.575:39, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:8, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:16, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:31, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Method
 
@@ -101,9 +101,9 @@ Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 
 ## Not met / open
 
-- Target >= 5 Gb/s error-free after extraction at ss: not met. The schematic chain is error-free to 5 Gb/s at ss (6 at tt); after klayout-pex it is 3 Gb/s at ss (4 at tt). The loss is in the converter (wiring capacitance on X, XB, DA/DB, OUT of a one-row, 78 um wide placement); a compact converter placement is the next step.
-- Converter rise/fall mismatch at ss is above the 5 % aim (see tables); at tt it is below.
-- The drecl window is only about 1.1-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.
-- Schematics are hand-written CDL (cells/receiver/receiver.cdl); no xschem drawings yet.
-- The cells are taller than one 7.56 um row (about 35-42 um); widths fit the pad slice for the receivers (pad slice 80 um).
+- Target >= 5 Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free to 4 Gb/s at ss (5 at tt); the schematic chain reaches 6 at ss (6 at tt). The loss is in the converter: at 5 Gb/s ss isolated 0 bits after a run of 1s do not reach VDD/2 on OUT (the XB swing of the RF-feedback stage is about 0.3 V at 5 GHz, and OUT carries about 8 fF of wiring); the converter's lower row (resistors and MOS in one row, about 78 um) is what keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage within the 2 mW budget (tt is at about 1.96 mW).
+- Converter rise/fall mismatch after extraction above the 5 % aim at ss (see tables).
+- The drecl window is only about 1.0-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.
+- Schematics: hand-written CDL (cells/receiver/receiver.cdl) with hand-drawn xschem copies (cells/receiver/xschem, compared with the CDL by `python -m grpadff.xschem`).
+- The cells are several 7.56 um rows tall (see Physical checks); widths fit the pad slice (pad slice 80 um, checked by the layout generator).
 
