@@ -93,7 +93,8 @@ def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) 
     """(index_1, index_2, values) of one table of one output pin of one cell"""
     cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
     body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
-    t = re.search(rf'related_pin : "{related}";.*?{table} \(\w+\) \{{\s*values \((.*?)\);', body, re.S).group(1)
+    group = next(g for g in body.split("timing ()") if f'related_pin : "{related}";' in g and f"{table} (" in g)
+    t = re.search(rf"{table} \(\w+\) \{{\s*values \((.*?)\);", group, re.S).group(1)
     rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', t)]
     name = re.search(rf"{table} \((\w+)\)", body).group(1)
     tmpl = re.search(rf"_template \({name}\) \{{.*?index_1 \(\"([^\"]+)\"\);.*?index_2 \(\"([^\"]+)\"\);", lib_text, re.S)
@@ -105,7 +106,7 @@ def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dic
     rng = random.Random(f"{seed}-{cell}-{corner}")
     res_arcs = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())["arcs"]
     arc = rng.choice(res_arcs)
-    edge = rng.choice(("rise", "fall"))
+    edge = rng.choice([e for e in ("rise", "fall") if f"{e}_delay" in arc])
     slews, loads, rows = liberty_table(lib_text, cell, arc["to"], arc["from"], f"cell_{edge}")
     i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
     if sequential(cell):

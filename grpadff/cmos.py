@@ -20,6 +20,7 @@ Extensions for multi-chain cells (flip-flops); cells that do not use them are dr
   jumpers                Metal2 strips on tracks: net, track, levels (low, high), each end on a link's Via1
   compact                placement spaces gates only from through columns (all bars kept off the
                          device rows by the cell data)
+  column_shift           {column: um} moved right beyond its placement (a chain kept on its tracks)
 A level is a height in the middle band, counted from its centre in Metal2 pitches.
 Rule values come from the kit (grpadff.kit), template values from the table (grpadff.template).
 """
@@ -121,7 +122,7 @@ def column_x(spec, rl: Rules) -> dict:
     """x of every column (d0, g0, d1, ...). A gate moves away from a diffusion column that carries
     Metal1 through the middle band until its own contact Metal1 keeps M1.b from it; a diffusion
     column moves right until no Metal1 bar of another net comes within M1.b of it."""
-    extra = {}
+    extra = dict(spec.get("column_shift", {}))
     for _ in range(50):
         xs = _place(spec, rl, extra)
         clash = _bar_clash(spec, xs, rl)

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import spice
 from grpadff.char import kit_axes
-from grpadff.logic import pins, sequential
+from grpadff.logic import data_pins, pins, sequential, steering
 from grpadff.template import BUILD
 
 SETTLE_NS = 6.0
@@ -26,8 +26,9 @@ def deck(cell, netlist, corner, slew, loads, model=None):
     ramp = slew / (hi - lo)
     t1, t2, tend = timeline(ramp)
     ff = sequential(model or cell)
-    clk, d = ff["clocked_on"], ff["next_state"]
+    clk, d = ff["clocked_on"], ff["data"]
     rst = ff["clear"].lstrip("!")
+    steer = steering(model or cell, d)
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     tdn = t1 + SETTLE_NS  # D falls here (CLK low)
     clk_src = (f"PWL(0 0 {t1}n 0 {t1 + ramp}n {vdd} {t1 + SETTLE_NS / 2}n {vdd} {t1 + SETTLE_NS / 2 + ramp}n 0 "
@@ -46,13 +47,27 @@ def deck(cell, netlist, corner, slew, loads, model=None):
              f"meas tran qd integ i(VD) from={tdn - 0.1}n to={tdn + 1}n",
              f"meas tran qr integ i(VR) from=0 to=1.5n",
              ]
-    vals = "dQ_a sQ_a dQ_b sQ_b dQN_a sQN_a dQN_b sQN_b e_a e_b qclk qd qr".split()
+    meas += [f"meas tran q_{p} integ i(V{p}) from={t - 0.05}n to={t + 0.2}n" for p, t in toggles(steer)]
+    vals = "dQ_a sQ_a dQ_b sQ_b dQN_a sQN_a dQN_b sQN_b e_a e_b qclk qd qr".split() + [f"q_{p}" for p in steer]
     loop = "\n".join(f"alter cq {load}p\nalter cqn {load}p\ntran 2p {tend}n 0 20p\n" + "\n".join(meas) +
                      f"\necho R {load} " + " ".join(f"$&{v}" for v in vals) for load in loads)
     return (f"* {cell} CLK->Q, clock slew {slew} ns at {corner}\n{spice.header(corner)}.include {netlist}\n"
             f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVCLK {clk} 0 {clk_src}\n"
             f"VD {d} 0 PWL(0 {vdd} {tdn}n {vdd} {tdn + 0.03}n 0)\nVR {rst} 0 PWL(0 0 0.3n 0 0.33n {vdd})\n"
+            + "".join(f"V{p} {p} 0 PWL(0 {v * vdd} {t}n {v * vdd} {t + 0.03}n {(1 - v) * vdd} {t + 0.25}n "
+                      f"{(1 - v) * vdd} {t + 0.28}n {v * vdd})\n" for (p, t), v in zip(toggles(steer), steer.values())) +
             f"cq Q 0 1f\ncqn Q_N 0 1f\nXDUT {port_line} {cell}\n.control\n{loop}\nquit\n.endc\n.end\n"), vals
+
+
+def toggles(steer: dict) -> list:
+    """(pin, time ns) of a short excursion of each steered input before the first edge (its pin
+    capacitance); CLK is low and the reset released, so the stored value is written only at the edge"""
+    return [(p, 0.45 + 0.5 * k) for k, p in enumerate(steer)]
+
+
+def held(cell, pin, vdd) -> str:
+    """DC sources holding the other data inputs where next_state follows `pin`"""
+    return "".join(f"VHELD_{p} {p} 0 {v * vdd}\n" for p, v in steering(cell, pin).items())
 
 
 def run_slew(cell, netlist, corner, slew, loads, tag, model=None):
@@ -77,18 +92,67 @@ def run_point(cell, netlist, corner, slew, load, tag, model=None):
     return rows
 
 
+T_CLEAR = 4.0  # ns: RESET_B falls here, after an edge at 1 ns has stored a 1
+
+
+def clear_deck(cell, netlist, corner, slew, load, model=None):
+    """RESET_B -> Q fall and RESET_B -> Q_N rise with a stored 1: reset slew x load (the clear arc)"""
+    vdd = spice.corner(corner)["vdd"]
+    th = kit_axes(corner)["thresholds"]
+    lo, hi = th["slew_lower_threshold_pct_fall"] / 100, th["slew_upper_threshold_pct_fall"] / 100
+    ramp = slew / (hi - lo)
+    ff = sequential(model or cell)
+    clk, d, rst = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
+    port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
+    half = vdd / 2
+    meas = [f"meas tran dQ trig v({rst}) val={half} fall=1 targ v(Q) val={half} fall=1",
+            f"meas tran sQ trig v(Q) val={vdd * hi} fall=1 targ v(Q) val={vdd * lo} fall=1",
+            f"meas tran dQN trig v({rst}) val={half} fall=1 targ v(Q_N) val={half} rise=1",
+            f"meas tran sQN trig v(Q_N) val={vdd * lo} rise=1 targ v(Q_N) val={vdd * hi} rise=1"]
+    return (f"* {cell} {rst} -> Q, reset slew {slew} ns, load {load} pF at {corner}\n{spice.header(corner)}"
+            f".include {netlist}\nVDD VDD 0 {{vdd}}\nVSS VSS 0 0\n"
+            f"VCLK {clk} 0 PWL(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)\nVD {d} 0 {vdd}\n{held(model or cell, d, vdd)}"
+            f"VR {rst} 0 PWL(0 0 0.3n 0 0.33n {vdd} {T_CLEAR}n {vdd} {T_CLEAR + ramp}n 0)\n"
+            f"cq Q 0 {load}p\ncqn Q_N 0 {load}p\nXDUT {port_line} {cell}\n.control\n"
+            f"tran 2p {T_CLEAR + ramp + SETTLE_NS}n 0 20p\n" + "\n".join(meas) +
+            "\necho R $&dQ $&sQ $&dQN $&sQN\nquit\n.endc\n.end\n")
+
+
+def run_clear_point(cell, netlist, corner, slew, load, tag, model=None):
+    out = spice.run(clear_deck(cell, netlist, corner, slew, load, model),
+                    BUILD / "char" / corner / "runs" / tag / cell, f"clear_{slew}_{load}")
+    rows = [[float(x) * 1e9 for x in line.split()[1:]] for line in out.splitlines() if line.startswith("R ")]
+    if len(rows) != 1 or len(rows[0]) != 4:
+        raise RuntimeError(f"{cell} at {corner}: clear arc not measured at reset slew {slew}, load {load}")
+    return rows[0]
+
+
+def clear_arcs(cell, netlist, corner, slews, loads, tag, model=None):
+    """the two clear arcs (Liberty timing_type clear): RESET_B falling -> Q falling, -> Q_N rising"""
+    ff = sequential(model or cell)
+    rst = ff["clear"].lstrip("!")
+    with ThreadPoolExecutor(len(slews)) as pool:
+        tables = list(pool.map(lambda s: [run_clear_point(cell, netlist, corner, s, ld, tag, model) for ld in loads],
+                               slews))
+    grid = lambda k: [[row[k] for row in rows] for rows in tables]  # noqa: E731
+    return [{"from": rst, "to": "Q", "sense": "positive_unate", "type": "clear",
+             "fall_delay": grid(0), "fall_slew": grid(1)},
+            {"from": rst, "to": "Q_N", "sense": "negative_unate", "type": "clear",
+             "rise_delay": grid(2), "rise_slew": grid(3)}]
+
+
 def leakage_in_reset(cell, netlist, corner, tag, model=None):
     """[(when, pW)] at DC with the clear asserted (a defined state for the operating point), CLK and D at
     each level"""
     ff = sequential(model or cell)
-    clk, d, rst = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
+    clk, d, rst = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     vdd = spice.corner(corner)["vdd"]
     out = []
     for vc in (0, 1):
         for vd in (0, 1):
             deck = (f"* {cell} leakage in reset at {corner}\n{spice.header(corner)}.include {netlist}\n"
-                    f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVCLK {clk} 0 {vc * vdd}\nVD {d} 0 {vd * vdd}\nVR {rst} 0 0\n"
+                    f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVCLK {clk} 0 {vc * vdd}\nVD {d} 0 {vd * vdd}\nVR {rst} 0 0\n{held(model or cell, d, vdd)}"
                     f"XDUT {port_line} {cell}\n.control\nop\nprint -i(VDD)\nquit\n.endc\n.end\n")
             m = spice.measures(spice.run(deck, BUILD / "char" / corner / "runs" / tag / cell, f"leak{vc}{vd}"))
             when = f"{'' if vc else '!'}{clk}&{'' if vd else '!'}{d}&!{rst}"
@@ -115,17 +179,26 @@ def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=No
                    for r in rows] for rows in tables]
         arc["rise_energy"] = arc["fall_energy"] = energy
         arcs.append(arc)
+    arcs += clear_arcs(cell, netlist, corner, slews, loads, tag, model)
     r0 = tables[0][0]
     ins, _ = pins(model or cell)
-    caps = {ff["clocked_on"]: abs(r0["qclk"]), ff["next_state"]: abs(r0["qd"]), ff["clear"].lstrip("!"): abs(r0["qr"])}
+    caps = {ff["clocked_on"]: abs(r0["qclk"]), ff["data"]: abs(r0["qd"]), ff["clear"].lstrip("!"): abs(r0["qr"]),
+            **{p: abs(r0[f"q_{p}"]) for p in steering(model or cell, ff["data"])}}
     result = {"cell": cell, "corner": corner, "slews": slews, "loads": loads, "arcs": arcs,
               "pins": {p: {"rise_capacitance": caps[p] / vdd * 1e12, "fall_capacitance": caps[p] / vdd * 1e12} for p in ins},
               "leakage": leakage_in_reset(cell, netlist, corner, tag, model),
               "clock": ff["clocked_on"]}
     if constraints:
         from grpadff import seqchar
-        m = seqchar.measure(cell, netlist, corner)
-        result["constraints"] = {ff["next_state"]: {"setup_rising": [m["setup_rise"], m["setup_fall"]],
-                                                    "hold_rising": [m["hold_rise"], m["hold_fall"]]}}
+        data = data_pins(model or cell)
+        with ThreadPoolExecutor(len(data)) as pool:
+            per_pin = dict(zip(data, pool.map(lambda p: seqchar.measure(cell, netlist, corner, p, model), data)))
+        a = seqchar.async_measure(cell, netlist, corner, per_pin[ff["data"]]["clk_q_rise"], model)
+        rst = ff["clear"].lstrip("!")
+        result["constraints"] = {p: {"setup_rising": [m["setup_rise"], m["setup_fall"]],
+                                     "hold_rising": [m["hold_rise"], m["hold_fall"]]} for p, m in per_pin.items()}
+        result["constraints"][rst] = {"recovery_rising": [a["recovery"], None], "removal_rising": [a["removal"], None]}
+        result["min_pulse_width"] = {ff["clocked_on"]: {"high": a["min_pulse_width_high"], "low": a["min_pulse_width_low"]},
+                                     rst: {"low": a["reset_min_pulse_width_low"]}}
         result["constraint_point"] = {"clock_slew": seqchar.SLEW_NS, "load": seqchar.LOAD_PF}
     return result

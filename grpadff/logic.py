@@ -13,10 +13,14 @@ FUNCTIONS = {
 }
 SUPPLIES = ("VDD", "VSS")
 
-# family prefix -> flip-flop: Liberty ff group (state IQ/IQN) and the outputs it drives
+# family prefix -> flip-flop: Liberty ff group (state IQ/IQN), the outputs it drives, and `data`: the
+# input whose clk->Q tables are measured (the others held where next_state follows it)
 SEQUENTIAL = {
-    "grpadff_dfrbp_": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B",
+    "grpadff_dfrbp_": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "data": "D",
                        "outputs": {"Q": "IQ", "Q_N": "IQN"}},
+    "grpadff_sdfrbp_": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B", "data": "D",
+                        "outputs": {"Q": "IQ", "Q_N": "IQN"},
+                        "test_cell": {"next_state": "D", "scan_in": "SCD", "scan_enable": "SCE"}},
 }
 
 
@@ -25,6 +29,24 @@ def sequential(cell: str) -> dict:
         if cell.startswith(prefix):
             return f
     return {}
+
+
+def data_pins(cell: str) -> list:
+    """the inputs that next_state reads, in schematic order"""
+    ff = sequential(cell)
+    names = set(re.findall(r"[A-Za-z_]\w*", ff["next_state"]))
+    return [p for p in pins(cell)[0] if p in names]
+
+
+def steering(cell: str, pin: str) -> dict:
+    """levels of the other data inputs under which next_state equals `pin` (for its setup/hold)"""
+    ff = sequential(cell)
+    others = [p for p in data_pins(cell) if p != pin]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        fixed = dict(zip(others, levels))
+        if all(evaluate(ff["next_state"], {**fixed, pin: v}) == v for v in (0, 1)):
+            return fixed
+    raise SystemExit(f"{cell}: no levels of {', '.join(others)} make next_state follow {pin}")
 
 
 def function(cell: str) -> dict:

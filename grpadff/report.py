@@ -76,7 +76,7 @@ def main():
     print(f"[report] {REPORT.relative_to(REPO)}")
 
 
-FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1"}
+FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
 
@@ -93,7 +93,11 @@ def flop_summary(args):
     return {"cq_r": q["rise_delay"][0][0] * 1e3, "cq_f": q["fall_delay"][0][0] * 1e3,
             "su": max(k["setup_rising"]) * 1e3, "ho": max(k["hold_rising"]) * 1e3,
             "e": (q["rise_energy"][0][0] + q["fall_energy"][0][0]) * 1e3,
-            "leak": sum(v for _, v in r["leakage"]) / len(r["leakage"])}
+            "leak": sum(v for _, v in r["leakage"]) / len(r["leakage"]),
+            "rec": r["constraints"]["RESET_B"]["recovery_rising"][0] * 1e3,
+            "rem": r["constraints"]["RESET_B"]["removal_rising"][0] * 1e3,
+            "wh": r["min_pulse_width"]["CLK"]["high"] * 1e3, "wl": r["min_pulse_width"]["CLK"]["low"] * 1e3,
+            "rst_q": next(a for a in r["arcs"] if a["type"] == "clear" and a["to"] == "Q")["fall_delay"][0][0] * 1e3}
 
 
 def flops_report():
@@ -107,17 +111,21 @@ def flops_report():
              f"load {seqchar.LOAD_PF} pF on Q and Q_N; setup/hold by bisection (clk->Q push-out {seqchar.PUSHOUT}), the worse "
              "of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B low "
              "(mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.", "",
-             "| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | energy fJ/clock | leakage pW |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "Recovery/removal of RESET_B and the CLK pulse widths by bisection on the same bench (capture within the "
+             "push-out, or Q held low); RESET_B->Q at the same slew and load.", "",
+             "| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | "
+             "removal ps | CLK high min ps | CLK low min ps | RESET_B->Q ps | energy fJ/clock | leakage pW |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o, tw in FLOP_TWINS.items():
         for c in corners:
             for name, t in ((o, None), (tw, tw)):
                 w, h = cell_size(o) if t is None else kit.kit_cell_size(tw)
                 r = res[(o, c, t)]
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
-                             f"{r['ho']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
-    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrbp_1, sdfrsbp_1, sdfrbp_2 (kit dfrbp_2, sdfrbp_1/2 "
-              "not compared for that reason).", ""]
+                             f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
+                             f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
+    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrsbp_1, sdfrbp_2 (kit dfrbp_2 and sdfrbp_2 not "
+              "compared for that reason).", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

@@ -1,5 +1,6 @@
 """Sequential bench for the D flip-flops with asynchronous reset: capture on the rising CLK edge, hold
-between edges (D moves while CLK is low and while it is high), reset with CLK low and high, reset
+between edges (D moves while CLK is low and while it is high), scan select and scan data on the scan
+cells, reset with CLK low and high, reset
 priority over a capturing edge, release. Expected values come from a reference model of the flop, not
 from the stimulus table, so the bench checks Q and Q_N at every sample point.
 
@@ -10,6 +11,7 @@ import sys
 from pathlib import Path
 
 from grpadff import spice
+from grpadff.logic import data_pins, evaluate, sequential
 from grpadff.schematic import library_text
 from grpadff.template import BUILD, value
 
@@ -26,8 +28,12 @@ STIMULUS = [
     (15.0, "RESET_B", 0), (16.5, "RESET_B", 1),   # reset while CLK high, release while CLK low
     (20.5, "RESET_B", 0), (21.5, "RESET_B", 1), (21.6, "D", 0),  # reset pulse with CLK low
     (22.5, "D", 1), (28.5, "D", 0), (32.5, "D", 1),
+    # scan cells: SCE = 1 at the edges 14, 26, 30 (SCD differs from D there), SCD against D at the
+    # SCE = 0 edges 18, 22, 34; SCE moves while CLK is low (12.5, 24.5) and while it is high (15, 31)
+    (0.0, "SCE", 0), (12.5, "SCE", 1), (15.0, "SCE", 0), (24.5, "SCE", 1), (31.0, "SCE", 0),
+    (0.0, "SCD", 0), (20.5, "SCD", 1), (24.5, "SCD", 0), (28.5, "SCD", 1), (33.0, "SCD", 0),
 ]
-SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 15.5, 15.9, 17.5, 19.5, 21.3, 21.9, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
+SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 14.9, 15.5, 15.9, 17.5, 19.5, 21.3, 21.9, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
 
 
 def clk(t):
@@ -35,18 +41,26 @@ def clk(t):
     return 1 if (t >= 2.0 and 2.0 <= ph + 0.0 < 4.0) else 0
 
 
-def model(t):
-    """Q of the reference flop at time t (ns): rising-edge capture of D, RESET_B low forces Q = 0"""
+def model(t, cell="grpadff_dfrbp_1"):
+    """Q of the reference flop at time t (ns): next_state of the logic table at each rising edge,
+    its clear (RESET_B low) forcing Q = 0"""
+    ff = sequential(cell)
+    clear = ff["clear"].lstrip("!")
     q = 0
     edges = [2.0 + k * PERIOD for k in range(int(END / PERIOD) + 1)]
     events = sorted([(e, "edge") for e in edges if e <= t] + [(s[0], "in") for s in STIMULUS if s[0] <= t])
     for time, kind in events:
-        r, d = level("RESET_B", time), level("D", time)
-        if not r:
+        if not level(clear, time):
             q = 0
         elif kind == "edge":
-            q = d
+            q = evaluate(ff["next_state"], {p: level(p, time) for p in data_pins(cell)})
     return q
+
+
+def stimulated(cell):
+    """the cell's inputs that the stimulus drives (all but the clock)"""
+    ff = sequential(cell)
+    return data_pins(cell) + [ff["clear"].lstrip("!")]
 
 
 def level(pin, t):
@@ -78,7 +92,7 @@ def deck(cell, netlist_file, corner, ports):
     lines = [f"* {cell} sequential bench at {corner}", spice.header(corner).rstrip(), f".include {netlist_file}",
              "VDD VDD 0 {vdd}", "VSS VSS 0 0",
              f"VCLK CLK 0 PULSE(0 {vdd} 2n {EDGE}n {EDGE}n {PERIOD / 2 - EDGE}n {PERIOD}n)",
-             pwl("D", vdd), pwl("RESET_B", vdd), f"CQ Q 0 {LOAD_FF}f", f"CQN Q_N 0 {LOAD_FF}f",
+             *[pwl(p, vdd) for p in stimulated(cell)], f"CQ Q 0 {LOAD_FF}f", f"CQN Q_N 0 {LOAD_FF}f",
              f"XDUT {' '.join(ports)} {cell}", f".tran 5p {END}n"]
     for i, t in enumerate(SAMPLES):
         lines += [f".meas tran q_{i} find v(Q) at={t}n", f".meas tran qn_{i} find v(Q_N) at={t}n"]
@@ -89,7 +103,7 @@ def check(cell, netlist_file: Path, corner: str, run_dir: Path) -> list:
     """failures (empty when Q and Q_N follow the reference model at every sample)"""
     text = Path(netlist_file).read_text()
     ports = spice.subckt_ports(text, cell)
-    missing = [p for p in ("Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS") if p not in ports]
+    missing = [p for p in ("Q", "Q_N", "CLK", *stimulated(cell), "VDD", "VSS") if p not in ports]
     if missing:
         return [f"{cell}: netlist lacks port(s) {', '.join(missing)}"]
     vdd = spice.corner(corner)["vdd"]
@@ -99,7 +113,7 @@ def check(cell, netlist_file: Path, corner: str, run_dir: Path) -> list:
         return [f"{cell} {corner}: the simulation failed: {str(err).splitlines()[0]}"]
     fails = []
     for i, t in enumerate(SAMPLES):
-        want = model(t)
+        want = model(t, cell)
         for name, w in ((f"q_{i}", want), (f"qn_{i}", 1 - want)):
             got = m.get(name)
             if got is None or not (got > 0.9 * vdd if w else got < 0.1 * vdd):

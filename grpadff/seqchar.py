@@ -13,6 +13,7 @@ from pathlib import Path
 
 from grpadff import kit, spice
 from grpadff.char import kit_axes
+from grpadff.flopchar import held as held_sources
 from grpadff.seqbench import netlist_for
 from grpadff.template import BUILD, value
 
@@ -20,7 +21,9 @@ SLEW_NS = 0.0186     # clock slew (kit thresholds), as in the kit notes' clk->Q 
 LOAD_PF = 0.005
 PUSHOUT = 1.10
 T_EDGE = 5.0         # ns, the measured (second) rising CLK edge
-STEPS = 14
+STEPS = 10           # setup/hold: 1.5 ns / 2^10 = 1.5 ps resolution
+ASYNC_STEPS = 9      # recovery, removal, pulse widths: 1.5 ns / 2^9 = 3 ps resolution
+TSTEP_PS = 5         # transient step (also the largest internal step): clk->Q within 0.1 ps of a 1 ps run
 
 
 def ramp(corner, slew):
@@ -28,9 +31,10 @@ def ramp(corner, slew):
     return slew / ((th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]) / 100)
 
 
-def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF):
-    """reset pulse, a first edge at 1 ns that captures !value_d, D -> value_d at d_at, the measured
-    edge at T_EDGE; with d_back_at, D returns to !value_d then (hold)"""
+def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF, pin="D", held=""):
+    """reset pulse, a first edge at 1 ns that captures !value_d, pin -> value_d at d_at, the measured
+    edge at T_EDGE; with d_back_at, the pin returns to !value_d then (hold). held: DC sources of the
+    other data inputs (next_state follows pin)"""
     c = spice.corner(corner)
     vdd = c["vdd"]
     r = ramp(corner, slew)
@@ -42,17 +46,17 @@ def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_
     clk = f"PWL(0 0 1n 0 {1 + r}n {vdd} 3n {vdd} {3 + r}n 0 {T_EDGE - r / 2}n 0 {T_EDGE + r / 2}n {vdd})"
     edge = "rise" if value_d else "fall"
     return "\n".join([
-        f"* {cell} capture of D={value_d} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
-        "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {clk}", f"VD D 0 PWL({' '.join(d_pts)})",
+        f"* {cell} capture of {pin}={value_d} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
+        "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {clk}", f"VMEAS {pin} 0 PWL({' '.join(d_pts)})", held.rstrip(),
         f"VR RESET_B 0 PWL(0 0 0.3n 0 {0.3 + e}n {vdd})", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
-        f"XDUT {' '.join(ports)} {cell}", f".tran 1p {T_EDGE + 3}n",
+        f"XDUT {' '.join(ports)} {cell}", f".tran {TSTEP_PS}p {T_EDGE + 3}n",
         f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} {edge}=1",
         f".meas tran qend find v(Q) at={T_EDGE + 2.9}n", ".end", ""])
 
 
-def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag):
+def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, pin="D", held=""):
     """clk->Q in ns, or None when the edge did not capture value_d"""
-    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at), run_dir, tag)
+    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held), run_dir, tag)
     m = spice.measures(out)
     vdd = spice.corner(corner)["vdd"]
     tcq, qend = m.get("tcq"), m.get("qend")
@@ -61,36 +65,118 @@ def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag):
     return tcq * 1e9
 
 
-def bisect(ok, lo, hi):
+def bisect(ok, lo, hi, steps=STEPS):
     """smallest x in [lo, hi] with ok(x) true, ok monotone (false at lo, true at hi)"""
-    for _ in range(STEPS):
+    for _ in range(steps):
         mid = (lo + hi) / 2
         lo, hi = (lo, mid) if ok(mid) else (mid, hi)
     return hi
 
 
-def measure(cell, netlist, corner):
+def measure(cell, netlist, corner, pin="D", model=None):
+    """clk->Q, setup and hold of one data input (the others held where next_state follows it)"""
     netlist = Path(netlist).resolve()
     ports = spice.subckt_ports(netlist.read_text(), cell)
-    run_dir = BUILD / "seqchar" / corner / cell / netlist.stem
+    run_dir = BUILD / "seqchar" / corner / cell / f"{netlist.stem}_{pin}"
+    held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
     res = {}
     for v, edge in ((1, "rise"), (0, "fall")):
-        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}")
+        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held)
         if nominal is None:
-            raise RuntimeError(f"{cell} {corner}: no capture of D={v}; see {run_dir}")
+            raise RuntimeError(f"{cell} {corner}: no capture of {pin}={v}; see {run_dir}")
         res[f"clk_q_{edge}"] = nominal
 
-        def setup_ok(s):  # D settles s ns before the edge
-            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}")
+        def setup_ok(s):  # the pin settles s ns before the edge
+            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held)
             return t is not None and t <= PUSHOUT * nominal
 
-        def hold_ok(h):  # D leaves h ns after the edge (D was settled since 2 ns)
-            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}")
+        def hold_ok(h):  # the pin leaves h ns after the edge (settled since 2 ns)
+            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held)
             return t is not None and t <= PUSHOUT * nominal
 
         res[f"setup_{edge}"] = bisect(setup_ok, -0.5, 1.0)
         res[f"hold_{edge}"] = bisect(hold_ok, -0.5, 1.0)
     return res
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t}n {v}" for t, v in points) + ")"
+
+
+def wave(vdd, r, start, *edges):
+    """PWL points: level `start` (0/1), then edges (t, level) with their 50 % points at t, ramp r"""
+    pts, level = [(0, start * vdd)], start
+    for t, v in sorted(edges):
+        pts += [(t - r / 2, level * vdd), (t + r / 2, v * vdd)]
+        level = v
+    return pts
+
+
+def async_run(cell, netlist, corner, ports, clk_pts, d_value, rst_pts, end, run_dir, tag, load=LOAD_PF, held=""):
+    """one run: CLK and RESET_B as PWL points, D fixed or a PWL; returns the measures (tcq from the
+    second CLK rise to Q, qmax of Q after 2.5 ns, qend and qnend at the end)"""
+    vdd = spice.corner(corner)["vdd"]
+    d_src = pwl(d_value) if isinstance(d_value, list) else f"{d_value * vdd}"
+    deck = "\n".join([
+        f"* {cell} {tag} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
+        "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {pwl(clk_pts)}", f"VD D 0 {d_src}", held.rstrip(),
+        f"VR RESET_B 0 {pwl(rst_pts)}", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
+        f"XDUT {' '.join(ports)} {cell}", f".tran {TSTEP_PS}p {end}n",
+        f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} rise=1",
+        f".meas tran qmax max v(Q) from=2.5n to={end}n",
+        f".meas tran qend find v(Q) at={end - 0.01}n", f".meas tran qnend find v(Q_N) at={end - 0.01}n", ".end", ""])
+    return spice.measures(spice.run(deck, run_dir, tag))
+
+
+def async_measure(cell, netlist, corner, nominal_rise, model=None):
+    """recovery and removal of RESET_B against the rising CLK, and the minimum pulse widths of CLK
+    (high, low) and RESET_B (low), each by bisection (ns). Pass criteria: a capture of D = 1 within
+    PUSHOUT of its nominal clk->Q (recovery, CLK widths); Q held below 10 % VDD (removal, reset width)."""
+    netlist = Path(netlist).resolve()
+    ports = spice.subckt_ports(netlist.read_text(), cell)
+    run_dir = BUILD / "seqchar" / corner / cell / (netlist.stem + "_async")
+    vdd = spice.corner(corner)["vdd"]
+    r = ramp(corner, SLEW_NS)
+    lo = 1.05 * r  # a pulse narrower than its own edges is not a pulse
+    end = T_EDGE + 3.0
+    clk_two = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
+    released = wave(vdd, r, 0, (0.3, 1))
+    held = held_sources(model or cell, "D", vdd)
+
+    def captured(m):
+        t = m.get("tcq")
+        return t is not None and 0 < t * 1e9 <= PUSHOUT * nominal_rise and m.get("qend", 0) > 0.9 * vdd
+
+    def held_low(m):
+        return m.get("qmax", vdd) < 0.1 * vdd and m.get("qnend", 0) > 0.9 * vdd
+
+    def run(clk, d, rst, tag):
+        return async_run(cell, netlist, corner, ports, clk, d, rst, end, run_dir, tag, held=held)
+
+    def recovery_ok(x):  # RESET_B released x ns before the measured edge: the edge captures D = 1
+        return captured(run(clk_two, 1, wave(vdd, r, 0, (T_EDGE - x, 1)), "recovery"))
+
+    def removal_ok(x):  # RESET_B released x ns after the measured edge: the edge must not capture
+        return held_low(run(clk_two, 1, wave(vdd, r, 0, (T_EDGE + x, 1)), "removal"))
+
+    def clk_high_ok(w):  # the edge at 1 ns stores 0, the measured edge (high for w) a 1
+        clk = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + w, 0))
+        return captured(run(clk, wave(vdd, r, 0, (3.5, 1)), released, "clk_high"))
+
+    def clk_low_ok(w):  # CLK high from 1 ns (stores 0), low for w before the measured edge, D = 1 from 2 ns
+        clk = wave(vdd, r, 0, (1.0, 1), (T_EDGE - w, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
+        return captured(run(clk, wave(vdd, r, 0, (2.0, 1)), released, "clk_low"))
+
+    def reset_low_ok(w):  # a stored 1, then RESET_B low for w with CLK low: Q clears and stays cleared
+        rst = wave(vdd, r, 0, (0.3, 1), (3.0, 0), (3.0 + w, 1))
+        m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), 1, rst, "reset_low")
+        return m.get("qend", vdd) < 0.1 * vdd and m.get("qnend", 0) > 0.9 * vdd
+
+    jobs = {"recovery": (recovery_ok, -0.5), "removal": (removal_ok, -0.5), "min_pulse_width_high": (clk_high_ok, lo),
+            "min_pulse_width_low": (clk_low_ok, lo), "reset_min_pulse_width_low": (reset_low_ok, lo)}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        found = pool.map(lambda j: bisect(j[0], j[1], 1.0, ASYNC_STEPS), jobs.values())
+    return dict(zip(jobs, found))
 
 
 def flops(kind="pex"):

@@ -38,3 +38,23 @@ def storage_link_cut(cell, out_dir, net="m1", level=0):
     path = out_dir / f"{cell}.gds"
     ly.write(str(path))
     return path
+
+
+def pin_labels_swapped(cell, a, b, out_dir):
+    """the pin texts of inputs a and b exchanged (each pin wired to the other's devices)"""
+    ly = kdb.Layout()
+    ly.read(str(BUILD / "gds" / f"{cell}.gds"))
+    c = ly.cell(cell)
+    swap = {a: b, b: a}
+    found = set()
+    for layer in ("Metal2.text", "Metal2.pin"):
+        for s in c.shapes(ly.layer(*kit.layer(layer))).each():
+            if s.is_text() and s.text.string in swap:
+                found.add(s.text.string)
+                s.text = kdb.Text(swap[s.text.string], s.text.trans)
+    if found != {a, b}:
+        raise SystemExit(f"{cell}: pin labels {a} and {b} not both found (found {sorted(found)})")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.gds"
+    ly.write(str(path))
+    return path

@@ -1,6 +1,7 @@
 """make views: lib/grpadff.cdl, lib/grpadff.lef, lib/grpadff.v and the Liberty of every corner.
 LEF pins are read back from the generated GDS; Liberty and Verilog delays from build/char."""
 import json
+import re
 
 
 import jinja2
@@ -64,18 +65,20 @@ def liberty_cells(corner):
         entry["leakage_avg"] = fmt(sum(v for _, v in res["leakage"]) / len(res["leakage"]))
         for p in ins:
             c = res["pins"][p]
-            cons = [{"related": res["clock"], "type": t, "rise": fmt(v[0]), "fall": fmt(v[1])}
+            cons = [{"related": res["clock"], "type": t, "rise": fmt(v[0]), "fall": None if v[1] is None else fmt(v[1])}
                     for t, v in res.get("constraints", {}).get(p, {}).items()]
+            widths = {k: fmt(v) for k, v in res.get("min_pulse_width", {}).get(p, {}).items()}
             entry["inputs"].append({"name": p, "cap": fmt((c["rise_capacitance"] + c["fall_capacitance"]) / 2),
                                     "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"]),
-                                    "clock": p == res.get("clock"), "constraints": cons})
+                                    "clock": p == res.get("clock"), "constraints": cons, "min_pulse_width": widths})
         for o in outs:
             arcs = []
             for a in (a for a in res["arcs"] if a["to"] == o):
+                tables = {"cell_rise": "rise_delay", "rise_transition": "rise_slew", "cell_fall": "fall_delay",
+                          "fall_transition": "fall_slew", "rise_power": "rise_energy", "fall_power": "fall_energy"}
+                # an arc with one output edge only (a flop's clear) carries that edge's tables and no power
                 arcs.append({"from": a["from"], "sense": a["sense"], "type": a.get("type", "combinational"),
-                             "cell_rise": table_text(a["rise_delay"]), "rise_transition": table_text(a["rise_slew"]),
-                             "cell_fall": table_text(a["fall_delay"]), "fall_transition": table_text(a["fall_slew"]),
-                             "rise_power": table_text(a["rise_energy"]), "fall_power": table_text(a["fall_energy"])})
+                             **{lib: table_text(a[key]) for lib, key in tables.items() if key in a}})
             entry["outputs"].append({"name": o, "function": function(name)[o], "arcs": arcs})
         cells.append(entry)
     return cells
@@ -189,27 +192,52 @@ def verilog_text():
     return "\n".join(out)
 
 
+def verilog_expr(expr: str, fixed: dict = None) -> str:
+    """a Liberty boolean expression in Verilog, with some pins replaced by constants"""
+    for pin, v in (fixed or {}).items():
+        expr = re.sub(rf"\b{pin}\b", f"1'b{v}", expr)
+    return expr.replace("!", "~")
+
+
 def verilog_flop(cell, ff, outs, si, li, corner):
-    """behavioural flop with the Liberty's clk->Q delays and its setup/hold as timing checks"""
+    """behavioural flop with the Liberty's clk->Q delays, its setup/hold, recovery/removal and pulse
+    widths as timing checks"""
     res = json.loads(out_path(cell, corner).read_text())
-    clk, d, clr = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
+    clk, d, clr = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
     q, qn = outs
     lines = ["  reg iq;", "  reg notifier;", f"  always @(posedge {clk} or negedge {clr})",
-             f"    if (!{clr}) iq <= 1'b0;", f"    else iq <= {d};", f"  assign {q} = iq;", f"  assign {qn} = ~iq;",
-             "  specify"]
+             f"    if (!{clr}) iq <= 1'b0;", f"    else iq <= {verilog_expr(ff['next_state'])};",
+             f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
     for a in res["arcs"]:
         pol = "+" if a["to"] == q else "-"
+        if a["type"] == "clear":  # one output edge: the same delay for both
+            t = (a.get("fall_delay") or a.get("rise_delay"))[si][li]
+            lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b0)) = ({t:.4f}, {t:.4f});")
+            continue
         lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
-    cons = res.get("constraints", {}).get(d, {})
-    if not cons:
+    setups = {p: c for p, c in res.get("constraints", {}).items() if "setup_rising" in c}
+    if not setups:
         return lines + ["  endspecify", "endmodule", ""]
-    setup, hold = max(cons["setup_rising"]), max(cons["hold_rising"])
-    lines += [f"    $setuphold(posedge {clk}, {d}, {setup:.4f}, {hold:.4f}, notifier);", "  endspecify",
-              "  // the same setup check in procedural form, for simulators without timing checks (Icarus)",
-              "  realtime t_d;", f"  initial t_d = -1.0e9;", f"  always @({d}) t_d = $realtime;",
-              f"  always @(posedge {clk})",
-              f"    if ({clr} === 1'b1 && $realtime - t_d < {setup:.4f})",
-              f"      $display(\"%t %m: setup violation: {d} changed %.4f ns before posedge {clk} (limit {setup:.4f} ns)\", $realtime, $realtime - t_d);"]
+    for p, c in setups.items():
+        lines.append(f"    $setuphold(posedge {clk}, {p}, {max(c['setup_rising']):.4f}, {max(c['hold_rising']):.4f}, notifier);")
+    rec = res["constraints"].get(clr, {})
+    if rec:
+        lines.append(f"    $recrem(posedge {clr}, posedge {clk}, {rec['recovery_rising'][0]:.4f}, "
+                     f"{rec['removal_rising'][0]:.4f}, notifier);")
+    edge_of = {"high": "posedge", "low": "negedge"}
+    for pin, widths in res.get("min_pulse_width", {}).items():
+        lines += [f"    $width({edge_of[level]} {pin}, {w:.4f}, 0, notifier);" for level, w in widths.items()]
+    lines += ["  endspecify",
+              "  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is",
+              "  // checked when next_state depends on it at the edge"]
+    for p, c in setups.items():
+        setup = max(c["setup_rising"])
+        selects = (f" && ({verilog_expr(ff['next_state'], {p: 1})}) !== ({verilog_expr(ff['next_state'], {p: 0})})"
+                   if ff["next_state"] != p else "")
+        lines += [f"  realtime t_{p};", f"  initial t_{p} = -1.0e9;", f"  always @({p}) t_{p} = $realtime;",
+                  f"  always @(posedge {clk})",
+                  f"    if ({clr} === 1'b1{selects} && $realtime - t_{p} < {setup:.4f})",
+                  f"      $display(\"%t %m: setup violation: {p} changed %.4f ns before posedge {clk} (limit {setup:.4f} ns)\", $realtime, $realtime - t_{p});"]
     return lines + ["endmodule", ""]
 
 

@@ -86,15 +86,72 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3466, 0.2868);
-    (posedge CLK => (Q_N -: D)) = (0.4246, 0.4885);
-    $setuphold(posedge CLK, D, 0.1630, -0.0526, notifier);
+    (posedge CLK => (Q +: D)) = (0.3460, 0.3015);
+    (posedge CLK => (Q_N -: D)) = (0.3612, 0.4010);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
+    $setuphold(posedge CLK, D, 0.1636, -0.0503, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1279, notifier);
+    $width(posedge CLK, 0.1308, 0, notifier);
+    $width(negedge CLK, 0.1799, 0, notifier);
+    $width(negedge RESET_B, 0.0987, 0, notifier);
   endspecify
-  // the same setup check in procedural form, for simulators without timing checks (Icarus)
-  realtime t_d;
-  initial t_d = -1.0e9;
-  always @(D) t_d = $realtime;
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && $realtime - t_d < 0.1630)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1630 ns)", $realtime, $realtime - t_d);
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1636)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1636 ns)", $realtime, $realtime - t_D);
+endmodule
+
+module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  input SCD;
+  input SCE;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= (SCE&SCD)|(~SCE&D);
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3501, 0.3051);
+    (posedge CLK => (Q_N -: D)) = (0.3647, 0.4051);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
+    $setuphold(posedge CLK, D, 0.3057, -0.1938, notifier);
+    $setuphold(posedge CLK, SCD, 0.3130, -0.2012, notifier);
+    $setuphold(posedge CLK, SCE, 0.2808, -0.1675, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1416, -0.1279, notifier);
+    $width(posedge CLK, 0.1327, 0, notifier);
+    $width(negedge CLK, 0.1799, 0, notifier);
+    $width(negedge RESET_B, 0.0987, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3057)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3057 ns)", $realtime, $realtime - t_D);
+  realtime t_SCD;
+  initial t_SCD = -1.0e9;
+  always @(SCD) t_SCD = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3130)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3130 ns)", $realtime, $realtime - t_SCD);
+  realtime t_SCE;
+  initial t_SCE = -1.0e9;
+  always @(SCE) t_SCE = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2808)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2808 ns)", $realtime, $realtime - t_SCE);
 endmodule

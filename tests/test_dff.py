@@ -1,5 +1,6 @@
-"""grpadff_dfrbp_1 alone: kit DRC between taps, kit LVS against the hand schematic, the sequential
-bench on the extracted netlist at every corner, and a damaged copy (master storage node cut)."""
+"""The flip-flops alone: kit DRC between taps, kit LVS against the hand schematic, the sequential
+bench on the extracted netlist at every corner, and damaged copies (master storage node cut; data
+and scan inputs swapped on the scan flop)."""
 import pytest
 
 from grpadff import drc, lvs, pex, seqbench, seqdamage
@@ -9,33 +10,48 @@ from grpadff.library import generators
 from grpadff.template import BUILD, value
 
 CELL = "grpadff_dfrbp_1"
+SCAN = "grpadff_sdfrbp_1"
+FLOPS = [CELL, SCAN]
 CORNERS = list(value("corners"))
 
 
 @pytest.fixture(scope="module")
 def flop():
-    gds = BUILD / "gds" / f"{CELL}.gds"  # this cell only: the library GDS is left to make cells
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    ly = new_layout()
-    generators()[CELL](ly)
-    ly.write(str(gds))
-    pex.extract(CELL)
-    return gds
+    for cell in FLOPS:  # these cells only: the library GDS is left to make cells
+        gds = BUILD / "gds" / f"{cell}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        ly = new_layout()
+        generators()[cell](ly)
+        ly.write(str(gds))
+        pex.extract(cell)
+    return FLOPS
 
 
-def test_flop_is_drc_clean_between_taps(flop):
-    assert drc.check(*flanked([CELL], top_name="dff_flanked"), "dff_flanked") == 0
+def test_flops_are_drc_clean_between_taps(flop):
+    assert drc.check(*flanked(FLOPS, top_name="dff_flanked"), "dff_flanked") == 0
 
 
-def test_flop_matches_its_schematic(flop, tmp_path):
-    ok, why = lvs.run_one(CELL, tmp_path / "lvs")
+@pytest.mark.parametrize("cell", FLOPS)
+def test_flop_matches_its_schematic(flop, tmp_path, cell):
+    ok, why = lvs.run_one(cell, tmp_path / "lvs")
     assert ok, why
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_extracted_flop_follows_the_model(flop, tmp_path, corner):
-    net = seqbench.netlist_for(CELL, "pex", tmp_path)
-    assert seqbench.check(CELL, net, corner, tmp_path / "run") == []
+@pytest.mark.parametrize("cell", FLOPS)
+def test_extracted_flop_follows_the_model(flop, tmp_path, cell, corner):
+    net = seqbench.netlist_for(cell, "pex", tmp_path)
+    assert seqbench.check(cell, net, corner, tmp_path / "run") == []
+
+
+@pytest.mark.parametrize("other", ["SCD", "SCE"])
+def test_scan_inputs_swapped_with_d_are_caught_by_lvs_and_bench(flop, tmp_path, other):
+    gds = seqdamage.pin_labels_swapped(SCAN, "D", other, tmp_path / "damaged")
+    ok, _ = lvs.run_one(SCAN, tmp_path / "lvs", gds_cell=str(gds))
+    assert not ok, f"LVS passed the scan flop with D and {other} swapped"
+    extracted = pex.extract(SCAN, gds=gds, out_dir=tmp_path / "pex")
+    net = seqbench.netlist_for(SCAN, "pex", tmp_path / "bench", source=extracted)
+    assert seqbench.check(SCAN, net, "tt", tmp_path / "run"), f"the sequential bench passed D and {other} swapped"
 
 
 def test_master_storage_cut_is_caught_by_lvs_and_bench(flop, tmp_path):

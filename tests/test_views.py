@@ -56,7 +56,7 @@ SEED = random.SystemRandom().randrange(1 << 30)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", [n for n in generators() if function(n) and n.startswith(("grpadff_inv", "grpadff_buf", "grpadff_df"))])
+@pytest.mark.parametrize("cell", [n for n in generators() if function(n) and n.startswith(("grpadff_inv", "grpadff_buf", "grpadff_df", "grpadff_sdf"))])
 def test_one_arc_resimulates_within_10_percent(fresh, cell, corner):
     r = checks.resim(views.liberty_path(corner).read_text(), cell, corner, SEED)
     print(f"seed {SEED}: {r}")

@@ -1,10 +1,11 @@
 """grpadff_dfrbp_1: master-slave D flip-flop with asynchronous active-low reset (schematic: dff.cdl).
 
-Five diffusion chains separated by breaks (column nets as NMOS, PMOS):
+Six diffusion chains separated by breaks (column nets as NMOS, PMOS):
   clock   cb | CLK | rails | cb | c
   master  VSS,m1 | RESET_B | y,VDD | D | x,a | cb/c | m1 | c/cb | x2,a2 | m2 | z,VDD | RESET_B | VSS,m1
-  slave   m2 | m1 | rails | m2 | x3,a3 | c/cb | s1 | cb/c | x4,a4 | Q | y4,VDD | RESET_B | VSS,s1
-  output  Q | s1 | rails | Q | Q_N
+  slave   m2 | m1 | rails | m2 | x3,a3 | c/cb | s1 | cb/c | x4,a4 | sq | y4,VDD | RESET_B | VSS,s1
+  output  sq | s1 | rails | s1 | Q        (sq: the slave's own inverter, so no output load sits in the loop)
+          rails | sq | Q_N
 The series nodes x, a (x2 a2, x3 a3, x4 a4) are bare columns: their gates sit Gat.b apart, the gate
 left of one has its poly contact on the left.
 Routing: every node that joins its NMOS and PMOS sides does it on a Metal2 jumper (split columns), so
@@ -30,20 +31,23 @@ BREAK = {"break": True}
 S, B = "split", "bare"
 
 
-def dfrbp(tracks: dict) -> dict:
+def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0)) -> dict:
+    """data: (net, level) on the master's data gate; a pin when the net is D"""
     t = tracks
     diffs = [("cb", "cb", S), ("VSS", "VDD"), ("c", "c", S),
              ("VSS", "m1"), ("y", "VDD"), ("x", "a", B), ("m1", "m1", S), ("x2", "a2", B), ("z", "VDD"), ("VSS", "m1"),
              ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
-             ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)]
+             ("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S),
+             ("VSS", "VDD"), ("Q_N", "Q_N", S)]
     gates = [g("CLK", 0, WN_OUT, WP_OUT), g("cb", -3, WN_OUT, WP_OUT), BREAK,
-             g("RESET_B", -2), g("D", 0, pad="left"), split("cb", "c", -3, 3), split("c", "cb", -1, 1, pad="left"),
+             g("RESET_B", -2), g(data[0], data[1], pad="left"), split("cb", "c", -3, 3), split("c", "cb", -1, 1, pad="left"),
              g("m2", 2), g("RESET_B", -2), BREAK,
              g("m1", 0), g("m2", 2, WN_OUT, WP_OUT, pad="left"), split("c", "cb", -1, 1, wn=WN_OUT, wp=WP_OUT),
              split("cb", "c", -3, 3, pad="left"),
-             g("Q", 2), g("RESET_B", -2), BREAK,
-             g("s1", 0, WN_OUT, WP_OUT), g("Q", 2, WN_OUT, WP_OUT)]
-    jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "Q": "d17", "Q_N": "d19"}
+             g("sq", 2), g("RESET_B", -2), BREAK,
+             g("s1", 0, pad="left"), g("s1", 0, WN_OUT, WP_OUT), BREAK,
+             g("sq", 2, WN_OUT, WP_OUT)]
+    jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "sq": "d17", "Q": "d19", "Q_N": "d21"}
     links, jumpers = [], []
     for net, col in jump.items():
         tr = f"t{t[net]}"
@@ -63,19 +67,88 @@ def dfrbp(tracks: dict) -> dict:
         {"net": "RESET_B", "level": -2, "columns": ["g3", "g8", "g15"]},
         {"net": "m1", "level": 0, "columns": [f"t{t['m1']}", "g10"]},
         {"net": "m2", "level": 2, "columns": ["g7", f"t{t['m2']}", "g11"]},
-        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17"]},
-        {"net": "Q", "level": 2, "columns": ["g14", f"t{t['Q']}", "g18"]},
+        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"]},
+        {"net": "sq", "level": 2, "columns": ["g14", f"t{t['sq']}", "g20"]},
     ]
     pins = [
         {"net": "CLK", "column": "g0", "track": t["CLK"], "level": 0},
-        {"net": "D", "column": "g4", "track": t["D"], "level": 0},
         {"net": "RESET_B", "column": "g3", "track": t["RESET_B"], "level": -2},
         {"net": "Q", "column": None, "track": t["Q"], "level": 0},
         {"net": "Q_N", "column": None, "track": t["Q_N"], "level": 0},
     ]
-    return {"name": "grpadff_dfrbp_1", "compact": True, "diffs": diffs, "gates": gates,
+    if data[0] == "D":
+        pins.append({"net": "D", "column": "g4", "track": t["D"], "level": data[1]})
+    return {"name": name, "compact": True, "diffs": diffs, "gates": gates,
             "links": links, "jumpers": jumpers, "pins": pins}
 
 
-TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 6, "m2": 10, "s1": 13, "Q": 17, "Q_N": 19}
-CELLS = [dfrbp(TRACKS)]
+def reindexed(item, n):
+    """a link, pin or jumper with its columns dK / gK[np] moved n places right"""
+    def move(col):
+        if col is None or col[0] not in "dg":
+            return col
+        k = int(col[1:].rstrip("np"))
+        return f"{col[0]}{k + n}{col[1:].lstrip('0123456789')}"
+    out = dict(item)
+    if "columns" in out:
+        out["columns"] = [move(c) for c in out["columns"]]
+    if "column" in out:
+        out["column"] = move(out["column"])
+    return out
+
+
+def with_mux(core: dict, name: str, sel: str, in0: str, in1: str, t: dict) -> dict:
+    """a 2:1 input multiplexer chain before a flop core whose data gate is net dm:
+        sb | sel | rails | in0 | n0,p0 | sb/sel | ym | sel/sb | n1,p1 | in1 | rails | ym | dm
+    two clocked-inverter stages (in0 when sel = 0, in1 when sel = 1) share ym, an inverter gives dm"""
+    diffs = [("sb", "sb", S), ("VSS", "VDD"), ("n0", "p0", B), ("ym", "ym", S), ("n1", "p1", B), ("VSS", "VDD"),
+             ("dm", "dm", S)]
+    gates = [g(sel, -1), g(in0, 0), split("sb", sel, -3, 3), split(sel, "sb", -1, 1, pad="left"), g(in1, 2),
+             g("ym", 0, pad="left"), BREAK]
+    n = len(gates)
+    links = [{"net": "sb", "level": LO, "columns": ["d0", f"t{t['sb']}"]},
+             {"net": "sb", "level": HI, "columns": ["d0", f"t{t['sb']}"]},
+             {"net": "sb", "level": -3, "columns": [f"t{t['sb']}", "g2n"]},
+             {"net": "sb", "level": 1, "columns": [f"t{t['sb']}", "g3p"]},
+             {"net": sel, "level": -1, "columns": ["g0", f"t{t[sel]}", "g3n"]},
+             {"net": sel, "level": 3, "columns": [f"t{t[sel]}", "g2p"]},
+             {"net": "ym", "level": LO, "columns": ["d3", f"t{t['ym']}"]},
+             {"net": "ym", "level": HI, "columns": ["d3", f"t{t['ym']}"]},
+             {"net": "ym", "level": 0, "columns": [f"t{t['ym']}", "g5"]},
+             {"net": "dm", "level": LO, "columns": ["d6", f"t{t['dm']}"]},
+             {"net": "dm", "level": HI, "columns": ["d6", f"t{t['dm']}"]},
+             {"net": "dm", "level": 2, "columns": [f"t{t['dm']}", f"g{n + 4}"]}]
+    jumpers = [{"net": "sb", "track": t["sb"], "levels": (LO, HI)}, {"net": sel, "track": t[sel], "levels": (-1, 3)},
+               {"net": "ym", "track": t["ym"], "levels": (LO, HI)}, {"net": "dm", "track": t["dm"], "levels": (LO, HI)}]
+    pins = [{"net": sel, "column": None, "track": t[sel], "level": -1},
+            {"net": in0, "column": "g1", "track": t[in0], "level": 0},
+            {"net": in1, "column": "g4", "track": t[in1], "level": 2}]
+    return {"name": name, "compact": True, "diffs": diffs + core["diffs"], "gates": gates + core["gates"],
+            "links": links + [reindexed(i, n) for i in core["links"]],
+            "jumpers": jumpers + core["jumpers"], "pins": pins + [reindexed(i, n) for i in core["pins"]]}
+
+
+TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 6, "m2": 10, "s1": 13, "sq": 17, "Q": 19, "Q_N": 22}
+MUX_TRACKS = {"sb": 0, "SCE": 1, "D": 2, "ym": 4, "SCD": 5, "dm": 6}
+SCAN = 7  # Metal2 tracks taken by the multiplexer chain
+
+
+def on_tracks(spec: dict, first: int, tracks: int) -> dict:
+    """spec with column d<first> moved right to sit where column d0 of the core sits, `tracks` Metal2
+    pitches further on (the core's bars and jumpers were drawn for its own column positions)"""
+    from grpadff.cmos import Rules, column_x
+    from grpadff.template import site
+    rl = Rules()
+    core_x0 = column_x({**spec, "diffs": spec["diffs"][first:], "gates": spec["gates"][first:],
+                        "links": [], "pins": [], "jumpers": []}, rl)["d0"]
+    here = column_x({**spec, "links": [], "pins": []}, rl)[f"d{first}"]
+    return {**spec, "column_shift": {f"d{first}": round(core_x0 + tracks * site()["width"] - here, 3)}}
+
+
+def scan_flop():
+    core_tracks = {k: v + SCAN for k, v in TRACKS.items()}
+    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2)), "grpadff_sdfrbp_1", "SCE", "D", "SCD", MUX_TRACKS)
+    return on_tracks(spec, 7, SCAN)
+
+
+CELLS = [dfrbp(TRACKS), scan_flop()]

@@ -3,9 +3,10 @@
 *   cb = !CLK, c = !cb (local clock phases)
 *   master: m1 = clocked NAND(D, RESET_B) while CLK low (input), = clocked NAND(m2, RESET_B) while CLK high
 *           (feedback); an unclocked PMOS on RESET_B in each stage holds m1 high during reset;  m2 = !m1
-*   slave:  s1 = !m2 while CLK high (forward), = clocked NAND(Q, RESET_B) while CLK low (feedback),
-*           unclocked RESET_B PMOS pulls s1 high
-*   outputs: Q = !s1 (also the slave feedback node), Q_N = !Q.   Reset: m1 = 1, m2 = 0, s1 = 1, Q = 0, Q_N = 1 in either clock phase.
+*   slave:  s1 = !m2 while CLK high (forward), = clocked NAND(sq, RESET_B) while CLK low (feedback),
+*           unclocked RESET_B PMOS pulls s1 high; sq = !s1 (the slave's own inverter: no output load
+*           on the latch loop)
+*   outputs: Q = !s1, Q_N = !sq.   Reset: m1 = 1, m2 = 0, s1 = 1, sq = 0, Q = 0, Q_N = 1 in either clock phase.
 * Device order follows the layout columns (chains separated by diffusion breaks).
 .subckt grpadff_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
 * clock inverters
@@ -35,16 +36,18 @@ MN11 VSS m2 x3 VSS sg13_lv_nmos W=0.74u L=0.13u
 MP11 VDD m2 a3 VDD sg13_lv_pmos W=1.12u L=0.13u
 MN12 x3 c s1 VSS sg13_lv_nmos W=0.74u L=0.13u
 MP12 a3 cb s1 VDD sg13_lv_pmos W=1.12u L=0.13u
-* slave feedback: clocked NAND(Q, RESET_B) -> s1 while CLK low
+* slave feedback: clocked NAND(sq, RESET_B) -> s1 while CLK low
 MN13 s1 cb x4 VSS sg13_lv_nmos W=0.64u L=0.13u
 MP13 s1 c a4 VDD sg13_lv_pmos W=0.90u L=0.13u
-MN14 x4 Q y4 VSS sg13_lv_nmos W=0.64u L=0.13u
-MP14 a4 Q VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN14 x4 sq y4 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP14 a4 sq VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 MN15 y4 RESET_B VSS VSS sg13_lv_nmos W=0.64u L=0.13u
 MP15 VDD RESET_B s1 VDD sg13_lv_pmos W=0.90u L=0.13u
-* outputs: Q = !s1, Q_N = !Q
+* slave inverter sq = !s1, outputs Q = !s1, Q_N = !sq
+MN16 sq s1 VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP16 sq s1 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 MN17 Q s1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP17 Q s1 VDD VDD sg13_lv_pmos W=1.12u L=0.13u
-MN20 Q_N Q VSS VSS sg13_lv_nmos W=0.74u L=0.13u
-MP20 Q_N Q VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MN20 Q_N sq VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP20 Q_N sq VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 .ends grpadff_dfrbp_1

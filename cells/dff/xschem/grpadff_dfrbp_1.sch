@@ -241,8 +241,8 @@ N 1140 520 1140 490 {lab=VDD}
 C {lab_pin.sym} 1140 490 0 1 {name=l104 sig_type=std_logic lab=VDD}
 N 1140 580 1140 610 {lab=a4}
 C {lab_pin.sym} 1140 610 0 1 {name=l105 sig_type=std_logic lab=a4}
-N 1100 550 1060 550 {lab=Q}
-C {lab_pin.sym} 1060 550 0 0 {name=l106 sig_type=std_logic lab=Q}
+N 1100 550 1060 550 {lab=sq}
+C {lab_pin.sym} 1060 550 0 0 {name=l106 sig_type=std_logic lab=sq}
 N 1140 550 1220 550 {lab=VDD}
 C {lab_pin.sym} 1220 550 0 1 {name=l107 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 850 0 0 {name=MN14 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -250,8 +250,8 @@ N 1140 820 1140 790 {lab=x4}
 C {lab_pin.sym} 1140 790 0 1 {name=l108 sig_type=std_logic lab=x4}
 N 1140 880 1140 910 {lab=y4}
 C {lab_pin.sym} 1140 910 0 1 {name=l109 sig_type=std_logic lab=y4}
-N 1100 850 1060 850 {lab=Q}
-C {lab_pin.sym} 1060 850 0 0 {name=l110 sig_type=std_logic lab=Q}
+N 1100 850 1060 850 {lab=sq}
+C {lab_pin.sym} 1060 850 0 0 {name=l110 sig_type=std_logic lab=sq}
 N 1140 850 1220 850 {lab=VSS}
 C {lab_pin.sym} 1220 850 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 550 0 0 {name=MP15 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -291,14 +291,14 @@ N 1660 850 1620 850 {lab=s1}
 C {lab_pin.sym} 1620 850 0 0 {name=l126 sig_type=std_logic lab=s1}
 N 1700 850 1780 850 {lab=VSS}
 C {lab_pin.sym} 1780 850 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {Q_N = !Q} 1880 370 0 0 0.25 0.25 {}
+T {Q_N = !sq} 1880 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 550 0 0 {name=MP20 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1980 520 1980 490 {lab=VDD}
 C {lab_pin.sym} 1980 490 0 1 {name=l128 sig_type=std_logic lab=VDD}
 N 1980 580 1980 610 {lab=Q_N}
 C {lab_pin.sym} 1980 610 0 1 {name=l129 sig_type=std_logic lab=Q_N}
-N 1940 550 1900 550 {lab=Q}
-C {lab_pin.sym} 1900 550 0 0 {name=l130 sig_type=std_logic lab=Q}
+N 1940 550 1900 550 {lab=sq}
+C {lab_pin.sym} 1900 550 0 0 {name=l130 sig_type=std_logic lab=sq}
 N 1980 550 2060 550 {lab=VDD}
 C {lab_pin.sym} 2060 550 0 1 {name=l131 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 850 0 0 {name=MN20 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -306,7 +306,26 @@ N 1980 820 1980 790 {lab=Q_N}
 C {lab_pin.sym} 1980 790 0 1 {name=l132 sig_type=std_logic lab=Q_N}
 N 1980 880 1980 910 {lab=VSS}
 C {lab_pin.sym} 1980 910 0 1 {name=l133 sig_type=std_logic lab=VSS}
-N 1940 850 1900 850 {lab=Q}
-C {lab_pin.sym} 1900 850 0 0 {name=l134 sig_type=std_logic lab=Q}
+N 1940 850 1900 850 {lab=sq}
+C {lab_pin.sym} 1900 850 0 0 {name=l134 sig_type=std_logic lab=sq}
 N 1980 850 2060 850 {lab=VSS}
 C {lab_pin.sym} 2060 850 0 1 {name=l135 sig_type=std_logic lab=VSS}
+T {sq = !s1 (slave inverter)} 2160 370 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 550 0 0 {name=MP16 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2260 520 2260 490 {lab=VDD}
+C {lab_pin.sym} 2260 490 0 1 {name=l136 sig_type=std_logic lab=VDD}
+N 2260 580 2260 610 {lab=sq}
+C {lab_pin.sym} 2260 610 0 1 {name=l137 sig_type=std_logic lab=sq}
+N 2220 550 2180 550 {lab=s1}
+C {lab_pin.sym} 2180 550 0 0 {name=l138 sig_type=std_logic lab=s1}
+N 2260 550 2340 550 {lab=VDD}
+C {lab_pin.sym} 2340 550 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 850 0 0 {name=MN16 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2260 820 2260 790 {lab=sq}
+C {lab_pin.sym} 2260 790 0 1 {name=l140 sig_type=std_logic lab=sq}
+N 2260 880 2260 910 {lab=VSS}
+C {lab_pin.sym} 2260 910 0 1 {name=l141 sig_type=std_logic lab=VSS}
+N 2220 850 2180 850 {lab=s1}
+C {lab_pin.sym} 2180 850 0 0 {name=l142 sig_type=std_logic lab=s1}
+N 2260 850 2340 850 {lab=VSS}
+C {lab_pin.sym} 2340 850 0 1 {name=l143 sig_type=std_logic lab=VSS}
