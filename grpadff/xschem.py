@@ -10,7 +10,10 @@ A cell passes only when netgen says "Netlists match uniquely" without property e
 lists are equal in order, and a device-by-name diff (same names, nets and exact sizes; drain/source
 and resistor ends may be exchanged) is empty: netgen's kit tolerance on w/l is 1 %, the diff is exact.
 
-    python -m grpadff.xschem [cell ...]        exit status 1 when any cell fails
+Every subcircuit of a CDL in a COVERED folder (cells/dff) must have its schematic: one without is
+reported MISSING and fails the run.
+
+    python -m grpadff.xschem [cell ...]        exit status 1 when any cell fails or a schematic is missing
 """
 import os
 import re
@@ -28,10 +31,32 @@ BUILD = ROOT / "build/xschem"
 # cell -> (schematic, CDL holding the reference subcircuit)
 CELLS = {
     "grpadff_dfrbp_1": ("cells/dff/xschem/grpadff_dfrbp_1.sch", "cells/dff/dff.cdl"),
+    "grpadff_sdfrbp_1": ("cells/dff/xschem/grpadff_sdfrbp_1.sch", "cells/dff/sdff.cdl"),
     "grpadff_drecl": ("cells/receiver/xschem/grpadff_drecl.sch", "cells/receiver/receiver.cdl"),
     "grpadff_vbb": ("cells/receiver/xschem/grpadff_vbb.sch", "cells/receiver/receiver.cdl"),
     "grpadff_ecl2cmos": ("cells/receiver/xschem/grpadff_ecl2cmos.sch", "cells/receiver/receiver.cdl"),
 }
+
+# folders whose every CDL subcircuit must have a schematic <folder>/xschem/<cell>.sch listed in CELLS
+COVERED = ("cells/dff",)
+
+
+def missing(root: Path = None, folders=COVERED, cells: dict = None) -> list:
+    """(cell, CDL) for every .subckt in <folder>/*.cdl without a checked schematic: not in CELLS, or
+    its <folder>/xschem/<cell>.sch absent"""
+    root = Path(root) if root else ROOT
+    cells = CELLS if cells is None else cells
+    out = []
+    for folder in folders:
+        for cdl in sorted((root / folder).glob("*.cdl")):
+            for line in _lines(cdl.read_text()):
+                words = line.split()
+                if words[0].lower() == ".subckt" and len(words) > 1:
+                    name = words[1]
+                    if name not in cells or not (root / folder / "xschem" / f"{name}.sch").exists():
+                        out.append((name, f"{folder}/{cdl.name}"))
+    return out
+
 
 # property renames so the kit netgen setup (which deletes Nx, b, ng) still lets netgen compare them
 RENAME = {"nx": "nx_", "b": "bends", "ng": "fingers"}
@@ -250,6 +275,9 @@ def main(argv=None) -> int:
     if shutil.which("xschem") is None or shutil.which("netgen") is None:
         raise SystemExit("grpadff: xschem and netgen must be on PATH")
     failed = 0
+    absent = missing()
+    for name, cdl in absent:
+        print(f"[schematics] {name}: MISSING (subcircuit in {cdl}, no checked schematic)")
     for cell in cells:
         r = check(cell)
         rel = r.report.relative_to(ROOT) if r.report.is_relative_to(ROOT) else r.report
@@ -257,8 +285,9 @@ def main(argv=None) -> int:
         for line in r.details:
             print(line)
         failed += not r.ok
-    print(f"[schematics] {len(cells) - failed}/{len(cells)} schematics match their CDL")
-    return 1 if failed else 0
+    print(f"[schematics] {len(cells) - failed}/{len(cells)} schematics match their CDL"
+          + (f"; {len(absent)} subcircuit(s) without a schematic" if absent else ""))
+    return 1 if failed or absent else 0
 
 
 if __name__ == "__main__":

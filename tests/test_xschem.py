@@ -17,6 +17,24 @@ def test_schematic_matches_cdl(cell, tmp_path):
     assert r.ok, f"{cell}: {r.verdict}\n" + "\n".join(r.details)
 
 
+def test_every_dff_subckt_has_a_schematic():
+    """each .subckt in cells/dff/*.cdl has cells/dff/xschem/<cell>.sch and is checked (in CELLS)"""
+    assert xschem.missing() == []
+
+
+def test_missing_schematic_is_reported(tmp_path):
+    """a CDL subcircuit without a schematic is reported, one with a schematic is not"""
+    (tmp_path / "cells/dff/xschem").mkdir(parents=True)
+    (tmp_path / "cells/dff/a.cdl").write_text(".subckt cell_a A VDD VSS\n.ends\n"
+                                             ".subckt cell_b A VDD VSS\n.ends cell_b\n")
+    (tmp_path / "cells/dff/xschem/cell_a.sch").write_text("")
+    cells = {"cell_a": ("cells/dff/xschem/cell_a.sch", "cells/dff/a.cdl"),
+             "cell_b": ("cells/dff/xschem/cell_b.sch", "cells/dff/a.cdl")}
+    assert xschem.missing(tmp_path, cells=cells) == [("cell_b", "cells/dff/a.cdl")]
+    assert xschem.missing(tmp_path, cells={k: cells[k] for k in ["cell_b"]}) == \
+        [("cell_a", "cells/dff/a.cdl"), ("cell_b", "cells/dff/a.cdl")]
+
+
 def _gate_labels(lines, device):
     """indices of the wires and lab_pins on the gate of an unrotated, unflipped MOS instance"""
     inst = next(l for l in lines if l.startswith("C {") and re.search(rf"\bname={device}\b", l))
