@@ -76,7 +76,8 @@ def main():
     print(f"[report] {REPORT.relative_to(REPO)}")
 
 
-FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1"}
+FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
+              "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
 
@@ -124,8 +125,8 @@ def flops_report():
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
-    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrsbp_1, sdfrbp_2 (kit dfrbp_2 and sdfrbp_2 not "
-              "compared for that reason).", ""]
+    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). "
+              "Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

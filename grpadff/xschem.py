@@ -32,6 +32,7 @@ BUILD = ROOT / "build/xschem"
 CELLS = {
     "grpadff_dfrbp_1": ("cells/dff/xschem/grpadff_dfrbp_1.sch", "cells/dff/dff.cdl"),
     "grpadff_sdfrbp_1": ("cells/dff/xschem/grpadff_sdfrbp_1.sch", "cells/dff/sdff.cdl"),
+    "grpadff_sdfrbp_2": ("cells/dff/xschem/grpadff_sdfrbp_2.sch", "cells/dff/sdff.cdl"),
     "grpadff_drecl": ("cells/receiver/xschem/grpadff_drecl.sch", "cells/receiver/receiver.cdl"),
     "grpadff_vbb": ("cells/receiver/xschem/grpadff_vbb.sch", "cells/receiver/receiver.cdl"),
     "grpadff_ecl2cmos": ("cells/receiver/xschem/grpadff_ecl2cmos.sch", "cells/receiver/receiver.cdl"),

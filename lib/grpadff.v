@@ -155,3 +155,53 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
     if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2808)
       $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2808 ns)", $realtime, $realtime - t_SCE);
 endmodule
+
+module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  input SCD;
+  input SCE;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= (SCE&SCD)|(~SCE&D);
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3328, 0.2982);
+    (posedge CLK => (Q_N -: D)) = (0.3885, 0.4244);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1925, 0.1925);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2775, 0.2775);
+    $setuphold(posedge CLK, D, 0.3042, -0.1938, notifier);
+    $setuphold(posedge CLK, SCD, 0.3115, -0.1997, notifier);
+    $setuphold(posedge CLK, SCE, 0.2793, -0.1675, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1416, -0.1279, notifier);
+    $width(posedge CLK, 0.1573, 0, notifier);
+    $width(negedge CLK, 0.1799, 0, notifier);
+    $width(negedge RESET_B, 0.1270, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3042)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3042 ns)", $realtime, $realtime - t_D);
+  realtime t_SCD;
+  initial t_SCD = -1.0e9;
+  always @(SCD) t_SCD = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3115)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3115 ns)", $realtime, $realtime - t_SCD);
+  realtime t_SCE;
+  initial t_SCE = -1.0e9;
+  always @(SCE) t_SCE = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2793)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2793 ns)", $realtime, $realtime - t_SCE);
+endmodule

@@ -31,22 +31,32 @@ BREAK = {"break": True}
 S, B = "split", "bare"
 
 
-def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0)) -> dict:
+def outputs(drive: int):
+    """(diffs, gates) of the slave inverter sq and the output drivers Q = !s1, Q_N = !sq; drive 2 gives
+    each driver two fingers, which share the rails column between them (no diffusion break)"""
+    wide = dict(wn=WN_OUT, wp=WP_OUT)
+    if drive == 1:
+        return ([("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)],
+                [g("s1", 0, pad="left"), g("s1", 0, **wide), BREAK, g("sq", 2, **wide)])
+    return ([("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S), ("VSS", "VDD")],
+            [g("s1", 0, pad="left"), g("s1", 0, **wide), g("s1", 0, **wide), g("sq", 2, **wide),
+             g("sq", 2, **wide)])
+
+
+def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0), drive=1) -> dict:
     """data: (net, level) on the master's data gate; a pin when the net is D"""
     t = tracks
+    out_diffs, out_gates = outputs(drive)
     diffs = [("cb", "cb", S), ("VSS", "VDD"), ("c", "c", S),
              ("VSS", "m1"), ("y", "VDD"), ("x", "a", B), ("m1", "m1", S), ("x2", "a2", B), ("z", "VDD"), ("VSS", "m1"),
              ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
-             ("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S),
-             ("VSS", "VDD"), ("Q_N", "Q_N", S)]
+             *out_diffs]
     gates = [g("CLK", 0, WN_OUT, WP_OUT), g("cb", -3, WN_OUT, WP_OUT), BREAK,
              g("RESET_B", -2), g(data[0], data[1], pad="left"), split("cb", "c", -3, 3), split("c", "cb", -1, 1, pad="left"),
              g("m2", 2), g("RESET_B", -2), BREAK,
              g("m1", 0), g("m2", 2, WN_OUT, WP_OUT, pad="left"), split("c", "cb", -1, 1, wn=WN_OUT, wp=WP_OUT),
              split("cb", "c", -3, 3, pad="left"),
-             g("sq", 2), g("RESET_B", -2), BREAK,
-             g("s1", 0, pad="left"), g("s1", 0, WN_OUT, WP_OUT), BREAK,
-             g("sq", 2, WN_OUT, WP_OUT)]
+             g("sq", 2), g("RESET_B", -2), BREAK, *out_gates]
     jump = {"cb": "d0", "c": "d2", "m1": "d6", "m2": "d10", "s1": "d13", "sq": "d17", "Q": "d19", "Q_N": "d21"}
     links, jumpers = [], []
     for net, col in jump.items():
@@ -67,8 +77,8 @@ def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0)) -> dict:
         {"net": "RESET_B", "level": -2, "columns": ["g3", "g8", "g15"]},
         {"net": "m1", "level": 0, "columns": [f"t{t['m1']}", "g10"]},
         {"net": "m2", "level": 2, "columns": ["g7", f"t{t['m2']}", "g11"]},
-        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"]},
-        {"net": "sq", "level": 2, "columns": ["g14", f"t{t['sq']}", "g20"]},
+        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"] + (["g19"] if drive == 2 else [])},
+        {"net": "sq", "level": 2, "columns": ["g14", f"t{t['sq']}", "g20"] + (["g21"] if drive == 2 else [])},
     ]
     pins = [
         {"net": "CLK", "column": "g0", "track": t["CLK"], "level": 0},
@@ -145,10 +155,11 @@ def on_tracks(spec: dict, first: int, tracks: int) -> dict:
     return {**spec, "column_shift": {f"d{first}": round(core_x0 + tracks * site()["width"] - here, 3)}}
 
 
-def scan_flop():
-    core_tracks = {k: v + SCAN for k, v in TRACKS.items()}
-    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2)), "grpadff_sdfrbp_1", "SCE", "D", "SCD", MUX_TRACKS)
+def scan_flop(name, drive, tracks):
+    core_tracks = {k: v + SCAN for k, v in tracks.items()}
+    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2), drive=drive), name, "SCE", "D", "SCD", MUX_TRACKS)
     return on_tracks(spec, 7, SCAN)
 
 
-CELLS = [dfrbp(TRACKS), scan_flop()]
+TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
+CELLS = [dfrbp(TRACKS), scan_flop("grpadff_sdfrbp_1", 1, TRACKS), scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2)]
