@@ -21,9 +21,9 @@ SLEW_NS = 0.0186     # clock slew (kit thresholds), as in the kit notes' clk->Q 
 LOAD_PF = 0.005
 PUSHOUT = 1.10
 T_EDGE = 5.0         # ns, the measured (second) rising CLK edge
-STEPS = 10           # setup/hold: 1.5 ns / 2^10 = 1.5 ps resolution
-ASYNC_STEPS = 9      # recovery, removal, pulse widths: 1.5 ns / 2^9 = 3 ps resolution
-TSTEP_PS = 5         # transient step (also the largest internal step): clk->Q within 0.1 ps of a 1 ps run
+STEPS = 8            # setup/hold: 1.5 ns / 2^8 = 6 ps resolution
+ASYNC_STEPS = 8      # recovery, removal, pulse widths: 6 ps resolution
+TSTEP_PS = 10        # transient step (also the largest internal step): clk->Q within 0.3 ps of a 1 ps run
 
 
 def ramp(corner, slew):

@@ -90,11 +90,11 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
     (posedge CLK => (Q_N -: D)) = (0.3612, 0.4010);
     (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
-    $setuphold(posedge CLK, D, 0.1636, -0.0503, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1279, notifier);
+    $setuphold(posedge CLK, D, 0.1680, -0.0488, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
     $width(posedge CLK, 0.1308, 0, notifier);
     $width(negedge CLK, 0.1799, 0, notifier);
-    $width(negedge RESET_B, 0.0987, 0, notifier);
+    $width(negedge RESET_B, 0.1006, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -102,8 +102,8 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && $realtime - t_D < 0.1636)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1636 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1680)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
 endmodule
 
 module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
@@ -126,13 +126,13 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
     (posedge CLK => (Q_N -: D)) = (0.3647, 0.4051);
     (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
-    $setuphold(posedge CLK, D, 0.3057, -0.1938, notifier);
-    $setuphold(posedge CLK, SCD, 0.3130, -0.2012, notifier);
-    $setuphold(posedge CLK, SCE, 0.2808, -0.1675, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1416, -0.1279, notifier);
-    $width(posedge CLK, 0.1327, 0, notifier);
+    $setuphold(posedge CLK, D, 0.3086, -0.1895, notifier);
+    $setuphold(posedge CLK, SCD, 0.3145, -0.2012, notifier);
+    $setuphold(posedge CLK, SCE, 0.2852, -0.1660, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
+    $width(posedge CLK, 0.1346, 0, notifier);
     $width(negedge CLK, 0.1799, 0, notifier);
-    $width(negedge RESET_B, 0.0987, 0, notifier);
+    $width(negedge RESET_B, 0.1006, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -140,20 +140,20 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3057)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3057 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3086)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3086 ns)", $realtime, $realtime - t_D);
   realtime t_SCD;
   initial t_SCD = -1.0e9;
   always @(SCD) t_SCD = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3130)
-      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3130 ns)", $realtime, $realtime - t_SCD);
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3145)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3145 ns)", $realtime, $realtime - t_SCD);
   realtime t_SCE;
   initial t_SCE = -1.0e9;
   always @(SCE) t_SCE = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2808)
-      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2808 ns)", $realtime, $realtime - t_SCE);
+    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2852)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2852 ns)", $realtime, $realtime - t_SCE);
 endmodule
 
 module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
@@ -176,10 +176,10 @@ module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
     (posedge CLK => (Q_N -: D)) = (0.3885, 0.4244);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1925, 0.1925);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.2775, 0.2775);
-    $setuphold(posedge CLK, D, 0.3042, -0.1938, notifier);
-    $setuphold(posedge CLK, SCD, 0.3115, -0.1997, notifier);
-    $setuphold(posedge CLK, SCE, 0.2793, -0.1675, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1416, -0.1279, notifier);
+    $setuphold(posedge CLK, D, 0.3086, -0.1895, notifier);
+    $setuphold(posedge CLK, SCD, 0.3145, -0.1953, notifier);
+    $setuphold(posedge CLK, SCE, 0.2793, -0.1660, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
     $width(posedge CLK, 0.1573, 0, notifier);
     $width(negedge CLK, 0.1799, 0, notifier);
     $width(negedge RESET_B, 0.1270, 0, notifier);
@@ -190,14 +190,14 @@ module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3042)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3042 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3086)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3086 ns)", $realtime, $realtime - t_D);
   realtime t_SCD;
   initial t_SCD = -1.0e9;
   always @(SCD) t_SCD = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3115)
-      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3115 ns)", $realtime, $realtime - t_SCD);
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3145)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3145 ns)", $realtime, $realtime - t_SCD);
   realtime t_SCE;
   initial t_SCE = -1.0e9;
   always @(SCE) t_SCE = $realtime;
