@@ -5,10 +5,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import spice
 from grpadff.char import kit_axes
-from grpadff.logic import data_pins, pins, sequential, steering
+from grpadff.logic import asynchronous, data_pins, pins, sequential, steering
 from grpadff.template import BUILD
 
 SETTLE_NS = 6.0
+
+
+def output_edges(forced: int) -> dict:
+    """Q and Q_N edges at the first and second capturing edge: the first edge stores the level the
+    asynchronous pin does not force (1 for a clear, 0 for a preset), the second the other"""
+    q = ("rise", "fall") if forced == 0 else ("fall", "rise")
+    return {"Q": q, "QN": q[::-1]}
 
 
 def timeline(ramp):
@@ -27,7 +34,7 @@ def deck(cell, netlist, corner, slew, loads, model=None):
     t1, t2, tend = timeline(ramp)
     ff = sequential(model or cell)
     clk, d = ff["clocked_on"], ff["data"]
-    rst = ff["clear"].lstrip("!")
+    rst, forced = asynchronous(ff)
     steer = steering(model or cell, d)
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     tdn = t1 + SETTLE_NS  # D falls here (CLK low)
@@ -35,7 +42,7 @@ def deck(cell, netlist, corner, slew, loads, model=None):
                f"{t2}n 0 {t2 + ramp}n {vdd} {t2 + SETTLE_NS / 2}n {vdd} {t2 + SETTLE_NS / 2 + ramp}n 0)")
     half = vdd / 2
     meas = []
-    for out, first, second in (("Q", "rise", "fall"), ("QN", "fall", "rise")):
+    for out, (first, second) in output_edges(forced).items():
         node = "Q" if out == "Q" else "Q_N"
         for tag, k, edge in (("a", 1, first), ("b", 2, second)):
             l_, h_ = (lo, hi) if edge == "rise" else (hi, lo)
@@ -53,7 +60,8 @@ def deck(cell, netlist, corner, slew, loads, model=None):
                      f"\necho R {load} " + " ".join(f"$&{v}" for v in vals) for load in loads)
     return (f"* {cell} CLK->Q, clock slew {slew} ns at {corner}\n{spice.header(corner)}.include {netlist}\n"
             f"VDD VDD 0 {{vdd}}\nVSS VSS 0 0\nVCLK {clk} 0 {clk_src}\n"
-            f"VD {d} 0 PWL(0 {vdd} {tdn}n {vdd} {tdn + 0.03}n 0)\nVR {rst} 0 PWL(0 0 0.3n 0 0.33n {vdd})\n"
+            f"VD {d} 0 PWL(0 {(1 - forced) * vdd} {tdn}n {(1 - forced) * vdd} {tdn + 0.03}n {forced * vdd})\n"
+            f"VR {rst} 0 PWL(0 0 0.3n 0 0.33n {vdd})\n"
             + "".join(f"V{p} {p} 0 PWL(0 {v * vdd} {t}n {v * vdd} {t + 0.03}n {(1 - v) * vdd} {t + 0.25}n "
                       f"{(1 - v) * vdd} {t + 0.28}n {v * vdd})\n" for (p, t), v in zip(toggles(steer), steer.values())) +
             f"cq Q 0 1f\ncqn Q_N 0 1f\nXDUT {port_line} {cell}\n.control\n{loop}\nquit\n.endc\n.end\n"), vals
@@ -92,26 +100,30 @@ def run_point(cell, netlist, corner, slew, load, tag, model=None):
     return rows
 
 
-T_CLEAR = 4.0  # ns: RESET_B falls here, after an edge at 1 ns has stored a 1
+T_CLEAR = 4.0  # ns: the clear (preset) pin falls here, after an edge at 1 ns has stored a 1 (0)
 
 
 def clear_deck(cell, netlist, corner, slew, load, model=None):
-    """RESET_B -> Q fall and RESET_B -> Q_N rise with a stored 1: reset slew x load (the clear arc)"""
+    """RESET_B -> Q fall and -> Q_N rise with a stored 1 (SET_B -> Q rise, -> Q_N fall with a stored 0):
+    the pin's slew x load (the clear or preset arcs)"""
     vdd = spice.corner(corner)["vdd"]
     th = kit_axes(corner)["thresholds"]
     lo, hi = th["slew_lower_threshold_pct_fall"] / 100, th["slew_upper_threshold_pct_fall"] / 100
     ramp = slew / (hi - lo)
     ff = sequential(model or cell)
-    clk, d, rst = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
+    clk, d = ff["clocked_on"], ff["data"]
+    rst, forced = asynchronous(ff)
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     half = vdd / 2
-    meas = [f"meas tran dQ trig v({rst}) val={half} fall=1 targ v(Q) val={half} fall=1",
-            f"meas tran sQ trig v(Q) val={vdd * hi} fall=1 targ v(Q) val={vdd * lo} fall=1",
-            f"meas tran dQN trig v({rst}) val={half} fall=1 targ v(Q_N) val={half} rise=1",
-            f"meas tran sQN trig v(Q_N) val={vdd * lo} rise=1 targ v(Q_N) val={vdd * hi} rise=1"]
+    meas = []
+    for out, node in (("Q", "Q"), ("QN", "Q_N")):
+        edge = output_edges(forced)[out][1]  # the edge the second capture would make
+        l_, h_ = (lo, hi) if edge == "rise" else (hi, lo)
+        meas += [f"meas tran d{out} trig v({rst}) val={half} fall=1 targ v({node}) val={half} {edge}=1",
+                 f"meas tran s{out} trig v({node}) val={vdd * l_} {edge}=1 targ v({node}) val={vdd * h_} {edge}=1"]
     return (f"* {cell} {rst} -> Q, reset slew {slew} ns, load {load} pF at {corner}\n{spice.header(corner)}"
             f".include {netlist}\nVDD VDD 0 {{vdd}}\nVSS VSS 0 0\n"
-            f"VCLK {clk} 0 PWL(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)\nVD {d} 0 {vdd}\n{held(model or cell, d, vdd)}"
+            f"VCLK {clk} 0 PWL(0 0 1n 0 1.03n {vdd} 2n {vdd} 2.03n 0)\nVD {d} 0 {(1 - forced) * vdd}\n{held(model or cell, d, vdd)}"
             f"VR {rst} 0 PWL(0 0 0.3n 0 0.33n {vdd} {T_CLEAR}n {vdd} {T_CLEAR + ramp}n 0)\n"
             f"cq Q 0 {load}p\ncqn Q_N 0 {load}p\nXDUT {port_line} {cell}\n.control\n"
             f"tran 2p {T_CLEAR + ramp + SETTLE_NS}n 0 20p\n" + "\n".join(meas) +
@@ -128,24 +140,28 @@ def run_clear_point(cell, netlist, corner, slew, load, tag, model=None):
 
 
 def clear_arcs(cell, netlist, corner, slews, loads, tag, model=None):
-    """the two clear arcs (Liberty timing_type clear): RESET_B falling -> Q falling, -> Q_N rising"""
+    """the two clear arcs (Liberty timing_type clear): RESET_B falling -> Q falling, -> Q_N rising, or
+    the two preset arcs: SET_B falling -> Q rising, -> Q_N falling"""
     ff = sequential(model or cell)
-    rst = ff["clear"].lstrip("!")
+    rst, forced = asynchronous(ff)
+    q_edge, qn_edge = output_edges(forced)["Q"][1], output_edges(forced)["QN"][1]
+    kind = "clear" if forced == 0 else "preset"
     with ThreadPoolExecutor(len(slews)) as pool:
         tables = list(pool.map(lambda s: [run_clear_point(cell, netlist, corner, s, ld, tag, model) for ld in loads],
                                slews))
     grid = lambda k: [[row[k] for row in rows] for rows in tables]  # noqa: E731
-    return [{"from": rst, "to": "Q", "sense": "positive_unate", "type": "clear",
-             "fall_delay": grid(0), "fall_slew": grid(1)},
-            {"from": rst, "to": "Q_N", "sense": "negative_unate", "type": "clear",
-             "rise_delay": grid(2), "rise_slew": grid(3)}]
+    sense = {"fall": "positive_unate", "rise": "negative_unate"}  # the pin falls
+    return [{"from": rst, "to": "Q", "sense": sense[q_edge], "type": kind,
+             f"{q_edge}_delay": grid(0), f"{q_edge}_slew": grid(1)},
+            {"from": rst, "to": "Q_N", "sense": sense[qn_edge], "type": kind,
+             f"{qn_edge}_delay": grid(2), f"{qn_edge}_slew": grid(3)}]
 
 
 def leakage_in_reset(cell, netlist, corner, tag, model=None):
     """[(when, pW)] at DC with the clear asserted (a defined state for the operating point), CLK and D at
     each level"""
     ff = sequential(model or cell)
-    clk, d, rst = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
+    clk, d, rst = ff["clocked_on"], ff["data"], asynchronous(ff)[0]
     port_line = " ".join(spice.subckt_ports(netlist.read_text(), cell))
     vdd = spice.corner(corner)["vdd"]
     out = []
@@ -171,7 +187,7 @@ def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=No
     arcs = []
     for out, node in (("Q", "Q"), ("QN", "Q_N")):
         arc = {"from": ff["clocked_on"], "to": node, "sense": "non_unate", "type": "rising_edge"}
-        first, second = ("rise", "fall") if out == "Q" else ("fall", "rise")
+        first, second = output_edges(asynchronous(ff)[1])[out]
         for edge, tg in ((first, "a"), (second, "b")):
             arc[f"{edge}_delay"] = [[r[f"d{out}_{tg}"] * 1e9 for r in rows] for rows in tables]
             arc[f"{edge}_slew"] = [[r[f"s{out}_{tg}"] * 1e9 for r in rows] for rows in tables]
@@ -182,7 +198,7 @@ def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=No
     arcs += clear_arcs(cell, netlist, corner, slews, loads, tag, model)
     r0 = tables[0][0]
     ins, _ = pins(model or cell)
-    caps = {ff["clocked_on"]: abs(r0["qclk"]), ff["data"]: abs(r0["qd"]), ff["clear"].lstrip("!"): abs(r0["qr"]),
+    caps = {ff["clocked_on"]: abs(r0["qclk"]), ff["data"]: abs(r0["qd"]), asynchronous(ff)[0]: abs(r0["qr"]),
             **{p: abs(r0[f"q_{p}"]) for p in steering(model or cell, ff["data"])}}
     result = {"cell": cell, "corner": corner, "slews": slews, "loads": loads, "arcs": arcs,
               "pins": {p: {"rise_capacitance": caps[p] / vdd * 1e12, "fall_capacitance": caps[p] / vdd * 1e12} for p in ins},
@@ -193,8 +209,9 @@ def characterize_flop(cell, corner, netlist, tag="grpadff", slews=None, loads=No
         data = data_pins(model or cell)
         with ThreadPoolExecutor(len(data)) as pool:
             per_pin = dict(zip(data, pool.map(lambda p: seqchar.measure(cell, netlist, corner, p, model), data)))
-        a = seqchar.async_measure(cell, netlist, corner, per_pin[ff["data"]]["clk_q_rise"], model)
-        rst = ff["clear"].lstrip("!")
+        main = per_pin[ff["data"]]
+        a = seqchar.async_measure(cell, netlist, corner, {"rise": main["clk_q_rise"], "fall": main["clk_q_fall"]}, model)
+        rst = asynchronous(ff)[0]
         result["constraints"] = {p: {"setup_rising": [m["setup_rise"], m["setup_fall"]],
                                      "hold_rising": [m["hold_rise"], m["hold_fall"]]} for p, m in per_pin.items()}
         result["constraints"][rst] = {"recovery_rising": [a["recovery"], None], "removal_rising": [a["removal"], None]}

@@ -18,6 +18,8 @@ SUPPLIES = ("VDD", "VSS")
 SEQUENTIAL = {
     "grpadff_dfrbp_": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B", "data": "D",
                        "outputs": {"Q": "IQ", "Q_N": "IQN"}},
+    "grpadff_dfsbp_": {"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B", "data": "D",
+                       "outputs": {"Q": "IQ", "Q_N": "IQN"}},
     "grpadff_sdfrbp_": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B", "data": "D",
                         "outputs": {"Q": "IQ", "Q_N": "IQN"},
                         "test_cell": {"next_state": "D", "scan_in": "SCD", "scan_enable": "SCE"}},
@@ -29,6 +31,13 @@ def sequential(cell: str) -> dict:
         if cell.startswith(prefix):
             return f
     return {}
+
+
+def asynchronous(ff: dict) -> tuple:
+    """(pin, level of Q while the pin is low) of a flop's asynchronous clear or preset"""
+    if "clear" in ff:
+        return ff["clear"].lstrip("!"), 0
+    return ff["preset"].lstrip("!"), 1
 
 
 def data_pins(cell: str) -> list:

@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import kit
 from grpadff.char import characterize, kit_axes, out_path
+from grpadff.logic import asynchronous, sequential
 
 from grpadff.template import REPO, value
 from grpadff.views import SPECIFY_POINT, cell_size
@@ -76,7 +77,7 @@ def main():
     print(f"[report] {REPORT.relative_to(REPO)}")
 
 
-FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
+FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
               "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
@@ -90,43 +91,46 @@ def flop_summary(args):
     net = kit.kit_file(KIT_SPICE) if twin else (REPO / "build" / "pex" / f"{ours}.spice")
     r = characterize_flop(cell, corner, net, tag="report", slews=[seqchar.SLEW_NS], loads=[seqchar.LOAD_PF], model=ours)
     q = r["arcs"][0]
+    pin = asynchronous(sequential(ours))[0]
     k = r["constraints"]["D"]
     return {"cq_r": q["rise_delay"][0][0] * 1e3, "cq_f": q["fall_delay"][0][0] * 1e3,
             "su": max(k["setup_rising"]) * 1e3, "ho": max(k["hold_rising"]) * 1e3,
             "e": (q["rise_energy"][0][0] + q["fall_energy"][0][0]) * 1e3,
             "leak": sum(v for _, v in r["leakage"]) / len(r["leakage"]),
-            "rec": r["constraints"]["RESET_B"]["recovery_rising"][0] * 1e3,
-            "rem": r["constraints"]["RESET_B"]["removal_rising"][0] * 1e3,
+            "rec": r["constraints"][pin]["recovery_rising"][0] * 1e3,
+            "rem": r["constraints"][pin]["removal_rising"][0] * 1e3,
             "wh": r["min_pulse_width"]["CLK"]["high"] * 1e3, "wl": r["min_pulse_width"]["CLK"]["low"] * 1e3,
-            "rst_q": next(a for a in r["arcs"] if a["type"] == "clear" and a["to"] == "Q")["fall_delay"][0][0] * 1e3}
+            "rst_q": next(a.get("fall_delay") or a["rise_delay"] for a in r["arcs"]
+                          if a["type"] in ("clear", "preset") and a["to"] == "Q")[0][0] * 1e3}
 
 
 def flops_report():
     from grpadff import seqchar
     corners = list(value("corners"))
-    jobs = [(o, c, t) for o, tw in FLOP_TWINS.items() for c in corners for t in (None, tw)]
+    pairs = {o: [(o, None)] + ([(tw, tw)] if tw else []) for o, tw in FLOP_TWINS.items()}  # (name, kit twin)
+    jobs = [(o, c, t) for o in pairs for c in corners for _, t in pairs[o]]
     with ThreadPoolExecutor(4) as pool:
         res = dict(zip(jobs, pool.map(flop_summary, jobs)))
     lines = ["# Flip-flops beside the kit's", "",
              f"Same ngspice bench for both (`python -m grpadff.report`): clock slew {seqchar.SLEW_NS} ns (20-80 %), "
              f"load {seqchar.LOAD_PF} pF on Q and Q_N; setup/hold by bisection (clk->Q push-out {seqchar.PUSHOUT}), the worse "
-             "of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B low "
+             "of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B (SET_B) low "
              "(mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.", "",
-             "Recovery/removal of RESET_B and the CLK pulse widths by bisection on the same bench (capture within the "
-             "push-out, or Q held low); RESET_B->Q at the same slew and load.", "",
+             "Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the same bench (capture within the "
+             "push-out, or Q held at the forced level); RESET_B (SET_B)->Q at the same slew and load.", "",
              "| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | "
-             "removal ps | CLK high min ps | CLK low min ps | RESET_B->Q ps | energy fJ/clock | leakage pW |",
+             "removal ps | CLK high min ps | CLK low min ps | RESET_B/SET_B->Q ps | energy fJ/clock | leakage pW |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for o, tw in FLOP_TWINS.items():
+    for o in pairs:
         for c in corners:
-            for name, t in ((o, None), (tw, tw)):
-                w, h = cell_size(o) if t is None else kit.kit_cell_size(tw)
+            for name, t in pairs[o]:
+                w, h = cell_size(o) if t is None else kit.kit_cell_size(t)
                 r = res[(o, c, t)]
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
-    lines += ["", "Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). "
-              "Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
+    lines += ["", "grpadff_dfsbp_1 has no kit twin (the kit has no set-only flop). Not yet built: grpadff_dfrbpe_1, "
+              "sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from grpadff import spice
-from grpadff.logic import data_pins, evaluate, sequential
+from grpadff.logic import asynchronous, data_pins, evaluate, sequential
 from grpadff.schematic import library_text
 from grpadff.template import BUILD, value
 
@@ -32,6 +32,8 @@ STIMULUS = [
     # SCE = 0 edges 18, 22, 34; SCE moves while CLK is low (12.5, 24.5) and while it is high (15, 31)
     (0.0, "SCE", 0), (12.5, "SCE", 1), (15.0, "SCE", 0), (24.5, "SCE", 1), (31.0, "SCE", 0),
     (0.0, "SCD", 0), (20.5, "SCD", 1), (24.5, "SCD", 0), (28.5, "SCD", 1), (33.0, "SCD", 0),
+    # set flops: SET_B pulses where RESET_B pulses
+    (0.0, "SET_B", 0), (5.0, "SET_B", 1), (15.0, "SET_B", 0), (16.5, "SET_B", 1), (20.5, "SET_B", 0), (21.5, "SET_B", 1),
 ]
 SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 14.9, 15.5, 15.9, 17.5, 19.5, 21.3, 21.9, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
 
@@ -43,15 +45,15 @@ def clk(t):
 
 def model(t, cell="grpadff_dfrbp_1"):
     """Q of the reference flop at time t (ns): next_state of the logic table at each rising edge,
-    its clear (RESET_B low) forcing Q = 0"""
+    its clear (RESET_B low) forcing Q = 0, its preset (SET_B low) Q = 1"""
     ff = sequential(cell)
-    clear = ff["clear"].lstrip("!")
-    q = 0
+    clear, forced = asynchronous(ff)
+    q = forced
     edges = [2.0 + k * PERIOD for k in range(int(END / PERIOD) + 1)]
     events = sorted([(e, "edge") for e in edges if e <= t] + [(s[0], "in") for s in STIMULUS if s[0] <= t])
     for time, kind in events:
         if not level(clear, time):
-            q = 0
+            q = forced
         elif kind == "edge":
             q = evaluate(ff["next_state"], {p: level(p, time) for p in data_pins(cell)})
     return q
@@ -60,7 +62,7 @@ def model(t, cell="grpadff_dfrbp_1"):
 def stimulated(cell):
     """the cell's inputs that the stimulus drives (all but the clock)"""
     ff = sequential(cell)
-    return data_pins(cell) + [ff["clear"].lstrip("!")]
+    return data_pins(cell) + [asynchronous(ff)[0]]
 
 
 def level(pin, t):

@@ -14,6 +14,7 @@ from pathlib import Path
 from grpadff import kit, spice
 from grpadff.char import kit_axes
 from grpadff.flopchar import held as held_sources
+from grpadff.logic import asynchronous, sequential
 from grpadff.seqbench import netlist_for
 from grpadff.template import BUILD, value
 
@@ -31,7 +32,8 @@ def ramp(corner, slew):
     return slew / ((th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]) / 100)
 
 
-def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF, pin="D", held=""):
+def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF, pin="D", held="",
+         rst="RESET_B"):
     """reset pulse, a first edge at 1 ns that captures !value_d, pin -> value_d at d_at, the measured
     edge at T_EDGE; with d_back_at, the pin returns to !value_d then (hold). held: DC sources of the
     other data inputs (next_state follows pin)"""
@@ -48,15 +50,16 @@ def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_
     return "\n".join([
         f"* {cell} capture of {pin}={value_d} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
         "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {clk}", f"VMEAS {pin} 0 PWL({' '.join(d_pts)})", held.rstrip(),
-        f"VR RESET_B 0 PWL(0 0 0.3n 0 {0.3 + e}n {vdd})", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
+        f"VR {rst} 0 PWL(0 0 0.3n 0 {0.3 + e}n {vdd})", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
         f"XDUT {' '.join(ports)} {cell}", f".tran {TSTEP_PS}p {T_EDGE + 3}n",
         f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} {edge}=1",
         f".meas tran qend find v(Q) at={T_EDGE + 2.9}n", ".end", ""])
 
 
-def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, pin="D", held=""):
+def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, pin="D", held="", rst="RESET_B"):
     """clk->Q in ns, or None when the edge did not capture value_d"""
-    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held), run_dir, tag)
+    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held, rst=rst),
+                    run_dir, tag)
     m = spice.measures(out)
     vdd = spice.corner(corner)["vdd"]
     tcq, qend = m.get("tcq"), m.get("qend")
@@ -79,19 +82,20 @@ def measure(cell, netlist, corner, pin="D", model=None):
     ports = spice.subckt_ports(netlist.read_text(), cell)
     run_dir = BUILD / "seqchar" / corner / cell / f"{netlist.stem}_{pin}"
     held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
+    rst = asynchronous(sequential(model or cell))[0]
     res = {}
     for v, edge in ((1, "rise"), (0, "fall")):
-        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held)
+        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held, rst)
         if nominal is None:
             raise RuntimeError(f"{cell} {corner}: no capture of {pin}={v}; see {run_dir}")
         res[f"clk_q_{edge}"] = nominal
 
         def setup_ok(s):  # the pin settles s ns before the edge
-            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held)
+            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held, rst)
             return t is not None and t <= PUSHOUT * nominal
 
         def hold_ok(h):  # the pin leaves h ns after the edge (settled since 2 ns)
-            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held)
+            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held, rst)
             return t is not None and t <= PUSHOUT * nominal
 
         res[f"setup_{edge}"] = bisect(setup_ok, -0.5, 1.0)
@@ -112,26 +116,28 @@ def wave(vdd, r, start, *edges):
     return pts
 
 
-def async_run(cell, netlist, corner, ports, clk_pts, d_value, rst_pts, end, run_dir, tag, load=LOAD_PF, held=""):
-    """one run: CLK and RESET_B as PWL points, D fixed or a PWL; returns the measures (tcq from the
-    second CLK rise to Q, qmax of Q after 2.5 ns, qend and qnend at the end)"""
+def async_run(cell, netlist, corner, ports, clk_pts, d_value, rst_pts, end, run_dir, tag, load=LOAD_PF, held="",
+              rst="RESET_B", edge="rise"):
+    """one run: CLK and the clear/preset pin as PWL points, D fixed or a PWL; returns the measures (tcq
+    from the second CLK rise to the first Q edge given, qmax/qmin of Q after 2.5 ns, qend and qnend)"""
     vdd = spice.corner(corner)["vdd"]
     d_src = pwl(d_value) if isinstance(d_value, list) else f"{d_value * vdd}"
     deck = "\n".join([
         f"* {cell} {tag} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
         "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {pwl(clk_pts)}", f"VD D 0 {d_src}", held.rstrip(),
-        f"VR RESET_B 0 {pwl(rst_pts)}", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
+        f"VR {rst} 0 {pwl(rst_pts)}", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
         f"XDUT {' '.join(ports)} {cell}", f".tran {TSTEP_PS}p {end}n",
-        f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} rise=1",
-        f".meas tran qmax max v(Q) from=2.5n to={end}n",
+        f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} {edge}=1",
+        f".meas tran qmax max v(Q) from=2.5n to={end}n", f".meas tran qmin min v(Q) from=2.5n to={end}n",
         f".meas tran qend find v(Q) at={end - 0.01}n", f".meas tran qnend find v(Q_N) at={end - 0.01}n", ".end", ""])
     return spice.measures(spice.run(deck, run_dir, tag))
 
 
-def async_measure(cell, netlist, corner, nominal_rise, model=None):
-    """recovery and removal of RESET_B against the rising CLK, and the minimum pulse widths of CLK
-    (high, low) and RESET_B (low), each by bisection (ns). Pass criteria: a capture of D = 1 within
-    PUSHOUT of its nominal clk->Q (recovery, CLK widths); Q held below 10 % VDD (removal, reset width)."""
+def async_measure(cell, netlist, corner, nominal, model=None):
+    """recovery and removal of the clear (preset) pin against the rising CLK, and the minimum pulse
+    widths of CLK (high, low) and of that pin (low), each by bisection (ns). nominal: clk->Q {rise, fall}.
+    Pass criteria: a capture within PUSHOUT of the nominal clk->Q of the level the pin does not force
+    (recovery) or of D = 1 (CLK widths); Q held at the forced level (removal, pin width)."""
     netlist = Path(netlist).resolve()
     ports = spice.subckt_ports(netlist.read_text(), cell)
     run_dir = BUILD / "seqchar" / corner / cell / (netlist.stem + "_async")
@@ -142,22 +148,28 @@ def async_measure(cell, netlist, corner, nominal_rise, model=None):
     clk_two = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
     released = wave(vdd, r, 0, (0.3, 1))
     held = held_sources(model or cell, "D", vdd)
+    pin, forced = asynchronous(sequential(model or cell))
+    free = 1 - forced  # the level a capture can store against the pin's forced one
 
-    def captured(m):
-        t = m.get("tcq")
-        return t is not None and 0 < t * 1e9 <= PUSHOUT * nominal_rise and m.get("qend", 0) > 0.9 * vdd
+    def captured(m, value=1):
+        t, q = m.get("tcq"), m.get("qend")
+        edge = "rise" if value else "fall"
+        return (t is not None and q is not None and 0 < t * 1e9 <= PUSHOUT * nominal[edge]
+                and (q > 0.9 * vdd if value else q < 0.1 * vdd))
 
-    def held_low(m):
-        return m.get("qmax", vdd) < 0.1 * vdd and m.get("qnend", 0) > 0.9 * vdd
+    def held_forced(m):
+        q, qn = (m.get("qmax", vdd), m.get("qnend", 0)) if forced == 0 else (m.get("qmin", 0), m.get("qnend", vdd))
+        return (q < 0.1 * vdd and qn > 0.9 * vdd) if forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
 
-    def run(clk, d, rst, tag):
-        return async_run(cell, netlist, corner, ports, clk, d, rst, end, run_dir, tag, held=held)
+    def run(clk, d, rst, tag, edge="rise"):
+        return async_run(cell, netlist, corner, ports, clk, d, rst, end, run_dir, tag, held=held, rst=pin, edge=edge)
 
-    def recovery_ok(x):  # RESET_B released x ns before the measured edge: the edge captures D = 1
-        return captured(run(clk_two, 1, wave(vdd, r, 0, (T_EDGE - x, 1)), "recovery"))
+    def recovery_ok(x):  # the pin released x ns before the measured edge: the edge captures D = free
+        m = run(clk_two, free, wave(vdd, r, 0, (T_EDGE - x, 1)), "recovery", "rise" if free else "fall")
+        return captured(m, free)
 
-    def removal_ok(x):  # RESET_B released x ns after the measured edge: the edge must not capture
-        return held_low(run(clk_two, 1, wave(vdd, r, 0, (T_EDGE + x, 1)), "removal"))
+    def removal_ok(x):  # the pin released x ns after the measured edge: the edge must not capture
+        return held_forced(run(clk_two, free, wave(vdd, r, 0, (T_EDGE + x, 1)), "removal"))
 
     def clk_high_ok(w):  # the edge at 1 ns stores 0, the measured edge (high for w) a 1
         clk = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + w, 0))
@@ -167,10 +179,11 @@ def async_measure(cell, netlist, corner, nominal_rise, model=None):
         clk = wave(vdd, r, 0, (1.0, 1), (T_EDGE - w, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
         return captured(run(clk, wave(vdd, r, 0, (2.0, 1)), released, "clk_low"))
 
-    def reset_low_ok(w):  # a stored 1, then RESET_B low for w with CLK low: Q clears and stays cleared
+    def reset_low_ok(w):  # `free` stored, then the pin low for w with CLK low: Q takes the forced level
         rst = wave(vdd, r, 0, (0.3, 1), (3.0, 0), (3.0 + w, 1))
-        m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), 1, rst, "reset_low")
-        return m.get("qend", vdd) < 0.1 * vdd and m.get("qnend", 0) > 0.9 * vdd
+        m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), free, rst, "reset_low")
+        q, qn = m.get("qend", vdd * free), m.get("qnend", vdd * forced)
+        return (q < 0.1 * vdd and qn > 0.9 * vdd) if forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
 
     jobs = {"recovery": (recovery_ok, -0.5), "removal": (removal_ok, -0.5), "min_pulse_width_high": (clk_high_ok, lo),
             "min_pulse_width_low": (clk_low_ok, lo), "reset_min_pulse_width_low": (reset_low_ok, lo)}

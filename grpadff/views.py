@@ -10,7 +10,7 @@ import klayout.db as kdb
 from grpadff import kit
 from grpadff.char import kit_axes, out_path
 from grpadff.library import generators
-from grpadff.logic import function, pins, sequential
+from grpadff.logic import asynchronous, function, pins, sequential
 from grpadff.schematic import CDL, library_text
 from grpadff.template import BUILD, REPO, site, value
 
@@ -203,16 +203,17 @@ def verilog_flop(cell, ff, outs, si, li, corner):
     """behavioural flop with the Liberty's clk->Q delays, its setup/hold, recovery/removal and pulse
     widths as timing checks"""
     res = json.loads(out_path(cell, corner).read_text())
-    clk, d, clr = ff["clocked_on"], ff["data"], ff["clear"].lstrip("!")
+    clk, d = ff["clocked_on"], ff["data"]
+    clr, forced = asynchronous(ff)
     q, qn = outs
     lines = ["  reg iq;", "  reg notifier;", f"  always @(posedge {clk} or negedge {clr})",
-             f"    if (!{clr}) iq <= 1'b0;", f"    else iq <= {verilog_expr(ff['next_state'])};",
+             f"    if (!{clr}) iq <= 1'b{forced};", f"    else iq <= {verilog_expr(ff['next_state'])};",
              f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
     for a in res["arcs"]:
         pol = "+" if a["to"] == q else "-"
-        if a["type"] == "clear":  # one output edge: the same delay for both
+        if a["type"] in ("clear", "preset"):  # one output edge: the same delay for both
             t = (a.get("fall_delay") or a.get("rise_delay"))[si][li]
-            lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b0)) = ({t:.4f}, {t:.4f});")
+            lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b{forced})) = ({t:.4f}, {t:.4f});")
             continue
         lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
     setups = {p: c for p, c in res.get("constraints", {}).items() if "setup_rising" in c}

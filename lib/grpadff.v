@@ -106,6 +106,40 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
       $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
 endmodule
 
+module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input SET_B;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge SET_B)
+    if (!SET_B) iq <= 1'b1;
+    else iq <= D;
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3625, 0.4029);
+    (posedge CLK => (Q_N -: D)) = (0.3479, 0.3029);
+    (negedge SET_B => (Q +: 1'b1)) = (0.2697, 0.2697);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.2074, 0.2074);
+    $setuphold(posedge CLK, D, 0.1855, -0.0781, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.1445, -0.1250, notifier);
+    $width(posedge CLK, 0.1573, 0, notifier);
+    $width(negedge CLK, 0.2744, 0, notifier);
+    $width(negedge SET_B, 0.1006, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (SET_B === 1'b1 && $realtime - t_D < 0.1855)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1855 ns)", $realtime, $realtime - t_D);
+endmodule
+
 module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   output Q;
   output Q_N;

@@ -11,7 +11,7 @@ from grpadff.template import BUILD, value
 
 CELL = "grpadff_dfrbp_1"
 SCAN = "grpadff_sdfrbp_1"
-FLOPS = [CELL, SCAN, "grpadff_sdfrbp_2"]
+FLOPS = [CELL, "grpadff_dfsbp_1", SCAN, "grpadff_sdfrbp_2"]
 CORNERS = list(value("corners"))
 
 

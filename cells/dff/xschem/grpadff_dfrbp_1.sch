@@ -217,7 +217,7 @@ N 540 850 500 850 {lab=c}
 C {lab_pin.sym} 500 850 0 0 {name=l94 sig_type=std_logic lab=c}
 N 580 850 660 850 {lab=VSS}
 C {lab_pin.sym} 660 850 0 1 {name=l95 sig_type=std_logic lab=VSS}
-T {slave feedback: NAND(Q,RESET_B) -> s1, CLK low} 760 370 0 0 0.25 0.25 {}
+T {slave feedback: NAND(sq,RESET_B) -> s1, CLK low} 760 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 550 0 0 {name=MP13 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 860 520 860 490 {lab=a4}
 C {lab_pin.sym} 860 490 0 1 {name=l96 sig_type=std_logic lab=a4}
