@@ -12,7 +12,7 @@ KPEX := build/kpex-venv/bin/kpex
 
 .PHONY: library setup cells drc lvs pex func char views refs report receiver flow test schematics clean
 
-library: setup refs cells drc lvs pex func char views report receiver
+library: setup refs schematics cells drc lvs pex func char views report receiver
 
 setup: $(STAMP) $(KPEX)
 
@@ -73,5 +73,5 @@ test: setup
 clean:
 	rm -rf build
 
-schematics:
+schematics: setup
 	@PYTHONPATH=. $(PY) -m grpadff.xschem

@@ -50,12 +50,14 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 | family | cells | status |
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss benches, Liberty tt/ss, routed in `make flow` |
-| flop | `grpadff_dfrbp_1` | kit DRC 0, LVS match, extracted sequential bench tt/ss, Liberty ff group (CLK->Q NLDM, setup/hold), Verilog with `$setuphold`; the other flops of the plan are not built yet |
+| flop | `grpadff_dfrbp_1`, `dfsbp_1`, `sdfrbp_1`, `sdfrbp_2` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, scan, set/reset), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`), Verilog with `$setuphold`, `$recrem`, `$width`; `dfrbpe_1` and `sdfrsbp_1` are not built yet; all are larger and slower than the kit's (`reports/flops.md`) |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions
 
-- Schematics are hand-written SPICE/CDL (`cells/<family>/*.cdl`), which the issue allows in place of xschem.
+- Row-cell schematics are hand-written SPICE/CDL (`cells/<family>/*.cdl`), which the foundation issue allows in place
+  of xschem; the flops and the receiver family also have hand-drawn xschem schematics (`cells/*/xschem/`), each
+  compared with its CDL by netgen (`make schematics`). The CDL stays the LVS reference.
 - Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex
   (PyPI `klayout-pex`, in its own Python 3.12 venv `build/kpex-venv`, made by `make setup`).
-- Icarus does not run `specify` timing checks: the flop models carry the same setup check in procedural form too.
+- Icarus does not run `specify` timing checks: the flop models carry the same setup checks in procedural form too.
