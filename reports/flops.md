@@ -1,12 +1,24 @@
 # Flip-flops beside the kit's
 
-Same ngspice bench for both (`python -m grpadff.report`): clock slew 0.0186 ns (20-80 %), load 0.005 pF on Q and Q_N; setup/hold by bisection (clk->Q push-out 1.1), the worse of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B low (mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.
+Same ngspice bench for both (`python -m grpadff.report`): clock slew 0.0186 ns (20-80 %), load 0.005 pF on Q and Q_N; setup/hold by bisection (clk->Q push-out 1.1), the worse of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B (SET_B) low (mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.
 
-| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | energy fJ/clock | leakage pW |
-|---|---|---|---|---|---|---|---|---|
-| tt | grpadff_dfrbp_1 | 72.58 | 257.6 | 204.0 | 163.0 | -52.6 | 149.6 | 465.0 |
-| tt | sg13g2_dfrbp_1 | 52.62 | 188.6 | 169.8 | 134.5 | -36.6 | 87.1 | 440.7 |
-| ss | grpadff_dfrbp_1 | 72.58 | 408.9 | 323.1 | 248.7 | -67.5 | 119.3 | 1794.3 |
-| ss | sg13g2_dfrbp_1 | 52.62 | 292.7 | 266.1 | 221.0 | -44.9 | 70.1 | 2225.4 |
+Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the same bench (capture within the push-out, or Q held at the forced level); RESET_B (SET_B)->Q at the same slew and load.
 
-Not yet built: grpadff_dfsbp_1, dfrbpe_1, sdfrbp_1, sdfrsbp_1, sdfrbp_2 (kit dfrbp_2, sdfrbp_1/2 not compared for that reason).
+| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | removal ps | CLK high min ps | CLK low min ps | RESET_B/SET_B->Q ps | energy fJ/clock | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | grpadff_dfrbp_1 | 83.46 | 249.3 | 203.9 | 168.0 | -48.8 | 144.5 | -125.0 | 130.8 | 179.9 | 116.7 | 157.0 | 531.5 |
+| tt | sg13g2_dfrbp_1 | 52.62 | 188.6 | 169.8 | 138.7 | -31.2 | 132.8 | -101.6 | 111.9 | 134.6 | 244.7 | 87.1 | 440.7 |
+| ss | grpadff_dfrbp_1 | 83.46 | 398.2 | 322.5 | 250.0 | -60.5 | 238.3 | -212.9 | 213.9 | 289.5 | 179.9 | 125.2 | 2177.2 |
+| ss | sg13g2_dfrbp_1 | 52.62 | 292.7 | 266.1 | 226.6 | -43.0 | 226.6 | -171.9 | 172.4 | 221.5 | 393.7 | 70.1 | 2225.4 |
+| tt | grpadff_dfsbp_1 | 94.35 | 276.8 | 321.6 | 185.5 | -78.1 | 144.5 | -125.0 | 157.3 | 274.4 | 184.1 | 157.6 | 572.0 |
+| ss | grpadff_dfsbp_1 | 94.35 | 438.1 | 513.6 | 296.9 | -113.3 | 232.4 | -212.9 | 255.5 | 433.1 | 286.5 | 126.1 | 2421.8 |
+| tt | grpadff_sdfrbp_1 | 108.86 | 253.3 | 207.4 | 308.6 | -189.5 | 144.5 | -125.0 | 134.6 | 179.9 | 116.7 | 173.7 | 710.0 |
+| tt | sg13g2_sdfrbp_1 | 68.95 | 189.5 | 170.1 | 238.3 | -136.7 | 132.8 | -101.6 | 108.1 | 134.6 | 243.2 | 97.6 | 643.3 |
+| ss | grpadff_sdfrbp_1 | 108.86 | 405.1 | 328.4 | 478.5 | -289.1 | 238.3 | -212.9 | 217.7 | 289.5 | 179.9 | 138.7 | 3043.5 |
+| ss | sg13g2_sdfrbp_1 | 68.95 | 294.4 | 266.4 | 378.9 | -207.0 | 226.6 | -177.7 | 172.4 | 221.5 | 391.2 | 78.2 | 3177.7 |
+| tt | grpadff_sdfrbp_2 | 112.49 | 257.9 | 220.3 | 308.6 | -189.5 | 144.5 | -125.0 | 157.3 | 179.9 | 120.5 | 190.7 | 830.2 |
+| tt | sg13g2_sdfrbp_2 | 72.58 | 225.4 | 193.1 | 238.3 | -136.7 | 132.8 | -101.6 | 145.9 | 130.8 | 286.9 | 109.2 | 763.6 |
+| ss | grpadff_sdfrbp_2 | 112.49 | 413.5 | 347.5 | 472.7 | -289.1 | 238.3 | -212.9 | 255.5 | 289.5 | 185.0 | 151.7 | 3651.6 |
+| ss | sg13g2_sdfrbp_2 | 72.58 | 349.8 | 302.3 | 378.9 | -207.0 | 220.7 | -177.7 | 225.3 | 217.7 | 459.6 | 87.0 | 3785.8 |
+
+grpadff_dfsbp_1 has no kit twin (the kit has no set-only flop). Not yet built: grpadff_dfrbpe_1, sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
