@@ -44,8 +44,7 @@ def test_prbs7_is_maximal_length():
 def test_converter_duty_cycle(corner):
     r = bench.converter_timing(corner, nl.cdl_text())
     assert 45.0 < r["duty_pct"] < 55.0, r
-    if corner == "tt":
-        assert r["mismatch_pct"] <= 5.0, r
+    assert r["mismatch_pct"] <= 5.0, r
 
 
 def test_damaged_r3_open_caught_by_swing_bench():

@@ -48,6 +48,7 @@ Q6 VCC_RX C3 QB VSS npn13G2 we=0.07u le=0.9u Nx=1
 *  PMOS diodes MP1/MP2 take the collector currents; MP3 mirrors QA's current into X, MP4 -> MN5 -> MN6
 *  mirrors QB's current out of X: both edges are driven by the same mirrored current (symmetric delays).
 *  Mirrors 1:1 (MP1/MP2 = MP3/MP4); MN6 10 % wider than MN5 offsets the slower second mirror stage (fall edge).
+*  MN8 3.8u (wider than the 3u of a 1.5:1 inverter) balances the output edges at ss after extraction.
 *  INV1 (MN7/MP7) with feedback RF holds X at its trip point (current input, symmetric edges);
 *  the output inverter restores full swing. OUT follows INP.
 .subckt grpadff_ecl2cmos INP INN OUT VDD VSS
@@ -67,6 +68,6 @@ MN6 X Y VSS VSS sg13_lv_nmos W=2.2u L=0.13u
 RF XB X VSS rhigh w=0.5u l=2.4u b=0 m=1
 MN7 XB X VSS VSS sg13_lv_nmos W=4u L=0.13u
 MP7 XB X VDD VDD sg13_lv_pmos W=6u L=0.13u
-MN8 OUT XB VSS VSS sg13_lv_nmos W=3u L=0.13u
+MN8 OUT XB VSS VSS sg13_lv_nmos W=3.8u L=0.13u
 MP8 OUT XB VDD VDD sg13_lv_pmos W=4.5u L=0.13u
 .ends grpadff_ecl2cmos

@@ -145,7 +145,7 @@ N 1680 -300 1640 -300 {lab=XB}
 C {lab_pin.sym} 1640 -300 0 0 {name=l60 sig_type=std_logic lab=XB}
 N 1720 -300 1800 -300 {lab=VDD}
 C {lab_pin.sym} 1800 -300 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MN8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MN8 l=0.13u w=3.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1720 170 1720 140 {lab=OUT}
 C {lab_pin.sym} 1720 140 0 1 {name=l62 sig_type=std_logic lab=OUT}
 N 1720 230 1720 260 {lab=VSS}

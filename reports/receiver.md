@@ -39,20 +39,20 @@ Command: `python -m cells.receiver.flow bench` (results build/receiver/bench_sch
 | drecl error-free centre window at 3.0 Gb/s (V) | 1.438 .. 1.712 (275 mV) | 1.312 .. 1.562 (250 mV) |
 | vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.312 .. 1.562 (250 mV) |
 | window drecl / vbb | 1.10 | 1.00 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 191 / 192 | 238 / 255 |
-| converter rise/fall mismatch (%) | 0.6 | 6.9 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 48.2 | 50.7 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 194 / 190 | 243 / 251 |
+| converter rise/fall mismatch (%) | 1.9 | 3.1 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.5 | 49.3 |
 | drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.477 | 0.403 |
-| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.94 | 1.55 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 221 | 272 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 209 | 277 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.479 | 0.405 |
+| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.94 | 1.56 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 224 | 278 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 207 | 273 |
 | drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
 | vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
 
 Window sweep detail (schematic): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:23, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:18, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 - ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
@@ -74,23 +74,23 @@ Command: `python -m cells.receiver.flow bench --netlist pex` (results build/rece
 | drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.562 (225 mV) |
 | vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.537 (200 mV) |
 | window drecl / vbb | 1.00 | 1.12 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 260 / 260 | 332 / 351 |
-| converter rise/fall mismatch (%) | 0.2 | 5.7 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 48.0 | 51.3 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 264 / 257 | 338 / 344 |
+| converter rise/fall mismatch (%) | 2.7 | 1.8 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.0 | 49.3 |
 | drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.493 | 0.414 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.495 | 0.415 |
 | drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.96 | 1.57 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 298 | 375 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 285 | 384 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 302 | 382 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 282 | 377 |
 | drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
 | vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
 
 Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:29, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:8, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
-- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:16, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:31, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:16, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:22, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:23, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Method
 
@@ -102,7 +102,6 @@ Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 ## Not met / open
 
 - Target >= 5 Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free to 4 Gb/s at ss (5 at tt); the schematic chain reaches 6 at ss (6 at tt). The loss is in the converter: at 5 Gb/s ss isolated 0 bits after a run of 1s do not reach VDD/2 on OUT (the XB swing of the RF-feedback stage is about 0.3 V at 5 GHz, and OUT carries about 8 fF of wiring); the converter's lower row (resistors and MOS in one row, about 78 um) is what keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage within the 2 mW budget (tt is at about 1.96 mW).
-- Converter rise/fall mismatch after extraction above the 5 % aim at ss (see tables).
 - The drecl window is only about 1.0-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.
 - Schematics: hand-written CDL (cells/receiver/receiver.cdl) with hand-drawn xschem copies (cells/receiver/xschem, compared with the CDL by `python -m grpadff.xschem`).
 - The cells are several 7.56 um rows tall (see Physical checks); widths fit the pad slice (pad slice 80 um, checked by the layout generator).
