@@ -157,9 +157,12 @@ def async_measure(cell, netlist, corner, nominal, model=None):
         return (t is not None and q is not None and 0 < t * 1e9 <= PUSHOUT * nominal[edge]
                 and (q > 0.9 * vdd if value else q < 0.1 * vdd))
 
-    def held_forced(m):
-        q, qn = (m.get("qmax", vdd), m.get("qnend", 0)) if forced == 0 else (m.get("qmin", 0), m.get("qnend", vdd))
+    def at_forced(q, qn):  # Q at the level the pin forces, Q_N at the other
         return (q < 0.1 * vdd and qn > 0.9 * vdd) if forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
+
+    def held_forced(m):  # Q never left the forced level after 2.5 ns
+        q = m.get("qmax", vdd) if forced == 0 else m.get("qmin", 0)
+        return at_forced(q, m.get("qnend", vdd * forced))
 
     def run(clk, d, rst, tag, edge="rise"):
         return async_run(cell, netlist, corner, ports, clk, d, rst, end, run_dir, tag, held=held, rst=pin, edge=edge)
@@ -182,8 +185,7 @@ def async_measure(cell, netlist, corner, nominal, model=None):
     def reset_low_ok(w):  # `free` stored, then the pin low for w with CLK low: Q takes the forced level
         rst = wave(vdd, r, 0, (0.3, 1), (3.0, 0), (3.0 + w, 1))
         m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), free, rst, "reset_low")
-        q, qn = m.get("qend", vdd * free), m.get("qnend", vdd * forced)
-        return (q < 0.1 * vdd and qn > 0.9 * vdd) if forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
+        return at_forced(m.get("qend", vdd * free), m.get("qnend", vdd * forced))
 
     jobs = {"recovery": (recovery_ok, -0.5), "removal": (removal_ok, -0.5), "min_pulse_width_high": (clk_high_ok, lo),
             "min_pulse_width_low": (clk_low_ok, lo), "reset_min_pulse_width_low": (reset_low_ok, lo)}
