@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import spice
 from grpadff.char import kit_axes
-from grpadff.logic import asynchronous, data_pins, pins, sequential, steering
+from grpadff.logic import STATE, asynchronous, data_pins, pins, sequential, steering
 from grpadff.template import BUILD
 
 SETTLE_NS = 6.0
@@ -75,7 +75,7 @@ def toggles(steer: dict) -> list:
 
 def held(cell, pin, vdd) -> str:
     """DC sources holding the other data inputs where next_state follows `pin`"""
-    return "".join(f"VHELD_{p} {p} 0 {v * vdd}\n" for p, v in steering(cell, pin).items())
+    return "".join(f"VHELD_{p} {p} 0 {v * vdd}\n" for p, v in steering(cell, pin).items() if p != STATE)
 
 
 def run_slew(cell, netlist, corner, slew, loads, tag, model=None):

@@ -23,7 +23,10 @@ SEQUENTIAL = {
     "grpadff_sdfrbp_": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B", "data": "D",
                         "outputs": {"Q": "IQ", "Q_N": "IQN"},
                         "test_cell": {"next_state": "D", "scan_in": "SCD", "scan_enable": "SCE"}},
+    "grpadff_dfrbpe_": {"clocked_on": "CLK", "next_state": "(DE&D)|(!DE&IQ)", "clear": "!RESET_B", "data": "D",
+                        "outputs": {"Q": "IQ", "Q_N": "IQN"}},
 }
+STATE = "IQ"  # a next_state may read the stored state (enable flops)
 
 
 def sequential(cell: str) -> dict:
@@ -48,14 +51,17 @@ def data_pins(cell: str) -> list:
 
 
 def steering(cell: str, pin: str) -> dict:
-    """levels of the other data inputs under which next_state equals `pin` (for its setup/hold)"""
+    """levels of the other data inputs under which next_state equals `pin` (for its setup/hold),
+    whatever the stored state; failing that, levels that include the stored state IQ (an enable pin
+    steers only against a known state)"""
     ff = sequential(cell)
     others = [p for p in data_pins(cell) if p != pin]
-    for levels in itertools.product((0, 1), repeat=len(others)):
-        fixed = dict(zip(others, levels))
-        if all(evaluate(ff["next_state"], {**fixed, pin: v}) == v for v in (0, 1)):
-            return fixed
-    raise SystemExit(f"{cell}: no levels of {', '.join(others)} make next_state follow {pin}")
+    for names in (others, others + [STATE]):
+        for levels in itertools.product((0, 1), repeat=len(names)):
+            fixed = dict(zip(names, levels))
+            if all(evaluate(ff["next_state"], {STATE: q, **fixed, pin: v}) == v for v in (0, 1) for q in (0, 1)):
+                return fixed
+    raise SystemExit(f"{cell}: no levels of {', '.join(others)} (and {STATE}) make next_state follow {pin}")
 
 
 def function(cell: str) -> dict:

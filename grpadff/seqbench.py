@@ -1,6 +1,6 @@
 """Sequential bench for the D flip-flops with asynchronous reset: capture on the rising CLK edge, hold
 between edges (D moves while CLK is low and while it is high), scan select and scan data on the scan
-cells, reset with CLK low and high, reset
+cells, enable (hold against a differing D) on the enable cells, reset with CLK low and high, reset
 priority over a capturing edge, release. Expected values come from a reference model of the flop, not
 from the stimulus table, so the bench checks Q and Q_N at every sample point.
 
@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from grpadff import spice
-from grpadff.logic import asynchronous, data_pins, evaluate, sequential
+from grpadff.logic import STATE, asynchronous, data_pins, evaluate, sequential
 from grpadff.schematic import library_text
 from grpadff.template import BUILD, value
 
@@ -32,6 +32,9 @@ STIMULUS = [
     # SCE = 0 edges 18, 22, 34; SCE moves while CLK is low (12.5, 24.5) and while it is high (15, 31)
     (0.0, "SCE", 0), (12.5, "SCE", 1), (15.0, "SCE", 0), (24.5, "SCE", 1), (31.0, "SCE", 0),
     (0.0, "SCD", 0), (20.5, "SCD", 1), (24.5, "SCD", 0), (28.5, "SCD", 1), (33.0, "SCD", 0),
+    # enable flops: DE = 0 at the edges 10 (keeps a 1 against D = 0), 26 and 30 (keep a 0 against D = 1);
+    # DE moves while CLK is low (8, 24.5) and while it is high (11, 31)
+    (0.0, "DE", 1), (8.0, "DE", 0), (11.0, "DE", 1), (24.5, "DE", 0), (31.0, "DE", 1),
     # set flops: SET_B pulses where RESET_B pulses
     (0.0, "SET_B", 0), (5.0, "SET_B", 1), (15.0, "SET_B", 0), (16.5, "SET_B", 1), (20.5, "SET_B", 0), (21.5, "SET_B", 1),
 ]
@@ -55,7 +58,7 @@ def model(t, cell="grpadff_dfrbp_1"):
         if not level(clear, time):
             q = forced
         elif kind == "edge":
-            q = evaluate(ff["next_state"], {p: level(p, time) for p in data_pins(cell)})
+            q = evaluate(ff["next_state"], {STATE: q, **{p: level(p, time) for p in data_pins(cell)}})
     return q
 
 

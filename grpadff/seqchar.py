@@ -14,7 +14,7 @@ from pathlib import Path
 from grpadff import kit, spice
 from grpadff.char import kit_axes
 from grpadff.flopchar import held as held_sources
-from grpadff.logic import asynchronous, sequential
+from grpadff.logic import STATE, asynchronous, sequential, steering
 from grpadff.seqbench import netlist_for
 from grpadff.template import BUILD, value
 
@@ -24,6 +24,7 @@ PUSHOUT = 1.10
 T_EDGE = 5.0         # ns, the measured (second) rising CLK edge
 STEPS = 8            # setup/hold: 1.5 ns / 2^8 = 6 ps resolution
 ASYNC_STEPS = 8      # recovery, removal, pulse widths: 6 ps resolution
+STATE_RELEASE = 3.5  # ns: reset release after the first edge (CLK low) when a pin steers against a stored state
 TSTEP_PS = 10        # transient step (also the largest internal step): clk->Q within 0.3 ps of a 1 ps run
 
 
@@ -33,10 +34,11 @@ def ramp(corner, slew):
 
 
 def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF, pin="D", held="",
-         rst="RESET_B"):
+         rst="RESET_B", release=0.3):
     """reset pulse, a first edge at 1 ns that captures !value_d, pin -> value_d at d_at, the measured
     edge at T_EDGE; with d_back_at, the pin returns to !value_d then (hold). held: DC sources of the
-    other data inputs (next_state follows pin)"""
+    other data inputs (next_state follows pin). release (ns): the reset pin rises here; after the
+    first edge (STATE_RELEASE) the measured edge starts from the forced state whatever the first captured"""
     c = spice.corner(corner)
     vdd = c["vdd"]
     r = ramp(corner, slew)
@@ -50,18 +52,29 @@ def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_
     return "\n".join([
         f"* {cell} capture of {pin}={value_d} at {corner}", spice.header(corner).rstrip(), f".include {netlist}",
         "VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VCLK CLK 0 {clk}", f"VMEAS {pin} 0 PWL({' '.join(d_pts)})", held.rstrip(),
-        f"VR {rst} 0 PWL(0 0 0.3n 0 {0.3 + e}n {vdd})", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
+        f"VR {rst} 0 PWL(0 0 {release}n 0 {release + e}n {vdd})", f"CQ Q 0 {load}p", f"CQN Q_N 0 {load}p",
         f"XDUT {' '.join(ports)} {cell}", f".tran {TSTEP_PS}p {T_EDGE + 3}n",
         f".meas tran tcq trig v(CLK) val={vdd / 2} rise=2 targ v(Q) val={vdd / 2} {edge}=1",
+        f".meas tran qmax max v(Q) from={T_EDGE - 0.5}n to={T_EDGE + 2.9}n",
+        f".meas tran qmin min v(Q) from={T_EDGE - 0.5}n to={T_EDGE + 2.9}n",
         f".meas tran qend find v(Q) at={T_EDGE + 2.9}n", ".end", ""])
 
 
-def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, pin="D", held="", rst="RESET_B"):
-    """clk->Q in ns, or None when the edge did not capture value_d"""
-    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held, rst=rst),
-                    run_dir, tag)
+def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, pin="D", held="", rst="RESET_B",
+          kept=None):
+    """clk->Q in ns, or None when the edge did not capture value_d. kept (0/1): the state the flop
+    holds (released from its forced level after the first edge): 0.0 when Q stayed within 10 % of it
+    through the measured edge, None when it moved"""
+    release = 0.3 if kept is None else STATE_RELEASE
+    out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held, rst=rst,
+                         release=release), run_dir, tag)
     m = spice.measures(out)
     vdd = spice.corner(corner)["vdd"]
+    if kept is not None and kept == value_d:
+        if m.get("qmax") is None or m.get("qmin") is None:
+            return None
+        stayed = m["qmax"] < 0.1 * vdd if kept == 0 else m["qmin"] > 0.9 * vdd
+        return 0.0 if stayed else None
     tcq, qend = m.get("tcq"), m.get("qend")
     if tcq is None or qend is None or tcq <= 0 or (qend > vdd / 2) != bool(value_d):
         return None
@@ -82,20 +95,23 @@ def measure(cell, netlist, corner, pin="D", model=None):
     ports = spice.subckt_ports(netlist.read_text(), cell)
     run_dir = BUILD / "seqchar" / corner / cell / f"{netlist.stem}_{pin}"
     held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
-    rst = asynchronous(sequential(model or cell))[0]
+    rst, forced = asynchronous(sequential(model or cell))
+    kept = steering(model or cell, pin).get(STATE)  # an enable pin: measured against a stored state
+    if kept is not None and kept != forced:
+        raise SystemExit(f"{cell}: {pin} steers next_state only with {STATE} = {kept}, not the forced {forced}")
     res = {}
     for v, edge in ((1, "rise"), (0, "fall")):
-        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held, rst)
+        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held, rst, kept)
         if nominal is None:
             raise RuntimeError(f"{cell} {corner}: no capture of {pin}={v}; see {run_dir}")
-        res[f"clk_q_{edge}"] = nominal
+        res[f"clk_q_{edge}"] = nominal if v != kept else None  # the kept level: Q does not move
 
         def setup_ok(s):  # the pin settles s ns before the edge
-            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held, rst)
+            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held, rst, kept)
             return t is not None and t <= PUSHOUT * nominal
 
         def hold_ok(h):  # the pin leaves h ns after the edge (settled since 2 ns)
-            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held, rst)
+            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held, rst, kept)
             return t is not None and t <= PUSHOUT * nominal
 
         res[f"setup_{edge}"] = bisect(setup_ok, -0.5, 1.0)

@@ -10,7 +10,7 @@ import klayout.db as kdb
 from grpadff import kit
 from grpadff.char import kit_axes, out_path
 from grpadff.library import generators
-from grpadff.logic import asynchronous, function, pins, sequential
+from grpadff.logic import STATE, asynchronous, function, pins, sequential
 from grpadff.schematic import CDL, library_text
 from grpadff.template import BUILD, REPO, site, value
 
@@ -112,9 +112,12 @@ def shapes_by_label(ly, cell, layer):
     return out
 
 
-def obstructions(ly, cell, pin_boxes):
-    """Metal1 that is not a rail, as merged rectangles"""
-    li = ly.layer(*kit.layer("Metal1"))
+OBS_LAYERS = ("Metal1", "Metal2", "Metal3")  # every routing layer a cell draws on
+
+
+def obstructions(ly, cell, pin_boxes, layer="Metal1"):
+    """metal of the layer that is not a pin (rails, signal pins), as merged rectangles"""
+    li = ly.layer(*kit.layer(layer))
     reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
     for b in pin_boxes:
         reg -= kdb.Region(b.to_itype(ly.dbu))
@@ -148,9 +151,13 @@ def lef_macro(cell):
         lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT",
                   "      LAYER Metal1 ;"]
         lines += [f"        {rect(b)}" for b in rails[net]] + ["    END", f"  END {net}"]
-    obs = obstructions(ly, c, [b for bs in rails.values() for b in bs])
+    pin_boxes = {"Metal1": [b for bs in rails.values() for b in bs], "Metal2": [b for bs in sig.values() for b in bs]}
+    obs = []
+    for layer in OBS_LAYERS:
+        boxes = obstructions(ly, c, pin_boxes.get(layer, []), layer)
+        obs += [f"    LAYER {layer} ;"] * bool(boxes) + [f"      {rect(p.bbox())}" for p in boxes]
     if obs:
-        lines += ["  OBS", "    LAYER Metal1 ;"] + [f"      {rect(p.bbox())}" for p in obs] + ["  END"]
+        lines += ["  OBS", *obs, "  END"]
     return "\n".join(lines + [f"END {cell}", ""])
 
 
@@ -196,7 +203,7 @@ def verilog_expr(expr: str, fixed: dict = None) -> str:
     """a Liberty boolean expression in Verilog, with some pins replaced by constants"""
     for pin, v in (fixed or {}).items():
         expr = re.sub(rf"\b{pin}\b", f"1'b{v}", expr)
-    return expr.replace("!", "~")
+    return re.sub(rf"\b{STATE}\b", "iq", expr).replace("!", "~")
 
 
 def verilog_flop(cell, ff, outs, si, li, corner):

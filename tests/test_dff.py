@@ -1,6 +1,6 @@
 """The flip-flops alone: kit DRC between taps, kit LVS against the hand schematic, the sequential
-bench on the extracted netlist at every corner, and damaged copies (master storage node cut; data
-and scan inputs swapped on the scan flop)."""
+bench on the extracted netlist at every corner, and damaged copies (master storage node cut on the
+plain and the enable flop; data and scan inputs swapped on the scan flop)."""
 import pytest
 
 from grpadff import drc, lvs, pex, seqbench, seqdamage
@@ -11,7 +11,8 @@ from grpadff.template import BUILD, value
 
 CELL = "grpadff_dfrbp_1"
 SCAN = "grpadff_sdfrbp_1"
-FLOPS = [CELL, "grpadff_dfsbp_1", SCAN, "grpadff_sdfrbp_2"]
+ENABLE = "grpadff_dfrbpe_1"
+FLOPS = [CELL, "grpadff_dfsbp_1", SCAN, "grpadff_sdfrbp_2", ENABLE]
 CORNERS = list(value("corners"))
 
 
@@ -54,10 +55,11 @@ def test_scan_inputs_swapped_with_d_are_caught_by_lvs_and_bench(flop, tmp_path, 
     assert seqbench.check(SCAN, net, "tt", tmp_path / "run"), f"the sequential bench passed D and {other} swapped"
 
 
-def test_master_storage_cut_is_caught_by_lvs_and_bench(flop, tmp_path):
-    gds = seqdamage.storage_link_cut(CELL, tmp_path / "damaged")
-    ok, _ = lvs.run_one(CELL, tmp_path / "lvs", gds_cell=str(gds))
-    assert not ok, "LVS passed the flop with its master storage node cut"
-    extracted = pex.extract(CELL, gds=gds, out_dir=tmp_path / "pex")
-    net = seqbench.netlist_for(CELL, "pex", tmp_path / "bench", source=extracted)
-    assert seqbench.check(CELL, net, "tt", tmp_path / "run"), "the sequential bench passed the cut flop"
+@pytest.mark.parametrize("cell", [CELL, ENABLE])
+def test_master_storage_cut_is_caught_by_lvs_and_bench(flop, tmp_path, cell):
+    gds = seqdamage.storage_link_cut(cell, tmp_path / "damaged")
+    ok, _ = lvs.run_one(cell, tmp_path / "lvs", gds_cell=str(gds))
+    assert not ok, f"LVS passed {cell} with its master storage node cut"
+    extracted = pex.extract(cell, gds=gds, out_dir=tmp_path / "pex")
+    net = seqbench.netlist_for(cell, "pex", tmp_path / "bench", source=extracted)
+    assert seqbench.check(cell, net, "tt", tmp_path / "run"), f"the sequential bench passed the cut {cell}"

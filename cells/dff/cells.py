@@ -192,7 +192,26 @@ def set_flop(name, tracks):
     return on_tracks(spec, n, SET_SHIFT)
 
 
+def enable_flop(name, tracks):
+    """D flip-flop with enable DE: the scan multiplexer chain with DE as its select, D on the DE = 1
+    stage and the slave's own inverter output sq (= Q, no output load) on the DE = 0 stage. sq reaches
+    the multiplexer over the slave and master on a Metal3 bridge (template track FEEDBACK_M3_TRACK)
+    between its core jumper and a jumper on the multiplexer's in0 track."""
+    core_tracks = {k: v + SCAN for k, v in tracks.items()}
+    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2)), name, "DE", "sq", "D", ENABLE_TRACKS)
+    t_fb, t_sq = ENABLE_TRACKS["sq"], core_tracks["sq"]
+    pins = [p for p in spec["pins"] if p["net"] != "sq"]
+    fb_pin = next(p for p in spec["pins"] if p["net"] == "sq")
+    spec = {**spec, "pins": pins,
+            "links": spec["links"] + [{"net": "sq", "level": fb_pin["level"], "columns": [fb_pin["column"], f"t{t_fb}"]}],
+            "jumpers": spec["jumpers"] + [{"net": "sq", "track": t_fb, "levels": (fb_pin["level"] - 1, fb_pin["level"] + 1)}],
+            "bridges": [{"net": "sq", "m3_track": FEEDBACK_M3_TRACK, "tracks": [t_fb, t_sq]}]}
+    return on_tracks(spec, 7, SCAN)
+
+
+ENABLE_TRACKS = {"sb": 0, "DE": 1, "sq": 2, "ym": 4, "D": 5, "dm": 6}
+FEEDBACK_M3_TRACK = 8  # the Metal3 track at the middle-band level 0 (the receiver strap keeps track 9)
 SET_SHIFT = 3  # Metal2 tracks taken by the input inverter of the set flop
 TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
 CELLS = [dfrbp(TRACKS), set_flop("grpadff_dfsbp_1", TRACKS), scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
-         scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2)]
+         scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2), enable_flop("grpadff_dfrbpe_1", TRACKS)]
