@@ -120,6 +120,32 @@ def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dic
             "table": rows[i][j], "sim": sim, "error": abs(rows[i][j] - sim) / abs(sim)}
 
 
+def liberty_constraint(lib_text: str, cell: str, pin: str, timing_type: str, edge: str) -> float:
+    """the scalar rise_ or fall_constraint of one timing group (setup_rising, ...) of an input pin"""
+    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
+    group = next(g for g in body.split("timing ()") if f"timing_type : {timing_type};" in g)
+    return float(re.search(rf"{edge}_constraint \(scalar\) \{{\s*values \(\"([^\"]+)\"\);", group).group(1))
+
+
+SETUP_MARGIN = 0.10    # of the setup time, at least SETUP_MARGIN_NS (a few bisection steps of grpadff.seqchar)
+SETUP_MARGIN_NS = 0.015
+
+
+def setup_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, pin=None, edge=None) -> dict:
+    """one setup time of the flop (random data pin and edge): the edge must capture with the pin settled
+    the Liberty setup plus a margin before it, and must not with the setup minus the margin"""
+    from grpadff.logic import data_pins
+    from grpadff.seqchar import setup_brackets
+    rng = random.Random(f"setup-{seed}-{cell}-{corner}")
+    pin, edge = pin or rng.choice(data_pins(cell)), edge or rng.choice(("rise", "fall"))
+    setup = liberty_constraint(lib_text, cell, pin, "setup_rising", edge)
+    margin = max(SETUP_MARGIN * abs(setup), SETUP_MARGIN_NS)
+    late_ok, early_ok = setup_brackets(cell, netlist or BUILD / "pex" / f"{cell}.spice", corner, pin, edge, setup, margin)
+    return {"cell": cell, "pin": pin, "edge": edge, "setup": setup, "margin": margin,
+            "captures_above": late_ok, "captures_below": early_ok, "ok": late_ok and not early_ok}
+
+
 # ---- no kit cell copied: XOR of Activ, GatPoly, Metal1
 
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")

@@ -81,3 +81,13 @@ def liberty_delay_scaled(lib_text, cell, table, factor):
     import re
     scaled = re.sub(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", lib_text[v0:v1])
     return lib_text[:v0] + scaled + lib_text[v1:]
+
+
+def liberty_constraint_scaled(lib_text, cell, pin, timing_type, edge, factor):
+    """the scalar rise_/fall_constraint of one timing group of one input pin multiplied by factor"""
+    import re
+    start = lib_text.index(f"cell ({cell})")
+    p = lib_text.index(f"pin ({pin})", start)
+    g = lib_text.index(f"timing_type : {timing_type};", p)
+    m = re.compile(rf'{edge}_constraint \(scalar\) \{{\s*values \("([^"]+)"\);').search(lib_text, g)
+    return lib_text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + lib_text[m.end(1):]

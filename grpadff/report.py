@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff import kit
 from grpadff.char import characterize, kit_axes, out_path
-from grpadff.logic import asynchronous, sequential
+from grpadff.logic import asynchronous, data_pins, sequential
 
 from grpadff.template import REPO, value
 from grpadff.views import SPECIFY_POINT, cell_size
@@ -78,7 +78,7 @@ def main():
 
 
 FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
-              "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2"}
+              "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2", "grpadff_dfrbpe_1": None}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
 
@@ -129,8 +129,20 @@ def flops_report():
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
-    lines += ["", "grpadff_dfsbp_1 has no kit twin (the kit has no set-only flop). Not yet built: grpadff_dfrbpe_1, "
-              "sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
+    lines += ["", "Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization "
+              "(`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin "
+              "(DE: D = 1 against a stored 0; its fall edge must keep Q).", "",
+              "| corner | cell | pin | setup rise | setup fall | hold rise | hold fall |", "|---|---|---|---|---|---|---|"]
+    for o in pairs:
+        for c in corners:
+            cons = json.loads((REPO / "build" / "char" / c / f"{o}.json").read_text())["constraints"]
+            for pin in data_pins(o):
+                su, ho = cons[pin]["setup_rising"], cons[pin]["hold_rising"]
+                lines.append(f"| {c} | {o} | {pin} | {su[0] * 1e3:.1f} | {su[1] * 1e3:.1f} | {ho[0] * 1e3:.1f} | "
+                             f"{ho[1] * 1e3:.1f} |")
+    lines += ["", "grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable "
+              "flop). Not yet built: grpadff_sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: "
+              "there is no grpadff_dfrbp_2.", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

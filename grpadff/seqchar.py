@@ -89,34 +89,57 @@ def bisect(ok, lo, hi, steps=STEPS):
     return hi
 
 
+class PinBench:
+    """one data input of a flop on the capture bench: its nominal clk->Q per level, and whether an
+    edge still captures (within PUSHOUT) with the pin settled s ns before it (setup) or leaving h ns
+    after it (hold); the other data inputs held where next_state follows the pin"""
+
+    def __init__(self, cell, netlist, corner, pin="D", model=None, tag=""):
+        self.cell, self.corner, self.pin = cell, corner, pin
+        self.netlist = Path(netlist).resolve()
+        self.ports = spice.subckt_ports(self.netlist.read_text(), cell)
+        self.run_dir = BUILD / "seqchar" / corner / cell / f"{self.netlist.stem}_{pin}{tag}"
+        self.held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
+        self.rst, forced = asynchronous(sequential(model or cell))
+        self.kept = steering(model or cell, pin).get(STATE)  # an enable pin: measured against a stored state
+        if self.kept is not None and self.kept != forced:
+            raise SystemExit(f"{cell}: {pin} steers next_state only with {STATE} = {self.kept}, not the forced {forced}")
+        self.nominal = {}
+
+    def clk_q(self, v, d_at, d_back_at, tag):
+        return clk_q(self.cell, self.netlist, self.corner, self.ports, v, d_at, d_back_at, self.run_dir, tag,
+                     self.pin, self.held, self.rst, self.kept)
+
+    def nominal_clk_q(self, v):
+        if v not in self.nominal:
+            t = self.clk_q(v, 2.0, None, f"nom{v}")
+            if t is None:
+                raise RuntimeError(f"{self.cell} {self.corner}: no capture of {self.pin}={v}; see {self.run_dir}")
+            self.nominal[v] = t
+        return self.nominal[v]
+
+    def ok(self, kind, v, x):
+        d_at, back = (T_EDGE - x, None) if kind == "setup" else (2.0, T_EDGE + x)
+        t = self.clk_q(v, d_at, back, f"{kind}{v}")
+        return t is not None and t <= PUSHOUT * self.nominal_clk_q(v)
+
+
 def measure(cell, netlist, corner, pin="D", model=None):
     """clk->Q, setup and hold of one data input (the others held where next_state follows it)"""
-    netlist = Path(netlist).resolve()
-    ports = spice.subckt_ports(netlist.read_text(), cell)
-    run_dir = BUILD / "seqchar" / corner / cell / f"{netlist.stem}_{pin}"
-    held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
-    rst, forced = asynchronous(sequential(model or cell))
-    kept = steering(model or cell, pin).get(STATE)  # an enable pin: measured against a stored state
-    if kept is not None and kept != forced:
-        raise SystemExit(f"{cell}: {pin} steers next_state only with {STATE} = {kept}, not the forced {forced}")
+    b = PinBench(cell, netlist, corner, pin, model)
     res = {}
     for v, edge in ((1, "rise"), (0, "fall")):
-        nominal = clk_q(cell, netlist, corner, ports, v, 2.0, None, run_dir, f"nom{v}", pin, held, rst, kept)
-        if nominal is None:
-            raise RuntimeError(f"{cell} {corner}: no capture of {pin}={v}; see {run_dir}")
-        res[f"clk_q_{edge}"] = nominal if v != kept else None  # the kept level: Q does not move
-
-        def setup_ok(s):  # the pin settles s ns before the edge
-            t = clk_q(cell, netlist, corner, ports, v, T_EDGE - s, None, run_dir, f"setup{v}", pin, held, rst, kept)
-            return t is not None and t <= PUSHOUT * nominal
-
-        def hold_ok(h):  # the pin leaves h ns after the edge (settled since 2 ns)
-            t = clk_q(cell, netlist, corner, ports, v, 2.0, T_EDGE + h, run_dir, f"hold{v}", pin, held, rst, kept)
-            return t is not None and t <= PUSHOUT * nominal
-
-        res[f"setup_{edge}"] = bisect(setup_ok, -0.5, 1.0)
-        res[f"hold_{edge}"] = bisect(hold_ok, -0.5, 1.0)
+        res[f"clk_q_{edge}"] = b.nominal_clk_q(v) if v != b.kept else None  # the kept level: Q does not move
+        res[f"setup_{edge}"] = bisect(lambda s: b.ok("setup", v, s), -0.5, 1.0)
+        res[f"hold_{edge}"] = bisect(lambda h: b.ok("hold", v, h), -0.5, 1.0)
     return res
+
+
+def setup_brackets(cell, netlist, corner, pin, edge, setup, margin):
+    """(capture at setup + margin, capture at setup - margin): a true setup time gives (True, False)"""
+    b = PinBench(cell, netlist, corner, pin, tag="_check")
+    v = 1 if edge == "rise" else 0
+    return b.ok("setup", v, setup + margin), b.ok("setup", v, setup - margin)
 
 
 def pwl(points):

@@ -124,6 +124,72 @@ MN20 Q sq VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP20 Q sq VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 .ends grpadff_dfsbp_1
 
+* ---- cells/dff/edff.cdl
+* grpadff_dfrbpe_1: D flip-flop with enable (DE = 1 loads D, DE = 0 keeps Q), rising CLK, asynchronous
+* active-low RESET_B, outputs Q and Q_N.
+* Hand-written schematic: the 2:1 multiplexer of grpadff_sdfrbp_1 with DE as its select: the DE = 0 stage
+* takes sq (the slave's own inverter, = Q, no output load), the DE = 1 stage takes D; dm = !ym, then
+* the grpadff_dfrbp_1 core with dm on its data gate. In the layout sq reaches the multiplexer on Metal3.
+.subckt grpadff_dfrbpe_1 Q Q_N CLK D DE RESET_B VDD VSS
+* select inverter sb = !DE
+MN30 sb DE VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP30 sb DE VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+* hold stage: ym = !sq while DE = 0
+MN31 VSS sq n0 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP31 VDD sq p0 VDD sg13_lv_pmos W=0.90u L=0.13u
+MN32 n0 sb ym VSS sg13_lv_nmos W=0.64u L=0.13u
+MP32 p0 DE ym VDD sg13_lv_pmos W=0.90u L=0.13u
+* load stage: ym = !D while DE = 1
+MN33 ym DE n1 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP33 ym sb p1 VDD sg13_lv_pmos W=0.90u L=0.13u
+MN34 n1 D VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP34 p1 D VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+* dm = !ym
+MN35 dm ym VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP35 dm ym VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+* clock inverters
+MN0 cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP0 cb CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MN1 c cb VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP1 c cb VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* master input stage: clocked NAND(D, RESET_B) -> m1 while CLK low
+MN3 VSS RESET_B y VSS sg13_lv_nmos W=0.64u L=0.13u
+MP3 m1 RESET_B VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN4 y dm x VSS sg13_lv_nmos W=0.64u L=0.13u
+MP4 VDD dm a VDD sg13_lv_pmos W=0.90u L=0.13u
+MN5 x cb m1 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP5 a c m1 VDD sg13_lv_pmos W=0.90u L=0.13u
+* master feedback: clocked NAND(m2, RESET_B) -> m1 while CLK high
+MN6 m1 c x2 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP6 m1 cb a2 VDD sg13_lv_pmos W=0.90u L=0.13u
+MN7 x2 m2 z VSS sg13_lv_nmos W=0.64u L=0.13u
+MP7 a2 m2 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN8 z RESET_B VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP8 VDD RESET_B m1 VDD sg13_lv_pmos W=0.90u L=0.13u
+* m2 = !m1
+MN10 m2 m1 VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP10 m2 m1 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+* slave forward: s1 = !m2 while CLK high
+MN11 VSS m2 x3 VSS sg13_lv_nmos W=0.74u L=0.13u
+MP11 VDD m2 a3 VDD sg13_lv_pmos W=1.12u L=0.13u
+MN12 x3 c s1 VSS sg13_lv_nmos W=0.74u L=0.13u
+MP12 a3 cb s1 VDD sg13_lv_pmos W=1.12u L=0.13u
+* slave feedback: clocked NAND(sq, RESET_B) -> s1 while CLK low
+MN13 s1 cb x4 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP13 s1 c a4 VDD sg13_lv_pmos W=0.90u L=0.13u
+MN14 x4 sq y4 VSS sg13_lv_nmos W=0.64u L=0.13u
+MP14 a4 sq VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN15 y4 RESET_B VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP15 VDD RESET_B s1 VDD sg13_lv_pmos W=0.90u L=0.13u
+* slave inverter sq = !s1, outputs Q = !s1, Q_N = !sq
+MN16 sq s1 VSS VSS sg13_lv_nmos W=0.64u L=0.13u
+MP16 sq s1 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+MN17 Q s1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP17 Q s1 VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MN20 Q_N sq VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP20 Q_N sq VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ends grpadff_dfrbpe_1
+
 * ---- cells/dff/sdff.cdl
 * grpadff_sdfrbp_1: scan D flip-flop (SCE = 1 selects SCD), rising CLK, asynchronous active-low RESET_B.
 * Hand-written schematic: a 2:1 multiplexer of two clocked-inverter stages sharing ym (D while SCE = 0,

@@ -28,3 +28,11 @@ def test_setup_violation_is_flagged_only_when_it_happens(tmp_path, violates):
     out = simulate(tmp_path, round(limit / 2, 4) if violates else round(limit * 4 + 1, 4))
     flagged = "setup" in out.lower() and "violation" in out.lower()
     assert flagged == violates, out
+
+
+def test_enable_flop_model_keeps_q_while_de_is_low(tmp_path):
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(views.VERILOG),
+                    str(REPO / "tests" / "cases" / "tb_dfrbpe_enable.v")], check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    assert re.findall(r"q=(\S)", out) == ["0", "1", "1", "0"], out

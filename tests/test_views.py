@@ -83,3 +83,21 @@ def test_liberty_table_reads_the_named_output_pin():
     q = checks.liberty_table(text, "grpadff_dfrbp_1", "Q", "CLK", "cell_fall")[2]
     qn = checks.liberty_table(text, "grpadff_dfrbp_1", "Q_N", "CLK", "cell_fall")[2]
     assert q != qn
+
+
+@pytest.mark.parametrize("cell", [n for n in generators() if n.startswith(("grpadff_df", "grpadff_sdf"))])
+def test_one_setup_time_resimulates(fresh, cell):
+    """a random data pin and edge of each flop at tt: the edge captures with the pin settled the Liberty
+    setup plus a margin before it, and not with the setup minus the margin"""
+    r = checks.setup_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED)
+    print(f"seed {SEED}: {r}")
+    assert r["ok"], r
+
+
+@pytest.mark.parametrize("case", ["setup_halved", "setup_doubled"])
+def test_damaged_setup_time_is_caught_by_resim(fresh, damages, case):
+    c = damages[case]
+    text = views.liberty_path(CORNERS[0]).read_text()
+    bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], "setup_rising", c["edge"], c["factor"])
+    r = checks.setup_resim(bad, c["cell"], CORNERS[0], 0, pin=c["pin"], edge=c["edge"])
+    assert not r["ok"], r

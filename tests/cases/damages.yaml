@@ -6,3 +6,5 @@ lef_pin_moved:  {cell: grpadff_inv_1, pin: A, dx: 0.48, caught_by: lef_vs_gds}
 liberty_halved: {cell: grpadff_inv_2, table: cell_rise, factor: 0.5, caught_by: [resim, views_equal]}
 sta_bad_related_pin: {caught_by: sta, cell: grpadff_inv_1, old: 'related_pin : "A";', new: 'related_pin : "B";'}
 template_bad:   {file: bad_template.yaml, caught_by: template}
+setup_halved:   {cell: grpadff_dfrbpe_1, pin: DE, edge: rise, factor: 0.5, caught_by: setup_resim}
+setup_doubled:  {cell: grpadff_dfrbp_1, pin: D, edge: fall, factor: 2.0, caught_by: setup_resim}

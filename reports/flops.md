@@ -20,5 +20,32 @@ Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the
 | tt | sg13g2_sdfrbp_2 | 72.58 | 225.4 | 193.1 | 238.3 | -136.7 | 132.8 | -101.6 | 145.9 | 130.8 | 286.9 | 109.2 | 763.6 |
 | ss | grpadff_sdfrbp_2 | 112.49 | 413.5 | 347.5 | 472.7 | -289.1 | 238.3 | -212.9 | 255.5 | 289.5 | 185.0 | 151.7 | 3651.6 |
 | ss | sg13g2_sdfrbp_2 | 72.58 | 349.8 | 302.3 | 378.9 | -207.0 | 220.7 | -177.7 | 225.3 | 217.7 | 459.6 | 87.0 | 3785.8 |
+| tt | grpadff_dfrbpe_1 | 108.86 | 253.9 | 207.4 | 314.5 | -201.2 | 144.5 | -125.0 | 142.1 | 183.7 | 116.5 | 184.6 | 712.1 |
+| ss | grpadff_dfrbpe_1 | 108.86 | 406.2 | 328.6 | 490.2 | -300.8 | 238.3 | -212.9 | 225.3 | 289.5 | 179.7 | 146.8 | 3311.9 |
 
-grpadff_dfsbp_1 has no kit twin (the kit has no set-only flop). Not yet built: grpadff_dfrbpe_1, sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
+Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization (`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin (DE: D = 1 against a stored 0; its fall edge must keep Q).
+
+| corner | cell | pin | setup rise | setup fall | hold rise | hold fall |
+|---|---|---|---|---|---|---|
+| tt | grpadff_dfrbp_1 | D | 150.4 | 168.0 | -48.8 | -107.4 |
+| ss | grpadff_dfrbp_1 | D | 238.3 | 250.0 | -60.5 | -171.9 |
+| tt | grpadff_dfsbp_1 | D | 185.5 | 185.5 | -154.3 | -78.1 |
+| ss | grpadff_dfsbp_1 | D | 285.2 | 296.9 | -236.3 | -113.3 |
+| tt | grpadff_sdfrbp_1 | D | 273.4 | 308.6 | -189.5 | -230.5 |
+| tt | grpadff_sdfrbp_1 | SCD | 273.4 | 314.5 | -201.2 | -230.5 |
+| tt | grpadff_sdfrbp_1 | SCE | 250.0 | 285.2 | -166.0 | -207.0 |
+| ss | grpadff_sdfrbp_1 | D | 431.6 | 478.5 | -289.1 | -365.2 |
+| ss | grpadff_sdfrbp_1 | SCD | 431.6 | 490.2 | -300.8 | -365.2 |
+| ss | grpadff_sdfrbp_1 | SCE | 396.5 | 437.5 | -253.9 | -335.9 |
+| tt | grpadff_sdfrbp_2 | D | 273.4 | 308.6 | -189.5 | -230.5 |
+| tt | grpadff_sdfrbp_2 | SCD | 273.4 | 314.5 | -195.3 | -230.5 |
+| tt | grpadff_sdfrbp_2 | SCE | 250.0 | 279.3 | -166.0 | -207.0 |
+| ss | grpadff_sdfrbp_2 | D | 431.6 | 472.7 | -289.1 | -365.2 |
+| ss | grpadff_sdfrbp_2 | SCD | 431.6 | 484.4 | -300.8 | -371.1 |
+| ss | grpadff_sdfrbp_2 | SCE | 396.5 | 437.5 | -248.0 | -335.9 |
+| tt | grpadff_dfrbpe_1 | D | 273.4 | 314.5 | -201.2 | -230.5 |
+| tt | grpadff_dfrbpe_1 | DE | 250.0 | 185.5 | -166.0 | -230.5 |
+| ss | grpadff_dfrbpe_1 | D | 437.5 | 490.2 | -300.8 | -371.1 |
+| ss | grpadff_dfrbpe_1 | DE | 402.3 | 285.2 | -253.9 | -371.1 |
+
+grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop). Not yet built: grpadff_sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
