@@ -37,14 +37,14 @@ def deck_head(corner: str, text: str) -> str:
     d = nl.design()
     return (spice.header(corner) + nl.to_ngspice(text) +
             f"VCC VCC_RX 0 {s['vcc']}\nVDD VDD 0 {s['vdd']}\n"
-            f"* tail bias: replica of Q4/RE fed from VCC_RX\n"
+            f"* tail bias: replica of Q4/RE at 1/bias_ratio of its current (emitter resistor bias_ratio x RE), fed from VCC_RX\n"
             ".options method=gear\n"
             f"Rbias VCC_RX VCS {d['bias_ref_res']}\nXQR VCS VCS ER 0 npn13G2 Nx=1\n{_re_line(text)}\n")
 
 
 def _re_line(text):
     a, b, model, w, l = nl.resistors(text, "grpadff_drecl")["RE"]
-    return f"XRR ER 0 0 {model} w={w}u l={l}u b=0 m=1"
+    return f"XRR ER 0 0 {model} w={w}u l={l * nl.design()['bias_ratio']:g}u b=0 m=1"
 
 
 def chain(cell: str, vin: str) -> str:

@@ -4,7 +4,8 @@
       -r cells/receiver/layout_gen.py
 
 Floorplan of one cell (y up): tie strip | resistor/MOS row | routing channel (one Metal3 track per net,
-VCC_RX on the template's receiver strap track) | npn13G2 row | tie strip. Every device terminal drops a
+VCC_RX on the template's receiver strap track) | npn13G2 row (and the PMOS of a cell with npn13G2, drawn
+mirrored beside them under their own NWell: two rows, shorter nets) | tie strip. Every device terminal drops a
 Metal2 stub (own x) onto its net's Metal3 track; signal pins are Metal2 stubs to the bottom edge
 (Metal2 pin + text), VCC_RX is the Metal3 strap across the cell (Metal3 pin + text).
 Optional damage (tests): -rd damage=r3_contact | q3_base_fixed
@@ -30,6 +31,7 @@ SIG_W = R("M3_a")                # signal tracks at minimum width (less area and
 TRACK_STEP = 1.5 * PITCH3        # channel track step: a Via2 landing pad clears the next track (M3.b)
 DEV_PITCH_NPN = 7.6
 MOS_PITCH = 3.4                  # MOS cursor step: S via clears the previous PMOS tie stub by the 0.65 stub spacing
+NWELL_GAP = 2.5                  # cursor gap before the first PMOS of a row (NWell clear of NMOS, resistors, npn13G2)
 PINS = ("VIN", "Q", "QB", "VCS", "INP", "INN", "OUT", "VDD", "VSS")
 
 
@@ -64,6 +66,10 @@ class Cell:
     def via2(self, x, y):
         self.via(2, x, y)
 
+    def flipped(self, yc):
+        """the same cell drawn mirrored about y = yc (an upper-row device drawn with the lower-row code)"""
+        return Flipped(self, yc)
+
     def stub(self, x, y0, y1):
         self.box("Metal2", x - STUB / 2, min(y0, y1) - STUB / 2, x + STUB / 2, max(y0, y1) + STUB / 2)
 
@@ -80,6 +86,17 @@ class Cell:
             self.box("Cont", cx, y + enc, cx + c, y + enc + c)
         self.box("Metal1", x0, y + enc - 0.05, x1, y + enc + c + 0.05)
         return y + h / 2
+
+
+class Flipped(Cell):
+    def __init__(self, base, yc):
+        self.ly, self.name, self.cell, self.yc = base.ly, base.name, base.cell, yc
+
+    def y(self, y):
+        return 2 * self.yc - y
+
+    def box(self, layer, x0, y0, x1, y1):
+        Cell.box(self, layer, x0, self.y(y0), x1, self.y(y1))
 
 
 def parse_cdl(path, cell):
@@ -155,24 +172,38 @@ def _stub_offsets(t, w):
     return out, ox + MOS_PITCH
 
 
-def _estimate(lower, upper, x_low, x_up):
-    """net -> estimated stub x positions for a lower-row order, an npn order and the npn row's start"""
-    at = {}
-    xs = x_low
-    first_p = True
-    for t, w in lower:
-        if t[0][0].upper() == "M" and "pmos" in t[5] and first_p:
-            xs += 2.5
+def _is_pmos(t):
+    return t[0][0].upper() == "M" and "pmos" in t[5]
+
+
+def _row_cursor(seq, x0, at):
+    """stub x estimates of one row (npn13G2 at their pitch; resistors and MOS as drawn, the first PMOS after
+    the NWell gap) into at; returns the row's right end"""
+    xs, first_p = x0, True
+    for t, w in seq:
+        if t[0][0].upper() == "Q":
+            ox = xs + 3.35
+            for n, dx in ((t[1], 2.0), (t[2], -2.0), (t[3], 0.0)):
+                at.setdefault(n, []).append(ox + dx)
+            xs += DEV_PITCH_NPN
+            continue
+        if _is_pmos(t) and first_p:
+            xs += NWELL_GAP
             first_p = False
         offs, adv = _stub_offsets(t, w)
         for n, dx in offs:
             at.setdefault(n, []).append(xs + dx)
         xs += adv
-    for i, t in enumerate(upper):
-        ox = x_up + i * DEV_PITCH_NPN + 3.35
-        for n, dx in ((t[1], 2.0), (t[2], -2.0), (t[3], 0.0)):
-            at.setdefault(n, []).append(ox + dx)
-    return at, xs, x_up + len(upper) * DEV_PITCH_NPN
+    return xs
+
+
+def _estimate(lower, upper, x_low, x_up):
+    """net -> estimated stub x positions for a lower-row order, an upper-row order (npn13G2, then any PMOS
+    moved up beside them) and the upper row's start"""
+    at = {}
+    lw = _row_cursor(lower, x_low, at)
+    uw = _row_cursor(upper, x_up, at)
+    return at, lw, uw
 
 
 def _cost(at):
@@ -184,11 +215,13 @@ def plan(lower, upper, x0):
     NMOS mixed, PMOS kept together at the right end under one NWell) and within the npn row, and the npn row's
     start, until no swap shortens the summed estimated net spans. Deterministic."""
     lower, upper = list(lower), list(upper)
-    is_p = lambda e: e[0][0][0].upper() == "M" and "pmos" in e[0][5]
+    is_p = lambda e: _is_pmos(e[0])
+    kind = lambda e: (e[0][0][0].upper(), is_p(e))
     lower.sort(key=is_p)                       # stable: PMOS at the end, schematic order otherwise
+    upper.sort(key=is_p)
     def best_offset(lo, up):
-        _, lw, _ = _estimate(lo, up, x0, x0)
-        span = max(0.0, lw - x0 - len(up) * DEV_PITCH_NPN)
+        at, lw, uw = _estimate(lo, up, x0, x0)
+        span = max(0.0, lw - uw)
         cands = [x0 + 0.5 * k for k in range(int(span / 0.5) + 1)]
         return min(((_cost(_estimate(lo, up, x0, c)[0]), c) for c in cands))
     cost, xu = best_offset(lower, upper)
@@ -198,7 +231,7 @@ def plan(lower, upper, x0):
         for seq in (lower, upper):
             for i in range(len(seq)):
                 for j in range(i + 1, len(seq)):
-                    if seq is lower and is_p(seq[i]) != is_p(seq[j]):
+                    if kind(seq[i]) != kind(seq[j]) if seq is upper else is_p(seq[i]) != is_p(seq[j]):
                         continue
                     seq[i], seq[j] = seq[j], seq[i]
                     c, x = best_offset(lower, upper)
@@ -215,6 +248,7 @@ def generate(ly, cell, cdl, damage=""):
     sig_pins = [p for p in pins if p in PINS]
     lower = []
     pwell_boxes = []
+    upper_wells = []
     for t in devs:
         k = t[0][0].upper()
         if k == "R":
@@ -226,7 +260,12 @@ def generate(ly, cell, cdl, damage=""):
             w, l = float(p["w"].rstrip("u")), float(p["l"].rstrip("u"))
             kind = "pmos" if "pmos" in t[5] else "nmos"
             lower.append((t, pcell(ly, kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), w, l))
-    upper = [t for t in devs if t[0][0].upper() == "Q"]
+    lower_all = list(lower)
+    upper = [(t, 0.0) for t in devs if t[0][0].upper() == "Q"]
+    if upper:        # PMOS go up beside the npn13G2 (two rows: shorter nets than one long lower row)
+        upper += [(t, w) for t, _, w, _ in lower if _is_pmos(t)]
+        lower = [e for e in lower if not _is_pmos(e[0])]
+    up_names = {t[0] for t, _ in upper}
     # pins: power pins in the left column; a signal pin goes to the left or the right column, whichever is
     # nearer its devices (decided on the first plan, with every signal pin counted on the left)
     x_all = 0.8 + 1.2 * (len(sig_pins) + 1)
@@ -241,6 +280,7 @@ def generate(ly, cell, cdl, damage=""):
     order = {id(t): i for i, (t, _) in enumerate(lo_e)}
     lower.sort(key=lambda e: order[id(e[0])])
     upper = up_e
+    mos_of = {id(t): (pc, w, l) for t, pc, w, l in lower_all}
     # channel tracks, one per net, bottom to top by the share of the net's stubs that come from the npn row
     # above (the cell is shifted afterwards so that its bottom edge is y = 0)
     nets = []
@@ -258,7 +298,7 @@ def generate(ly, cell, cdl, damage=""):
     for t in devs:
         for n in (t[1:4] if t[0][0].upper() == "Q" else (t[1:3] if t[0][0].upper() == "R" else t[1:5])):
             n_stubs[n] += 1
-            up_share[n] += t[0][0].upper() == "Q"
+            up_share[n] += t[0] in up_names
     nets.sort(key=lambda n: up_share[n] / max(1, n_stubs[n] + (n in sig_pins)))
     track = {n: i * TRACK_STEP for i, n in enumerate(nets)}
     track_w = {n: TRACK_W if n in POWER else SIG_W for n in nets}
@@ -269,7 +309,22 @@ def generate(ly, cell, cdl, damage=""):
     row_top = ch_hi
     stubs = []           # (net, x, y_terminal)
     npn_proto = {}
-    for t in upper:
+    for t, _ in upper:
+        if t[0][0].upper() == "M":      # PMOS beside the npn13G2: the lower-row drawing mirrored about the channel
+            pc, w, l = mos_of[id(t)]
+            if not upper_wells:
+                xs += NWELL_GAP
+            ox = xs - pc.dbbox().left
+            oy = ch_lo - 1.8 - w
+            F = C.flipped((ch_lo + ch_hi) / 2)
+            C.cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(sn(ox), sn(F.y(oy))))))
+            mine, wells = [], []
+            mos_terminals(F, t, ox, oy, w, l, mine, wells)
+            stubs += [(n, sx, F.y(sy)) for n, sx, sy in mine]
+            upper_wells += [(x0, F.y(y1), x1, F.y(y0)) for x0, y0, x1, y1 in wells]
+            row_top = max(row_top, F.y(oy - 2.4) + 0.4)
+            xs = ox + MOS_PITCH
+            continue
         nx = int(kv(t[6:]).get("nx", 1))
         pc = npn_proto.get(nx) or pcell(ly, "npn13G2", {"Nx": nx})
         npn_proto[nx] = pc
@@ -293,18 +348,27 @@ def generate(ly, cell, cdl, damage=""):
         row_top = max(row_top, oy + bb.top)
         xs = ox + hw + (DEV_PITCH_NPN - bb.width())
     upper_right = xs
-    taken = [sx for _, sx, _ in stubs]
+    # Metal2 stubs already drawn: (x, net, from the upper row). An upper-row stub runs down only to its own
+    # track and a lower-row stub up only to its own, so the two may share an x when the upper net's track lies
+    # far enough above the lower net's (Metal2 end or Via2 pad, plus M2 spacing); lower stubs never share an x.
+    taken = [(sx, n, True) for n, sx, _ in stubs]
+    reach = max(STUB / 2, R("V2_a") / 2 + R("V2_c1"))
+
+    def clear(mine):
+        return all(abs(mx - sx) >= 0.65 or (up and track[n] - track[mn] >= 2 * reach + R("M2_b"))
+                   for mx, mn in mine for sx, n, up in taken)
     # lower row hangs below the channel
     xs = x
     row_bottom = ch_lo
     for t, pc, w, l in lower:
         bb = pc.dbbox()
         if t[0][0].upper() == "M" and "pmos" in t[5] and not pwell_boxes:
-            xs += 2.5          # NMOS / resistors to the NWell
+            xs += NWELL_GAP    # NMOS / resistors to the NWell
         while True:      # keep both stubs of this device clear of every npn-row stub (they share the channel)
             ox = xs - bb.left
-            mine = (ox + w / 2, ox + w + 0.8) if t[0][0].upper() == "R" else (ox - 0.7, ox + 0.405, ox + 1.5)
-            if all(abs(m - s) >= 0.65 for m in mine for s in taken):
+            mine = (((ox + w / 2, t[2]), (ox + w + 0.8, t[1])) if t[0][0].upper() == "R" else
+                    ((ox - 0.7, t[3]), (ox + 0.405, t[2]), (ox + 1.5, t[1])) + (((ox + 2.05, t[4]),) if "pmos" in t[5] else ()))
+            if clear(mine):
                 break
             xs += 0.1
         oy = ch_lo - 0.8 - bb.top if t[0][0].upper() == "R" else ch_lo - 1.8 - w
@@ -312,7 +376,7 @@ def generate(ly, cell, cdl, damage=""):
         if t[0][0].upper() == "M":
             mos_terminals(C, t, ox, oy, w, l, stubs, pwell_boxes)
             row_bottom = min(row_bottom, oy - (2.4 if 'pmos' in t[5] else 0.9))
-            taken += [ox - 0.7, ox + 0.405, ox + 1.5, ox + 2.05]
+            taken += [(mx, mn, False) for mx, mn in mine]
             xs = ox + MOS_PITCH
             continue
         a_net, b_net = t[1], t[2]
@@ -330,7 +394,7 @@ def generate(ly, cell, cdl, damage=""):
         C.via1(xj, ybot)
         stubs.append((a_net, xj, ybot))
         row_bottom = min(row_bottom, oy + bb.bottom)
-        taken += [xc, xj]
+        taken += [(mx, mn, False) for mx, mn in mine]
         xs = xj + 0.6 + 0.8
     lower_right = xs
     # right pin column after the last device, then the tie stubs
@@ -343,9 +407,10 @@ def generate(ly, cell, cdl, damage=""):
         print(f"layout_gen: ERROR {cell} is {width:.2f} um wide", flush=True)
         raise SystemExit(f"layout_gen: {cell} is {width:.2f} um wide, over the pad slice ({kit.pad_slice_width()} um)")
     # PMOS: one NWell over each PMOS with its own n+ tie to VDD
-    if pwell_boxes:     # all PMOS sit side by side at the end of the row: one NWell (body = VDD)
-        C.box("NWell", min(b[0] for b in pwell_boxes), min(b[1] for b in pwell_boxes),
-              max(b[2] for b in pwell_boxes), max(b[3] for b in pwell_boxes))
+    for boxes in (pwell_boxes, upper_wells):     # the PMOS of a row sit side by side: one NWell (body = VDD)
+        if boxes:
+            C.box("NWell", min(b[0] for b in boxes), min(b[1] for b in boxes),
+                  max(b[2] for b in boxes), max(b[3] for b in boxes))
     # ties (VSS): bottom and top strips across the cell
     yt_b = C.tie(0.6, width - 0.6, row_bottom - 1.2)
     yt_t = C.tie(0.6, width - 0.6, row_top + 0.8)

@@ -51,12 +51,14 @@ Q6 VCC_RX C3 QB VSS npn13G2 we=0.07u le=0.9u Nx=1
 *  MN8 3.8u (wider than the 3u of a 1.5:1 inverter) balances the output edges at ss after extraction.
 *  INV1 (MN7/MP7) with feedback RF holds X at its trip point (current input, symmetric edges);
 *  the output inverter restores full swing. OUT follows INP.
+*  RT 1.3u (tail about 0.3 mA at tt) and RF 1.8u: error-free to 5 Gb/s at ss after extraction with the
+*  two-row layout (PMOS beside QA/QB), rise/fall matched within 5 % at tt and ss.
 .subckt grpadff_ecl2cmos INP INN OUT VDD VSS
 RLP INP P VSS rhigh w=0.5u l=1.7u b=0 m=1
 RBP P VSS VSS rhigh w=0.5u l=3u b=0 m=1
 RLN INN N VSS rhigh w=0.5u l=1.7u b=0 m=1
 RBN N VSS VSS rhigh w=0.5u l=3u b=0 m=1
-RT ET VSS VSS rppd w=0.5u l=1.6u b=0 m=1
+RT ET VSS VSS rppd w=0.5u l=1.3u b=0 m=1
 QA DA P ET VSS npn13G2 we=0.07u le=0.9u Nx=1
 QB DB N ET VSS npn13G2 we=0.07u le=0.9u Nx=1
 MP1 DA DA VDD VDD sg13_lv_pmos W=4u L=0.13u
@@ -65,7 +67,7 @@ MP3 X DA VDD VDD sg13_lv_pmos W=4u L=0.13u
 MP4 Y DB VDD VDD sg13_lv_pmos W=4u L=0.13u
 MN5 Y Y VSS VSS sg13_lv_nmos W=2u L=0.13u
 MN6 X Y VSS VSS sg13_lv_nmos W=2.2u L=0.13u
-RF XB X VSS rhigh w=0.5u l=2.4u b=0 m=1
+RF XB X VSS rhigh w=0.5u l=1.8u b=0 m=1
 MN7 XB X VSS VSS sg13_lv_nmos W=4u L=0.13u
 MP7 XB X VDD VDD sg13_lv_pmos W=6u L=0.13u
 MN8 OUT XB VSS VSS sg13_lv_nmos W=3.8u L=0.13u

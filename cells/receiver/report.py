@@ -41,9 +41,11 @@ def main():
          "above BVCEO; a second follower Q6 and load R4 give the complementary output QB for the converter.",
          "- grpadff_vbb: the same circuit with Q2's base on a fixed divider (RB1/RB2), i.e. a fixed VBB reference.",
          "- grpadff_ecl2cmos: current-mode converter (input dividers, NPN pair, PMOS mirrors, NMOS mirror, "
-         "resistive-feedback first inverter holding X at its trip point, output inverter). OUT follows INP.",
-         f"- Tail bias (bench, not in the cells): VCS from a diode-connected npn13G2 + RE replica fed through "
-         f"{float(d['bias_ref_res']) / 1e3:.1f} kohm from VCC_RX; its current is counted in ICC.", ""]
+         "resistive-feedback first inverter holding X at its trip point, output inverter). OUT follows INP. Layout in two "
+         "rows: the PMOS sit beside QA/QB above the routing channel (mirrored, own NWell), resistors and NMOS below.",
+         f"- Tail bias (bench, not in the cells): VCS from a diode-connected npn13G2 with an emitter resistor "
+         f"{d['bias_ratio']} x RE (same rppd width), fed through {float(d['bias_ref_res']) / 1e3:.1f} kohm from VCC_RX: the "
+         "bias branch runs at about a third of the tail current it sets; its current is counted in ICC.", ""]
     L += ["## Physical checks", "", "| cell | size (um) | kit DRC --no_density | kit LVS (lvsdb verdict) |", "|---|---|---|---|"]
     lef = (REPO / "lib" / "grpadff_receiver.lef").read_text() if (REPO / "lib" / "grpadff_receiver.lef").exists() else ""
     import re
@@ -115,7 +117,7 @@ def main():
           "- Damaged copies (tests/test_receiver.py): R3's only connection to C1 removed (via omitted in the layout; net "
           "opened in a schematic copy) is caught by the swing bench (schematic copy and klayout-pex extraction of the damaged "
           "layout) and by LVS; Q3's base wired to VCS (a fixed level) instead of REF is caught by LVS.", ""]
-    L += ["## Not met / open", ""]
+    L += ["## Targets and open items", ""]
     rp, rs, bp = rate["pex"], rate["schematic"], bench["pex"]
     mr = lambda r, c: "-" if not r else f"{r[c]['grpadff_drecl']['max_rate_gbps']}"
     if rp and rp["ss"]["grpadff_drecl"]["max_rate_gbps"] < 5:
@@ -126,6 +128,16 @@ def main():
                  "about 8 fF of wiring); the converter's lower row (resistors and MOS in one row, about 78 um) is what "
                  "keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage "
                  "within the 2 mW budget (tt is at about 1.96 mW).")
+    elif rp:
+        L.append(f"- Target >= 5 Gb/s error-free after extraction at ss: met (klayout-pex chain error-free to "
+                 f"{mr(rp, 'ss')} Gb/s at ss, {mr(rp, 'tt')} at tt, in steps of 1 Gb/s up to 6; schematic {mr(rs, 'ss')} / "
+                 f"{mr(rs, 'tt')}).")
+    if rp:
+        over = [c for c in ("tt", "ss") if rp[c]["grpadff_drecl"]["power_mw"] > 2.0]
+        L.append(f"- Power receiver + converter <= 2 mW per input after extraction: " +
+                 (f"not met at {', '.join(over)}." if over else
+                  f"met ({rp['tt']['grpadff_drecl']['power_mw']:.2f} mW tt, {rp['ss']['grpadff_drecl']['power_mw']:.2f} mW ss, "
+                  f"bias included)."))
     if bp:
         bad = [c for c in ("tt", "ss") if bp["corners"][c]["converter"]["mismatch_pct"] > 5.0]
         if bad:

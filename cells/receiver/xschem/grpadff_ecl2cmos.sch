@@ -51,7 +51,7 @@ N 630 200 590 200 {lab=N}
 C {lab_pin.sym} 590 200 0 0 {name=l20 sig_type=std_logic lab=N}
 N 670 200 750 200 {lab=VSS}
 C {lab_pin.sym} 750 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 520 450 0 0 {name=RT w=0.5u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 450 0 0 {name=RT w=0.5u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 520 420 520 390 {lab=ET}
 C {lab_pin.sym} 520 390 0 1 {name=l22 sig_type=std_logic lab=ET}
 N 520 480 520 510 {lab=VSS}
@@ -131,7 +131,7 @@ N 1430 200 1390 200 {lab=X}
 C {lab_pin.sym} 1390 200 0 0 {name=l54 sig_type=std_logic lab=X}
 N 1470 200 1550 200 {lab=VSS}
 C {lab_pin.sym} 1550 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1450 450 0 0 {name=RF w=0.5u l=2.4u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1450 450 0 0 {name=RF w=0.5u l=1.8u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1450 420 1450 390 {lab=XB}
 C {lab_pin.sym} 1450 390 0 1 {name=l56 sig_type=std_logic lab=XB}
 N 1450 480 1450 510 {lab=X}

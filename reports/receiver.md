@@ -9,8 +9,8 @@ Reproduce everything: `export PDK=ihp-sg13g2`, then `python -m cells.receiver.fl
 - Schematic: cells/receiver/receiver.cdl (kit LVS device lines). Devices: npn13G2 Nx=1 throughout, rppd/rhigh resistors, sg13_lv MOS.
 - grpadff_drecl follows Fig. 3 / Eqs. (1)-(3) of the DRECL paper (docs/references/, seed 000). Changes for SG13G2: cascodes QC1/QC3 (bases at node A) because an unprotected pair would see Vce = VBE(Q2) + VBE(Q3) (about 1.6-1.7 V) above BVCEO; a second follower Q6 and load R4 give the complementary output QB for the converter.
 - grpadff_vbb: the same circuit with Q2's base on a fixed divider (RB1/RB2), i.e. a fixed VBB reference.
-- grpadff_ecl2cmos: current-mode converter (input dividers, NPN pair, PMOS mirrors, NMOS mirror, resistive-feedback first inverter holding X at its trip point, output inverter). OUT follows INP.
-- Tail bias (bench, not in the cells): VCS from a diode-connected npn13G2 + RE replica fed through 10.0 kohm from VCC_RX; its current is counted in ICC.
+- grpadff_ecl2cmos: current-mode converter (input dividers, NPN pair, PMOS mirrors, NMOS mirror, resistive-feedback first inverter holding X at its trip point, output inverter). OUT follows INP. Layout in two rows: the PMOS sit beside QA/QB above the routing channel (mirrored, own NWell), resistors and NMOS below.
+- Tail bias (bench, not in the cells): VCS from a diode-connected npn13G2 with an emitter resistor 4 x RE (same rppd width), fed through 29.0 kohm from VCC_RX: the bias branch runs at about a third of the tail current it sets; its current is counted in ICC.
 
 ## Physical checks
 
@@ -18,7 +18,7 @@ Reproduce everything: `export PDK=ihp-sg13g2`, then `python -m cells.receiver.fl
 |---|---|---|---|
 | grpadff_drecl | 72.600 x 33.920 | 0 violations | match |
 | grpadff_vbb | 72.600 x 39.550 | 0 violations | match |
-| grpadff_ecl2cmos | 78.660 x 30.470 | 0 violations | match |
+| grpadff_ecl2cmos | 51.760 x 29.660 | 0 violations | match |
 
 Commands: `python -m cells.receiver.flow layout`, `python -m cells.receiver.flow drc`, `python -m cells.receiver.flow lvs`; block LEF `lib/grpadff_receiver.lef` from `python -m cells.receiver.flow lef`.
 
@@ -29,32 +29,32 @@ Command: `python -m cells.receiver.flow bench` (results build/receiver/bench_sch
 | quantity | tt | ss |
 |---|---|---|
 | VCC_RX / VDD (V) | 2.50 / 1.20 | 2.25 / 1.08 |
-| drecl Q swing, simulated (mV) | 114.3 | 110.8 |
-| drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 116.2 | 114.9 |
+| drecl Q swing, simulated (mV) | 115.4 | 107.4 |
+| drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 117.3 | 111.5 |
 | swing error vs Eq. (3) (%) | -1.6 | -3.6 |
-| VH sim / Eq. (1) (V) | 1.611 / 1.612 | 1.457 / 1.457 |
-| VL sim / Eq. (2) (V) | 1.497 / 1.497 | 1.346 / 1.345 |
-| tail current (uA) | 154.4 | 138.6 |
-| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.378 | 1.327 |
-| drecl error-free centre window at 3.0 Gb/s (V) | 1.438 .. 1.712 (275 mV) | 1.312 .. 1.562 (250 mV) |
+| VH sim / Eq. (1) (V) | 1.611 / 1.611 | 1.459 / 1.460 |
+| VL sim / Eq. (2) (V) | 1.495 / 1.495 | 1.352 / 1.351 |
+| tail current (uA) | 155.8 | 134.4 |
+| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.377 | 1.329 |
+| drecl error-free centre window at 3.0 Gb/s (V) | 1.438 .. 1.738 (300 mV) | 1.312 .. 1.587 (275 mV) |
 | vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.312 .. 1.562 (250 mV) |
-| window drecl / vbb | 1.10 | 1.00 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 194 / 190 | 243 / 251 |
-| converter rise/fall mismatch (%) | 1.9 | 3.1 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.5 | 49.3 |
-| drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.479 | 0.405 |
-| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.94 | 1.56 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 224 | 278 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 207 | 273 |
+| window drecl / vbb | 1.20 | 1.10 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 179 / 178 | 231 / 242 |
+| converter rise/fall mismatch (%) | 0.6 | 4.8 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.7 | 49.8 |
+| drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate`] | 0.448 | 0.403 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate`] | 0.549 | 0.459 |
+| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate`] | 1.78 | 1.40 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate`] | 208 | 264 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate`] | 193 | 263 |
 | drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
 | vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate`] | 6.0 | 6.0 |
 
 Window sweep detail (schematic): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:18, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:0, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_drecl (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 - ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Measured, post-extraction (klayout-pex 2.5D CC)
@@ -64,33 +64,33 @@ Command: `python -m cells.receiver.flow bench --netlist pex` (results build/rece
 | quantity | tt | ss |
 |---|---|---|
 | VCC_RX / VDD (V) | 2.50 / 1.20 | 2.25 / 1.08 |
-| drecl Q swing, simulated (mV) | 114.3 | 110.8 |
-| drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 116.2 | 114.9 |
+| drecl Q swing, simulated (mV) | 115.4 | 107.4 |
+| drecl swing, Eqs. (1)-(3) from own R and simulated VBE (mV) | 117.3 | 111.5 |
 | swing error vs Eq. (3) (%) | -1.6 | -3.6 |
-| VH sim / Eq. (1) (V) | 1.611 / 1.612 | 1.457 / 1.457 |
-| VL sim / Eq. (2) (V) | 1.497 / 1.497 | 1.346 / 1.345 |
-| tail current (uA) | 154.4 | 138.6 |
-| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.349 | 1.302 |
-| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.562 (225 mV) |
+| VH sim / Eq. (1) (V) | 1.611 / 1.611 | 1.459 / 1.460 |
+| VL sim / Eq. (2) (V) | 1.495 / 1.495 | 1.352 / 1.351 |
+| tail current (uA) | 155.8 | 134.4 |
+| max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.348 | 1.302 |
+| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.738 (275 mV) | 1.338 .. 1.562 (225 mV) |
 | vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.537 (200 mV) |
-| window drecl / vbb | 1.00 | 1.12 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 264 / 257 | 338 / 344 |
-| converter rise/fall mismatch (%) | 2.7 | 1.8 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.0 | 49.3 |
-| drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.548 | 0.497 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.495 | 0.415 |
-| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.96 | 1.57 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 302 | 382 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 282 | 377 |
-| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
-| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 5.0 | 4.0 |
+| window drecl / vbb | 1.10 | 1.12 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 229 / 225 | 300 / 311 |
+| converter rise/fall mismatch (%) | 2.0 | 3.5 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.5 | 50.1 |
+| drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.448 | 0.403 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.560 | 0.467 |
+| drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.79 | 1.41 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 265 | 342 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 248 | 343 |
+| drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 6.0 | 5.0 |
+| vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 6.0 | 5.0 |
 
 Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 
-- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:29, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
+- tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:0, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- ss grpadff_drecl (threshold 1.435 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:16, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
-- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:22, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:23, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_drecl (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:5, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:12, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:5, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:15, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Method
 
@@ -99,9 +99,10 @@ Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 - PRBS7 (x^7 + x^6 + 1) generated in cells/receiver/bench.py; 0.3 Vpp, 25 % UI linear edges; receiver drives the converter (its real load), 5 fF on OUT. A level is error-free when all bits after an 8-bit preamble are sampled right at the bit centre plus the chain delay measured once per cell and corner at its DC threshold.
 - Damaged copies (tests/test_receiver.py): R3's only connection to C1 removed (via omitted in the layout; net opened in a schematic copy) is caught by the swing bench (schematic copy and klayout-pex extraction of the damaged layout) and by LVS; Q3's base wired to VCS (a fixed level) instead of REF is caught by LVS.
 
-## Not met / open
+## Targets and open items
 
-- Target >= 5 Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free to 4 Gb/s at ss (5 at tt); the schematic chain reaches 6 at ss (6 at tt). The loss is in the converter: at 5 Gb/s ss isolated 0 bits after a run of 1s do not reach VDD/2 on OUT (the XB swing of the RF-feedback stage is about 0.3 V at 5 GHz, and OUT carries about 8 fF of wiring); the converter's lower row (resistors and MOS in one row, about 78 um) is what keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage within the 2 mW budget (tt is at about 1.96 mW).
+- Target >= 5 Gb/s error-free after extraction at ss: met (klayout-pex chain error-free to 5 Gb/s at ss, 6 at tt, in steps of 1 Gb/s up to 6; schematic 6 / 6).
+- Power receiver + converter <= 2 mW per input after extraction: met (1.79 mW tt, 1.41 mW ss, bias included).
 - The drecl window is only about 1.0-1.2x the fixed-VBB window here (the paper reports up to 170 % wider): the dynamic-reference step R3*I (about 0.11 V, the hysteresis) is small against the 0.3 Vpp input, and the vbb reference tracks VCC_RX through its divider. Reported without a pass mark, as the issue asks.
 - Schematics: hand-written CDL (cells/receiver/receiver.cdl) with hand-drawn xschem copies (cells/receiver/xschem, compared with the CDL by `python -m grpadff.xschem`).
 - The cells are several 7.56 um rows tall (see Physical checks); widths fit the pad slice (pad slice 80 um, checked by the layout generator).
