@@ -4,7 +4,8 @@
 Assertions (exit 1 if one fails):
   * detailed route reports 0 DRC violations (5_route_drc.rpt and the DRT log),
   * every signal net of 6_final.def with two or more connections is routed,
-  * every instance is a grpadff cell,
+  * every instance is a grpadff cell; the source netlist survives as written (same names and cells)
+    and the flow adds only grpadff buffers of its own (clock tree to the capture flops, port buffers),
   * every row is a row of the template site, rows stacked at the site height,
   * in every row the gap between consecutive taps is <= taps.pitch, and each
     row starts and ends with a tap.
@@ -20,6 +21,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import yaml
+
+
+FLOW_BUFFER_NAMES = r"(clkbuf_|clkload|input|output)\d*"
 
 
 def parse_lef_sizes(lef):
@@ -173,10 +177,16 @@ def main():
             r"^\s*(\w+)\s+(\w+)\s*\(", v.read_text(), re.M) if m.group(1) != "module"})
     placed = {n: m for n, (m, _) in comps.items()
               if "_fill_" not in m and m != f"{lib}_tap"}
-    check(placed == src, f"logic instances = source netlist ({len(src)} instances, same names and cells)"
-          + ("" if placed == src else
-             f" (only in layout: {sorted(set(placed.items()) - set(src.items()))[:5]},"
-             f" only in source: {sorted(set(src.items()) - set(placed.items()))[:5]})"))
+    # the flow adds only grpadff buffers of its own: the clock tree (clkbuf_*, clkload*) and port buffers
+    added = {n: m for n, m in placed.items() if n not in src}
+    flow_made = {n: m for n, m in added.items() if re.match(FLOW_BUFFER_NAMES, n) and m.startswith(f"{lib}_buf_")}
+    kept = {n: m for n, m in placed.items() if n in src}
+    check(kept == src and added == flow_made,
+          f"logic instances = source netlist ({len(src)} instances, same names and cells)"
+          f" + {len(flow_made)} flow buffers (clock tree, ports)"
+          + ("" if kept == src and added == flow_made else
+             f" (only in layout: {sorted(set(added.items()) - set(flow_made.items()))[:5]},"
+             f" changed or only in source: {sorted(set(src.items()) - set(kept.items()))[:5]})"))
 
     # rows
     bad_rows = [r[0] for r in rows if r[1] != site["name"]]
@@ -248,7 +258,7 @@ def main():
         f"| routed nets | {len(signal) - len(unrouted)}/{len(signal)} |",
         f"| detailed route DRC violations | {fmt(drt_log, '{}')} |",
         f"| largest tap distance in a row | {worst_gap:.2f} um (taps.pitch {tpl['taps']['pitch']} um) |",
-        f"| timing (typ Liberty, 2 ns virtual clock) | worst slack {fmt(tim.get('worst slack'), '{:.2f}')} ns, "
+        f"| timing (typ Liberty, 2 ns clock on clk) | worst slack {fmt(tim.get('worst slack'), '{:.2f}')} ns, "
         f"tns {fmt(tim.get('tns'), '{:.2f}')} |",
         f"| kit KLayout DRC on 6_final.gds (main + maximal, no density) | "
         + ("not run" if drc_total is None else

@@ -23,6 +23,10 @@ SEQUENTIAL = {
     "grpadff_sdfrbp_": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B", "data": "D",
                         "outputs": {"Q": "IQ", "Q_N": "IQN"},
                         "test_cell": {"next_state": "D", "scan_in": "SCD", "scan_enable": "SCE"}},
+    "grpadff_sdfrsbp_": {"clocked_on": "CLK", "next_state": "(SCE&SCD)|(!SCE&D)", "clear": "!RESET_B", "preset": "!SET_B",
+                         "clear_preset_var1": "L", "clear_preset_var2": "H", "data": "D",
+                         "outputs": {"Q": "IQ", "Q_N": "IQN"},
+                         "test_cell": {"next_state": "D", "scan_in": "SCD", "scan_enable": "SCE"}},
     "grpadff_dfrbpe_": {"clocked_on": "CLK", "next_state": "(DE&D)|(!DE&IQ)", "clear": "!RESET_B", "data": "D",
                         "outputs": {"Q": "IQ", "Q_N": "IQN"}},
 }
@@ -37,10 +41,19 @@ def sequential(cell: str) -> dict:
 
 
 def asynchronous(ff: dict) -> tuple:
-    """(pin, level of Q while the pin is low) of a flop's asynchronous clear or preset"""
-    if "clear" in ff:
-        return ff["clear"].lstrip("!"), 0
-    return ff["preset"].lstrip("!"), 1
+    """(pin, level of Q while the pin is low) of a flop's asynchronous clear or preset (the clear
+    of a flop with both: it wins, clear_preset_var1 L)"""
+    return asynchronous_pins(ff)[0]
+
+
+def asynchronous_pins(ff: dict) -> list:
+    """[(pin, level of Q while the pin is low)] of every asynchronous input, in priority order"""
+    return [(ff[k].lstrip("!"), q) for k, q in (("clear", 0), ("preset", 1)) if k in ff]
+
+
+def others_inactive(ff: dict, pin: str, vdd: float) -> str:
+    """DC sources holding the asynchronous inputs other than `pin` inactive (high)"""
+    return "".join(f"VOFF_{p} {p} 0 {vdd}\n" for p, _ in asynchronous_pins(ff) if p != pin)
 
 
 def data_pins(cell: str) -> list:

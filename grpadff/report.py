@@ -78,7 +78,7 @@ def main():
 
 
 FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
-              "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2", "grpadff_dfrbpe_1": None}
+              "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2", "grpadff_dfrbpe_1": None, "grpadff_sdfrsbp_1": "sg13g2_sdfbbp_1"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
 
@@ -141,8 +141,8 @@ def flops_report():
                 lines.append(f"| {c} | {o} | {pin} | {su[0] * 1e3:.1f} | {su[1] * 1e3:.1f} | {ho[0] * 1e3:.1f} | "
                              f"{ho[1] * 1e3:.1f} |")
     lines += ["", "grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable "
-              "flop). Not yet built: grpadff_sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: "
-              "there is no grpadff_dfrbp_2.", ""]
+              "flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and "
+              "SET_B arcs of both pins are in the Liberty). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from grpadff import spice
-from grpadff.logic import STATE, asynchronous, data_pins, evaluate, sequential
+from grpadff.logic import STATE, asynchronous_pins, data_pins, evaluate, sequential
 from grpadff.schematic import library_text
 from grpadff.template import BUILD, value
 
@@ -35,10 +35,13 @@ STIMULUS = [
     # enable flops: DE = 0 at the edges 10 (keeps a 1 against D = 0), 26 and 30 (keep a 0 against D = 1);
     # DE moves while CLK is low (8, 24.5) and while it is high (11, 31)
     (0.0, "DE", 1), (8.0, "DE", 0), (11.0, "DE", 1), (24.5, "DE", 0), (31.0, "DE", 1),
-    # set flops: SET_B pulses where RESET_B pulses
-    (0.0, "SET_B", 0), (5.0, "SET_B", 1), (15.0, "SET_B", 0), (16.5, "SET_B", 1), (20.5, "SET_B", 0), (21.5, "SET_B", 1),
+    # set flops: SET_B low with RESET_B at the start (to 3: both low, then reset alone on a set-reset flop),
+    # pulses with CLK high (10.3) and low (16.8), one that RESET_B overlaps and outlasts (19.6 .. 21.0)
+    (0.0, "SET_B", 0), (3.0, "SET_B", 1), (10.3, "SET_B", 0), (11.2, "SET_B", 1), (16.8, "SET_B", 0), (17.7, "SET_B", 1),
+    (19.6, "SET_B", 0), (21.0, "SET_B", 1),
 ]
-SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.5, 13.8, 14.9, 15.5, 15.9, 17.5, 19.5, 21.3, 21.9, 23.5, 25.9, 27.5, 31.5, 33.9, 35.5]
+SAMPLES = [1.5, 3.5, 4.8, 7.5, 9.5, 11.1, 11.5, 13.8, 14.9, 15.5, 15.9, 17.6, 19.5, 20.4, 21.3, 21.9, 23.5, 25.9, 27.5,
+           31.5, 33.9, 35.5]
 
 
 def clk(t):
@@ -50,13 +53,14 @@ def model(t, cell="grpadff_dfrbp_1"):
     """Q of the reference flop at time t (ns): next_state of the logic table at each rising edge,
     its clear (RESET_B low) forcing Q = 0, its preset (SET_B low) Q = 1"""
     ff = sequential(cell)
-    clear, forced = asynchronous(ff)
-    q = forced
+    forcing = asynchronous_pins(ff)
+    q = forcing[0][1]
     edges = [2.0 + k * PERIOD for k in range(int(END / PERIOD) + 1)]
     events = sorted([(e, "edge") for e in edges if e <= t] + [(s[0], "in") for s in STIMULUS if s[0] <= t])
     for time, kind in events:
-        if not level(clear, time):
-            q = forced
+        low = [forced for pin, forced in forcing if not level(pin, time)]
+        if low:
+            q = low[0]  # the first in priority order wins
         elif kind == "edge":
             q = evaluate(ff["next_state"], {STATE: q, **{p: level(p, time) for p in data_pins(cell)}})
     return q
@@ -65,7 +69,7 @@ def model(t, cell="grpadff_dfrbp_1"):
 def stimulated(cell):
     """the cell's inputs that the stimulus drives (all but the clock)"""
     ff = sequential(cell)
-    return data_pins(cell) + [asynchronous(ff)[0]]
+    return data_pins(cell) + [p for p, _ in asynchronous_pins(ff)]
 
 
 def level(pin, t):

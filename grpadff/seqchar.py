@@ -14,7 +14,7 @@ from pathlib import Path
 from grpadff import kit, spice
 from grpadff.char import kit_axes
 from grpadff.flopchar import held as held_sources
-from grpadff.logic import STATE, asynchronous, sequential, steering
+from grpadff.logic import STATE, asynchronous, others_inactive, sequential, steering
 from grpadff.seqbench import netlist_for
 from grpadff.template import BUILD, value
 
@@ -99,8 +99,10 @@ class PinBench:
         self.netlist = Path(netlist).resolve()
         self.ports = spice.subckt_ports(self.netlist.read_text(), cell)
         self.run_dir = BUILD / "seqchar" / corner / cell / f"{self.netlist.stem}_{pin}{tag}"
-        self.held = held_sources(model or cell, pin, spice.corner(corner)["vdd"])
-        self.rst, forced = asynchronous(sequential(model or cell))
+        ff = sequential(model or cell)
+        self.rst, forced = asynchronous(ff)
+        self.held = held_sources(model or cell, pin, spice.corner(corner)["vdd"]) + others_inactive(
+            ff, self.rst, spice.corner(corner)["vdd"])
         self.kept = steering(model or cell, pin).get(STATE)  # an enable pin: measured against a stored state
         if self.kept is not None and self.kept != forced:
             raise SystemExit(f"{cell}: {pin} steers next_state only with {STATE} = {self.kept}, not the forced {forced}")
@@ -172,7 +174,7 @@ def async_run(cell, netlist, corner, ports, clk_pts, d_value, rst_pts, end, run_
     return spice.measures(spice.run(deck, run_dir, tag))
 
 
-def async_measure(cell, netlist, corner, nominal, model=None):
+def async_measure(cell, netlist, corner, nominal, model=None, pin=None, clock_widths=True):
     """recovery and removal of the clear (preset) pin against the rising CLK, and the minimum pulse
     widths of CLK (high, low) and of that pin (low), each by bisection (ns). nominal: clk->Q {rise, fall}.
     Pass criteria: a capture within PUSHOUT of the nominal clk->Q of the level the pin does not force
@@ -186,8 +188,9 @@ def async_measure(cell, netlist, corner, nominal, model=None):
     end = T_EDGE + 3.0
     clk_two = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
     released = wave(vdd, r, 0, (0.3, 1))
-    held = held_sources(model or cell, "D", vdd)
-    pin, forced = asynchronous(sequential(model or cell))
+    ff = sequential(model or cell)
+    pin, forced = pin or asynchronous(ff)
+    held = held_sources(model or cell, "D", vdd) + others_inactive(ff, pin, vdd)
     free = 1 - forced  # the level a capture can store against the pin's forced one
 
     def captured(m, value=1):
@@ -228,6 +231,8 @@ def async_measure(cell, netlist, corner, nominal, model=None):
 
     jobs = {"recovery": (recovery_ok, -0.5), "removal": (removal_ok, -0.5), "min_pulse_width_high": (clk_high_ok, lo),
             "min_pulse_width_low": (clk_low_ok, lo), "reset_min_pulse_width_low": (reset_low_ok, lo)}
+    if not clock_widths:
+        jobs = {k: v for k, v in jobs.items() if not k.startswith("min_pulse_width")}
     with ThreadPoolExecutor(len(jobs)) as pool:
         found = pool.map(lambda j: bisect(j[0], j[1], 1.0, ASYNC_STEPS), jobs.values())
     return dict(zip(jobs, found))

@@ -32,6 +32,8 @@ def errors(t: dict) -> list:
         (p["via_bar_height"] >= r("V1_a") + 2 * r("V1_c"), "Via1 bar below Via1 + 2 V1.c"),
         (p["width"] * p["length"] >= r("M2_d"), "pin area below M2.d"),
         (0 <= t["receiver"]["strap_track"] < s["m1_tracks"], "receiver strap track outside the site"),
+        (0 <= t["bridges"]["m3_track"] < s["m1_tracks"] and t["bridges"]["m3_track"] != t["receiver"]["strap_track"],
+         "flop Metal3 bridge track outside the site or on the receiver strap track"),
     ]
     return [msg for ok, msg in checks if not ok]
 

@@ -10,7 +10,7 @@ import klayout.db as kdb
 from grpadff import kit
 from grpadff.char import kit_axes, out_path
 from grpadff.library import generators
-from grpadff.logic import STATE, asynchronous, function, pins, sequential
+from grpadff.logic import STATE, asynchronous_pins, function, pins, sequential
 from grpadff.schematic import CDL, library_text
 from grpadff.template import BUILD, REPO, site, value
 
@@ -211,16 +211,18 @@ def verilog_flop(cell, ff, outs, si, li, corner):
     widths as timing checks"""
     res = json.loads(out_path(cell, corner).read_text())
     clk, d = ff["clocked_on"], ff["data"]
-    clr, forced = asynchronous(ff)
+    forcing = asynchronous_pins(ff)  # in priority order
     q, qn = outs
-    lines = ["  reg iq;", "  reg notifier;", f"  always @(posedge {clk} or negedge {clr})",
-             f"    if (!{clr}) iq <= 1'b{forced};", f"    else iq <= {verilog_expr(ff['next_state'])};",
-             f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
+    lines = ["  reg iq;", "  reg notifier;",
+             f"  always @(posedge {clk} or {' or '.join(f'negedge {p}' for p, _ in forcing)})"]
+    lines += [f"    {'else if' if k else 'if'} (!{p}) iq <= 1'b{f};" for k, (p, f) in enumerate(forcing)]
+    lines += [f"    else iq <= {verilog_expr(ff['next_state'])};", f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
+    released = " && ".join(f"{p} === 1'b1" for p, _ in forcing)
     for a in res["arcs"]:
         pol = "+" if a["to"] == q else "-"
         if a["type"] in ("clear", "preset"):  # one output edge: the same delay for both
             t = (a.get("fall_delay") or a.get("rise_delay"))[si][li]
-            lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b{forced})) = ({t:.4f}, {t:.4f});")
+            lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b{int(a['type'] == 'preset')})) = ({t:.4f}, {t:.4f});")
             continue
         lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
     setups = {p: c for p, c in res.get("constraints", {}).items() if "setup_rising" in c}
@@ -228,10 +230,11 @@ def verilog_flop(cell, ff, outs, si, li, corner):
         return lines + ["  endspecify", "endmodule", ""]
     for p, c in setups.items():
         lines.append(f"    $setuphold(posedge {clk}, {p}, {max(c['setup_rising']):.4f}, {max(c['hold_rising']):.4f}, notifier);")
-    rec = res["constraints"].get(clr, {})
-    if rec:
-        lines.append(f"    $recrem(posedge {clr}, posedge {clk}, {rec['recovery_rising'][0]:.4f}, "
-                     f"{rec['removal_rising'][0]:.4f}, notifier);")
+    for clr, _ in forcing:
+        rec = res["constraints"].get(clr, {})
+        if rec:
+            lines.append(f"    $recrem(posedge {clr}, posedge {clk}, {rec['recovery_rising'][0]:.4f}, "
+                         f"{rec['removal_rising'][0]:.4f}, notifier);")
     edge_of = {"high": "posedge", "low": "negedge"}
     for pin, widths in res.get("min_pulse_width", {}).items():
         lines += [f"    $width({edge_of[level]} {pin}, {w:.4f}, 0, notifier);" for level, w in widths.items()]
@@ -244,7 +247,7 @@ def verilog_flop(cell, ff, outs, si, li, corner):
                    if ff["next_state"] != p else "")
         lines += [f"  realtime t_{p};", f"  initial t_{p} = -1.0e9;", f"  always @({p}) t_{p} = $realtime;",
                   f"  always @(posedge {clk})",
-                  f"    if ({clr} === 1'b1{selects} && $realtime - t_{p} < {setup:.4f})",
+                  f"    if ({released}{selects} && $realtime - t_{p} < {setup:.4f})",
                   f"      $display(\"%t %m: setup violation: {p} changed %.4f ns before posedge {clk} (limit {setup:.4f} ns)\", $realtime, $realtime - t_{p});"]
     return lines + ["endmodule", ""]
 

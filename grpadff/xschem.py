@@ -35,6 +35,7 @@ CELLS = {
     "grpadff_sdfrbp_1": ("cells/dff/xschem/grpadff_sdfrbp_1.sch", "cells/dff/sdff.cdl"),
     "grpadff_sdfrbp_2": ("cells/dff/xschem/grpadff_sdfrbp_2.sch", "cells/dff/sdff.cdl"),
     "grpadff_dfrbpe_1": ("cells/dff/xschem/grpadff_dfrbpe_1.sch", "cells/dff/edff.cdl"),
+    "grpadff_sdfrsbp_1": ("cells/dff/xschem/grpadff_sdfrsbp_1.sch", "cells/dff/sdfrs.cdl"),
     "grpadff_drecl": ("cells/receiver/xschem/grpadff_drecl.sch", "cells/receiver/receiver.cdl"),
     "grpadff_vbb": ("cells/receiver/xschem/grpadff_vbb.sch", "cells/receiver/receiver.cdl"),
     "grpadff_ecl2cmos": ("cells/receiver/xschem/grpadff_ecl2cmos.sch", "cells/receiver/receiver.cdl"),

@@ -14,6 +14,7 @@ def test_damaged_template_is_caught():
     errs = errors(bad)
     assert any("Metal2 pitch" in e for e in errs)
     assert any("LU.a" in e for e in errs)
+    assert any("receiver strap track" in e for e in errs)
 
 
 def test_slice_width_comes_from_the_kit_lef():

@@ -33,6 +33,8 @@ pins:
   width: 0.20            # Metal2 pin strip on a vertical track (= M2.a)
   length: 1.00
   via_bar_height: 0.26   # Metal1 bar under a Via1
+bridges:
+  m3_track: 9            # damaged: on the receiver strap track
 receiver:
   strap_layer: Metal3    # receiver supply: own Metal3 strap, never the shared rails
   strap_track: 9         # Metal3 horizontal track index (0..17) reserved for VCC_RX across the slice

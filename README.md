@@ -41,7 +41,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
-| `flow` | a block placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows | `build/flow/` |
+| `flow` | a registered block (16 lanes of row cells ending in the six flop kinds, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows | `build/flow/`, `reports/flow.md` |
 
 Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C.
 
@@ -50,7 +50,7 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 | family | cells | status |
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss benches, Liberty tt/ss, routed in `make flow` |
-| flop | `grpadff_dfrbp_1`, `dfsbp_1`, `sdfrbp_1`, `sdfrbp_2` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, scan, set/reset), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`), Verilog with `$setuphold`, `$recrem`, `$width`; `dfrbpe_1` and `sdfrsbp_1` are not built yet; all are larger and slower than the kit's (`reports/flops.md`) |
+| flop | `grpadff_dfrbp_1`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block; all are larger and slower than the kit's (`reports/flops.md`). `dfrbpe_1` feeds the slave's own inverter back to its enable multiplexer, and `sdfrsbp_1` carries its effective set to its two core gates, on a Metal3 bridge (template Metal3 track 8; the receiver strap keeps track 9), declared as OBS in the LEF |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions

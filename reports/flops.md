@@ -22,6 +22,10 @@ Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the
 | ss | sg13g2_sdfrbp_2 | 72.58 | 349.8 | 302.3 | 378.9 | -207.0 | 220.7 | -177.7 | 225.3 | 217.7 | 459.6 | 87.0 | 3785.8 |
 | tt | grpadff_dfrbpe_1 | 108.86 | 253.9 | 207.4 | 314.5 | -201.2 | 144.5 | -125.0 | 142.1 | 183.7 | 116.5 | 184.6 | 712.1 |
 | ss | grpadff_dfrbpe_1 | 108.86 | 406.2 | 328.6 | 490.2 | -300.8 | 238.3 | -212.9 | 225.3 | 289.5 | 179.7 | 146.8 | 3311.9 |
+| tt | grpadff_sdfrsbp_1 | 134.27 | 261.7 | 213.7 | 337.9 | -195.3 | 138.7 | -125.0 | 138.4 | 183.7 | 118.2 | 179.5 | 925.7 |
+| tt | sg13g2_sdfbbp_1 | 63.50 | 290.1 | 244.4 | 191.4 | -101.6 | 80.1 | -43.0 | 104.4 | 127.0 | 200.4 | 92.6 | 663.6 |
+| ss | grpadff_sdfrsbp_1 | 134.27 | 419.3 | 339.2 | 525.4 | -294.9 | 232.4 | -207.0 | 225.3 | 293.3 | 182.7 | 143.5 | 4224.5 |
+| ss | sg13g2_sdfbbp_1 | 63.50 | 455.9 | 384.3 | 302.7 | -160.2 | 127.0 | -66.4 | 172.4 | 206.4 | 313.3 | 74.5 | 3281.9 |
 
 Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization (`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin (DE: D = 1 against a stored 0; its fall edge must keep Q).
 
@@ -47,5 +51,11 @@ Setup and hold of every data input (rise / fall edge of the pin, ps), from the L
 | tt | grpadff_dfrbpe_1 | DE | 250.0 | 185.5 | -166.0 | -230.5 |
 | ss | grpadff_dfrbpe_1 | D | 437.5 | 490.2 | -300.8 | -371.1 |
 | ss | grpadff_dfrbpe_1 | DE | 402.3 | 285.2 | -253.9 | -371.1 |
+| tt | grpadff_sdfrsbp_1 | D | 273.4 | 337.9 | -195.3 | -230.5 |
+| tt | grpadff_sdfrsbp_1 | SCD | 273.4 | 343.8 | -201.2 | -230.5 |
+| tt | grpadff_sdfrsbp_1 | SCE | 250.0 | 314.5 | -171.9 | -207.0 |
+| ss | grpadff_sdfrsbp_1 | D | 431.6 | 525.4 | -294.9 | -365.2 |
+| ss | grpadff_sdfrsbp_1 | SCD | 431.6 | 537.1 | -306.6 | -365.2 |
+| ss | grpadff_sdfrsbp_1 | SCE | 396.5 | 490.2 | -259.8 | -335.9 |
 
-grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop). Not yet built: grpadff_sdfrsbp_1 (its kit twin would be sg13g2_sdfbbp_1). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
+grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and SET_B arcs of both pins are in the Liberty). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
