@@ -1,6 +1,7 @@
 """The flip-flops alone: kit DRC between taps, kit LVS against the hand schematic, the sequential
 bench on the extracted netlist at every corner, and damaged copies (master storage node cut on the
-plain and the enable flop; data and scan inputs swapped on the scan flop)."""
+plain and the enable flop; data and scan inputs swapped on the scan flop; set and reset swapped on the
+set-reset flop)."""
 import pytest
 
 from grpadff import drc, lvs, pex, seqbench, seqdamage
@@ -63,3 +64,13 @@ def test_master_storage_cut_is_caught_by_lvs_and_bench(flop, tmp_path, cell):
     extracted = pex.extract(cell, gds=gds, out_dir=tmp_path / "pex")
     net = seqbench.netlist_for(cell, "pex", tmp_path / "bench", source=extracted)
     assert seqbench.check(cell, net, "tt", tmp_path / "run"), f"the sequential bench passed the cut {cell}"
+
+
+def test_set_and_reset_swapped_are_caught_by_lvs_and_bench(flop, tmp_path):
+    cell = "grpadff_sdfrsbp_1"
+    gds = seqdamage.pin_labels_swapped(cell, "SET_B", "RESET_B", tmp_path / "damaged")
+    ok, _ = lvs.run_one(cell, tmp_path / "lvs", gds_cell=str(gds))
+    assert not ok, "LVS passed the set-reset flop with SET_B and RESET_B swapped"
+    extracted = pex.extract(cell, gds=gds, out_dir=tmp_path / "pex")
+    net = seqbench.netlist_for(cell, "pex", tmp_path / "bench", source=extracted)
+    assert seqbench.check(cell, net, "tt", tmp_path / "run"), "the sequential bench passed SET_B and RESET_B swapped"
