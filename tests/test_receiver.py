@@ -101,3 +101,29 @@ def test_damaged_r3_contact_layout_caught_by_swing_bench(layouts, tmp_path):
     assert abs(good["swing_err"]) < 0.10, good
     r = bench.swing_check("tt", text + converter)
     assert abs(r["swing_err"]) > 0.10 or r["swing"] < 0.5 * r["swing_eq"], r
+
+
+@pytest.fixture(scope="module")
+def extracted(layouts):
+    """klayout-pex netlists of the freshly drawn receiver family"""
+    from pathlib import Path
+
+    from cells.receiver import pex
+    return pex.netlist_text(Path(layouts[0]["grpadff_drecl"]).parent, fresh=True)
+
+
+def prbs_errors_ss(text, rate):
+    import numpy as np
+    vth = bench.threshold("ss", text, "grpadff_drecl")
+    d = bench.transient("ss", text, "grpadff_drecl", vth, rate, tag=f"test_pex_ss_{rate}")
+    vdd = bench.supplies("ss")["vdd"]
+    return bench.errors(d, vdd, float(np.nanmean(bench.latency(d, vdd))))
+
+
+def test_extracted_chain_is_error_free_at_the_target_rate_at_ss(extracted):
+    assert prbs_errors_ss(extracted, nl.design()["target_rate_gbps"]) == 0
+
+
+def test_error_counter_reports_errors_beyond_the_chain_speed(extracted):
+    """the counterpart that must fail: the same extracted chain driven faster than it can go"""
+    assert prbs_errors_ss(extracted, nl.design()["beyond_rate_gbps"]) > 0
