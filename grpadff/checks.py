@@ -1,6 +1,5 @@
 """Checks on the views: LEF against GDS, committed against regenerated, OpenSTA reading, Liberty
 against a fresh simulation, and no grpadff cell equal to a kit cell (XOR of Activ, GatPoly, Metal1)."""
-import json
 import random
 import re
 import subprocess
@@ -101,12 +100,23 @@ def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) 
     return [float(x) for x in tmpl.group(1).split(",")], [float(x) for x in tmpl.group(2).split(",")], rows
 
 
+def liberty_arcs(lib_text: str, cell: str) -> list:
+    """[{from, to, edges}] of the delay arcs of one cell, read from the Liberty (edges: rise/fall tables)"""
+    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    arcs = []
+    for pin, body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", cell_body, re.S):
+        for group in body.split("timing ()")[1:]:
+            edges = [e for e in ("rise", "fall") if f"cell_{e} (" in group]
+            if edges:
+                arcs.append({"from": re.search(r'related_pin : "(\w+)";', group).group(1), "to": pin, "edges": edges})
+    return arcs
+
+
 def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dict:
     """one arc of the cell at a random table point: Liberty value against a new ngspice run"""
     rng = random.Random(f"{seed}-{cell}-{corner}")
-    res_arcs = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())["arcs"]
-    arc = rng.choice(res_arcs)
-    edge = rng.choice([e for e in ("rise", "fall") if f"{e}_delay" in arc])
+    arc = rng.choice(liberty_arcs(lib_text, cell))
+    edge = rng.choice(arc["edges"])
     slews, loads, rows = liberty_table(lib_text, cell, arc["to"], arc["from"], f"cell_{edge}")
     i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
     if sequential(cell):

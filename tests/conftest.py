@@ -15,13 +15,34 @@ def damages():
     return yaml.safe_load((CASES / "damages.yaml").read_text())
 
 
+FLOPS_PER_RUN = 1  # flip-flops characterized afresh in a test run, drawn anew each run (make char does all)
+
+
+def characterized_now() -> list:
+    """the cells the test run characterizes afresh: every combinational cell, and FLOPS_PER_RUN flops
+    drawn at random (GRPADFF_FLOPS=name,... picks them): a full flop characterization takes 5 to 12
+    CPU-minutes per flop, too long for CI on two cores; the views check compares these cells' Liberty
+    groups and Verilog modules, and every flop's committed tables are re-simulated at a random point"""
+    import random
+
+    from grpadff.library import generators
+    from grpadff.logic import sequential
+    names = list(generators())
+    flops = [n for n in names if sequential(n)]
+    picked = os.environ.get("GRPADFF_FLOPS")
+    chosen = picked.split(",") if picked else random.SystemRandom().sample(flops, FLOPS_PER_RUN)
+    print(f"[fresh] flops characterized in this run: {', '.join(chosen)} (GRPADFF_FLOPS={','.join(chosen)} repeats it)")
+    return [n for n in names if not sequential(n) or n in chosen]
+
+
 @pytest.fixture(scope="session")
 def fresh():
     from grpadff import build_cells, char, pex
     build_cells.build()
     pex.main()
-    char.main()
-    return True
+    names = characterized_now()
+    char.main(names)
+    return names
 
 
 @pytest.fixture

@@ -11,16 +11,31 @@ CORNERS = list(value("corners"))
 
 
 def test_committed_views_equal_regenerated(fresh):
+    """CDL and LEF whole; Liberty and Verilog cell by cell for the cells characterized in this run
+    (every cell of the library must be in the committed file)"""
+    partial = views.partial_targets(fresh)
     for path, make in views.targets().items():
         assert path.exists(), f"{path.name} is not committed"
-        assert checks.same_text(path.read_text(), make()) == [], f"{path.name} differs from the regenerated view"
+        if path not in partial:
+            assert checks.same_text(path.read_text(), make()) == [], f"{path.name} differs from the regenerated view"
+            continue
+        kind, text = partial[path]
+        committed, regenerated = views.cell_blocks(path.read_text(), kind), views.cell_blocks(text, kind)
+        assert set(regenerated) == set(fresh), f"{path.name}: regenerated {sorted(regenerated)}"
+        missing = [n for n in generators() if n not in committed]
+        assert not missing, f"{path.name} lacks {missing}"
+        head = text[:text.index(regenerated[fresh[0]])]
+        assert checks.same_text(path.read_text()[:len(head)], head) == [], f"{path.name}: header differs"
+        for name, block in regenerated.items():
+            assert checks.same_text(committed[name], block) == [], f"{path.name}: {name} differs from the regenerated one"
 
 
 def test_damaged_liberty_differs_from_regenerated(fresh, damages):
     case = damages["liberty_halved"]
     text = views.liberty_path(CORNERS[0]).read_text()
     bad = damage.liberty_delay_scaled(text, case["cell"], case["table"], case["factor"])
-    assert checks.same_text(bad, views.liberty_text(CORNERS[0]))
+    regenerated = views.cell_blocks(views.liberty_text(CORNERS[0], fresh), "lib")[case["cell"]]
+    assert checks.same_text(views.cell_blocks(bad, "lib")[case["cell"]], regenerated)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

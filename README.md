@@ -10,6 +10,8 @@ kit must be in `$PDK_ROOT/ihp-sg13g2`, the EDA tools (KLayout, Magic, ngspice, O
 in `$FLOW_HOME`) on `PATH`, and the kit DRC/LVS scripts run with `$GRPADFF_KIT_PYTHON`, else the machine's `$PYTHON_EXE`.
 Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
 
+`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn at random per run (`GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks them; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables and setup times are re-simulated at a random point. `make char views` regenerates all of them.
+
 grpadff is an open cell library for the IHP SG13G2 130 nm SiGe BiCMOS kit, made for a pin-limited
 I/O ring: one input per pad slice (as wide as the kit's `sg13g2_IOPadIn`, read from the kit LEF), each slice
 holding a single-ended dynamic-reference ECL receiver, an ECL-to-CMOS converter and upset-tolerant capture
