@@ -24,6 +24,7 @@ PUSHOUT = 1.10
 T_EDGE = 5.0         # ns, the measured (second) rising CLK edge
 STEPS = 8            # setup/hold: 1.5 ns / 2^8 = 6 ps resolution
 ASYNC_STEPS = 8      # recovery, removal, pulse widths: 6 ps resolution
+RESET_RELEASE = 0.3  # ns: the clear/preset pin rises here (after a reset pulse from time 0)
 STATE_RELEASE = 3.5  # ns: reset release after the first edge (CLK low) when a pin steers against a stored state
 TSTEP_PS = 10        # transient step (also the largest internal step): clk->Q within 0.3 ps of a 1 ps run
 
@@ -34,7 +35,7 @@ def ramp(corner, slew):
 
 
 def deck(cell, netlist, corner, ports, value_d, d_at, d_back_at=None, slew=SLEW_NS, load=LOAD_PF, pin="D", held="",
-         rst="RESET_B", release=0.3):
+         rst="RESET_B", release=RESET_RELEASE):
     """reset pulse, a first edge at 1 ns that captures !value_d, pin -> value_d at d_at, the measured
     edge at T_EDGE; with d_back_at, the pin returns to !value_d then (hold). held: DC sources of the
     other data inputs (next_state follows pin). release (ns): the reset pin rises here; after the
@@ -65,7 +66,7 @@ def clk_q(cell, netlist, corner, ports, value_d, d_at, d_back_at, run_dir, tag, 
     """clk->Q in ns, or None when the edge did not capture value_d. kept (0/1): the state the flop
     holds (released from its forced level after the first edge): 0.0 when Q stayed within 10 % of it
     through the measured edge, None when it moved"""
-    release = 0.3 if kept is None else STATE_RELEASE
+    release = RESET_RELEASE if kept is None else STATE_RELEASE
     out = spice.run(deck(cell, netlist, corner, ports, value_d, d_at, d_back_at, pin=pin, held=held, rst=rst,
                          release=release), run_dir, tag)
     m = spice.measures(out)
@@ -187,7 +188,7 @@ def async_measure(cell, netlist, corner, nominal, model=None, pin=None, clock_wi
     lo = 1.05 * r  # a pulse narrower than its own edges is not a pulse
     end = T_EDGE + 3.0
     clk_two = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
-    released = wave(vdd, r, 0, (0.3, 1))
+    released = wave(vdd, r, 0, (RESET_RELEASE, 1))
     ff = sequential(model or cell)
     pin, forced = pin or asynchronous(ff)
     held = held_sources(model or cell, "D", vdd) + others_inactive(ff, pin, vdd)
@@ -225,7 +226,7 @@ def async_measure(cell, netlist, corner, nominal, model=None, pin=None, clock_wi
         return captured(run(clk, wave(vdd, r, 0, (2.0, 1)), released, "clk_low"))
 
     def reset_low_ok(w):  # `free` stored, then the pin low for w with CLK low: Q takes the forced level
-        rst = wave(vdd, r, 0, (0.3, 1), (3.0, 0), (3.0 + w, 1))
+        rst = wave(vdd, r, 0, (RESET_RELEASE, 1), (3.0, 0), (3.0 + w, 1))
         m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), free, rst, "reset_low")
         return at_forced(m.get("qend", vdd * free), m.get("qnend", vdd * forced))
 

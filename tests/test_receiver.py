@@ -33,7 +33,7 @@ def test_prbs7_error_free_and_vce_transient(corner):
     worst = max(float(v.max()) for v in d["vce"].values())
     assert worst < bench.BVCEO, {q: float(v.max()) for q, v in d["vce"].items()}
     power_mw = (float(-d["i(vm)"].mean()) * s["vcc"] + float(-d["i(vmd)"].mean()) * s["vdd"]) * 1e3
-    assert power_mw <= 2.0, power_mw        # receiver + converter + tail bias per input
+    assert power_mw <= nl.design()["power_budget_mw"], power_mw        # receiver + converter + tail bias per input
 
 
 def test_prbs7_is_maximal_length():

@@ -120,8 +120,9 @@ def main():
     L += ["## Targets and open items", ""]
     rp, rs, bp = rate["pex"], rate["schematic"], bench["pex"]
     mr = lambda r, c: "-" if not r else f"{r[c]['grpadff_drecl']['max_rate_gbps']}"
-    if rp and rp["ss"]["grpadff_drecl"]["max_rate_gbps"] < 5:
-        L.append(f"- Target >= 5 Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free "
+    target, budget = nl.design()["target_rate_gbps"], nl.design()["power_budget_mw"]
+    if rp and rp["ss"]["grpadff_drecl"]["max_rate_gbps"] < target:
+        L.append(f"- Target >= {target:g} Gb/s error-free after extraction at ss: not met. After klayout-pex the chain is error-free "
                  f"to {mr(rp, 'ss')} Gb/s at ss ({mr(rp, 'tt')} at tt); the schematic chain reaches {mr(rs, 'ss')} at ss "
                  f"({mr(rs, 'tt')} at tt). The loss is in the converter: at 5 Gb/s ss isolated 0 bits after a run of 1s "
                  "do not reach VDD/2 on OUT (the XB swing of the RF-feedback stage is about 0.3 V at 5 GHz, and OUT carries "
@@ -129,12 +130,12 @@ def main():
                  "keeps its nets long. Next steps: MOS/resistors also in the npn row (two rows), or a faster converter stage "
                  "within the 2 mW budget (tt is at about 1.96 mW).")
     elif rp:
-        L.append(f"- Target >= 5 Gb/s error-free after extraction at ss: met (klayout-pex chain error-free to "
+        L.append(f"- Target >= {target:g} Gb/s error-free after extraction at ss: met (klayout-pex chain error-free to "
                  f"{mr(rp, 'ss')} Gb/s at ss, {mr(rp, 'tt')} at tt, in steps of 1 Gb/s up to 6; schematic {mr(rs, 'ss')} / "
                  f"{mr(rs, 'tt')}).")
     if rp:
-        over = [c for c in ("tt", "ss") if rp[c]["grpadff_drecl"]["power_mw"] > 2.0]
-        L.append(f"- Power receiver + converter <= 2 mW per input after extraction: " +
+        over = [c for c in ("tt", "ss") if rp[c]["grpadff_drecl"]["power_mw"] > budget]
+        L.append(f"- Power receiver + converter <= {budget:g} mW per input after extraction: " +
                  (f"not met at {', '.join(over)}." if over else
                   f"met ({rp['tt']['grpadff_drecl']['power_mw']:.2f} mW tt, {rp['ss']['grpadff_drecl']['power_mw']:.2f} mW ss, "
                   f"bias included)."))
