@@ -138,8 +138,8 @@ def liberty_constraint(lib_text: str, cell: str, pin: str, timing_type: str, edg
     return float(re.search(rf"{edge}_constraint \(scalar\) \{{\s*values \(\"([^\"]+)\"\);", group).group(1))
 
 
-SETUP_MARGIN = 0.10    # of the setup time, at least SETUP_MARGIN_NS (a few bisection steps of grpadff.seqchar)
-SETUP_MARGIN_NS = 0.015
+LIMIT_MARGIN = 0.10    # of the setup (recovery, removal, width) time, at least LIMIT_MARGIN_NS (a few bisection steps of grpadff.seqchar)
+LIMIT_MARGIN_NS = 0.015
 
 
 def setup_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, pin=None, edge=None) -> dict:
@@ -150,10 +150,48 @@ def setup_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, 
     rng = random.Random(f"setup-{seed}-{cell}-{corner}")
     pin, edge = pin or rng.choice(data_pins(cell)), edge or rng.choice(("rise", "fall"))
     setup = liberty_constraint(lib_text, cell, pin, "setup_rising", edge)
-    margin = max(SETUP_MARGIN * abs(setup), SETUP_MARGIN_NS)
+    margin = max(LIMIT_MARGIN * abs(setup), LIMIT_MARGIN_NS)
     late_ok, early_ok = setup_brackets(cell, netlist or BUILD / "pex" / f"{cell}.spice", corner, pin, edge, setup, margin)
     return {"cell": cell, "pin": pin, "edge": edge, "setup": setup, "margin": margin,
             "captures_above": late_ok, "captures_below": early_ok, "ok": late_ok and not early_ok}
+
+
+def liberty_pin_attribute(lib_text: str, cell: str, pin: str, attribute: str) -> float:
+    """a simple numeric attribute of an input pin (min_pulse_width_high, ...)"""
+    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
+    return float(re.search(rf"\n      {attribute} : ([^;]+);", body).group(1))
+
+
+def async_limits(lib_text: str, cell: str) -> list:
+    """[(test, clear/preset pin of the bench, value ns)] of the flop's asynchronous limits in the Liberty:
+    recovery and removal and the low width of every clear/preset pin, the high and low widths of the
+    clock (on the bench of the first clear/preset pin)"""
+    from grpadff.logic import asynchronous_pins
+    ff = sequential(cell)
+    clk = ff["clocked_on"]
+    out = []
+    for k, (pin, _) in enumerate(asynchronous_pins(ff)):
+        out += [("recovery", pin, liberty_constraint(lib_text, cell, pin, "recovery_rising", "rise")),
+                ("removal", pin, liberty_constraint(lib_text, cell, pin, "removal_rising", "rise")),
+                ("reset_min_pulse_width_low", pin, liberty_pin_attribute(lib_text, cell, pin, "min_pulse_width_low"))]
+        if k == 0:  # the clock widths are measured with the first pin
+            out += [(f"min_pulse_width_{hl}", pin, liberty_pin_attribute(lib_text, cell, clk, f"min_pulse_width_{hl}"))
+                    for hl in ("high", "low")]
+    return out
+
+
+def async_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, test=None, pin=None) -> dict:
+    """one asynchronous limit of the flop (random: recovery, removal, a clear/preset or clock pulse
+    width): the flop must behave at the Liberty value plus a margin and fail at the value minus it"""
+    from grpadff.seqchar import async_brackets
+    rng = random.Random(f"async-{seed}-{cell}-{corner}")
+    limits = [x for x in async_limits(lib_text, cell) if (test is None or x[0] == test) and (pin is None or x[1] == pin)]
+    test, pin, limit = rng.choice(limits)
+    margin = max(LIMIT_MARGIN * abs(limit), LIMIT_MARGIN_NS)
+    above, below = async_brackets(cell, netlist or BUILD / "pex" / f"{cell}.spice", corner, test, pin, limit, margin)
+    return {"cell": cell, "test": test, "pin": "CLK" if test.startswith("min_pulse") else pin, "limit": limit, "margin": margin,
+            "passes_above": above, "passes_below": below, "ok": above and not below}
 
 
 # ---- no kit cell copied: XOR of Activ, GatPoly, Metal1

@@ -87,7 +87,16 @@ def liberty_constraint_scaled(lib_text, cell, pin, timing_type, edge, factor):
     """the scalar rise_/fall_constraint of one timing group of one input pin multiplied by factor"""
     import re
     start = lib_text.index(f"cell ({cell})")
-    p = lib_text.index(f"pin ({pin})", start)
+    p = lib_text.index(f"\n    pin ({pin}) {{", start)  # the cell's own pin group, not its test_cell's
     g = lib_text.index(f"timing_type : {timing_type};", p)
     m = re.compile(rf'{edge}_constraint \(scalar\) \{{\s*values \("([^"]+)"\);').search(lib_text, g)
+    return lib_text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + lib_text[m.end(1):]
+
+
+def liberty_pin_attribute_scaled(lib_text, cell, pin, attribute, factor):
+    """a numeric attribute of one pin (min_pulse_width_high, ...) multiplied by factor"""
+    import re
+    start = lib_text.index(f"cell ({cell})")
+    p = lib_text.index(f"\n    pin ({pin}) {{", start)  # the cell's own pin group, not its test_cell's
+    m = re.compile(rf"{attribute} : ([^;]+);").search(lib_text, p)
     return lib_text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + lib_text[m.end(1):]

@@ -14,7 +14,7 @@ from pathlib import Path
 from grpadff import kit, spice
 from grpadff.char import kit_axes
 from grpadff.flopchar import held as held_sources
-from grpadff.logic import STATE, asynchronous, others_inactive, sequential, steering
+from grpadff.logic import STATE, asynchronous, asynchronous_pins, others_inactive, sequential, steering
 from grpadff.seqbench import netlist_for
 from grpadff.template import BUILD, value
 
@@ -175,68 +175,97 @@ def async_run(cell, netlist, corner, ports, clk_pts, d_value, rst_pts, end, run_
     return spice.measures(spice.run(deck, run_dir, tag))
 
 
-def async_measure(cell, netlist, corner, nominal, model=None, pin=None, clock_widths=True):
-    """recovery and removal of the clear (preset) pin against the rising CLK, and the minimum pulse
-    widths of CLK (high, low) and of that pin (low), each by bisection (ns). nominal: clk->Q {rise, fall}.
+class AsyncBench:
+    """the clear (preset) pin and the clock widths of a flop on the asynchronous bench: each test says
+    whether the flop behaves at one value (ns) of recovery, removal, a CLK pulse width or the pin's own
+    low width; all are false below the true limit and true above it. nominal: clk->Q {rise, fall}.
     Pass criteria: a capture within PUSHOUT of the nominal clk->Q of the level the pin does not force
     (recovery) or of D = 1 (CLK widths); Q held at the forced level (removal, pin width)."""
-    netlist = Path(netlist).resolve()
-    ports = spice.subckt_ports(netlist.read_text(), cell)
-    run_dir = BUILD / "seqchar" / corner / cell / (netlist.stem + "_async")
-    vdd = spice.corner(corner)["vdd"]
-    r = ramp(corner, SLEW_NS)
-    lo = 1.05 * r  # a pulse narrower than its own edges is not a pulse
-    end = T_EDGE + 3.0
-    clk_two = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
-    released = wave(vdd, r, 0, (RESET_RELEASE, 1))
-    ff = sequential(model or cell)
-    pin, forced = pin or asynchronous(ff)
-    held = held_sources(model or cell, "D", vdd) + others_inactive(ff, pin, vdd)
-    free = 1 - forced  # the level a capture can store against the pin's forced one
 
-    def captured(m, value=1):
-        t, q = m.get("tcq"), m.get("qend")
+    def __init__(self, cell, netlist, corner, nominal, model=None, pin=None, tag=""):
+        self.cell, self.corner, self.nominal = cell, corner, nominal
+        self.netlist = Path(netlist).resolve()
+        self.ports = spice.subckt_ports(self.netlist.read_text(), cell)
+        self.run_dir = BUILD / "seqchar" / corner / cell / (self.netlist.stem + "_async" + tag)
+        self.vdd = vdd = spice.corner(corner)["vdd"]
+        self.r = ramp(corner, SLEW_NS)
+        self.end = T_EDGE + 3.0
+        ff = sequential(model or cell)
+        self.pin, self.forced = pin or asynchronous(ff)
+        self.held = held_sources(model or cell, "D", vdd) + others_inactive(ff, self.pin, vdd)
+        self.free = 1 - self.forced  # the level a capture can store against the pin's forced one
+        self.clk_two = wave(vdd, self.r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
+        self.released = wave(vdd, self.r, 0, (RESET_RELEASE, 1))
+
+    def captured(self, m, value=1):
+        t, q, vdd = m.get("tcq"), m.get("qend"), self.vdd
         edge = "rise" if value else "fall"
-        return (t is not None and q is not None and 0 < t * 1e9 <= PUSHOUT * nominal[edge]
+        return (t is not None and q is not None and 0 < t * 1e9 <= PUSHOUT * self.nominal[edge]
                 and (q > 0.9 * vdd if value else q < 0.1 * vdd))
 
-    def at_forced(q, qn):  # Q at the level the pin forces, Q_N at the other
-        return (q < 0.1 * vdd and qn > 0.9 * vdd) if forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
+    def at_forced(self, q, qn):  # Q at the level the pin forces, Q_N at the other
+        vdd = self.vdd
+        return (q < 0.1 * vdd and qn > 0.9 * vdd) if self.forced == 0 else (q > 0.9 * vdd and qn < 0.1 * vdd)
 
-    def held_forced(m):  # Q never left the forced level after 2.5 ns
-        q = m.get("qmax", vdd) if forced == 0 else m.get("qmin", 0)
-        return at_forced(q, m.get("qnend", vdd * forced))
+    def held_forced(self, m):  # Q never left the forced level after 2.5 ns
+        q = m.get("qmax", self.vdd) if self.forced == 0 else m.get("qmin", 0)
+        return self.at_forced(q, m.get("qnend", self.vdd * self.forced))
 
-    def run(clk, d, rst, tag, edge="rise"):
-        return async_run(cell, netlist, corner, ports, clk, d, rst, end, run_dir, tag, held=held, rst=pin, edge=edge)
+    def run(self, clk, d, rst, tag, edge="rise"):
+        return async_run(self.cell, self.netlist, self.corner, self.ports, clk, d, rst, self.end, self.run_dir, tag,
+                         held=self.held, rst=self.pin, edge=edge)
 
-    def recovery_ok(x):  # the pin released x ns before the measured edge: the edge captures D = free
-        m = run(clk_two, free, wave(vdd, r, 0, (T_EDGE - x, 1)), "recovery", "rise" if free else "fall")
-        return captured(m, free)
+    def recovery(self, x):  # the pin released x ns before the measured edge: the edge captures D = free
+        m = self.run(self.clk_two, self.free, wave(self.vdd, self.r, 0, (T_EDGE - x, 1)), "recovery",
+                     "rise" if self.free else "fall")
+        return self.captured(m, self.free)
 
-    def removal_ok(x):  # the pin released x ns after the measured edge: the edge must not capture
-        return held_forced(run(clk_two, free, wave(vdd, r, 0, (T_EDGE + x, 1)), "removal"))
+    def removal(self, x):  # the pin released x ns after the measured edge: the edge must not capture
+        return self.held_forced(self.run(self.clk_two, self.free, wave(self.vdd, self.r, 0, (T_EDGE + x, 1)), "removal"))
 
-    def clk_high_ok(w):  # the edge at 1 ns stores 0, the measured edge (high for w) a 1
-        clk = wave(vdd, r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + w, 0))
-        return captured(run(clk, wave(vdd, r, 0, (3.5, 1)), released, "clk_high"))
+    def clk_high(self, w):  # the edge at 1 ns stores 0, the measured edge (high for w) a 1
+        clk = wave(self.vdd, self.r, 0, (1.0, 1), (3.0, 0), (T_EDGE, 1), (T_EDGE + w, 0))
+        return self.captured(self.run(clk, wave(self.vdd, self.r, 0, (3.5, 1)), self.released, "clk_high"))
 
-    def clk_low_ok(w):  # CLK high from 1 ns (stores 0), low for w before the measured edge, D = 1 from 2 ns
-        clk = wave(vdd, r, 0, (1.0, 1), (T_EDGE - w, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
-        return captured(run(clk, wave(vdd, r, 0, (2.0, 1)), released, "clk_low"))
+    def clk_low(self, w):  # CLK high from 1 ns (stores 0), low for w before the measured edge, D = 1 from 2 ns
+        clk = wave(self.vdd, self.r, 0, (1.0, 1), (T_EDGE - w, 0), (T_EDGE, 1), (T_EDGE + 2.0, 0))
+        return self.captured(self.run(clk, wave(self.vdd, self.r, 0, (2.0, 1)), self.released, "clk_low"))
 
-    def reset_low_ok(w):  # `free` stored, then the pin low for w with CLK low: Q takes the forced level
-        rst = wave(vdd, r, 0, (RESET_RELEASE, 1), (3.0, 0), (3.0 + w, 1))
-        m = run(wave(vdd, r, 0, (1.0, 1), (2.0, 0)), free, rst, "reset_low")
-        return at_forced(m.get("qend", vdd * free), m.get("qnend", vdd * forced))
+    def pin_low(self, w):  # `free` stored, then the pin low for w with CLK low: Q takes the forced level
+        rst = wave(self.vdd, self.r, 0, (RESET_RELEASE, 1), (3.0, 0), (3.0 + w, 1))
+        m = self.run(wave(self.vdd, self.r, 0, (1.0, 1), (2.0, 0)), self.free, rst, "reset_low")
+        return self.at_forced(m.get("qend", self.vdd * self.free), m.get("qnend", self.vdd * self.forced))
 
-    jobs = {"recovery": (recovery_ok, -0.5), "removal": (removal_ok, -0.5), "min_pulse_width_high": (clk_high_ok, lo),
-            "min_pulse_width_low": (clk_low_ok, lo), "reset_min_pulse_width_low": (reset_low_ok, lo)}
-    if not clock_widths:
-        jobs = {k: v for k, v in jobs.items() if not k.startswith("min_pulse_width")}
+
+ASYNC_TESTS = {"recovery": "recovery", "removal": "removal", "min_pulse_width_high": "clk_high",
+               "min_pulse_width_low": "clk_low", "reset_min_pulse_width_low": "pin_low"}
+
+
+def async_measure(cell, netlist, corner, nominal, model=None, pin=None, clock_widths=True):
+    """recovery and removal of the clear (preset) pin against the rising CLK, and the minimum pulse
+    widths of CLK (high, low) and of that pin (low), each by bisection (ns) on the AsyncBench"""
+    b = AsyncBench(cell, netlist, corner, nominal, model, pin)
+    lo = 1.05 * b.r  # a pulse narrower than its own edges is not a pulse
+    start = {"recovery": -0.5, "removal": -0.5}
+    jobs = {k: v for k, v in ASYNC_TESTS.items() if clock_widths or not k.startswith("min_pulse_width")}
     with ThreadPoolExecutor(len(jobs)) as pool:
-        found = pool.map(lambda j: bisect(j[0], j[1], 1.0, ASYNC_STEPS), jobs.values())
+        found = pool.map(lambda k: bisect(getattr(b, jobs[k]), start.get(k, lo), 1.0, ASYNC_STEPS), jobs)
     return dict(zip(jobs, found))
+
+
+def async_brackets(cell, netlist, corner, test, pin, value, margin):
+    """(pass at value + margin, pass at value - margin) of one AsyncBench test (a key of ASYNC_TESTS) for
+    the clear/preset pin `pin`: a true limit gives (True, False). The nominal clk->Q comes from the D bench."""
+    ff = sequential(cell)
+    entry = next(e for e in asynchronous_pins(ff) if e[0] == pin)
+    d = PinBench(cell, netlist, corner, ff["data"], tag="_check")
+    nominal = {"rise": d.nominal_clk_q(1), "fall": d.nominal_clk_q(0)}
+    def ok(side, x):  # one bench (run directory) per side: the two runs go in parallel
+        b = AsyncBench(cell, netlist, corner, nominal, pin=entry, tag=f"_check_{side}")
+        return getattr(b, ASYNC_TESTS[test])(x)
+    with ThreadPoolExecutor(2) as pool:
+        above, below = pool.map(ok, ("above", "below"), (value + margin, value - margin))
+    return above, below
 
 
 def flops(kind="pex"):

@@ -218,7 +218,11 @@ def verilog_flop(cell, ff, outs, si, li, corner):
     lines = ["  reg iq;", "  reg notifier;",
              f"  always @(posedge {clk} or {' or '.join(f'negedge {p}' for p, _ in forcing)})"]
     lines += [f"    {'else if' if k else 'if'} (!{p}) iq <= 1'b{f};" for k, (p, f) in enumerate(forcing)]
-    lines += [f"    else iq <= {verilog_expr(ff['next_state'])};", f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
+    lines += [f"    else iq <= {verilog_expr(ff['next_state'])};"]
+    for k, (p, _) in enumerate(forcing[:-1]):  # a higher-priority pin released while a lower one still forces
+        lines += [f"  always @(posedge {p})"] + [f"    {'else if' if j else 'if'} (!{lo}) iq <= 1'b{f};"
+                                                 for j, (lo, f) in enumerate(forcing[k + 1:])]
+    lines += [f"  assign {q} = iq;", f"  assign {qn} = ~iq;", "  specify"]
     released = " && ".join(f"{p} === 1'b1" for p, _ in forcing)
     for a in res["arcs"]:
         pol = "+" if a["to"] == q else "-"

@@ -297,6 +297,8 @@ module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);
     if (!RESET_B) iq <= 1'b0;
     else if (!SET_B) iq <= 1'b1;
     else iq <= (SCE&SCD)|(~SCE&D);
+  always @(posedge RESET_B)
+    if (!SET_B) iq <= 1'b1;
   assign Q = iq;
   assign Q_N = ~iq;
   specify

@@ -36,3 +36,12 @@ def test_enable_flop_model_keeps_q_while_de_is_low(tmp_path):
                     str(REPO / "tests" / "cases" / "tb_dfrbpe_enable.v")], check=True, capture_output=True, text=True)
     out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, timeout=60).stdout
     assert re.findall(r"q=(\S)", out) == ["0", "1", "1", "0"], out
+
+
+def test_set_reset_flop_model_follows_the_priority(tmp_path):
+    """reset wins while both are low; releasing RESET_B with SET_B still low sets Q at once"""
+    exe = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(views.VERILOG),
+                    str(REPO / "tests" / "cases" / "tb_sdfrsbp_priority.v")], check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, timeout=60).stdout
+    assert re.findall(r"q=(\S)", out) == ["0", "1", "1", "0", "1", "0"], out

@@ -116,3 +116,26 @@ def test_damaged_setup_time_is_caught_by_resim(fresh, damages, case):
     bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], "setup_rising", c["edge"], c["factor"])
     r = checks.setup_resim(bad, c["cell"], CORNERS[0], 0, pin=c["pin"], edge=c["edge"])
     assert not r["ok"], r
+
+
+@pytest.mark.parametrize("cell", [n for n in generators() if n.startswith(("grpadff_df", "grpadff_sdf"))])
+def test_one_async_limit_resimulates(fresh, cell):
+    """a random recovery, removal or pulse width of each flop at tt: the flop behaves at the Liberty
+    value plus a margin and not at the value minus the margin"""
+    r = checks.async_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED)
+    print(f"seed {SEED}: {r}")
+    assert r["ok"], r
+
+
+@pytest.mark.parametrize("case", ["recovery_halved", "removal_negated", "clk_width_halved"])
+def test_damaged_async_limit_is_caught_by_resim(fresh, damages, case):
+    c = damages[case]
+    text = views.liberty_path(CORNERS[0]).read_text()
+    if "attribute" in c:
+        bad = damage.liberty_pin_attribute_scaled(text, c["cell"], c["pin"], c["attribute"], c["factor"])
+        bench_pin = None
+    else:
+        bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], c["timing_type"], "rise", c["factor"])
+        bench_pin = c["pin"]
+    r = checks.async_resim(bad, c["cell"], CORNERS[0], 0, test=c["test"], pin=bench_pin)
+    assert not r["ok"], r

@@ -8,3 +8,6 @@ sta_bad_related_pin: {caught_by: sta, cell: grpadff_inv_1, old: 'related_pin : "
 template_bad:   {file: bad_template.yaml, caught_by: template}
 setup_halved:   {cell: grpadff_dfrbpe_1, pin: DE, edge: rise, factor: 0.5, caught_by: setup_resim}
 setup_doubled:  {cell: grpadff_dfrbp_1, pin: D, edge: fall, factor: 2.0, caught_by: setup_resim}
+recovery_halved: {cell: grpadff_dfrbp_1, pin: RESET_B, timing_type: recovery_rising, factor: 0.5, test: recovery, caught_by: async_resim}
+removal_negated: {cell: grpadff_sdfrsbp_1, pin: SET_B, timing_type: removal_rising, factor: -1.0, test: removal, caught_by: async_resim}
+clk_width_halved: {cell: grpadff_dfsbp_1, pin: CLK, attribute: min_pulse_width_high, factor: 0.5, test: min_pulse_width_high, caught_by: async_resim}
