@@ -2,6 +2,7 @@
 Ours: the Magic-extracted netlists (build/char). Kit: the kit's SPICE netlists (schematic, no wiring)."""
 import json
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from grpadff import kit
 from grpadff.char import characterize, kit_axes, out_path
@@ -77,19 +78,34 @@ def main():
     print(f"[report] {REPORT.relative_to(REPO)}")
 
 
-FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
+FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfrbp_2": "sg13g2_dfrbp_2", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
               "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2", "grpadff_dfrbpe_1": None, "grpadff_sdfrsbp_1": "sg13g2_sdfbbp_1"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
 
 
+KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+KIT_PEX = REPO / "build" / "report" / "kitpex"
+
+
+def kit_extracted(twin: str) -> Path:
+    """the kit cell's own layout extracted by our Magic flow (measurement only, never part of the library)"""
+    from grpadff import pex
+    path = KIT_PEX / f"{twin}.spice"
+    if not path.exists():
+        pex.extract(twin, gds=kit.kit_file(KIT_GDS), out_dir=KIT_PEX)
+    return path
+
+
 def flop_summary(args):
-    """clk->Q, setup, hold (ps), internal energy per clock (fJ), leakage (pW) at the seqchar point"""
+    """clk->Q, setup, hold (ps), internal energy per clock (fJ), leakage (pW) at the seqchar point.
+    args: (grpadff flop, corner, kit twin or None, kit view 'schematic' or 'extracted')"""
     from grpadff import seqchar
     from grpadff.flopchar import characterize_flop
-    ours, corner, twin = args
+    ours, corner, twin, view = args
     cell = twin or ours
-    net = kit.kit_file(KIT_SPICE) if twin else (REPO / "build" / "pex" / f"{ours}.spice")
-    r = characterize_flop(cell, corner, net, tag="report", slews=[seqchar.SLEW_NS], loads=[seqchar.LOAD_PF], model=ours)
+    net = (REPO / "build" / "pex" / f"{ours}.spice" if twin is None else
+           kit_extracted(twin) if view == "extracted" else kit.kit_file(KIT_SPICE))
+    r = characterize_flop(cell, corner, net, tag=f"report_{view or 'ours'}", slews=[seqchar.SLEW_NS], loads=[seqchar.LOAD_PF], model=ours)
     q = r["arcs"][0]
     pin = asynchronous(sequential(ours))[0]
     k = r["constraints"]["D"]
@@ -107,15 +123,20 @@ def flop_summary(args):
 def flops_report():
     from grpadff import seqchar
     corners = list(value("corners"))
-    pairs = {o: [(o, None)] + ([(tw, tw)] if tw else []) for o, tw in FLOP_TWINS.items()}  # (name, kit twin)
-    jobs = [(o, c, t) for o in pairs for c in corners for _, t in pairs[o]]
+    for tw in filter(None, FLOP_TWINS.values()):  # extracted once, before the parallel runs
+        kit_extracted(tw)
+    pairs = {o: [(o, None, None)] + ([(f"{tw} (schematic)", tw, "schematic"), (f"{tw} (extracted)", tw, "extracted")]
+                                     if tw else []) for o, tw in FLOP_TWINS.items()}  # (name, kit twin, kit view)
+    jobs = [(o, c, t, v) for o in pairs for c in corners for _, t, v in pairs[o]]
     with ThreadPoolExecutor(4) as pool:
         res = dict(zip(jobs, pool.map(flop_summary, jobs)))
     lines = ["# Flip-flops beside the kit's", "",
              f"Same ngspice bench for both (`python -m grpadff.report`): clock slew {seqchar.SLEW_NS} ns (20-80 %), "
              f"load {seqchar.LOAD_PF} pF on Q and Q_N; setup/hold by bisection (clk->Q push-out {seqchar.PUSHOUT}), the worse "
              "of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B (SET_B) low "
-             "(mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.", "",
+             "(mean of CLK, D states). grpadff from the Magic-extracted netlist; each kit twin twice: from its schematic "
+             "SPICE (no wiring) and from its own layout extracted by the same Magic flow as ours (devices and coupling C; "
+             "for this measurement only, under build/report/kitpex).", "",
              "Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the same bench (capture within the "
              "push-out, or Q held at the forced level); RESET_B (SET_B)->Q at the same slew and load.", "",
              "| corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | "
@@ -123,9 +144,9 @@ def flops_report():
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o in pairs:
         for c in corners:
-            for name, t in pairs[o]:
+            for name, t, v in pairs[o]:
                 w, h = cell_size(o) if t is None else kit.kit_cell_size(t)
-                r = res[(o, c, t)]
+                r = res[(o, c, t, v)]
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
@@ -142,7 +163,7 @@ def flops_report():
                              f"{ho[1] * 1e3:.1f} |")
     lines += ["", "grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable "
               "flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and "
-              "SET_B arcs of both pins are in the Liberty). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.", ""]
+              "SET_B arcs of both pins are in the Liberty).", ""]
     FLOP_REPORT.write_text("\n".join(lines))
     print(f"[report] {FLOP_REPORT.relative_to(REPO)}")
 

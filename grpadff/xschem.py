@@ -31,6 +31,7 @@ BUILD = ROOT / "build/xschem"
 # cell -> (schematic, CDL holding the reference subcircuit)
 CELLS = {
     "grpadff_dfrbp_1": ("cells/dff/xschem/grpadff_dfrbp_1.sch", "cells/dff/dff.cdl"),
+    "grpadff_dfrbp_2": ("cells/dff/xschem/grpadff_dfrbp_2.sch", "cells/dff/dff.cdl"),
     "grpadff_dfsbp_1": ("cells/dff/xschem/grpadff_dfsbp_1.sch", "cells/dff/dff.cdl"),
     "grpadff_sdfrbp_1": ("cells/dff/xschem/grpadff_sdfrbp_1.sch", "cells/dff/sdff.cdl"),
     "grpadff_sdfrbp_2": ("cells/dff/xschem/grpadff_sdfrbp_2.sch", "cells/dff/sdff.cdl"),

@@ -106,6 +106,40 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
       $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
 endmodule
 
+module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= D;
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3286, 0.2946);
+    (posedge CLK => (Q_N -: D)) = (0.3850, 0.4202);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1925, 0.1925);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2775, 0.2775);
+    $setuphold(posedge CLK, D, 0.1621, -0.0488, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
+    $width(posedge CLK, 0.1573, 0, notifier);
+    $width(negedge CLK, 0.1799, 0, notifier);
+    $width(negedge RESET_B, 0.1270, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1621)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1621 ns)", $realtime, $realtime - t_D);
+endmodule
+
 module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
   output Q;
   output Q_N;

@@ -13,7 +13,7 @@ from grpadff.template import BUILD, value
 CELL = "grpadff_dfrbp_1"
 SCAN = "grpadff_sdfrbp_1"
 ENABLE = "grpadff_dfrbpe_1"
-FLOPS = [CELL, "grpadff_dfsbp_1", SCAN, "grpadff_sdfrbp_2", ENABLE, "grpadff_sdfrsbp_1"]
+FLOPS = [CELL, "grpadff_dfrbp_2", "grpadff_dfsbp_1", SCAN, "grpadff_sdfrbp_2", ENABLE, "grpadff_sdfrsbp_1"]
 CORNERS = list(value("corners"))
 
 

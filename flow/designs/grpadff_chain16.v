@@ -1,6 +1,6 @@
 // grpadff_chain16: structural netlist made only of grpadff cells (no synthesis).
 // 16 lanes: in[i] -> inv_1 -> buf_2 -> inv_2 -> buf_4 -> capture flop -> out[i] (out = in, one clock later),
-// the flop kinds in turn (dfrbp_1, dfsbp_1, sdfrbp_1, dfrbpe_1, sdfrbp_2, sdfrsbp_1); the scan flops take the
+// the flop kinds in turn (dfrbp_1, dfsbp_1, sdfrbp_1, dfrbpe_1, sdfrbp_2, sdfrsbp_1; lane 12 dfrbp_2); the scan flops take the
 // previous lane's out as scan data; plus tie outputs.
 module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   input  clk, rst_n, set_n, de, sce;
@@ -74,7 +74,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u12_buf2 (.A(n1[12]), .X(n2[12]));
   grpadff_inv_2 u12_inv2 (.A(n2[12]), .Y(n3[12]));
   grpadff_buf_4 u12_buf4 (.A(n3[12]), .X(n4[12]));
-  grpadff_dfrbp_1 u12_ff (.CLK(clk), .D(n4[12]), .RESET_B(rst_n), .Q(out[12]), .Q_N(out_n[12]));
+  grpadff_dfrbp_2 u12_ff (.CLK(clk), .D(n4[12]), .RESET_B(rst_n), .Q(out[12]), .Q_N(out_n[12]));
   grpadff_inv_1 u13_inv1 (.A(in[13]), .Y(n1[13]));
   grpadff_buf_2 u13_buf2 (.A(n1[13]), .X(n2[13]));
   grpadff_inv_2 u13_inv2 (.A(n2[13]), .Y(n3[13]));

@@ -10,7 +10,7 @@ kit must be in `$PDK_ROOT/ihp-sg13g2`, the EDA tools (KLayout, Magic, ngspice, O
 in `$FLOW_HOME`) on `PATH`, and the kit DRC/LVS scripts run with `$GRPADFF_KIT_PYTHON`, else the machine's `$PYTHON_EXE`.
 Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
 
-`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn at random per run (`GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks them; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables and setup times are re-simulated at a random point. `make char views` regenerates all of them.
+`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn at random per run (`GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks them; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables, setup times and asynchronous limits (recovery, removal, pulse widths) are re-simulated at a random point. `make char views` regenerates all of them.
 
 grpadff is an open cell library for the IHP SG13G2 130 nm SiGe BiCMOS kit, made for a pin-limited
 I/O ring: one input per pad slice (as wide as the kit's `sg13g2_IOPadIn`, read from the kit LEF), each slice
@@ -52,7 +52,7 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 | family | cells | status |
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss benches, Liberty tt/ss, routed in `make flow` |
-| flop | `grpadff_dfrbp_1`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block; all are larger and slower than the kit's (`reports/flops.md`). `dfrbpe_1` feeds the slave's own inverter back to its enable multiplexer, and `sdfrsbp_1` carries its effective set to its two core gates, on a Metal3 bridge (template Metal3 track 8; the receiver strap keeps track 9), declared as OBS in the LEF |
+| flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block; all are larger and slower than the kit's (`reports/flops.md`). `dfrbpe_1` feeds the slave's own inverter back to its enable multiplexer, and `sdfrsbp_1` carries its effective set to its two core gates, on a Metal3 bridge (template Metal3 track 8; the receiver strap keeps track 9), declared as OBS in the LEF |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions

@@ -1,31 +1,45 @@
 # Flip-flops beside the kit's
 
-Same ngspice bench for both (`python -m grpadff.report`): clock slew 0.0186 ns (20-80 %), load 0.005 pF on Q and Q_N; setup/hold by bisection (clk->Q push-out 1.1), the worse of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B (SET_B) low (mean of CLK, D states). grpadff from the Magic-extracted netlist, kit from its schematic SPICE.
+Same ngspice bench for both (`python -m grpadff.report`): clock slew 0.0186 ns (20-80 %), load 0.005 pF on Q and Q_N; setup/hold by bisection (clk->Q push-out 1.1), the worse of the two D edges; internal energy per clock cycle beyond C V^2; leakage at DC with RESET_B (SET_B) low (mean of CLK, D states). grpadff from the Magic-extracted netlist; each kit twin twice: from its schematic SPICE (no wiring) and from its own layout extracted by the same Magic flow as ours (devices and coupling C; for this measurement only, under build/report/kitpex).
 
 Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the same bench (capture within the push-out, or Q held at the forced level); RESET_B (SET_B)->Q at the same slew and load.
 
 | corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | removal ps | CLK high min ps | CLK low min ps | RESET_B/SET_B->Q ps | energy fJ/clock | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | grpadff_dfrbp_1 | 83.46 | 249.3 | 203.9 | 168.0 | -48.8 | 144.5 | -125.0 | 130.8 | 179.9 | 116.7 | 157.0 | 531.5 |
-| tt | sg13g2_dfrbp_1 | 52.62 | 188.6 | 169.8 | 138.7 | -31.2 | 132.8 | -101.6 | 111.9 | 134.6 | 244.7 | 87.1 | 440.7 |
+| tt | sg13g2_dfrbp_1 (schematic) | 52.62 | 188.6 | 169.8 | 138.7 | -31.2 | 132.8 | -101.6 | 111.9 | 134.6 | 244.7 | 87.1 | 440.7 |
+| tt | sg13g2_dfrbp_1 (extracted) | 52.62 | 214.0 | 207.0 | 209.0 | -43.0 | 203.1 | -142.6 | 127.0 | 191.3 | 280.4 | 115.5 | 440.7 |
 | ss | grpadff_dfrbp_1 | 83.46 | 398.2 | 322.5 | 250.0 | -60.5 | 238.3 | -212.9 | 213.9 | 289.5 | 179.9 | 125.2 | 2177.2 |
-| ss | sg13g2_dfrbp_1 | 52.62 | 292.7 | 266.1 | 226.6 | -43.0 | 226.6 | -171.9 | 172.4 | 221.5 | 393.7 | 70.1 | 2225.4 |
+| ss | sg13g2_dfrbp_1 (schematic) | 52.62 | 292.7 | 266.1 | 226.6 | -43.0 | 226.6 | -171.9 | 172.4 | 221.5 | 393.7 | 70.1 | 2225.4 |
+| ss | sg13g2_dfrbp_1 (extracted) | 52.62 | 334.2 | 328.9 | 337.9 | -43.0 | 337.9 | -236.3 | 198.8 | 316.0 | 452.4 | 92.2 | 2225.1 |
+| tt | grpadff_dfrbp_2 | 87.09 | 254.0 | 216.8 | 162.1 | -48.8 | 144.5 | -125.0 | 157.3 | 179.9 | 120.5 | 174.1 | 651.7 |
+| tt | sg13g2_dfrbp_2 (schematic) | 54.43 | 225.3 | 193.1 | 138.7 | -37.1 | 127.0 | -101.6 | 145.9 | 130.8 | 286.9 | 97.8 | 555.2 |
+| tt | sg13g2_dfrbp_2 (extracted) | 54.43 | 270.2 | 244.4 | 197.3 | -37.1 | 191.4 | -142.6 | 176.2 | 187.5 | 342.7 | 131.9 | 555.1 |
+| ss | grpadff_dfrbp_2 | 87.09 | 406.7 | 341.5 | 250.0 | -60.5 | 238.3 | -212.9 | 255.5 | 289.5 | 185.0 | 138.2 | 2785.3 |
+| ss | sg13g2_dfrbp_2 (schematic) | 54.43 | 349.7 | 302.2 | 220.7 | -43.0 | 220.7 | -171.9 | 225.3 | 217.7 | 459.6 | 78.1 | 2809.8 |
+| ss | sg13g2_dfrbp_2 (extracted) | 54.43 | 422.0 | 388.7 | 320.3 | -31.2 | 320.3 | -236.3 | 278.2 | 304.6 | 552.5 | 105.0 | 2809.6 |
 | tt | grpadff_dfsbp_1 | 94.35 | 276.8 | 321.6 | 185.5 | -78.1 | 144.5 | -125.0 | 157.3 | 274.4 | 184.1 | 157.6 | 572.0 |
 | ss | grpadff_dfsbp_1 | 94.35 | 438.1 | 513.6 | 296.9 | -113.3 | 232.4 | -212.9 | 255.5 | 433.1 | 286.5 | 126.1 | 2421.8 |
 | tt | grpadff_sdfrbp_1 | 108.86 | 253.3 | 207.4 | 308.6 | -189.5 | 144.5 | -125.0 | 134.6 | 179.9 | 116.7 | 173.7 | 710.0 |
-| tt | sg13g2_sdfrbp_1 | 68.95 | 189.5 | 170.1 | 238.3 | -136.7 | 132.8 | -101.6 | 108.1 | 134.6 | 243.2 | 97.6 | 643.3 |
+| tt | sg13g2_sdfrbp_1 (schematic) | 68.95 | 189.5 | 170.1 | 238.3 | -136.7 | 132.8 | -101.6 | 108.1 | 134.6 | 243.2 | 97.6 | 643.3 |
+| tt | sg13g2_sdfrbp_1 (extracted) | 68.95 | 216.4 | 209.6 | 320.3 | -136.7 | 203.1 | -136.7 | 127.0 | 195.1 | 283.2 | 129.8 | 643.3 |
 | ss | grpadff_sdfrbp_1 | 108.86 | 405.1 | 328.4 | 478.5 | -289.1 | 238.3 | -212.9 | 217.7 | 289.5 | 179.9 | 138.7 | 3043.5 |
-| ss | sg13g2_sdfrbp_1 | 68.95 | 294.4 | 266.4 | 378.9 | -207.0 | 226.6 | -177.7 | 172.4 | 221.5 | 391.2 | 78.2 | 3177.7 |
+| ss | sg13g2_sdfrbp_1 (schematic) | 68.95 | 294.4 | 266.4 | 378.9 | -207.0 | 226.6 | -177.7 | 172.4 | 221.5 | 391.2 | 78.2 | 3177.7 |
+| ss | sg13g2_sdfrbp_1 (extracted) | 68.95 | 338.5 | 332.7 | 502.0 | -201.2 | 337.9 | -236.3 | 202.6 | 316.0 | 456.3 | 103.6 | 3177.3 |
 | tt | grpadff_sdfrbp_2 | 112.49 | 257.9 | 220.3 | 308.6 | -189.5 | 144.5 | -125.0 | 157.3 | 179.9 | 120.5 | 190.7 | 830.2 |
-| tt | sg13g2_sdfrbp_2 | 72.58 | 225.4 | 193.1 | 238.3 | -136.7 | 132.8 | -101.6 | 145.9 | 130.8 | 286.9 | 109.2 | 763.6 |
+| tt | sg13g2_sdfrbp_2 (schematic) | 72.58 | 225.4 | 193.1 | 238.3 | -136.7 | 132.8 | -101.6 | 145.9 | 130.8 | 286.9 | 109.2 | 763.6 |
+| tt | sg13g2_sdfrbp_2 (extracted) | 72.58 | 270.2 | 244.4 | 320.3 | -130.9 | 191.4 | -142.6 | 176.2 | 187.5 | 342.7 | 145.9 | 763.5 |
 | ss | grpadff_sdfrbp_2 | 112.49 | 413.5 | 347.5 | 472.7 | -289.1 | 238.3 | -212.9 | 255.5 | 289.5 | 185.0 | 151.7 | 3651.6 |
-| ss | sg13g2_sdfrbp_2 | 72.58 | 349.8 | 302.3 | 378.9 | -207.0 | 220.7 | -177.7 | 225.3 | 217.7 | 459.6 | 87.0 | 3785.8 |
+| ss | sg13g2_sdfrbp_2 (schematic) | 72.58 | 349.8 | 302.3 | 378.9 | -207.0 | 220.7 | -177.7 | 225.3 | 217.7 | 459.6 | 87.0 | 3785.8 |
+| ss | sg13g2_sdfrbp_2 (extracted) | 72.58 | 422.0 | 388.7 | 507.8 | -189.5 | 326.2 | -236.3 | 278.2 | 304.6 | 552.5 | 116.1 | 3785.4 |
 | tt | grpadff_dfrbpe_1 | 108.86 | 253.9 | 207.4 | 314.5 | -201.2 | 144.5 | -125.0 | 142.1 | 183.7 | 116.5 | 184.6 | 712.1 |
 | ss | grpadff_dfrbpe_1 | 108.86 | 406.2 | 328.6 | 490.2 | -300.8 | 238.3 | -212.9 | 225.3 | 289.5 | 179.7 | 146.8 | 3311.9 |
 | tt | grpadff_sdfrsbp_1 | 134.27 | 261.7 | 213.7 | 337.9 | -195.3 | 138.7 | -125.0 | 138.4 | 183.7 | 118.2 | 179.5 | 925.7 |
-| tt | sg13g2_sdfbbp_1 | 63.50 | 290.1 | 244.4 | 191.4 | -101.6 | 80.1 | -43.0 | 104.4 | 127.0 | 200.4 | 92.6 | 663.6 |
+| tt | sg13g2_sdfbbp_1 (schematic) | 63.50 | 290.1 | 244.4 | 191.4 | -101.6 | 80.1 | -43.0 | 104.4 | 127.0 | 200.4 | 92.6 | 663.6 |
+| tt | sg13g2_sdfbbp_1 (extracted) | 63.50 | 361.2 | 307.5 | 261.7 | -142.6 | 91.8 | -43.0 | 123.2 | 176.2 | 242.0 | 126.0 | 663.6 |
 | ss | grpadff_sdfrsbp_1 | 134.27 | 419.3 | 339.2 | 525.4 | -294.9 | 232.4 | -207.0 | 225.3 | 293.3 | 182.7 | 143.5 | 4224.5 |
-| ss | sg13g2_sdfbbp_1 | 63.50 | 455.9 | 384.3 | 302.7 | -160.2 | 127.0 | -66.4 | 172.4 | 206.4 | 313.3 | 74.5 | 3281.9 |
+| ss | sg13g2_sdfbbp_1 (schematic) | 63.50 | 455.9 | 384.3 | 302.7 | -160.2 | 127.0 | -66.4 | 172.4 | 206.4 | 313.3 | 74.5 | 3281.9 |
+| ss | sg13g2_sdfbbp_1 (extracted) | 63.50 | 573.6 | 486.4 | 414.1 | -230.5 | 150.4 | -72.3 | 206.4 | 282.0 | 380.1 | 100.9 | 3281.3 |
 
 Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization (`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin (DE: D = 1 against a stored 0; its fall edge must keep Q).
 
@@ -33,6 +47,8 @@ Setup and hold of every data input (rise / fall edge of the pin, ps), from the L
 |---|---|---|---|---|---|---|
 | tt | grpadff_dfrbp_1 | D | 150.4 | 168.0 | -48.8 | -107.4 |
 | ss | grpadff_dfrbp_1 | D | 238.3 | 250.0 | -60.5 | -171.9 |
+| tt | grpadff_dfrbp_2 | D | 150.4 | 162.1 | -48.8 | -107.4 |
+| ss | grpadff_dfrbp_2 | D | 238.3 | 250.0 | -60.5 | -171.9 |
 | tt | grpadff_dfsbp_1 | D | 185.5 | 185.5 | -154.3 | -78.1 |
 | ss | grpadff_dfsbp_1 | D | 285.2 | 296.9 | -236.3 | -113.3 |
 | tt | grpadff_sdfrbp_1 | D | 273.4 | 308.6 | -189.5 | -230.5 |
@@ -58,4 +74,4 @@ Setup and hold of every data input (rise / fall edge of the pin, ps), from the L
 | ss | grpadff_sdfrsbp_1 | SCD | 431.6 | 537.1 | -306.6 | -365.2 |
 | ss | grpadff_sdfrsbp_1 | SCE | 396.5 | 490.2 | -259.8 | -335.9 |
 
-grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and SET_B arcs of both pins are in the Liberty). Kit dfrbp_2 not compared: there is no grpadff_dfrbp_2.
+grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and SET_B arcs of both pins are in the Liberty).
