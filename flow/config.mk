@@ -29,6 +29,7 @@ export ADDITIONAL_LEFS = $(GRPADFF_LIB)/grpadff.lef
 export ADDITIONAL_GDS  = $(GRPADFF_ROOT)/build/gds/grpadff.gds
 export TYP_LIB_FILES   = $(GRPADFF_LIB)/grpadff_typ_1p20V_25C.lib
 export SLOW_LIB_FILES  = $(GRPADFF_LIB)/grpadff_slow_1p08V_125C.lib
+export FAST_LIB_FILES  = $(GRPADFF_LIB)/grpadff_fast_1p32V_m40C.lib
 export LIB_FILES       = $(TYP_LIB_FILES)
 
 # Rows of grpadff_site (platform config assigns PLACE_SITE with '=': override).

@@ -13,12 +13,13 @@ from grpadff.library import generators
 from grpadff.logic import evaluate, function, pins, sequential, truth_table, unate
 from grpadff.template import BUILD, value
 
-KIT_LIB = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
 SETTLE_NS = 10.0
 
 
 def kit_lib_path(corner):
-    return kit.kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{KIT_LIB[corner]}.lib")
+    """the kit's Liberty of the corner: grpadff_<suffix> (template corners.<c>.lib) is sg13g2_stdcell_<suffix>"""
+    suffix = value("corners")[corner]["lib"].removeprefix(value("library") + "_")
+    return kit.kit_file(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{suffix}.lib")
 
 
 @cache
@@ -156,13 +157,15 @@ def char_one(args):
     return cell, corner
 
 
-def main(names=None):
+def main(names=None, corners=None):
+    """every logic cell (or names) at every corner of the template (or corners; CORNERS=ff,... in the
+    environment when run as a module)"""
     names = [n for n in (names or generators()) if function(n)]
-    jobs = [(n, c) for n in names for c in value("corners")]
+    jobs = [(n, c) for n in names for c in (corners or value("corners"))]
     with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
         for cell, corner in pool.map(char_one, jobs):
             print(f"[char] {cell:20s} {corner} -> build/char/{corner}/{cell}.json", flush=True)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or None)
+    main(sys.argv[1:] or None, [c for c in os.environ.get("CORNERS", "").split(",") if c] or None)

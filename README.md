@@ -25,7 +25,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `grpadff/kit.py` | every kit value (rule values, layer numbers, routing pitches, pad width) read from the kit's own files |
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
 | `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
-| `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib` |
+| `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib`, `grpadff_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C: hold analysis) |
 | `reports/` | short measured reports: `row_cells.md`, `flops.md`, `receiver.md`, `flow.md` |
 | `tests/` | pytest suite; `tests/cases/` holds the damaged-copy recipes and a bad template table |
 | `docs/references/` | the reference papers, copied by `make refs` |
@@ -38,21 +38,21 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `drc` | kit `run_drc.py --no_density` on every tapless cell between two taps and on an abutment array (every ordered pair of cells side by side, 4 rows, alternately flipped) | violations per cell and rule |
 | `lvs` | kit `run_lvs.py`, each cell between taps (cells without devices: tap, cell, inverter probe) against `lib/grpadff.cdl`; verdict from the lvsdb and the deck's "Netlists match" line | match per cell |
 | `pex` | Magic extraction (devices and coupling C); bodies tied as the taps tie them | `build/pex/<cell>.spice` |
-| `func` | extracted netlists at tt and ss against the cell functions (whole truth table, ties at DC, fill/tap leakage) | ok per cell and corner |
+| `func` | extracted netlists at tt, ss and ff against the cell functions (whole truth table, ties at DC, fill/tap leakage) | ok per cell and corner |
 | `char` | ngspice NLDM (7x7, the kit's own index ranges and thresholds), input caps, internal energy, leakage | `build/char/<corner>/<cell>.json` |
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
 | `flow` | a registered block (16 lanes of row cells ending in the six flop kinds, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows | `build/flow/`, `reports/flow.md` |
 
-Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C.
+Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C; ff = mos_ff, hbt_bcs, res_bcs, 1.32 V, -40 C (the kit's three stdcell corners; the kit Liberty of each corner gives the table axes and thresholds).
 
 ## Cells
 
 | family | cells | status |
 |---|---|---|
-| row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss benches, Liberty tt/ss, routed in `make flow` |
-| flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block; all are larger and slower than the kit's (`reports/flops.md`). `dfrbpe_1` feeds the slave's own inverter back to its enable multiplexer, and `sdfrsbp_1` carries its effective set to its two core gates, on a Metal3 bridge (template Metal3 track 8; the receiver strap keeps track 9), declared as OBS in the LEF |
+| row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
+| flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block; all are larger and slower than the kit's (`reports/flops.md`). `dfrbpe_1` feeds the slave's own inverter back to its enable multiplexer, and `sdfrsbp_1` carries its effective set to its two core gates, on a Metal3 bridge (template Metal3 track 8; the receiver strap keeps track 9), declared as OBS in the LEF |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions

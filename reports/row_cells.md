@@ -24,4 +24,15 @@ Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): gr
 | grpadff_tiehi | 10.89 | - | - | - | 5.9 | sg13g2_tiehi | 7.26 | - | - | - | 14.3 |
 | grpadff_tielo | 10.89 | - | - | - | 5.0 | sg13g2_tielo | 7.26 | - | - | - | 12.6 |
 
+## ff: mos_ff, 1.32 V, -40 C; input slew 0.0966 ns (20-80 %), load 0.0234 pF
+
+| cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| grpadff_inv_1 | 10.89 | 88.3 | 83.1 | 4.92 | 52.3 | sg13g2_inv_1 | 5.44 | 86.3 | 81.4 | 3.95 | 52.3 |
+| grpadff_inv_2 | 10.89 | 64.7 | 60.1 | 8.70 | 102.3 | sg13g2_inv_2 | 7.26 | 62.0 | 59.7 | 7.13 | 103.7 |
+| grpadff_buf_2 | 18.14 | 98.5 | 98.1 | 4.73 | 294.9 | sg13g2_buf_2 | 9.07 | 87.0 | 87.3 | 3.48 | 277.5 |
+| grpadff_buf_4 | 21.77 | 101.6 | 89.0 | 6.26 | 571.1 | sg13g2_buf_4 | 14.52 | 88.8 | 78.0 | 4.78 | 539.2 |
+| grpadff_tiehi | 10.89 | - | - | - | 46.4 | sg13g2_tiehi | 7.26 | - | - | - | 230.8 |
+| grpadff_tielo | 10.89 | - | - | - | 87.2 | sg13g2_tielo | 7.26 | - | - | - | 246.5 |
+
 Physical cells (no kit twin measured): grpadff_tap 0.96 x 7.56 um, grpadff_fill_1 0.48 x 7.56 um, grpadff_fill_2 0.96 x 7.56 um, grpadff_fill_4 1.92 x 7.56 um
