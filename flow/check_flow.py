@@ -177,9 +177,11 @@ def main():
             r"^\s*(\w+)\s+(\w+)\s*\(", v.read_text(), re.M) if m.group(1) != "module"})
     placed = {n: m for n, (m, _) in comps.items()
               if "_fill_" not in m and m != f"{lib}_tap"}
-    # the flow adds only grpadff buffers of its own: the clock tree (clkbuf_*, clkload*) and port buffers
+    # the flow adds only grpadff buffers of its own: the clock tree (clkbuf_*, and clkload*: CTS dummy
+    # loads that balance the tree, a buffer or an inverter) and port buffers
     added = {n: m for n, m in placed.items() if n not in src}
-    flow_made = {n: m for n, m in added.items() if re.match(FLOW_BUFFER_NAMES, n) and m.startswith(f"{lib}_buf_")}
+    flow_made = {n: m for n, m in added.items() if re.match(FLOW_BUFFER_NAMES, n) and (
+        m.startswith(f"{lib}_buf_") or (n.startswith("clkload") and m.startswith(f"{lib}_inv_")))}
     kept = {n: m for n, m in placed.items() if n in src}
     check(kept == src and added == flow_made,
           f"logic instances = source netlist ({len(src)} instances, same names and cells)"

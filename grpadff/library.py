@@ -4,6 +4,7 @@ import sys
 from functools import cache
 
 from grpadff.cmos import row_cell
+from grpadff.tiers import tier_cell
 from grpadff.template import REPO
 
 FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff")  # cells/<family>/ folders that make up the library
@@ -30,9 +31,13 @@ def generators() -> dict:
     fill = _load("fill/fill.py")
     for n in fill.FILL_SITES:
         gens[f"grpadff_fill_{n}"] = lambda ly, n=n: fill.fill(ly, n)
-    for fam in ("tie", "inv", "buf", "dff"):
+    for fam in ("tie", "inv", "buf"):
         for spec in _load(f"{fam}/cells.py").CELLS:
             gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
+    for spec in _load("dff/compact.py").CELLS:  # four-tier flops (grpadff.tiers) before the one-row ones
+        gens[spec["name"]] = lambda ly, spec=spec: tier_cell(ly, spec)
+    for spec in _load("dff/cells.py").CELLS:
+        gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
     return gens
 
 

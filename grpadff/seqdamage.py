@@ -22,18 +22,32 @@ def link_box(cell, net, level):
     return min(x - e for x, e in pts), y - rc.rl.bar / 2, max(x + e for x, e in pts), y + rc.rl.bar / 2
 
 
+def tier_spec_of(cell):
+    return next((s for s in _load("dff/compact.py").CELLS if s["name"] == cell), None)
+
+
 def storage_link_cut(cell, out_dir, net="m1", level=0):
-    """the Metal1 bar that carries the master storage node m1 from its jumper to the gate of the
-    m2 inverter, removed"""
+    """the Metal1 that carries the master storage node m1 to the gate of the m2 inverter, removed: the
+    bar from its jumper (one-row cells), the wire to the m2 inverter's gate contact (four-tier cells,
+    whose data name that contact in MASTER_STORAGE)"""
     ly = kdb.Layout()
     ly.read(str(BUILD / "gds" / f"{cell}.gds"))
     c = ly.cell(cell)
     li = ly.layer(*kit.layer("Metal1"))
-    want = kdb.DBox(*link_box(cell, net, level))
-    hit = [s for s in c.shapes(li).each() if s.dbox == want]
-    if len(hit) != 1:
-        raise SystemExit(f"{cell}: expected one {net} bar at level {level}, found {len(hit)}")
-    c.shapes(li).erase(hit[0])
+    tier = tier_spec_of(cell)
+    if tier:
+        from grpadff.tiers import TierCell
+        tc = TierCell(new_layout(), tier)
+        tc.draw()  # places the contacts the wire ends on
+        boxes = tc.wire_boxes(net, tier["master_storage"])
+    else:
+        boxes = [link_box(cell, net, level)]
+    for box in boxes:
+        want = kdb.DBox(*box)
+        hit = [s for s in c.shapes(li).each() if s.dbox == want]
+        if len(hit) != 1:
+            raise SystemExit(f"{cell}: expected one {net} Metal1 box at {box}, found {len(hit)}")
+        c.shapes(li).erase(hit[0])
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell}.gds"
     ly.write(str(path))

@@ -86,15 +86,15 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3460, 0.3015);
-    (posedge CLK => (Q_N -: D)) = (0.3612, 0.4010);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
-    $setuphold(posedge CLK, D, 0.1680, -0.0488, notifier);
+    (posedge CLK => (Q +: D)) = (0.3013, 0.2716);
+    (posedge CLK => (Q_N -: D)) = (0.3243, 0.3478);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1956, 0.1956);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2518, 0.2518);
+    $setuphold(posedge CLK, D, 0.1680, -0.0723, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1308, 0, notifier);
-    $width(negedge CLK, 0.1799, 0, notifier);
-    $width(negedge RESET_B, 0.1006, 0, notifier);
+    $width(posedge CLK, 0.1081, 0, notifier);
+    $width(negedge CLK, 0.1686, 0, notifier);
+    $width(negedge RESET_B, 0.0892, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge

@@ -214,7 +214,8 @@ def enable_flop(name, tracks):
 ENABLE_TRACKS = {"sb": 0, "DE": 1, "sq": 2, "ym": 4, "D": 5, "dm": 6}
 SET_SHIFT = 3  # Metal2 tracks taken by the input inverter of the set flop
 TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
-CELLS = [dfrbp(TRACKS), dfrbp(TRACKS_2, "grpadff_dfrbp_2", drive=2), set_flop("grpadff_dfsbp_1", TRACKS), scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
+CELLS = [dfrbp(TRACKS_2, "grpadff_dfrbp_2", drive=2),  # grpadff_dfrbp_1 is drawn in four tiers: compact.py
+         set_flop("grpadff_dfsbp_1", TRACKS), scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
          scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2), enable_flop("grpadff_dfrbpe_1", TRACKS)]
 
 

@@ -1,0 +1,124 @@
+"""grpadff_dfrbp_1 (netlist cells/dff/dff.cdl) drawn in four tiers by grpadff.tiers, 14 sites.
+
+Tiers: ON outer NMOS (master, Q_N inverter), IN/IP inner NMOS/PMOS (sq and Q inverters, slave, m1
+inverter, clock inverters; their gates cross the NWell edge), OP outer PMOS (master, Q_N inverter,
+RESET_B pair). Shared poly columns: RESET_B (ON, IN, IP), m2 (all four tiers), and on the two slave
+clock columns cb (ON+IN) / c (IP+OP) and c (ON+IN) / cb (IP+OP), sq (IN+IP).
+Bands: lower (ON-IN) Metal1 levels lo0..lo3 plus a RESET_B level just below lo0, middle (IN-IP)
+level mid (s1, m2, the inner drains that join NMOS and PMOS), upper (IP-OP) up0/up1. The clock
+inverter drains (K0 c, K1/K4 cb) join the lower and upper halves of c and cb.
+Metal2 tracks: 0 Q_N, 1 VSS strap, 2 Q, 3 m1, 4 VSS/VDD straps, 5 D, 7 m1, 8 VSS/VDD straps,
+9 RESET_B, 13 CLK.
+"""
+
+TIERS = {"ON": ("n", "outer"), "IN": ("n", "inner"), "IP": ("p", "inner"), "OP": ("p", "outer")}
+
+CHAINS = {
+    "O": {"rows": {"IN": ["sq", "MN16", "VSS", "MN17", "Q"], "IP": ["sq", "MP16", "VDD", "MP17", "Q"]}},
+    "B": {"at": {0: 3.76}, "stretch": {9: 1},
+          "rows": {"IN": ["VSS", "MN15", "~y4", "MN14", "~x4", "MN13", "s1", "MN12", "~x3", "MN11", "VSS", "MN10", "m2"],
+                   "IP": ["s1", "MP15", "VDD", "MP14", "~a4", "MP13", "s1", "MP12", "~a3", "MP11", "VDD", "MP10", "m2"]}},
+    "K": {"after": "B", "rows": {"IN": ["c", "MN1", "VSS", "MN0", "cb"], "IP": ["c", "MP1", "VDD", "MP0", "cb"]}},
+    "E": {"rows": {"ON": ["Q_N", "MN20", "VSS"]}},
+    "N": {"anchor": {1: "B1"}, "align": {3: "B3", 9: "B9"},
+          "rows": {"ON": ["VSS", "MN3", "~y", "MN4", "~x", "MN5", "m1", "MN6", "~x2", "MN7", "~z", "MN8", "VSS"]}},
+    "F": {"at": {6: 3.76}, "rows": {"OP": ["Q_N", "MP20", "VDD", "MP3", "m1", "MP8", "VDD"]}},
+    "P": {"anchor": {1: "B3"}, "align": {7: "B9"}, "rows": {"OP": ["VDD", "MP4", "~a", "MP5", "m1", "MP6", "~a2", "MP7", "VDD"]}},
+}
+
+JOINS = [
+    [("O1", "IN"), ("O1", "IP")], [("O3", "IN"), ("O3", "IP")],
+    [("K1", "IN"), ("K1", "IP")], [("K3", "IN"), ("K3", "IP")],
+    [("N1", "ON"), ("B1", "IN"), ("B1", "IP")],                  # RESET_B
+    [("B3", "IN"), ("B3", "IP")],                                # sq
+    [("N5", "ON"), ("B5", "IN")], [("B5", "IP"), ("P3", "OP")],  # cb below, c above
+    [("N7", "ON"), ("B7", "IN")], [("B7", "IP"), ("P5", "OP")],  # c below, cb above
+    [("N9", "ON"), ("B9", "IN"), ("B9", "IP"), ("P7", "OP")],    # m2
+    [("B11", "IN"), ("B11", "IP")],                              # m1 inverter
+]
+
+# (column, tier of the gate, level, side): side l/c/r places the pad, a trailing v turns its Metal1
+CONTACTS = [
+    ("E1", "ON", ">", "c"),          # sq: MN20
+    ("F1", "OP", "<", "lv"),         # sq: MP20
+    ("B3", "IN", "lo3", "l"),        # sq: MN14/MP14
+    ("N1", "ON", "lo0", "l"),        # RESET_B below
+    ("B1", "IP", "up1", "l"),        # RESET_B above
+    ("F5", "OP", "up1", "c"),        # RESET_B: MP8 (MP3 by the top bar)
+    ("N11", "ON", "lo0", "r"),       # RESET_B: MN8
+    ("N3", "ON", "lo1-0.06", "l"),   # D: MN4
+    ("P1", "OP", "up1", "l"),        # D: MP4
+    ("N5", "ON", "lo1-0.06", "r"),   # cb below
+    ("N7", "ON", "lo3", "l"),        # c below
+    ("B5", "IP", "up0", "r"),        # c above
+    ("B7", "IP", "up1", "c"),        # cb above
+    ("B9", "IN", "mid", "r"),        # m2
+    ("B11", "IN", "lo2", "c"),       # m1 inverter gate
+    ("K1", "IN", "lo1-0.06", "lv"),  # cb: clock inverter 2 gate, below
+    ("K1", "IP", "up1", "lv"),       # cb above
+    ("K1", "IN", "mid", "rv"),       # cb from the clock inverter 1 drain
+    ("K3", "IN", "lo2", "rv"),       # CLK
+]
+PADS = [("B0-1p", "mid", "c")]       # s1: end of the poly bar from the sq and Q inverter gates
+POLY = [
+    [("O1", "mid"), ("B0-1p", "mid")],       # s1 bar
+    [("F3", "OP.cap"), ("F5", "OP.cap")],    # RESET_B: MP3 to MP8
+]
+CONTACT_COUNT = {"N0@ON": 1, "N6@ON": 1, "N12@ON": 1}
+
+STRIPS = {
+    "O0@IN": ["mid", "lo3"], "O0@IP": ["mid", "up1b"], "O4@IN": ["mid"], "O4@IP": ["mid"],
+    "O2@IP": ["VDD"], "B0@IP": ["mid"], "B2@IP": ["up0b"], "B6@IN": ["mid"], "B6@IP": ["mid"],
+    "B12@IN": ["mid"], "B12@IP": ["mid"], "K0@IN": ["mid", "lo3"], "K0@IP": ["mid", "up0"],
+    "K4@IN": ["mid"], "K4@IP": ["mid"], "K2@IN": ["VSS"], "K2@IP": ["VDD"],
+}
+
+WIRES = [
+    ("sq", [("O0", "lo3"), "B3@IN"]),
+    ("sq", ["E1@ON", ("E1", "lo3")]),
+    ("sq", [("O0", "up1b"), "F1@OP"], "pad"),
+    ("RESET_B", ["N1@ON", ("N1-1p", "lo0-0.2857"), ("t9", "lo0-0.2857")]),
+    ("RESET_B", ["N11@ON", ("N11", "lo0-0.2857")]),
+    ("RESET_B", ["F5@OP", "B1@IP"]),
+    ("D", [("N1", "lo1-0.06"), "N3@ON"]),
+    ("D", [("t5", "up1"), ("t6", "up1")]),
+    ("cb", ["N5@ON", "K1@IN:lo1-0.06"]),
+    ("cb", ["B7@IP", "K1@IP"]),
+    ("cb", ["K1@IN:mid", ("K4", "mid")]),
+    ("c", ["N7@ON", ("K0", "lo3")]),
+    ("c", ["B5@IP", ("K0", "up0")]),
+    ("m1", [("t3", "lo2"), "B11@IN"]),
+    ("m2", ["B9@IN", ("B12", "mid")]),
+    ("s1", [("B0-1p", "mid"), ("B6", "mid")]),
+    ("Q", [("O4", "mid"), ("t2", "mid")]),
+    ("CLK", ["K3@IN", ("t13", "lo2")], "pad"),
+    # jogs inside the tiers to the Metal2 tracks
+    ("Q_N", [("E0", "ON.m"), ("t0", "ON.m")], "jog"), ("Q_N", [("F0", "OP.m"), ("t0", "OP.m")], "jog"),
+    ("m1", [("N6", "ON.m"), ("t7", "ON.m")], "via"), ("m1", [("P4", "OP.m"), ("t7", "OP.m")], "jog"),
+    ("m1", [("F4", "OP.m"), ("t3", "OP.m")], "jog"),
+    ("VSS", [("O2", "IN.m"), ("t1", "IN.m")], "jog"), ("VSS", [("B0", "IN.m"), ("t4", "IN.m")], "jog"),
+    ("VSS", [("B10", "IN.m"), ("t8", "IN.m")], "jog"), ("VDD", [("B10", "IP.m"), ("t8", "IP.m")], "jog"),
+    ("VDD", [("B2", "up0b"), ("t4", "up0b")], "via"),
+]
+VIAS = [(7, "lo2")]
+M2 = [
+    ("Q_N", 0, "ON.m", "OP.m"), ("VSS", 1, "VSS", "IN.m"), ("Q", 2, "mid", "mid"),
+    ("m1", 3, "lo2", "OP.m"), ("VSS", 4, "VSS", "IN.m"), ("VDD", 4, "up0b", "VDD"),
+    ("D", 5, "lo1-0.06", "up1"), ("m1", 7, "ON.m", "OP.m"), ("VSS", 8, "VSS", "IN.m"),
+    ("VDD", 8, "IP.m", "VDD"), ("RESET_B", 9, "lo0-0.2857", "lo0-0.2857"), ("CLK", 13, "lo2", "lo2"),
+]
+BRIDGES = []
+UPRIGHT_VIAS = [(5, "up1"), (4, "up0b")]
+FLAT_VIAS = [(7, "ON.m")]
+PINS = {"Q_N": (0, "mid"), "Q": (2, "mid"), "D": (5, "mid"), "RESET_B": (9, "lo0-0.2857"), "CLK": (13, "lo2")}
+
+
+def spec(name="grpadff_dfrbp_1"):
+    return {"name": name, "cdl": "cells/dff/dff.cdl", "netlist_cell": "grpadff_dfrbp_1", "sites": 14,
+            "tiers": TIERS, "band_tiers": {"lo": ("ON", "IN"), "up": ("IP", "OP")}, "chains": CHAINS,
+            "joins": JOINS, "contacts": CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
+            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS, "flat_vias": FLAT_VIAS, "m2": M2, "bridges": BRIDGES,
+            "pins": PINS, "master_storage": "B11@IN"}  # the m2 inverter's gate contact (damaged-copy test)
+
+
+CELLS = [spec()]
