@@ -17,9 +17,8 @@ def width_of(cell) -> float:
     return cell.dbbox().width() if False else cell.bbox_per_layer(cell.layout().layer(189, 4)).width() * cell.layout().dbu
 
 
-def place_row(top, cells_in_row, y, flipped):
-    """place cells left to right; a flipped row is mirrored about its middle so VDD/VSS meet the neighbours"""
-    x = 0.0
+def place_row(top, cells_in_row, y, flipped, x=0.0):
+    """place cells left to right from x; a flipped row is mirrored about its middle so VDD/VSS meet the neighbours"""
     h = site()["height"]
     placed = []
     for cell in cells_in_row:
@@ -78,4 +77,16 @@ def abutment(names, rows=4, top_name="grpadff_abut"):
             run += w
         row.append(cells["grpadff_tap"])
         placed += place_row(top, row, r * site()["height"], r % 2 == 1)
-    return ly, top, placed
+    return ly, top, placed + stacked(top, cells, names, rows, top.dbbox().right + value("taps.pitch"))
+
+
+def stacked(top, cells, names, rows, x0):
+    """every cell over itself in `rows` alternately flipped rows (tap | cell | tap), side by side from x0:
+    the pair walk does not always put a cell over its own mirror image"""
+    placed, x = [], x0
+    for name in (n for n in names if n != "grpadff_tap"):
+        row = [cells["grpadff_tap"], cells[name], cells["grpadff_tap"]]
+        for r in range(rows):
+            placed += [p for p in place_row(top, row, r * site()["height"], r % 2 == 1, x) if p[0] == name]
+        x += sum(width_of(c) for c in row)
+    return placed

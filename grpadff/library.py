@@ -1,6 +1,7 @@
 """Every grpadff cell, by name, as a function of a layout (the generators live in cells/<family>/)."""
 import importlib.util
 import sys
+import threading
 from functools import cache
 
 from grpadff.cmos import row_cell
@@ -10,16 +11,20 @@ from grpadff.template import REPO
 FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff")  # cells/<family>/ folders that make up the library
 
 
+_LOADING = threading.RLock()  # parallel first calls must not see a half-executed module
+
+
 def _load(rel: str):
     path = REPO / "cells" / rel
     name = "grpadff_cells_" + rel.replace("/", "_").removesuffix(".py")
-    if name in sys.modules:
-        return sys.modules[name]
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    with _LOADING:
+        if name in sys.modules:
+            return sys.modules[name]
+        spec = importlib.util.spec_from_file_location(name, path)
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+        return mod
 
 
 @cache
@@ -34,11 +39,18 @@ def generators() -> dict:
     for fam in ("tie", "inv", "buf"):
         for spec in _load(f"{fam}/cells.py").CELLS:
             gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
-    for spec in _load("dff/compact.py").CELLS:  # four-tier flops (grpadff.tiers) before the one-row ones
+    for spec in tier_specs():  # four-tier flops (grpadff.tiers) before the one-row ones
         gens[spec["name"]] = lambda ly, spec=spec: tier_cell(ly, spec)
     for spec in _load("dff/cells.py").CELLS:
-        gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
+        gens.setdefault(spec["name"], lambda ly, spec=spec: row_cell(ly, spec))
     return gens
+
+
+TIER_DATA = ("dff/compact.py", "dff/compact_drive.py")  # cell data drawn by grpadff.tiers
+
+
+def tier_specs() -> list:
+    return [spec for rel in TIER_DATA for spec in _load(rel).CELLS]
 
 
 FAMILY_OF_PREFIX = {"df": "dff", "sdf": "dff"}  # flop names do not start with their folder name

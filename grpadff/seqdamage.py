@@ -23,7 +23,8 @@ def link_box(cell, net, level):
 
 
 def tier_spec_of(cell):
-    return next((s for s in _load("dff/compact.py").CELLS if s["name"] == cell), None)
+    from grpadff.library import tier_specs
+    return next((s for s in tier_specs() if s["name"] == cell), None)
 
 
 def storage_link_cut(cell, out_dir, net="m1", level=0):

@@ -87,9 +87,9 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q_N = ~iq;
   specify
     (posedge CLK => (Q +: D)) = (0.3013, 0.2716);
-    (posedge CLK => (Q_N -: D)) = (0.3243, 0.3478);
+    (posedge CLK => (Q_N -: D)) = (0.3244, 0.3479);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1956, 0.1956);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2518, 0.2518);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2519, 0.2519);
     $setuphold(posedge CLK, D, 0.1680, -0.0723, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
     $width(posedge CLK, 0.1081, 0, notifier);
@@ -120,15 +120,15 @@ module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3286, 0.2946);
-    (posedge CLK => (Q_N -: D)) = (0.3850, 0.4202);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1925, 0.1925);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2775, 0.2775);
-    $setuphold(posedge CLK, D, 0.1621, -0.0488, notifier);
+    (posedge CLK => (Q +: D)) = (0.2860, 0.2676);
+    (posedge CLK => (Q_N -: D)) = (0.3500, 0.3711);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1820, 0.1820);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2622, 0.2622);
+    $setuphold(posedge CLK, D, 0.1680, -0.0723, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1573, 0, notifier);
-    $width(negedge CLK, 0.1799, 0, notifier);
-    $width(negedge RESET_B, 0.1270, 0, notifier);
+    $width(posedge CLK, 0.1384, 0, notifier);
+    $width(negedge CLK, 0.1724, 0, notifier);
+    $width(negedge RESET_B, 0.1157, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -136,8 +136,8 @@ module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && $realtime - t_D < 0.1621)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1621 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1680)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
 endmodule
 
 module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
@@ -154,15 +154,15 @@ module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3625, 0.4029);
-    (posedge CLK => (Q_N -: D)) = (0.3479, 0.3029);
-    (negedge SET_B => (Q +: 1'b1)) = (0.2697, 0.2697);
-    (negedge SET_B => (Q_N -: 1'b1)) = (0.2074, 0.2074);
-    $setuphold(posedge CLK, D, 0.1855, -0.0781, notifier);
+    (posedge CLK => (Q +: D)) = (0.3250, 0.3486);
+    (posedge CLK => (Q_N -: D)) = (0.3020, 0.2721);
+    (negedge SET_B => (Q +: 1'b1)) = (0.2520, 0.2520);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.1956, 0.1956);
+    $setuphold(posedge CLK, D, 0.1973, -0.1133, notifier);
     $recrem(posedge SET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1573, 0, notifier);
-    $width(negedge CLK, 0.2744, 0, notifier);
-    $width(negedge SET_B, 0.1006, 0, notifier);
+    $width(posedge CLK, 0.1346, 0, notifier);
+    $width(negedge CLK, 0.2328, 0, notifier);
+    $width(negedge SET_B, 0.0892, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -170,8 +170,8 @@ module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (SET_B === 1'b1 && $realtime - t_D < 0.1855)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1855 ns)", $realtime, $realtime - t_D);
+    if (SET_B === 1'b1 && $realtime - t_D < 0.1973)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1973 ns)", $realtime, $realtime - t_D);
 endmodule
 
 module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);

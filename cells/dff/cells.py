@@ -163,37 +163,6 @@ def scan_flop(name, drive, tracks):
     return on_tracks(spec, 7, SCAN)
 
 
-def renamed(spec: dict, names: dict) -> dict:
-    """spec with nets renamed (columns and levels untouched)"""
-    def net(n):
-        return tuple(net(x) for x in n) if isinstance(n, (tuple, list)) else names.get(n, n)
-    out = dict(spec)
-    out["diffs"] = [tuple(net(n) if n not in (S, B) else n for n in d) for d in spec["diffs"]]
-    for key in ("gates", "links", "jumpers", "pins"):
-        out[key] = [{**it, "net": net(it["net"])} if "net" in it else it for it in spec[key]]
-    return out
-
-
-def set_flop(name, tracks):
-    """D flip-flop with asynchronous active-low SET_B: an input inverter dn = !D before the reset core,
-    whose clear (now SET_B) stores dn = 0, so the core's outputs swap names (Q = core Q_N)
-        dn | D | rails  ||  core with dn on its data gate"""
-    t = {"dn": 0, "D": 1}
-    core = renamed(dfrbp({k: v + SET_SHIFT for k, v in tracks.items()}, "core", data=("dn", 2)),
-                   {"RESET_B": "SET_B", "Q": "Q_N", "Q_N": "Q"})
-    gates = [g("D", 0), BREAK]
-    n = len(gates)
-    spec = {"name": name, "compact": True, "diffs": [("dn", "dn", S), ("VSS", "VDD")] + core["diffs"],
-            "gates": gates + core["gates"],
-            "links": [{"net": "dn", "level": LO, "columns": ["d0", f"t{t['dn']}"]},
-                      {"net": "dn", "level": HI, "columns": ["d0", f"t{t['dn']}"]},
-                      {"net": "dn", "level": 2, "columns": [f"t{t['dn']}", f"g{n + 4}"]}]
-                     + [reindexed(i, n) for i in core["links"]],
-            "jumpers": [{"net": "dn", "track": t["dn"], "levels": (LO, HI)}] + core["jumpers"],
-            "pins": [{"net": "D", "column": "g0", "track": t["D"], "level": 0}] + [reindexed(i, n) for i in core["pins"]]}
-    return on_tracks(spec, n, SET_SHIFT)
-
-
 def enable_flop(name, tracks):
     """D flip-flop with enable DE: the scan multiplexer chain with DE as its select, D on the DE = 1
     stage and the slave's own inverter output sq (= Q, no output load) on the DE = 0 stage. sq reaches
@@ -212,10 +181,9 @@ def enable_flop(name, tracks):
 
 
 ENABLE_TRACKS = {"sb": 0, "DE": 1, "sq": 2, "ym": 4, "D": 5, "dm": 6}
-SET_SHIFT = 3  # Metal2 tracks taken by the input inverter of the set flop
 TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
-CELLS = [dfrbp(TRACKS_2, "grpadff_dfrbp_2", drive=2),  # grpadff_dfrbp_1 is drawn in four tiers: compact.py
-         set_flop("grpadff_dfsbp_1", TRACKS), scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
+# grpadff_dfrbp_1, grpadff_dfrbp_2 and grpadff_dfsbp_1 are drawn in four tiers (compact.py, compact_drive.py)
+CELLS = [scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
          scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2), enable_flop("grpadff_dfrbpe_1", TRACKS)]
 
 

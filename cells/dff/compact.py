@@ -99,13 +99,18 @@ WIRES = [
     ("VSS", [("O2", "IN.m"), ("t1", "IN.m")], "jog"), ("VSS", [("B0", "IN.m"), ("t4", "IN.m")], "jog"),
     ("VSS", [("B10", "IN.m"), ("t8", "IN.m")], "jog"), ("VDD", [("B10", "IP.m"), ("t8", "IP.m")], "jog"),
     ("VDD", [("B2", "up0b"), ("t4", "up0b")], "via"),
+    # supply straps end on the outer tiers' supply columns, not in the rails: the mirrored row's
+    # strap on the same track would put its rail Via1 within V1.b of ours
+    ("VSS", [("E2", "ON.m"), ("t1", "ON.m")], "jog"),
+    ("VSS", [("N0", "ON.m-0.12"), ("t4", "ON.m-0.12")], "via"), ("VDD", [("F6", "OP.m"), ("t4", "OP.m")], "jog"),
+    ("VSS", [("N12", "ON.m-0.12"), ("t8", "ON.m-0.12")], "via"), ("VDD", [("P8", "OP.m"), ("t8", "OP.m")], "jog"),
 ]
 VIAS = [(7, "lo2")]
 M2 = [
-    ("Q_N", 0, "ON.m", "OP.m"), ("VSS", 1, "VSS", "IN.m"), ("Q", 2, "mid", "mid"),
-    ("m1", 3, "lo2", "OP.m"), ("VSS", 4, "VSS", "IN.m"), ("VDD", 4, "up0b", "VDD"),
-    ("D", 5, "lo1-0.06", "up1"), ("m1", 7, "ON.m", "OP.m"), ("VSS", 8, "VSS", "IN.m"),
-    ("VDD", 8, "IP.m", "VDD"), ("RESET_B", 9, "lo0-0.2857", "lo0-0.2857"), ("CLK", 13, "lo2", "lo2"),
+    ("Q_N", 0, "ON.m", "OP.m"), ("VSS", 1, "ON.m", "IN.m"), ("Q", 2, "mid", "mid"),
+    ("m1", 3, "lo2", "OP.m"), ("VSS", 4, "ON.m-0.12", "IN.m"), ("VDD", 4, "up0b", "OP.m"),
+    ("D", 5, "lo1-0.06", "up1"), ("m1", 7, "ON.m", "OP.m"), ("VSS", 8, "ON.m-0.12", "IN.m"),
+    ("VDD", 8, "IP.m", "OP.m"), ("RESET_B", 9, "lo0-0.2857", "lo0-0.2857"), ("CLK", 13, "lo2", "lo2"),
 ]
 BRIDGES = []
 UPRIGHT_VIAS = [(5, "up1"), (4, "up0b")]
