@@ -81,6 +81,8 @@ def main():
 FLOP_TWINS = {"grpadff_dfrbp_1": "sg13g2_dfrbp_1", "grpadff_dfrbp_2": "sg13g2_dfrbp_2", "grpadff_dfsbp_1": None, "grpadff_sdfrbp_1": "sg13g2_sdfrbp_1",
               "grpadff_sdfrbp_2": "sg13g2_sdfrbp_2", "grpadff_dfrbpe_1": None, "grpadff_sdfrsbp_1": "sg13g2_sdfbbp_1"}
 FLOP_REPORT = REPO / "reports" / "flops.md"
+PICTURE = "grpadff_dfrbp_1"  # the layout shown in the report
+FLOP_REPORT_CORNERS = 2  # tt and ss (the first two of the template): a flop row costs bisections; ff is in the Liberty
 
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
@@ -122,7 +124,7 @@ def flop_summary(args):
 
 def flops_report():
     from grpadff import seqchar
-    corners = list(value("corners"))
+    corners = list(value("corners"))[:FLOP_REPORT_CORNERS]
     for tw in filter(None, FLOP_TWINS.values()):  # extracted once, before the parallel runs
         kit_extracted(tw)
     pairs = {o: [(o, None, None)] + ([(f"{tw} (schematic)", tw, "schematic"), (f"{tw} (extracted)", tw, "extracted")]
@@ -150,6 +152,12 @@ def flops_report():
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
+    from grpadff.render import render
+    render(REPO / "build" / "gds" / f"{PICTURE}.gds", FLOP_REPORT.parent / f"{PICTURE}.png", 700, 760)
+    lines += ["", f"![{PICTURE}, four device tiers]({PICTURE}.png)", "",
+              f"{PICTURE} (`make cells`, drawn by `grpadff/tiers.py` from `cells/dff/compact.py`): outer NMOS tier "
+              "above VSS, inner NMOS below the NWell edge, inner PMOS above it, outer PMOS below VDD; Metal1 in the "
+              "bands between the tiers, Metal2 on the 0.48 um tracks.", ""]
     lines += ["", "Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization "
               "(`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin "
               "(DE: D = 1 against a stored 0; its fall edge must keep Q).", "",

@@ -24,6 +24,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `template/grpadff.yaml` | the template table: site, rails, well/implant edges, device band, tap pitch, pins, receiver strap, corners. Every generator, view writer and test reads it (`grpadff/template.py`); `grpadff/template_check.py` checks it against the kit |
 | `grpadff/kit.py` | every kit value (rule values, layer numbers, routing pitches, pad width) read from the kit's own files |
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
+| `grpadff/tiers.py` | the four-tier generator for the flops: an outer and an inner NMOS tier below the NWell edge, an inner and an outer PMOS tier above it, Metal1 in the bands between them, Metal2 on the tracks; device W and nets read from the hand CDL; a cell is data (`cells/dff/compact*.py`) |
 | `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
 | `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib`, `grpadff_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C: hold analysis) |
 | `reports/` | short measured reports: `row_cells.md`, `flops.md`, `receiver.md`, `flow.md` |
