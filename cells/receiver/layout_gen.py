@@ -8,8 +8,11 @@ VCC_RX on the template's receiver strap track) | npn13G2 row (and the PMOS of a 
 mirrored beside them under their own NWell: two rows, shorter nets) | tie strip. Every device terminal drops a
 Metal2 stub (own x) onto its net's Metal3 track; signal pins are Metal2 stubs to the bottom edge
 (Metal2 pin + text), VCC_RX is the Metal3 strap across the cell (Metal3 pin + text).
+No geometric number is typed here: spacings come from the kit rules (grpadff.kit), the strap from the template,
+and every terminal position from the instantiated SG13_dev PCell's own shapes (class Geo).
 Optional damage (tests): -rd damage=r3_contact | q3_base_fixed
 """
+import math
 import os
 import re
 import sys
@@ -22,21 +25,38 @@ from grpadff import kit  # noqa: E402  (pure-python kit reader)
 import yaml  # noqa: E402
 
 T = yaml.safe_load(open(os.path.join(REPO, "template", "grpadff.yaml")))
+RX = yaml.safe_load(open(os.path.join(REPO, "cells", "receiver", "receiver.yaml")))
 G = kit.manufacturing_grid()
 R = kit.rule
 PITCH3 = kit.routing_pitch()["Metal3"]
-STUB = 0.30                      # Metal2 stub width (>= M2.a, encloses Via1/Via2 with the end-of-line margin)
+E1 = R("V1_a") / 2 + R("V1_c1")   # half side of a Via1 landing pad (Via1 half + Metal1/Metal2 end cap)
+E2 = R("V2_a") / 2 + R("V2_c1")   # half side of a Via2 landing pad (Via2 half + Metal2/Metal3 end cap)
+STUB = max(R("M2_a"), 2 * E1, 2 * E2)   # Metal2 stub width: a Via1 / Via2 landing pad, at least M2.a
+# centre distance of two Metal2 stubs: the rule minimum (stub width + M2.b), widened to receiver.yaml's
+# stub_pitch_m2_tracks Metal2 routing pitches (side coupling between a gate's and its drain's stubs)
+STUB_PITCH = max(STUB + R("M2_b"), RX["stub_pitch_m2_tracks"] * kit.routing_pitch()["Metal2"])
 TRACK_W = T["receiver"]["strap_width"]
 SIG_W = R("M3_a")                # signal tracks at minimum width (less area and side capacitance)
-TRACK_STEP = 1.5 * PITCH3        # channel track step: a Via2 landing pad clears the next track (M3.b)
-DEV_PITCH_NPN = 7.6
-MOS_PITCH = 3.4                  # MOS cursor step: S via clears the previous PMOS tie stub by the 0.65 stub spacing
-NWELL_GAP = 2.5                  # cursor gap before the first PMOS of a row (NWell clear of NMOS, resistors, npn13G2)
+TRACK_HALF = max(TRACK_W, 2 * E2) / 2   # half height of the widest channel track or Via2 landing pad on it
+TRACK_STEP = 2 * TRACK_HALF + R("M3_b")  # channel track step: track or Via2 pad clears the next one by M3.b
+# spacing between the footprints (drawn extent over all layers) of unrelated devices and of the tie strips:
+# the largest spacing rule among the layers that bound a footprint
+DEV_GAP = max(R(k) for k in ("Act_b", "Gat_b", "M1_b", "M2_b", "pSD_b", "Sal_b", "Sal_d", "EXT_b", "EXT_c",
+                              "nSDB_c", "NW_d", "NW_f"))
+EDGE = DEV_GAP / 2               # footprint to cell boundary: abutted cells keep DEV_GAP
+CH_MARGIN = R("M2_b")            # device row to the outermost track edge (the rows' Metal2 pads clear its Via2 pads)
+TIE_H = R("Cnt_a") + 2 * R("Cnt_c")     # tie Activ height: one contact row with its Activ enclosure
+PIN_LEN = math.ceil(R("M2_d") / STUB / G - 1e-9) * G   # Metal2 pin rectangle: stub width, M2.d (min area) long
+M1_PAD_LEN = math.ceil(max(2 * E1, R("M1_d") / (2 * E1)) / G - 1e-9) * G   # lone Via1 pad on Metal1: M1.d area
 PINS = ("VIN", "Q", "QB", "VCS", "INP", "INN", "OUT", "VDD", "VSS")
 
 
 def sn(x):
     return round(round(x / G) * G, 4)
+
+
+def sn_up(x):
+    return round(math.ceil(x / G - 1e-9) * G, 4)
 
 
 class Cell:
@@ -74,18 +94,18 @@ class Cell:
         self.box("Metal2", x - STUB / 2, min(y0, y1) - STUB / 2, x + STUB / 2, max(y0, y1) + STUB / 2)
 
     def tie(self, x0, x1, y):
-        """substrate tie strip (VSS): Activ in pSD, a row of contacts, Metal1; returns Metal1 centre y"""
+        """substrate tie strip (VSS) with its Activ bottom at y: Activ in pSD, a row of contacts, Metal1 (M1.c1
+        end cap over the contacts); returns Metal1 centre y"""
         c, s, enc = R("Cnt_a"), R("Cnt_b"), R("Cnt_c")
-        h = c + 2 * enc
-        self.box("Activ", x0, y, x1, y + h)
-        self.box("pSD", x0 - R("pSD_c"), y - R("pSD_c"), x1 + R("pSD_c"), y + h + R("pSD_c"))
+        self.box("Activ", x0, y, x1, y + TIE_H)
+        self.box("pSD", x0 - R("pSD_c"), y - R("pSD_c"), x1 + R("pSD_c"), y + TIE_H + R("pSD_c"))
         n = int((x1 - x0 - 2 * enc + s) // (c + s))
-        start = (x0 + x1) / 2 - (n * (c + s) - s) / 2
+        start = sn((x0 + x1) / 2 - (n * (c + s) - s) / 2)    # on the grid: every pitch exactly Cnt.a + Cnt.b
         for i in range(n):
             cx = start + i * (c + s)
             self.box("Cont", cx, y + enc, cx + c, y + enc + c)
-        self.box("Metal1", x0, y + enc - 0.05, x1, y + enc + c + 0.05)
-        return y + h / 2
+        self.box("Metal1", x0, y + enc - R("M1_c1"), x1, y + enc + c + R("M1_c1"))
+        return y + TIE_H / 2
 
 
 class Flipped(Cell):
@@ -123,78 +143,179 @@ def pcell(ly, name, params):
     return c
 
 
-def mos_terminals(C, t, ox, oy, w, l, stubs, pwell_boxes):
-    """sg13_lv MOS PCell at (ox, oy): S/D Metal1 strips at x 0.07..0.23 / 0.58..0.74, gate poly at 0.34..0.47.
-    Gate: poly up to a contacted pad, via; S (left) and D (right): Metal1 jogs below the device to vias."""
-    d_net, g_net, s_net, b_net = t[1], t[2], t[3], t[4]
-    gx = ox + 0.405
-    ytop = oy + w + 0.18
-    pad = R("Cnt_a") + 2 * R("Cnt_d")
-    yp = ytop + 0.45
-    C.box("GatPoly", gx - 0.065, ytop - 0.01, gx + 0.065, yp)
-    C.box("GatPoly", gx - pad / 2, yp - pad / 2, gx + pad / 2, yp + pad / 2)
-    C.box("Cont", gx - 0.08, yp - 0.08, gx + 0.08, yp + 0.08)
-    C.box("Metal1", gx - 0.145, yp - 0.145, gx + 0.145, yp + 0.6)
-    C.via1(gx, yp + 0.5)
-    stubs.append((g_net, gx, yp + 0.5))
-    yj = oy - 0.5
-    C.box("Metal1", ox + 0.07, yj - 0.13, ox + 0.23, oy + 0.2)
-    C.box("Metal1", ox - 0.7 - 0.145, yj - 0.13, ox + 0.23, yj + 0.13)
-    C.via1(ox - 0.7, yj)
-    stubs.append((s_net, ox - 0.7, yj))
-    C.box("Metal1", ox + 0.58, yj - 0.13, ox + 0.74, oy + 0.2)
-    C.box("Metal1", ox + 0.58, yj - 0.13, ox + 1.5 + 0.145, yj + 0.13)
-    C.via1(ox + 1.5, yj)
-    stubs.append((d_net, ox + 1.5, yj))
-    if "pmos" in t[5]:
-        # n+ tie in the NWell below the jogs, to the body net (VDD)
-        ty = yj - 0.13 - 0.35 - 0.3
-        c, enc = R("Cnt_a"), R("Cnt_c")
-        C.box("Activ", ox + 0.9, ty - 0.15, ox + 2.2, ty + 0.15)
-        C.box("Cont", ox + 0.9 + enc, ty - 0.08, ox + 0.9 + enc + c, ty + 0.08)
-        C.box("Metal1", ox + 0.9 + enc - 0.05, ty - 0.13, ox + 2.2, ty + 0.13)
-        C.via1(ox + 2.05, ty)
-        stubs.append((b_net, ox + 2.05, ty))
-        pwell_boxes.append((ox - 0.31, ty - 0.15 - 0.31, ox + 2.2 + 0.31, oy + w + 0.31))
+def boxes(pc, layer):
+    """merged shapes of one layer of an instantiated PCell, as boxes in its own coordinates (um)"""
+    ly = pc.layout()
+    r = pya.Region(pc.begin_shapes_rec(ly.layer(*kit.layer(layer)))).merged()
+    return [p.bbox().to_dtype(ly.dbu) for p in r.each()]
+
+
+def union(bs):
+    out = pya.DBox()
+    for b in bs:
+        out += b
+    return out
+
+
+class Geo:
+    """terminal geometry of one device relative to its PCell origin, measured on the instantiated PCell:
+    stubs [(net, x, y)] (Via1 positions), extents left/right/bottom/top of everything drawn for it
+    (PCell bounding box, added Metal1 jogs, pads, ties, NWell); a lower-row orientation (channel above)"""
+
+    def __init__(self, t, pc):
+        self.t, self.pc, self.kind = t, pc, t[0][0].upper()
+        bb = pc.dbbox()
+        ext = [bb]
+        if self.kind == "Q":
+            self._npn(ext)
+        elif self.kind == "R":
+            self._res(ext)
+        else:
+            self._mos(ext)
+        e = union(ext)
+        self.left, self.right, self.bottom, self.top = e.left, e.right, e.bottom, e.top
+        xs = [x for _, x, _ in self.stubs]
+        self.stub_lo, self.stub_hi = min(xs), max(xs)
+
+    def _pad(self, x, y):
+        return pya.DBox(x - E1, y - E1, x + E1, y + E1)
+
+    def _res(self, ext):
+        """terminal 1 = bottom contact strip: Metal1 jog to a via one stub pitch right of the top via, its stub
+        runs up beside the body; terminal 2 = top contact strip: via on the contacts, stub straight up"""
+        bot, top = sorted(boxes(self.pc, "Metal1"), key=lambda b: b.bottom)
+        self.bot, self.topstrip = bot, top
+        self.xc, self.ytop, self.ybot = top.center().x, top.center().y, bot.center().y
+        self.xj = self.xc + STUB_PITCH
+        self.stubs = [(self.t[2], self.xc, self.ytop), (self.t[1], self.xj, self.ybot)]
+        ext += [self._pad(self.xc, self.ytop), self._pad(self.xj, self.ybot)]
+
+    def _mos(self, ext):
+        """S/D Metal1 strips (left = S, right = D) jog below the Activ to vias one stub pitch either side of the
+        gate; gate poly up to a contacted pad (Cnt.e / Gat.d from the Activ, its Metal1 M1.b from the S/D
+        strips) with the via on it; PMOS: n+ tie below the jogs, in the NWell, to the body net"""
+        self.pmos = "pmos" in self.t[5]
+        s, d = sorted(boxes(self.pc, "Metal1"), key=lambda b: b.left)
+        gate = union(boxes(self.pc, "GatPoly"))
+        act = union(boxes(self.pc, "Activ"))
+        self.s, self.d, self.gate, self.act = s, d, gate, act
+        self.gx = gate.center().x
+        self.pad = R("Cnt_a") + 2 * R("Cnt_d")
+        self.yp = act.top + max(R("Cnt_e") + R("Cnt_a") / 2, R("Gat_d") + self.pad / 2, R("M1_b") + E1)
+        self.sx, self.dx = self.gx - STUB_PITCH, self.gx + STUB_PITCH
+        self.yj = min(s.bottom, d.bottom) - E1
+        d_net, g_net, s_net, b_net = self.t[1:5]
+        self.stubs = [(s_net, self.sx, self.yj), (g_net, self.gx, self.yp), (d_net, self.dx, self.yj)]
+        ext += [self._pad(self.sx, self.yj), self._pad(self.dx, self.yj),
+                pya.DBox(self.gx - self.pad / 2, self.yp - self.pad / 2, self.gx + self.pad / 2, self.yp + self.pad / 2),
+                self._pad(self.gx, self.yp), self._gate_m1()]
+        self.well = None
+        if self.pmos:
+            th = TIE_H / 2
+            psd = union(boxes(self.pc, "pSD"))
+            self.tx = self.dx + STUB_PITCH
+            self.ty = min(self.yj - E1 - R("M1_b") - E1,               # tie Metal1 pad below the jogs
+                          act.bottom - R("Act_b") - th,                # tie Activ to the PMOS Activ
+                          psd.bottom - R("pSD_d1") - th,               # PMOS pSD to the n+ tie Activ
+                          psd.bottom - R("Cnt_g1") - R("Cnt_a") / 2)   # PMOS pSD to the tie contact
+            self.tw = sn_up(max(TIE_H, R("Act_d") / TIE_H, M1_PAD_LEN))  # tie Activ width: Act.d, Metal1 M1.d
+            self.tie = pya.DBox(self.tx - self.tw / 2, self.ty - th, self.tx + self.tw / 2, self.ty + th)
+            self.well = union(boxes(self.pc, "NWell") + [self.tie.enlarged(R("NW_e"), R("NW_e"))])
+            self.stubs.append((b_net, self.tx, self.ty))
+            ext += [self.well, self._pad(self.tx, self.ty)]
+
+    def _gate_m1(self):
+        """Metal1 over the gate contact and its via: the via pad, lengthened towards the channel to M1.d"""
+        return pya.DBox(self.gx - E1, self.yp - E1, self.gx + E1, self.yp - E1 + M1_PAD_LEN)
+
+    def _npn(self, ext):
+        """npn13G2 Metal1: bottom strip = B, middle = E, top strip = C; E Metal2 plate. E stub from the plate's
+        centre; C (and B when its pad would touch the plate) via beyond the plate by M2.b, B otherwise one stub
+        pitch beside the E stub; Metal1 jog from the strip to the via"""
+        b, _, c = sorted(boxes(self.pc, "Metal1"), key=lambda x: x.center().y)
+        plate = union(boxes(self.pc, "Metal2"))
+        self.bstrip, self.cstrip, self.plate = b, c, plate
+        ex, ey = plate.center().x, plate.center().y
+        beyond = plate.right + max(R("M2_b"), R("M2_e")) + STUB / 2 - ex    # the plate is a wide line (M2.e)
+        self.cx = ex + beyond
+        self.yc, self.yb = c.center().y, b.center().y
+        clear_below = self.yb + E1 + R("M2_b") <= plate.bottom + 1e-9
+        self.bx = ex - (STUB_PITCH if clear_below else beyond)
+        c_net, b_net, e_net = self.t[1:4]
+        self.stubs = [(c_net, self.cx, self.yc), (b_net, self.bx, self.yb), (e_net, ex, ey)]
+        ext += [self._pad(self.cx, self.yc), self._pad(self.bx, self.yb)]
+
+    def draw(self, C, ox, oy, stubs, wells, damage=""):
+        """draw the added shapes at PCell origin (ox, oy) into C (plain or flipped); stubs += (net, x, y)"""
+        t = self.t
+        if self.kind == "R":
+            a_net, b_net = t[1], t[2]
+            if not (damage == "r3_contact" and t[0] == "R3"):
+                C.via1(ox + self.xc, oy + self.ytop)
+                stubs.append((b_net, ox + self.xc, oy + self.ytop))
+            C.box("Metal1", ox + self.bot.left, oy + self.bot.bottom, ox + self.xj, oy + self.bot.top)
+            C.via1(ox + self.xj, oy + self.ybot)
+            stubs.append((a_net, ox + self.xj, oy + self.ybot))
+            return
+        if self.kind == "Q":
+            c_net, b_net, e_net = t[1], t[2], t[3]
+            if damage == "q3_base_fixed" and t[0] == "Q3":
+                b_net = "VCS"
+            for (x, y, strip), net in (((self.cx, self.yc, self.cstrip), c_net), ((self.bx, self.yb, self.bstrip), b_net)):
+                C.box("Metal1", ox + min(x, strip.left), oy + strip.bottom, ox + max(x, strip.right), oy + strip.top)
+                C.via1(ox + x, oy + y)
+                stubs.append((net, ox + x, oy + y))
+            stubs.append((e_net, ox + self.plate.center().x, oy + self.plate.center().y))
+            return
+        d_net, g_net, s_net, b_net = t[1:5]
+        gx, yp, h, pad = ox + self.gx, oy + self.yp, R("Cnt_a") / 2, self.pad
+        C.box("GatPoly", gx - self.gate.width() / 2, oy + self.act.top, gx + self.gate.width() / 2, yp)
+        C.box("GatPoly", gx - pad / 2, yp - pad / 2, gx + pad / 2, yp + pad / 2)
+        C.box("Cont", gx - h, yp - h, gx + h, yp + h)
+        C.via1(gx, yp)
+        m1 = self._gate_m1()
+        C.box("Metal1", ox + m1.left, oy + m1.bottom, ox + m1.right, oy + m1.top)
+        stubs.append((g_net, gx, yp))
+        yj = oy + self.yj
+        for strip, x, net in ((self.s, self.sx, s_net), (self.d, self.dx, d_net)):
+            C.box("Metal1", ox + strip.left, yj, ox + strip.right, oy + strip.bottom + E1)
+            C.box("Metal1", ox + min(x, strip.left), yj - E1, ox + max(x, strip.right), yj + E1)
+            C.via1(ox + x, yj)
+            stubs.append((net, ox + x, yj))
+        if self.pmos:
+            tx, ty = ox + self.tx, oy + self.ty
+            C.box("Activ", ox + self.tie.left, oy + self.tie.bottom, ox + self.tie.right, oy + self.tie.top)
+            C.box("Cont", tx - h, ty - h, tx + h, ty + h)
+            C.box("Metal1", ox + self.tie.left, ty - E1, ox + self.tie.right, ty + E1)
+            C.via1(tx, ty)
+            stubs.append((b_net, tx, ty))
+            w = self.well
+            wells.append((ox + w.left, oy + w.bottom, ox + w.right, oy + w.top))
 
 
 POWER = ("VCC_RX", "VDD", "VSS")
-
-
-def _stub_offsets(t, w):
-    """(net, x offset from the placement cursor) of a lower-row device's Metal2 stubs, and the cursor advance
-    (the same geometry as the drawing code in generate: resistor contacts, MOS S/G/D vias, PMOS n+ tie)"""
-    if t[0][0].upper() == "R":      # PCell left edge -0.2: body at +0.2, top contact at the centre, jog beyond
-        ox = 0.2
-        return [(t[2], ox + w / 2), (t[1], ox + w + 0.8)], w + 2.4
-    ox = 0.31 if "pmos" in t[5] else 0.0
-    out = [(t[3], ox - 0.7), (t[2], ox + 0.405), (t[1], ox + 1.5)] + ([(t[4], ox + 2.05)] if "pmos" in t[5] else [])
-    return out, ox + MOS_PITCH
 
 
 def _is_pmos(t):
     return t[0][0].upper() == "M" and "pmos" in t[5]
 
 
+def place(g, state):
+    """PCell origin x of the next device of a row: its footprint DEV_GAP from the previous one and its first stub
+    a stub pitch after the row's last stub; state = [footprint right, last stub x] is advanced"""
+    ox = sn(max(state[0] + DEV_GAP - g.left, state[1] + STUB_PITCH - g.stub_lo))
+    state[0], state[1] = ox + g.right, ox + g.stub_hi
+    return ox
+
+
 def _row_cursor(seq, x0, at):
-    """stub x estimates of one row (npn13G2 at their pitch; resistors and MOS as drawn, the first PMOS after
-    the NWell gap) into at; returns the row's right end"""
-    xs, first_p = x0, True
-    for t, w in seq:
-        if t[0][0].upper() == "Q":
-            ox = xs + 3.35
-            for n, dx in ((t[1], 2.0), (t[2], -2.0), (t[3], 0.0)):
-                at.setdefault(n, []).append(ox + dx)
-            xs += DEV_PITCH_NPN
-            continue
-        if _is_pmos(t) and first_p:
-            xs += NWELL_GAP
-            first_p = False
-        offs, adv = _stub_offsets(t, w)
-        for n, dx in offs:
-            at.setdefault(n, []).append(xs + dx)
-        xs += adv
-    return xs
+    """stub x of one row placed from x0 (first stub at x0 or later) into at; returns the row's last stub x"""
+    state = [-1e9, x0 - STUB_PITCH]
+    for g in seq:
+        ox = place(g, state)
+        for n, dx, _ in g.stubs:
+            at.setdefault(n, []).append(ox + dx)
+    return state[1]
 
 
 def _estimate(lower, upper, x_low, x_up):
@@ -213,16 +334,16 @@ def _cost(at):
 def plan(lower, upper, x0):
     """Placement order that keeps every signal net short: pairwise swaps within the lower row (resistors and
     NMOS mixed, PMOS kept together at the right end under one NWell) and within the npn row, and the npn row's
-    start, until no swap shortens the summed estimated net spans. Deterministic."""
+    start (in stub pitches), until no swap shortens the summed estimated net spans. Deterministic."""
     lower, upper = list(lower), list(upper)
-    is_p = lambda e: _is_pmos(e[0])
-    kind = lambda e: (e[0][0][0].upper(), is_p(e))
+    is_p = lambda g: _is_pmos(g.t)
+    kind = lambda g: (g.kind, is_p(g))
     lower.sort(key=is_p)                       # stable: PMOS at the end, schematic order otherwise
     upper.sort(key=is_p)
     def best_offset(lo, up):
         at, lw, uw = _estimate(lo, up, x0, x0)
         span = max(0.0, lw - uw)
-        cands = [x0 + 0.5 * k for k in range(int(span / 0.5) + 1)]
+        cands = [x0 + STUB_PITCH * k for k in range(int(span / STUB_PITCH) + 1)]
         return min(((_cost(_estimate(lo, up, x0, c)[0]), c) for c in cands))
     cost, xu = best_offset(lower, upper)
     improved = True
@@ -246,41 +367,38 @@ def generate(ly, cell, cdl, damage=""):
     pins, devs = parse_cdl(cdl, cell)
     C = Cell(ly, cell)
     sig_pins = [p for p in pins if p in PINS]
-    lower = []
-    pwell_boxes = []
-    upper_wells = []
+    geos, npn_proto = [], {}
     for t in devs:
         k = t[0][0].upper()
         if k == "R":
             p = kv(t[5:])
-            w, l = float(p["w"].rstrip("u")), float(p["l"].rstrip("u"))
-            lower.append((t, pcell(ly, t[4], {"w": f"{w}u", "l": f"{l}u", "b": 0}), w, l))
+            pc = pcell(ly, t[4], {"w": p["w"], "l": p["l"], "b": 0})
         elif k == "M":
             p = kv(t[6:])
-            w, l = float(p["w"].rstrip("u")), float(p["l"].rstrip("u"))
-            kind = "pmos" if "pmos" in t[5] else "nmos"
-            lower.append((t, pcell(ly, kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1}), w, l))
-    lower_all = list(lower)
-    upper = [(t, 0.0) for t in devs if t[0][0].upper() == "Q"]
+            pc = pcell(ly, "pmos" if "pmos" in t[5] else "nmos", {"w": p["w"], "l": p["l"], "ng": 1})
+        else:
+            nx = int(kv(t[6:]).get("nx", 1))
+            pc = npn_proto.get(nx) or pcell(ly, "npn13G2", {"Nx": nx})
+            npn_proto[nx] = pc
+        geos.append(Geo(t, pc))
+    lower = [g for g in geos if g.kind in "RM"]
+    upper = [g for g in geos if g.kind == "Q"]
     if upper:        # PMOS go up beside the npn13G2 (two rows: shorter nets than one long lower row)
-        upper += [(t, w) for t, _, w, _ in lower if _is_pmos(t)]
-        lower = [e for e in lower if not _is_pmos(e[0])]
-    up_names = {t[0] for t, _ in upper}
+        upper += [g for g in lower if _is_pmos(g.t)]
+        lower = [g for g in lower if not _is_pmos(g.t)]
+    up_names = {g.t[0] for g in upper}
+    # Metal2 stub columns of the left pins (VCC_RX strap feed after them), from the cell's left edge
+    col = lambda i: EDGE + STUB / 2 + i * STUB_PITCH
     # pins: power pins in the left column; a signal pin goes to the left or the right column, whichever is
     # nearer its devices (decided on the first plan, with every signal pin counted on the left)
-    x_all = 0.8 + 1.2 * (len(sig_pins) + 1)
-    lo_e = [(t, w) for t, _, w, _ in lower]
-    lo_e, up_e, xu = plan(lo_e, upper, x_all)
-    at, lw, uw = _estimate(lo_e, up_e, x_all, xu)
+    x_all = col(len(sig_pins) + 1)
+    lower, upper, xu = plan(lower, upper, x_all)
+    at, lw, uw = _estimate(lower, upper, x_all, xu)
     mid = (x_all + max(lw, uw)) / 2
     right_pins = [p for p in sig_pins if p not in POWER and p in at and sum(at[p]) / len(at[p]) > mid]
     left_pins = [p for p in sig_pins if p not in right_pins]
-    x = 0.8 + 1.2 * (len(left_pins) + 1)         # left column reserved for pin and strap stubs
-    lo_e, up_e, xu = plan(lo_e, upper, x)
-    order = {id(t): i for i, (t, _) in enumerate(lo_e)}
-    lower.sort(key=lambda e: order[id(e[0])])
-    upper = up_e
-    mos_of = {id(t): (pc, w, l) for t, pc, w, l in lower_all}
+    x = col(len(left_pins) + 1)         # left columns reserved for pin and strap stubs
+    lower, upper, xu = plan(lower, upper, x)
     # channel tracks, one per net, bottom to top by the share of the net's stubs that come from the npn row
     # above (the cell is shifted afterwards so that its bottom edge is y = 0)
     nets = []
@@ -302,135 +420,96 @@ def generate(ly, cell, cdl, damage=""):
     nets.sort(key=lambda n: up_share[n] / max(1, n_stubs[n] + (n in sig_pins)))
     track = {n: i * TRACK_STEP for i, n in enumerate(nets)}
     track_w = {n: TRACK_W if n in POWER else SIG_W for n in nets}
-    ch_lo = min(track.values()) - TRACK_W / 2 - 0.6
-    ch_hi = max(track.values()) + TRACK_W / 2 + 0.6
-    # upper row: npn13G2 above the channel
-    xs = xu
+    ch_lo = min(track.values()) - TRACK_HALF - CH_MARGIN     # lower row top
+    ch_hi = max(track.values()) + TRACK_HALF + CH_MARGIN     # upper row bottom
+    # upper row: npn13G2 above the channel; PMOS beside them: the lower-row drawing mirrored about the channel
+    F = C.flipped((ch_lo + ch_hi) / 2)
+    state = [-1e9, xu - STUB_PITCH]
     row_top = ch_hi
     stubs = []           # (net, x, y_terminal)
-    npn_proto = {}
-    for t, _ in upper:
-        if t[0][0].upper() == "M":      # PMOS beside the npn13G2: the lower-row drawing mirrored about the channel
-            pc, w, l = mos_of[id(t)]
-            if not upper_wells:
-                xs += NWELL_GAP
-            ox = xs - pc.dbbox().left
-            oy = ch_lo - 1.8 - w
-            F = C.flipped((ch_lo + ch_hi) / 2)
-            C.cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(sn(ox), sn(F.y(oy))))))
+    upper_wells, pwell_boxes = [], []
+    for g in upper:
+        ox = place(g, state)
+        if g.kind == "M":
+            oy = sn(ch_lo - g.top)
+            C.cell.insert(pya.DCellInstArray(g.pc.cell_index(), pya.DTrans(pya.DTrans.M0, pya.DVector(ox, sn(F.y(oy))))))
             mine, wells = [], []
-            mos_terminals(F, t, ox, oy, w, l, mine, wells)
+            g.draw(F, ox, oy, mine, wells)
             stubs += [(n, sx, F.y(sy)) for n, sx, sy in mine]
             upper_wells += [(x0, F.y(y1), x1, F.y(y0)) for x0, y0, x1, y1 in wells]
-            row_top = max(row_top, F.y(oy - 2.4) + 0.4)
-            xs = ox + MOS_PITCH
+            row_top = max(row_top, F.y(oy + g.bottom))
             continue
-        nx = int(kv(t[6:]).get("nx", 1))
-        pc = npn_proto.get(nx) or pcell(ly, "npn13G2", {"Nx": nx})
-        npn_proto[nx] = pc
-        bb = pc.dbbox()
-        ox = xs - bb.left
-        oy = ch_hi + 0.8 - bb.bottom
-        C.cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DVector(sn(ox), sn(oy)))))
-        c_net, b_net, e_net = t[1], t[2], t[3]
-        if damage == "q3_base_fixed" and t[0] == "Q3":
-            b_net = "VCS"
-        # C: top Metal1 strip (y 1.01..1.25), jog right; B: bottom strip (-1.26..-1.02), jog left; E: Metal2 centre
-        yc, yb = oy + 1.13, oy - 1.14
-        hw = bb.width() / 2
-        C.box("Metal1", ox + 0.5, yc - 0.12, ox + 2.0 + 0.145, yc + 0.12)
-        C.via1(ox + 2.0, yc)
-        stubs.append((c_net, ox + 2.0, yc))
-        C.box("Metal1", ox - 2.0 - 0.145, yb - 0.12, ox - 0.5, yb + 0.12)
-        C.via1(ox - 2.0, yb)
-        stubs.append((b_net, ox - 2.0, yb))
-        stubs.append((e_net, ox, oy - 0.5))
-        row_top = max(row_top, oy + bb.top)
-        xs = ox + hw + (DEV_PITCH_NPN - bb.width())
-    upper_right = xs
+        oy = sn(ch_hi - g.bottom)
+        C.cell.insert(pya.DCellInstArray(g.pc.cell_index(), pya.DTrans(pya.DVector(ox, oy))))
+        g.draw(C, ox, oy, stubs, upper_wells, damage)
+        row_top = max(row_top, oy + g.top)
+    fp_right = state[0]
     # Metal2 stubs already drawn: (x, net, from the upper row). An upper-row stub runs down only to its own
     # track and a lower-row stub up only to its own, so the two may share an x when the upper net's track lies
     # far enough above the lower net's (Metal2 end or Via2 pad, plus M2 spacing); lower stubs never share an x.
     taken = [(sx, n, True) for n, sx, _ in stubs]
-    reach = max(STUB / 2, R("V2_a") / 2 + R("V2_c1"))
+    reach = max(STUB / 2, E2)
 
     def clear(mine):
-        return all(abs(mx - sx) >= 0.65 or (up and track[n] - track[mn] >= 2 * reach + R("M2_b"))
+        return all(abs(mx - sx) >= STUB_PITCH - 1e-9 or (up and track[n] - track[mn] >= 2 * reach + R("M2_b") - 1e-9)
                    for mx, mn in mine for sx, n, up in taken)
     # lower row hangs below the channel
-    xs = x
+    state = [-1e9, x - STUB_PITCH]
     row_bottom = ch_lo
-    for t, pc, w, l in lower:
-        bb = pc.dbbox()
-        if t[0][0].upper() == "M" and "pmos" in t[5] and not pwell_boxes:
-            xs += NWELL_GAP    # NMOS / resistors to the NWell
-        while True:      # keep both stubs of this device clear of every npn-row stub (they share the channel)
-            ox = xs - bb.left
-            mine = (((ox + w / 2, t[2]), (ox + w + 0.8, t[1])) if t[0][0].upper() == "R" else
-                    ((ox - 0.7, t[3]), (ox + 0.405, t[2]), (ox + 1.5, t[1])) + (((ox + 2.05, t[4]),) if "pmos" in t[5] else ()))
+    for g in lower:
+        ox = place(g, list(state))
+        while True:      # keep the stubs of this device clear of every npn-row stub (they share the channel)
+            mine = [(ox + dx, n) for n, dx, _ in g.stubs]
             if clear(mine):
                 break
-            xs += 0.1
-        oy = ch_lo - 0.8 - bb.top if t[0][0].upper() == "R" else ch_lo - 1.8 - w
-        C.cell.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DVector(sn(ox), sn(oy)))))
-        if t[0][0].upper() == "M":
-            mos_terminals(C, t, ox, oy, w, l, stubs, pwell_boxes)
-            row_bottom = min(row_bottom, oy - (2.4 if 'pmos' in t[5] else 0.9))
-            taken += [(mx, mn, False) for mx, mn in mine]
-            xs = ox + MOS_PITCH
-            continue
-        a_net, b_net = t[1], t[2]
-        # terminal 1 = bottom contact (y ~ -0.3), terminal 2 = top contact (y ~ l + 0.3)
-        ytop = oy + l + 0.28
-        ybot = oy - 0.28
-        xc = ox + w / 2
-        # top terminal: via on the contact, stub straight up
-        if not (damage == "r3_contact" and t[0] == "R3"):
-            C.via1(xc, ytop)
-            stubs.append((b_net, xc, ytop))
-        # bottom terminal: Metal1 jog to the right of the body, via, stub up beside the resistor
-        xj = ox + w + 0.2 + 0.6
-        C.box("Metal1", ox + 0.02, ybot - 0.13, xj + 0.145, ybot + 0.13)
-        C.via1(xj, ybot)
-        stubs.append((a_net, xj, ybot))
-        row_bottom = min(row_bottom, oy + bb.bottom)
+            ox = sn(ox + G)
+        state = [ox + g.right, ox + g.stub_hi]
+        oy = sn(ch_lo - g.top)
+        C.cell.insert(pya.DCellInstArray(g.pc.cell_index(), pya.DTrans(pya.DVector(ox, oy))))
+        g.draw(C, ox, oy, stubs, pwell_boxes, damage)
+        row_bottom = min(row_bottom, oy + g.bottom)
         taken += [(mx, mn, False) for mx, mn in mine]
-        xs = xj + 0.6 + 0.8
-    lower_right = xs
-    # right pin column after the last device, then the tie stubs
-    px_of = {}
-    xr = max(upper_right, lower_right)
-    for i, p in enumerate(right_pins):
-        px_of[p] = xr + 0.2 + 1.2 * i
-    width = (xr + 0.2 + 1.2 * len(right_pins) + 1.2 if right_pins else xr) + 2.4
+    fp_right = max(fp_right, state[0])
+    # right columns after the last stub and clear of every footprint's Metal2 (npn13G2 emitter plate): right
+    # pins, then the stubs of the bottom and top tie strips
+    c0 = max(max(sx for _, sx, _ in stubs) + STUB_PITCH, fp_right + R("M2_b") + STUB / 2)
+    px_of = {p: c0 + i * STUB_PITCH for i, p in enumerate(right_pins)}
+    x_tb = c0 + len(right_pins) * STUB_PITCH
+    x_tt = x_tb + STUB_PITCH
+    tie_x0 = EDGE + R("pSD_c")
+    width = sn_up(x_tt + E1 + tie_x0)
     if width > kit.pad_slice_width():
         print(f"layout_gen: ERROR {cell} is {width:.2f} um wide", flush=True)
         raise SystemExit(f"layout_gen: {cell} is {width:.2f} um wide, over the pad slice ({kit.pad_slice_width()} um)")
-    # PMOS: one NWell over each PMOS with its own n+ tie to VDD
-    for boxes in (pwell_boxes, upper_wells):     # the PMOS of a row sit side by side: one NWell (body = VDD)
-        if boxes:
-            C.box("NWell", min(b[0] for b in boxes), min(b[1] for b in boxes),
-                  max(b[2] for b in boxes), max(b[3] for b in boxes))
-    # ties (VSS): bottom and top strips across the cell
-    yt_b = C.tie(0.6, width - 0.6, row_bottom - 1.2)
-    yt_t = C.tie(0.6, width - 0.6, row_top + 0.8)
-    y_bottom = row_bottom - 1.2 - 0.6
-    y_top = row_top + 0.8 + 0.6
+    # PMOS: the PMOS of a row sit side by side: one NWell (body = VDD) over their wells and n+ ties
+    for bs in (pwell_boxes, upper_wells):
+        if bs:
+            C.box("NWell", min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+    # ties (VSS): bottom and top strips across the cell, DEV_GAP from the rows
+    ya_b = sn(row_bottom - DEV_GAP - R("pSD_c") - TIE_H)
+    ya_t = sn(row_top + DEV_GAP + R("pSD_c"))
+    y_bottom = ya_b - R("pSD_c") - EDGE
+    y_top = ya_t + TIE_H + R("pSD_c") + EDGE
+    strap_off = T["receiver"]["strap_track"] * PITCH3 + PITCH3 / 2    # strap track centre above the bottom edge
+    if "VCC_RX" in pins:     # the strap (Metal3) must stay below the channel's tracks by M3.b
+        y_bottom = min(y_bottom, min(track.values()) - TRACK_HALF - R("M3_b") - TRACK_W / 2 - strap_off)
+    y_bottom = sn(y_bottom)
+    yt_b = C.tie(tie_x0, width - tie_x0, ya_b)
+    yt_t = C.tie(tie_x0, width - tie_x0, ya_t)
     # tie stubs to the VSS track, at the far right
-    stubs.append(("VSS", width - 0.9, yt_b))
-    stubs.append(("VSS", width - 1.8, yt_t))
-    C.via1(width - 0.9, yt_b)
-    C.via1(width - 1.8, yt_t)
+    stubs.append(("VSS", x_tb, yt_b))
+    stubs.append(("VSS", x_tt, yt_t))
+    C.via1(x_tb, yt_b)
+    C.via1(x_tt, yt_t)
     # tracks
-    px = 0.8
-    for p in left_pins:
-        px_of[p] = px
-        px += 1.2
-    vx = 0.8 + 1.2 * len(left_pins)
+    for i, p in enumerate(left_pins):
+        px_of[p] = col(i)
+    vx = col(len(left_pins))
     for n, y in track.items():
-        # each track spans only its own stubs (short tracks: little coupling between nets)
+        # each track spans only its own stubs (short tracks: little coupling between nets), Via2 end cap, M3.d
         xs_n = [sx for m, sx, _ in stubs if m == n] + ([px_of[n]] if n in px_of else []) + ([vx] if n == "VCC_RX" else [])
-        x0, x1 = min(xs_n) - 0.3, max(xs_n) + 0.3
+        x0, x1 = min(xs_n) - E2, max(xs_n) + E2
+        x1 = max(x1, x0 + R("M3_d") / track_w[n])
         C.box("Metal3", x0, y - track_w[n] / 2, x1, y + track_w[n] / 2)
         if n not in pins:     # inner nets named as in the schematic (extracted netlists keep the names)
             C.text("Metal3", n, (x0 + x1) / 2, y)
@@ -443,10 +522,10 @@ def generate(ly, cell, cdl, damage=""):
         if p == "VCC_RX":
             # receiver supply: the Metal3 strap on the template's strap track (from the cell's bottom edge),
             # across the whole cell, fed up to the VCC_RX channel track by its own Metal2 stub
-            ys = y_bottom + (T["receiver"]["strap_track"] + 0.5) * PITCH3
+            ys = y_bottom + strap_off
             C.box("Metal3", 0.0, ys - TRACK_W / 2, width, ys + TRACK_W / 2)
             C.box("Metal3.pin", 0.0, ys - TRACK_W / 2, width, ys + TRACK_W / 2)
-            C.text("Metal3", p, 0.5, ys)
+            C.text("Metal3", p, vx, ys)
             C.via2(vx, ys)
             C.stub(vx, ys, track[p])
             C.via2(vx, track[p])
@@ -456,8 +535,8 @@ def generate(ly, cell, cdl, damage=""):
         px = px_of[p]
         C.stub(px, y_bottom + STUB / 2, track[p])
         C.via2(px, track[p])
-        C.box("Metal2.pin", px - STUB / 2, y_bottom, px + STUB / 2, y_bottom + 1.0)
-        C.text("Metal2", p, px, y_bottom + 0.5)
+        C.box("Metal2.pin", px - STUB / 2, y_bottom, px + STUB / 2, y_bottom + PIN_LEN)
+        C.text("Metal2", p, px, y_bottom + PIN_LEN / 2)
     C.box("prBoundary.boundary", 0.0, y_bottom, width, y_top)
     C.cell.transform(pya.DTrans(pya.DVector(0, sn(-y_bottom))))
     track = {n: y - y_bottom for n, y in track.items()}

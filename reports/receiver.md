@@ -16,9 +16,9 @@ Reproduce everything: `export PDK=ihp-sg13g2`, then `python -m cells.receiver.fl
 
 | cell | size (um) | kit DRC --no_density | kit LVS (lvsdb verdict) |
 |---|---|---|---|
-| grpadff_drecl | 72.600 x 33.920 | 0 violations | match |
-| grpadff_vbb | 72.600 x 39.550 | 0 violations | match |
-| grpadff_ecl2cmos | 51.760 x 29.660 | 0 violations | match |
+| grpadff_drecl | 62.115 x 30.660 | 0 violations | match |
+| grpadff_vbb | 62.115 x 36.270 | 0 violations | match |
+| grpadff_ecl2cmos | 42.895 x 23.005 | 0 violations | match |
 
 Commands: `python -m cells.receiver.flow layout`, `python -m cells.receiver.flow drc`, `python -m cells.receiver.flow lvs`; block LEF `lib/grpadff_receiver.lef` from `python -m cells.receiver.flow lef`.
 
@@ -71,17 +71,17 @@ Command: `python -m cells.receiver.flow bench --netlist pex` (results build/rece
 | VL sim / Eq. (2) (V) | 1.495 / 1.495 | 1.352 / 1.351 |
 | tail current (uA) | 155.8 | 134.4 |
 | max Vce, DC input sweep + all window transients (V, BVCEO 1.4) | 1.348 | 1.302 |
-| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.738 (275 mV) | 1.338 .. 1.562 (225 mV) |
-| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.338 .. 1.537 (200 mV) |
-| window drecl / vbb | 1.10 | 1.12 |
-| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 229 / 225 | 300 / 311 |
-| converter rise/fall mismatch (%) | 2.0 | 3.5 |
-| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.5 | 50.1 |
+| drecl error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.738 (275 mV) | 1.338 .. 1.587 (250 mV) |
+| vbb error-free centre window at 3.0 Gb/s (V) | 1.463 .. 1.712 (250 mV) | 1.312 .. 1.537 (225 mV) |
+| window drecl / vbb | 1.10 | 1.11 |
+| converter delay rise / fall (ps, INP-INN crossing to OUT at VDD/2) | 221 / 216 | 288 / 299 |
+| converter rise/fall mismatch (%) | 2.0 | 3.7 |
+| converter OUT duty cycle, 1010 clock at 3.0 Gb/s (%) | 47.4 | 50.1 |
 | drecl ICC incl. bias (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.448 | 0.403 |
-| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.560 | 0.467 |
+| drecl IDD converter (mA) [`python -m cells.receiver.flow rate --netlist pex`] | 0.558 | 0.465 |
 | drecl power receiver + converter (mW) [`python -m cells.receiver.flow rate --netlist pex`] | 1.79 | 1.41 |
-| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 265 | 342 |
-| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 248 | 343 |
+| drecl VIN to OUT delay, rising (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 257 | 329 |
+| drecl VIN to OUT delay, falling (ps) [`python -m cells.receiver.flow rate --netlist pex`] | 240 | 330 |
 | drecl max error-free rate, PRBS7 0.3 Vpp at threshold (Gb/s, steps of 1) [`python -m cells.receiver.flow rate --netlist pex`] | 6.0 | 5.0 |
 | vbb max error-free rate (Gb/s) [`python -m cells.receiver.flow rate --netlist pex`] | 6.0 | 5.0 |
 
@@ -89,8 +89,8 @@ Window sweep detail (pex): centre level (V) : errors out of the PRBS7 bits
 
 - tt grpadff_drecl (threshold 1.580 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:0, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
 - tt grpadff_vbb (threshold 1.590 V): 1.250:64, 1.275:64, 1.300:64, 1.325:64, 1.350:64, 1.375:64, 1.400:64, 1.425:64, 1.450:31, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:0, 1.625:0, 1.650:0, 1.675:0, 1.700:0, 1.725:31, 1.750:62, 1.775:62, 1.800:62, 1.825:62, 1.850:62, 1.875:62, 1.900:62, 1.925:62, 1.950:62, 1.975:62, 2.000:62, 2.025:62, 2.050:62
-- ss grpadff_drecl (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:5, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:12, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
-- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:5, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:15, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_drecl (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:1, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:0, 1.575:0, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
+- ss grpadff_vbb (threshold 1.440 V): 1.000:64, 1.025:64, 1.050:64, 1.075:64, 1.100:64, 1.125:64, 1.150:64, 1.175:64, 1.200:64, 1.225:64, 1.250:64, 1.275:64, 1.300:31, 1.325:0, 1.350:0, 1.375:0, 1.400:0, 1.425:0, 1.450:0, 1.475:0, 1.500:0, 1.525:0, 1.550:9, 1.575:31, 1.600:62, 1.625:62, 1.650:62, 1.675:62, 1.700:62, 1.725:62, 1.750:62, 1.775:62, 1.800:62
 
 ## Method
 
