@@ -8,6 +8,9 @@ from grpadff import kit
 from grpadff.template import REPO
 
 
+BRIDGE_KEYS = ("m3_track", "m3_track_2")
+
+
 def errors(t: dict) -> list:
     r, pitch = kit.rule, kit.routing_pitch()
     s, d, w, tp, p = t["site"], t["devices"], t["wells"], t["taps"], t["pins"]
@@ -32,8 +35,9 @@ def errors(t: dict) -> list:
         (p["via_bar_height"] >= r("V1_a") + 2 * r("V1_c"), "Via1 bar below Via1 + 2 V1.c"),
         (p["width"] * p["length"] >= r("M2_d"), "pin area below M2.d"),
         (0 <= t["receiver"]["strap_track"] < s["m1_tracks"], "receiver strap track outside the site"),
-        (0 <= t["bridges"]["m3_track"] < s["m1_tracks"] and t["bridges"]["m3_track"] != t["receiver"]["strap_track"],
-         "flop Metal3 bridge track outside the site or on the receiver strap track"),
+        (all(0 <= t["bridges"][k] < s["m1_tracks"] and t["bridges"][k] != t["receiver"]["strap_track"] for k in BRIDGE_KEYS)
+         and t["bridges"]["m3_track"] != t["bridges"]["m3_track_2"],
+         "flop Metal3 bridge track outside the site, on the receiver strap track, or both bridge tracks the same"),
     ]
     return [msg for ok, msg in checks if not ok]
 

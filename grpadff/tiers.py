@@ -258,8 +258,8 @@ class TierCell:
             self.via(track, self.y(yref), self.upright(track, yref))
         for net, track, y0, y1 in self.spec.get("m2", []):
             self.m2(track, y0, y1)
-        for net, tracks in self.spec.get("bridges", []):
-            self.bridge(tracks)
+        for net, tracks, *key in self.spec.get("bridges", []):
+            self.bridge(tracks, *key)
         for net, track, y0, y1 in self.spec.get("m2_bare", []):
             self.m2_bare(track, y0, y1)
         for net, (track, yref) in self.spec.get("pins", {}).items():
@@ -445,11 +445,14 @@ class TierCell:
         ya, yb = sorted(self.y(r) for r in (r0, r1))
         self.d.box("Metal2", x - rl.m2_width / 2, ya - ext, x + rl.m2_width / 2, yb + ext)
 
-    def bridge(self, tracks):
+    def bridge(self, tracks, key="m3_track"):
+        """Metal3 on the template bridge track `key` (bridges.m3_track or bridges.m3_track_2), a Via2 on
+        each Metal2 track"""
         rl = self.rl
-        if value("bridges.m3_track") == value("receiver.strap_track"):
-            raise SystemExit("bridge track is the receiver strap track")
-        y = snap((value("bridges.m3_track") + 0.5) * kit.routing_pitch()["Metal3"])
+        track = value(f"bridges.{key}")
+        if track == value("receiver.strap_track"):
+            raise SystemExit(f"{self.spec['name']}: bridge on Metal3 track {track}, the receiver strap track")
+        y = snap((track + 0.5) * kit.routing_pitch()["Metal3"])
         xs = [self.xref(f"t{t}") for t in tracks]
         for x in xs:
             self.d.square("Via2", x, y, rl.via2)

@@ -190,17 +190,17 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3501, 0.3051);
-    (posedge CLK => (Q_N -: D)) = (0.3647, 0.4051);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.2074, 0.2074);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2697, 0.2697);
-    $setuphold(posedge CLK, D, 0.3086, -0.1895, notifier);
-    $setuphold(posedge CLK, SCD, 0.3145, -0.2012, notifier);
-    $setuphold(posedge CLK, SCE, 0.2852, -0.1660, notifier);
+    (posedge CLK => (Q +: D)) = (0.3019, 0.2721);
+    (posedge CLK => (Q_N -: D)) = (0.3249, 0.3486);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1956, 0.1956);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2520, 0.2520);
+    $setuphold(posedge CLK, D, 0.3145, -0.2188, notifier);
+    $setuphold(posedge CLK, SCD, 0.3145, -0.2188, notifier);
+    $setuphold(posedge CLK, SCE, 0.2852, -0.1895, notifier);
     $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1346, 0, notifier);
-    $width(negedge CLK, 0.1799, 0, notifier);
-    $width(negedge RESET_B, 0.1006, 0, notifier);
+    $width(posedge CLK, 0.1081, 0, notifier);
+    $width(negedge CLK, 0.1724, 0, notifier);
+    $width(negedge RESET_B, 0.0892, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -208,8 +208,8 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3086)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3086 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3145)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3145 ns)", $realtime, $realtime - t_D);
   realtime t_SCD;
   initial t_SCD = -1.0e9;
   always @(SCD) t_SCD = $realtime;

@@ -182,8 +182,8 @@ def enable_flop(name, tracks):
 
 ENABLE_TRACKS = {"sb": 0, "DE": 1, "sq": 2, "ym": 4, "D": 5, "dm": 6}
 TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
-# grpadff_dfrbp_1, grpadff_dfrbp_2 and grpadff_dfsbp_1 are drawn in four tiers (compact.py, compact_drive.py)
-CELLS = [scan_flop("grpadff_sdfrbp_1", 1, TRACKS),
+# grpadff_dfrbp_1, grpadff_dfrbp_2, grpadff_dfsbp_1 and grpadff_sdfrbp_1 are drawn in four tiers (compact*.py)
+CELLS = [
          scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2), enable_flop("grpadff_dfrbpe_1", TRACKS)]
 
 

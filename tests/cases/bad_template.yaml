@@ -35,6 +35,7 @@ pins:
   via_bar_height: 0.26   # Metal1 bar under a Via1
 bridges:
   m3_track: 9            # damaged: on the receiver strap track
+  m3_track_2: 10
 receiver:
   strap_layer: Metal3    # receiver supply: own Metal3 strap, never the shared rails
   strap_track: 9         # Metal3 horizontal track index (0..17) reserved for VCC_RX across the slice
