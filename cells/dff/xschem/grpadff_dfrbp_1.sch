@@ -329,3 +329,41 @@ N 2220 850 2180 850 {lab=s1}
 C {lab_pin.sym} 2180 850 0 0 {name=l142 sig_type=std_logic lab=s1}
 N 2260 850 2340 850 {lab=VSS}
 C {lab_pin.sym} 2340 850 0 1 {name=l143 sig_type=std_logic lab=VSS}
+T {clock: cb = !CLK, second fingers} -80 1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MP0B l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1220 20 1190 {lab=VDD}
+C {lab_pin.sym} 20 1190 0 1 {name=l208 sig_type=std_logic lab=VDD}
+N 20 1280 20 1310 {lab=cb}
+C {lab_pin.sym} 20 1310 0 1 {name=l209 sig_type=std_logic lab=cb}
+N -20 1250 -60 1250 {lab=CLK}
+C {lab_pin.sym} -60 1250 0 0 {name=l210 sig_type=std_logic lab=CLK}
+N 20 1250 100 1250 {lab=VDD}
+C {lab_pin.sym} 100 1250 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1550 0 0 {name=MN0B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 1520 20 1490 {lab=cb}
+C {lab_pin.sym} 20 1490 0 1 {name=l212 sig_type=std_logic lab=cb}
+N 20 1580 20 1610 {lab=VSS}
+C {lab_pin.sym} 20 1610 0 1 {name=l213 sig_type=std_logic lab=VSS}
+N -20 1550 -60 1550 {lab=CLK}
+C {lab_pin.sym} -60 1550 0 0 {name=l214 sig_type=std_logic lab=CLK}
+N 20 1550 100 1550 {lab=VSS}
+C {lab_pin.sym} 100 1550 0 1 {name=l215 sig_type=std_logic lab=VSS}
+T {c = !cb, second fingers} 200 1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 1250 0 0 {name=MP1B l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 300 1220 300 1190 {lab=VDD}
+C {lab_pin.sym} 300 1190 0 1 {name=l216 sig_type=std_logic lab=VDD}
+N 300 1280 300 1310 {lab=c}
+C {lab_pin.sym} 300 1310 0 1 {name=l217 sig_type=std_logic lab=c}
+N 260 1250 220 1250 {lab=cb}
+C {lab_pin.sym} 220 1250 0 0 {name=l218 sig_type=std_logic lab=cb}
+N 300 1250 380 1250 {lab=VDD}
+C {lab_pin.sym} 380 1250 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1550 0 0 {name=MN1B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 300 1520 300 1490 {lab=c}
+C {lab_pin.sym} 300 1490 0 1 {name=l220 sig_type=std_logic lab=c}
+N 300 1580 300 1610 {lab=VSS}
+C {lab_pin.sym} 300 1610 0 1 {name=l221 sig_type=std_logic lab=VSS}
+N 260 1550 220 1550 {lab=cb}
+C {lab_pin.sym} 220 1550 0 0 {name=l222 sig_type=std_logic lab=cb}
+N 300 1550 380 1550 {lab=VSS}
+C {lab_pin.sym} 380 1550 0 1 {name=l223 sig_type=std_logic lab=VSS}
