@@ -86,14 +86,14 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3013, 0.2716);
-    (posedge CLK => (Q_N -: D)) = (0.3244, 0.3479);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1956, 0.1956);
+    (posedge CLK => (Q +: D)) = (0.2741, 0.2587);
+    (posedge CLK => (Q_N -: D)) = (0.3113, 0.3209);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1955, 0.1955);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.2519, 0.2519);
-    $setuphold(posedge CLK, D, 0.1680, -0.0723, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1081, 0, notifier);
-    $width(negedge CLK, 0.1686, 0, notifier);
+    $setuphold(posedge CLK, D, 0.1797, -0.0898, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1562, -0.1309, notifier);
+    $width(posedge CLK, 0.0968, 0, notifier);
+    $width(negedge CLK, 0.1648, 0, notifier);
     $width(negedge RESET_B, 0.0892, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
@@ -102,8 +102,8 @@ module grpadff_dfrbp_1 (Q, Q_N, CLK, D, RESET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && $realtime - t_D < 0.1680)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1797)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1797 ns)", $realtime, $realtime - t_D);
 endmodule
 
 module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
