@@ -224,6 +224,48 @@ module grpadff_sdfrbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
       $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2852 ns)", $realtime, $realtime - t_SCE);
 endmodule
 
+module grpadff_dfrbpe_1 (Q, Q_N, CLK, D, DE, RESET_B);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input DE;
+  input RESET_B;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= (DE&D)|(~DE&iq);
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.3009, 0.2702);
+    (posedge CLK => (Q_N -: D)) = (0.3527, 0.3829);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1946, 0.1946);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2789, 0.2789);
+    $setuphold(posedge CLK, D, 0.3203, -0.2188, notifier);
+    $setuphold(posedge CLK, DE, 0.2559, -0.1895, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1504, -0.1309, notifier);
+    $width(posedge CLK, 0.1157, 0, notifier);
+    $width(negedge CLK, 0.1724, 0, notifier);
+    $width(negedge RESET_B, 0.0968, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((DE&1'b1)|(~DE&iq)) !== ((DE&1'b0)|(~DE&iq)) && $realtime - t_D < 0.3203)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3203 ns)", $realtime, $realtime - t_D);
+  realtime t_DE;
+  initial t_DE = -1.0e9;
+  always @(DE) t_DE = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((1'b1&D)|(~1'b1&iq)) !== ((1'b0&D)|(~1'b0&iq)) && $realtime - t_DE < 0.2559)
+      $display("%t %m: setup violation: DE changed %.4f ns before posedge CLK (limit 0.2559 ns)", $realtime, $realtime - t_DE);
+endmodule
+
 module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   output Q;
   output Q_N;
@@ -272,48 +314,6 @@ module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   always @(posedge CLK)
     if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2793)
       $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2793 ns)", $realtime, $realtime - t_SCE);
-endmodule
-
-module grpadff_dfrbpe_1 (Q, Q_N, CLK, D, DE, RESET_B);
-  output Q;
-  output Q_N;
-  input CLK;
-  input D;
-  input DE;
-  input RESET_B;
-  reg iq;
-  reg notifier;
-  always @(posedge CLK or negedge RESET_B)
-    if (!RESET_B) iq <= 1'b0;
-    else iq <= (DE&D)|(~DE&iq);
-  assign Q = iq;
-  assign Q_N = ~iq;
-  specify
-    (posedge CLK => (Q +: D)) = (0.3498, 0.3035);
-    (posedge CLK => (Q_N -: D)) = (0.3914, 0.4374);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.2065, 0.2065);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2940, 0.2940);
-    $setuphold(posedge CLK, D, 0.3145, -0.2012, notifier);
-    $setuphold(posedge CLK, DE, 0.2500, -0.1660, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1421, 0, notifier);
-    $width(negedge CLK, 0.1837, 0, notifier);
-    $width(negedge RESET_B, 0.1081, 0, notifier);
-  endspecify
-  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
-  // checked when next_state depends on it at the edge
-  realtime t_D;
-  initial t_D = -1.0e9;
-  always @(D) t_D = $realtime;
-  always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((DE&1'b1)|(~DE&iq)) !== ((DE&1'b0)|(~DE&iq)) && $realtime - t_D < 0.3145)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3145 ns)", $realtime, $realtime - t_D);
-  realtime t_DE;
-  initial t_DE = -1.0e9;
-  always @(DE) t_DE = $realtime;
-  always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((1'b1&D)|(~1'b1&iq)) !== ((1'b0&D)|(~1'b0&iq)) && $realtime - t_DE < 0.2500)
-      $display("%t %m: setup violation: DE changed %.4f ns before posedge CLK (limit 0.2500 ns)", $realtime, $realtime - t_DE);
 endmodule
 
 module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);

@@ -163,28 +163,10 @@ def scan_flop(name, drive, tracks):
     return on_tracks(spec, 7, SCAN)
 
 
-def enable_flop(name, tracks):
-    """D flip-flop with enable DE: the scan multiplexer chain with DE as its select, D on the DE = 1
-    stage and the slave's own inverter output sq (= Q, no output load) on the DE = 0 stage. sq reaches
-    the multiplexer over the slave and master on a Metal3 bridge (template bridges.m3_track)
-    between its core jumper and a jumper on the multiplexer's in0 track."""
-    core_tracks = {k: v + SCAN for k, v in tracks.items()}
-    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2)), name, "DE", "sq", "D", ENABLE_TRACKS)
-    t_fb, t_sq = ENABLE_TRACKS["sq"], core_tracks["sq"]
-    pins = [p for p in spec["pins"] if p["net"] != "sq"]
-    fb_pin = next(p for p in spec["pins"] if p["net"] == "sq")
-    spec = {**spec, "pins": pins,
-            "links": spec["links"] + [{"net": "sq", "level": fb_pin["level"], "columns": [fb_pin["column"], f"t{t_fb}"]}],
-            "jumpers": spec["jumpers"] + [{"net": "sq", "track": t_fb, "levels": (fb_pin["level"] - 1, fb_pin["level"] + 1)}],
-            "bridges": [{"net": "sq", "m3_track": value("bridges.m3_track"), "tracks": [t_fb, t_sq]}]}
-    return on_tracks(spec, 7, SCAN)
-
-
-ENABLE_TRACKS = {"sb": 0, "DE": 1, "sq": 2, "ym": 4, "D": 5, "dm": 6}
 TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
-# grpadff_dfrbp_1, grpadff_dfrbp_2, grpadff_dfsbp_1 and grpadff_sdfrbp_1 are drawn in four tiers (compact*.py)
-CELLS = [
-         scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2), enable_flop("grpadff_dfrbpe_1", TRACKS)]
+# grpadff_dfrbp_1, grpadff_dfrbp_2, grpadff_dfsbp_1, grpadff_sdfrbp_1 and grpadff_dfrbpe_1 are drawn in
+# four tiers (compact*.py)
+CELLS = [scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2)]
 
 
 def nand_from_inverter(spec, k, out, other, inner, level, pad="right"):
