@@ -120,15 +120,15 @@ module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.2860, 0.2676);
-    (posedge CLK => (Q_N -: D)) = (0.3500, 0.3711);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1820, 0.1820);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2622, 0.2622);
-    $setuphold(posedge CLK, D, 0.1680, -0.0723, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1384, 0, notifier);
-    $width(negedge CLK, 0.1724, 0, notifier);
-    $width(negedge RESET_B, 0.1157, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.2644, 0.2448);
+    (posedge CLK => (Q_N -: D)) = (0.3311, 0.3534);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1819, 0.1819);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.2652, 0.2652);
+    $setuphold(posedge CLK, D, 0.1855, -0.0898, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1562, -0.1309, notifier);
+    $width(posedge CLK, 0.1421, 0, notifier);
+    $width(negedge CLK, 0.1535, 0, notifier);
+    $width(negedge RESET_B, 0.1195, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -136,8 +136,8 @@ module grpadff_dfrbp_2 (Q, Q_N, CLK, D, RESET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && $realtime - t_D < 0.1680)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1680 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.1855)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.1855 ns)", $realtime, $realtime - t_D);
 endmodule
 
 module grpadff_dfsbp_1 (Q, Q_N, CLK, D, SET_B);

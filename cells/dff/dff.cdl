@@ -62,6 +62,9 @@ MP20 Q_N sq VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 * clock inverters
 MN0 cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP0 cb CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* second finger of the CLK -> cb inverter
+MN0B cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP0B cb CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 MN1 c cb VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP1 c cb VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 * master input stage: clocked NAND(D, RESET_B) -> m1 while CLK low

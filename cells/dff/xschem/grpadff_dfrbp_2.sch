@@ -367,3 +367,22 @@ N 2780 850 2740 850 {lab=sq}
 C {lab_pin.sym} 2740 850 0 0 {name=l316 sig_type=std_logic lab=sq}
 N 2820 850 2900 850 {lab=VSS}
 C {lab_pin.sym} 2900 850 0 1 {name=l317 sig_type=std_logic lab=VSS}
+T {clock: cb = !CLK, second finger} -80 1070 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=MP0B l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1220 20 1190 {lab=VDD}
+C {lab_pin.sym} 20 1190 0 1 {name=l408 sig_type=std_logic lab=VDD}
+N 20 1280 20 1310 {lab=cb}
+C {lab_pin.sym} 20 1310 0 1 {name=l409 sig_type=std_logic lab=cb}
+N -20 1250 -60 1250 {lab=CLK}
+C {lab_pin.sym} -60 1250 0 0 {name=l410 sig_type=std_logic lab=CLK}
+N 20 1250 100 1250 {lab=VDD}
+C {lab_pin.sym} 100 1250 0 1 {name=l411 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1550 0 0 {name=MN0B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 1520 20 1490 {lab=cb}
+C {lab_pin.sym} 20 1490 0 1 {name=l412 sig_type=std_logic lab=cb}
+N 20 1580 20 1610 {lab=VSS}
+C {lab_pin.sym} 20 1610 0 1 {name=l413 sig_type=std_logic lab=VSS}
+N -20 1550 -60 1550 {lab=CLK}
+C {lab_pin.sym} -60 1550 0 0 {name=l414 sig_type=std_logic lab=CLK}
+N 20 1550 100 1550 {lab=VSS}
+C {lab_pin.sym} 100 1550 0 1 {name=l415 sig_type=std_logic lab=VSS}
