@@ -157,16 +157,8 @@ def on_tracks(spec: dict, first: int, tracks: int) -> dict:
     return {**spec, "column_shift": {f"d{first}": round(core_x0 + tracks * site()["width"] - here, 3)}}
 
 
-def scan_flop(name, drive, tracks):
-    core_tracks = {k: v + SCAN for k, v in tracks.items()}
-    spec = with_mux(dfrbp(core_tracks, "core", data=("dm", 2), drive=drive), name, "SCE", "D", "SCD", MUX_TRACKS)
-    return on_tracks(spec, 7, SCAN)
-
-
-TRACKS_2 = {**TRACKS, "Q_N": 21}  # two-finger drivers: Q_N sits one track further left
-# grpadff_dfrbp_1, grpadff_dfrbp_2, grpadff_dfsbp_1, grpadff_sdfrbp_1 and grpadff_dfrbpe_1 are drawn in
-# four tiers (compact*.py)
-CELLS = [scan_flop("grpadff_sdfrbp_2", 2, TRACKS_2)]
+# every other flop is drawn in four tiers (compact*.py); this one-row generator keeps grpadff_sdfrsbp_1
+CELLS = []
 
 
 def nand_from_inverter(spec, k, out, other, inner, level, pad="right"):

@@ -6,14 +6,17 @@ plus the scan multiplexer in the five columns right of the clock inverters:
   chain A (ON/OP; column A0 is the clock inverters' VSS/VDD column K2): the D stage MN31/MN32,
     MP31/MP32, the SCD stage MN33/MN34, MP33/MP34 and the dm inverter MN35/MP35.
     A1 D: contacts in both bands, Metal2 track 13. A3 (MN32 sb / MP32 SCE): band contacts.
-    A5 (MN33 SCE / MP33 sb): contacts in the empty inner tiers right of the clock inverters.
-    A7 SCD and A9 ym: one poly from ON to OP through the empty inner tiers (SCD contact at mid,
-    track 15). A4 ym reaches A9 in both bands. A10 dm: Metal2 track 17, Metal3 bridge to track 5.
+    A5 (MN33 SCE / MP33 sb): SCE contact in the middle band, sb contact in the empty inner p tier.
+    A7 SCD and A9 ym: one poly from ON to OP through the empty inner tiers (SCD contact right of A7
+    in the lower band, track 15). A4 ym reaches A9 in both bands. A10 dm: Metal2 track 17, Metal3
+    bridge to track 5.
+  chain KN (IN): MN0B, the second finger of the CLK -> cb pull-down, right of MN0 on the cb column K4
+    (CLK by a poly bar from K3, VSS by Metal1 to the K2 strip just above lo3).
   chain S (IN/IP, right end): the select inverter MN30/MP30; sb strips joined at mid, reaching A3
-    (lower band, lo3) and A5 (inner p tier, IP.m); VSS/VDD strips run to the rails.
-  SCE: one Metal1 in the upper band (up0) from A3 to the S1 gate, Via1 to track 14, Metal1 in the
-    inner n tier to the A5 contact.
-Metal2 tracks added: 13 D, 14 CLK (lower band) and SCE (from the inner n tier up), 15 SCD, 17 dm.
+    (lower band, lo1) and A5 (inner p tier, IP.m); VSS/VDD strips run to the rails.
+  SCE: one Metal1 in the upper band (up0) from A3 to the S1 gate, Via1 to track 14, down to the A5
+    contact in the middle band.
+Metal2 tracks added: 13 D, 14 CLK (lower band) and SCE (from the middle band up), 15 SCD, 17 dm.
 """
 
 CORE_TIERS = {"ON": ("n", "outer"), "IN": ("n", "inner"), "IP": ("p", "inner"), "OP": ("p", "outer")}
@@ -125,6 +128,13 @@ CORE_PINS = {"Q_N": (0, "mid"), "Q": (2, "mid"), "RESET_B": (9, "lo0-0.2857"), "
 
 
 CHAINS = dict(CORE_CHAINS)
+# Second finger of the CLK -> cb pull-down, MN0B, in the inner n tier right of MN0 (chain KN on the cb column
+# K4; cb falls on the rising CLK edge). Its gate KN1 joins K3 by a poly bar just below the inner NMOS (CLK keeps
+# its K3 contact at lo2, its Metal1 to track 14 a little higher); its VSS column KN2 reaches the K2 VSS strip by
+# Metal1 just above lo3. So in the lower band sb moves to lo1 (A3 contact at lo1), SCE reaches MN33 above the
+# inner NMOS (A5 contact in the middle band, Metal2 track 14 from there up) and SCD gets its contact right of A7
+# at lo3 (Metal2 track 15).
+CHAINS["KN"] = {"align": {0: "K4"}, "rows": {"IN": ["cb", "MN0B", "VSS"]}}
 CHAINS["A"] = {"align": {0: "K2"}, "stretch": {3: 3},
                "rows": {"ON": ["VSS", "MN31", "~n0", "MN32", "ym", "MN33", "~n1", "MN34", "VSS", "MN35", "dm"],
                         "OP": ["VDD", "MP31", "~p0", "MP32", "ym", "MP33", "~p1", "MP34", "VDD", "MP35", "dm"]}}
@@ -135,45 +145,54 @@ JOINS = CORE_JOINS + [
     [("A9", "ON"), ("A9", "OP")],    # ym (dm inverter)
     [("S1", "IN"), ("S1", "IP")],    # SCE (select inverter)
 ]
+SCE_MID = "mid-0.2143"               # Cnt.e above the inner NMOS Activ, in the middle band
+VSS_KN = "lo3+0.0714"                # M1.b above the CLK Via1, below the K4 contacts
+CLK_LV = "lo2+0.0714"                # CLK Metal1 and Via1: M1.b below the VSS wire, above sb
+SB_LV = "lo1+0.0595"                 # sb: M1.b above the D pad (A1), below the CLK Via1
+CLK_BAR = "IN.b-0.3214"              # Gat.d + half a gate length below the inner NMOS Activ
 CONTACTS = CORE_CONTACTS + [
     ("A1", "ON", "lo0", "rv"),       # D below
     ("A1", "OP", "up1", "rv"),       # D above
-    ("A3", "ON", "lo3", "c"),        # sb: MN32
+    ("A3", "ON", SB_LV, "c"),        # sb: MN32
     ("A3", "OP", "up0", "c"),        # SCE: MP32
-    ("A5", "ON", "IN.m", "l"),       # SCE: MN33, in the empty inner n tier
+    ("A5", "ON", SCE_MID, "l"),      # SCE: MN33, above the inner n tier (MN0B stands left of it)
     ("A5", "OP", "IP.m", "l"),       # sb: MP33, in the empty inner p tier
-    ("A7", "ON", "mid", "c"),        # SCD
+    ("A7", "ON", "lo3", "r"),        # SCD
     ("A9", "ON", "lo0", "c"),        # ym below
     ("A9", "OP", "up1", "c"),        # ym above
     ("S1", "IP", "up0", "lv"),       # SCE: select inverter
 ]
 PADS = CORE_PADS
-POLY = CORE_POLY
+POLY = CORE_POLY + [[("K3", CLK_BAR), ("KN1", CLK_BAR)]]   # CLK: MN0/MP0 to MN0B
 CONTACT_COUNT = dict(CORE_CONTACT_COUNT, **{"A8@ON": 1, "A10@ON": 1})
 STRIPS = dict(CORE_STRIPS, **{
     "A4@ON": ["lo0"], "A4@OP": ["up1"], "A10@ON": ["ON.b"],
-    "S0@IN": ["mid", "lo3"], "S0@IP": ["mid"], "S2@IN": ["VSS"], "S2@IP": ["VDD"],
+    "KN2@IN": [VSS_KN],
+    "S0@IN": ["mid", SB_LV], "S0@IP": ["mid"], "S2@IN": ["VSS"], "S2@IP": ["VDD"],
 })
-WIRES = CORE_WIRES + [
+WIRES = [w for w in CORE_WIRES if w[0] != "CLK"] + [
+    ("CLK", [("K3+0.3333p", CLK_LV), ("t14", CLK_LV)]),
+    ("VSS", [("K2", VSS_KN), ("KN2", VSS_KN)]),
     ("D", ["A1@ON", ("t13", "lo0")], "pad"),
     ("D", ["A1@OP", ("t13", "up1")], "pad"),
     ("ym", [("A4", "lo0"), "A9@ON"]),
     ("ym", [("A4", "up1"), "A9@OP"]),
-    ("sb", ["A3@ON", ("S0", "lo3")]),
+    ("sb", ["A3@ON", ("S0", SB_LV)]),
+    ("SCE", [("t14-1p", SCE_MID), ("t14", SCE_MID)], "via"),   # M1.d: area for the A5 contact and Via1
+    ("SCD", [("t15", "lo3"), ("t15+1p", "lo3")], "via"),       # M1.d
     ("sb", ["A5@OP", ("S0", "IP.m")]),
     ("SCE", ["A3@OP", "S1@IP"]),
-    ("SCE", [("t14", "IN.m"), ("A5+1p", "IN.m")]),  # also area for the contact and Via1
-    ("SCD", [("t15-1p", "mid"), "A7@ON"]),
     ("dm", [("A10", "ON.m"), ("t17", "ON.m")], "jog"), ("dm", [("A10", "OP.m"), ("t17", "OP.m")], "jog"),
 ]
 VIAS = CORE_VIAS
-M2 = CORE_M2 + [
-    ("D", 13, "lo0", "up1"), ("SCD", 15, "mid", "mid"), ("SCE", 14, "IN.m", "up0"), ("dm", 17, "ON.m", "OP.m"),
+M2 = [m for m in CORE_M2 if m[0] != "CLK"] + [
+    ("CLK", 14, CLK_LV, CLK_LV),
+    ("D", 13, "lo0", "up1"), ("SCD", 15, "lo3", "lo3"), ("SCE", 14, SCE_MID, "up0"), ("dm", 17, "ON.m", "OP.m"),
 ]
 BRIDGES = CORE_BRIDGES + [("dm", [5, 17])]
 UPRIGHT_VIAS = CORE_UPRIGHT_VIAS
 FLAT_VIAS = CORE_FLAT_VIAS
-PINS = dict(CORE_PINS, **{"D": (13, "mid"), "SCD": (15, "mid"), "SCE": (14, "mid")})
+PINS = dict(CORE_PINS, **{"CLK": (14, CLK_LV), "D": (13, "mid"), "SCD": (15, "lo3"), "SCE": (14, "mid")})
 
 
 def spec_sdfrbp_1(name="grpadff_sdfrbp_1", sites=19):
