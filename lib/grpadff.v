@@ -282,16 +282,16 @@ module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.2860, 0.2675);
-    (posedge CLK => (Q_N -: D)) = (0.3526, 0.3738);
+    (posedge CLK => (Q +: D)) = (0.2620, 0.2426);
+    (posedge CLK => (Q_N -: D)) = (0.3275, 0.3496);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1820, 0.1820);
     (negedge RESET_B => (Q_N -: 1'b0)) = (0.2644, 0.2644);
-    $setuphold(posedge CLK, D, 0.3203, -0.2246, notifier);
-    $setuphold(posedge CLK, SCD, 0.3203, -0.2246, notifier);
-    $setuphold(posedge CLK, SCE, 0.2910, -0.1953, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1445, -0.1250, notifier);
-    $width(posedge CLK, 0.1384, 0, notifier);
-    $width(negedge CLK, 0.1724, 0, notifier);
+    $setuphold(posedge CLK, D, 0.3379, -0.2422, notifier);
+    $setuphold(posedge CLK, SCD, 0.3379, -0.2422, notifier);
+    $setuphold(posedge CLK, SCE, 0.3086, -0.2129, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1621, -0.1367, notifier);
+    $width(posedge CLK, 0.1119, 0, notifier);
+    $width(negedge CLK, 0.1875, 0, notifier);
     $width(negedge RESET_B, 0.1195, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
@@ -300,20 +300,20 @@ module grpadff_sdfrbp_2 (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3203)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3203 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3379)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3379 ns)", $realtime, $realtime - t_D);
   realtime t_SCD;
   initial t_SCD = -1.0e9;
   always @(SCD) t_SCD = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3203)
-      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3203 ns)", $realtime, $realtime - t_SCD);
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3379)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3379 ns)", $realtime, $realtime - t_SCD);
   realtime t_SCE;
   initial t_SCE = -1.0e9;
   always @(SCE) t_SCE = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.2910)
-      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.2910 ns)", $realtime, $realtime - t_SCE);
+    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.3086)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.3086 ns)", $realtime, $realtime - t_SCE);
 endmodule
 
 module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);

@@ -16,9 +16,14 @@ Started from the grpadff_sdfrbp_1 data (cells/dff/compact_scan.py) with the outp
 - Multiplexer chain A as in sdfrbp_1; its output dm leaves the A10 drains by Metal1 jogs in the bands
   (lo0, up1) to Metal2 track 17, then the second bridge track (bridges.m3_track_2) to track 5; the ym
   contacts of A9 turn vertical (lv) to stay M1.b from those dm strips.
+- Chain KN (inner n tier, as in sdfrbp_1): MN0B, the second finger of the CLK -> cb pull-down, right of MN0 on
+  the cb column K4 (CLK by a poly bar from K3 below the inner NMOS, VSS by Metal1 to the K2 strip just above
+  lo3). So sb runs at lo1 (A3 contact, Y0 strip), SCE reaches the A5 contact in the middle band, SCD has its
+  contact right of A7 at lo3 (track 15), CLK Metal1 and Via1 sit just above lo2; the D Via1 at track 13 lo0
+  is flat (an upright one stands M1.b short of the sb wire).
 Area: 20 sites, 9.60 x 7.56 um = 72.58 um2 (the kit's sg13g2_sdfrbp_2: 72.58 um2).
 Metal2 tracks: 0 Q, 2 sq, 3 m1, 4 VSS/VDD, 5 dm, 7 m1, 8 VSS/VDD, 9 RESET_B, 13 D, 14 CLK (lower band) and
-SCE (inner n tier up), 15 SCD, 17 dm, 18 sq (mid band) and the Y2-X0 VSS / VDD straps, 19 Q_N.
+SCE (middle band up), 15 SCD, 17 dm, 18 sq (mid band) and the Y2-X0 VSS / VDD straps, 19 Q_N.
 """
 
 TIERS = {"ON": ("n", "outer"), "IN": ("n", "inner"), "IP": ("p", "inner"), "OP": ("p", "outer")}
@@ -42,6 +47,11 @@ CHAINS = {
     "A": {"align": {0: "K2"}, "stretch": {3: 3},
           "rows": {"ON": ["VSS", "MN31", "~n0", "MN32", "ym", "MN33", "~n1", "MN34", "VSS", "MN35", "dm"],
                    "OP": ["VDD", "MP31", "~p0", "MP32", "ym", "MP33", "~p1", "MP34", "VDD", "MP35", "dm"]}},
+    # second finger of the CLK -> cb pull-down, MN0B, in the inner n tier right of MN0 (as in sdfrbp_1): its gate
+    # KN1 joins K3 by a poly bar just below the inner NMOS, its VSS column KN2 reaches the K2 VSS strip by Metal1
+    # just above lo3; so sb moves to lo1 in the lower band, SCE reaches MN33 above the inner NMOS (middle band)
+    # and SCD gets its contact right of A7 at lo3
+    "KN": {"align": {0: "K4"}, "rows": {"IN": ["cb", "MN0B", "VSS"]}},
     # inner tiers, right: select inverter S and the inner Q_N fingers, sharing the supply column Y2
     "Y": {"at": {0: Y_AT},
           "rows": {"IN": ["sb", "MN30", "VSS", "MN21", "Q_N"], "IP": ["sb", "MP30", "VDD", "MP21", "Q_N"]}},
@@ -66,6 +76,11 @@ JOINS = [
     [("X1", "ON"), ("Y3", "IN"), ("Y3", "IP"), ("X1", "OP")],    # sq: Q_N inverter, all four fingers
 ]
 
+SCE_MID = "mid-0.2143"               # Cnt.e above the inner NMOS Activ, in the middle band
+VSS_KN = "lo3+0.0714"                # M1.b above the CLK Via1, below the K4 contacts
+CLK_LV = "lo2+0.0714"                # CLK Metal1 and Via1: M1.b below the VSS wire, above sb
+SB_LV = "lo1+0.0595"                 # sb: M1.b above the D pad (A1), below the CLK Via1
+CLK_BAR = "IN.b-0.3214"              # Gat.d + half a gate length below the inner NMOS Activ
 CONTACTS = [
     ("B3", "IN", "lo3", "l"),        # sq: MN14/MP14
     ("N1", "ON", "lo0", "l"),        # RESET_B below
@@ -86,11 +101,11 @@ CONTACTS = [
     ("K3", "IN", "lo2", "rv"),       # CLK
     ("A1", "ON", "lo0", "rv"),       # D below
     ("A1", "OP", "up1", "rv"),       # D above
-    ("A3", "ON", "lo3", "c"),        # sb: MN32
+    ("A3", "ON", SB_LV, "c"),        # sb: MN32
     ("A3", "OP", "up0", "c"),        # SCE: MP32
-    ("A5", "ON", "IN.m", "l"),       # SCE: MN33, in the empty inner n tier
+    ("A5", "ON", SCE_MID, "l"),      # SCE: MN33, above the inner n tier (MN0B stands left of it)
     ("A5", "OP", "IP.m", "l"),       # sb: MP33, in the empty inner p tier
-    ("A7", "ON", "mid", "c"),        # SCD
+    ("A7", "ON", "lo3", "r"),        # SCD
     ("A9", "ON", "lo0", "lv"),       # ym below (clear of the dm strip of A10)
     ("A9", "OP", "up1", "lv"),       # ym above
     ("Y1", "IP", "up0", "lv"),       # SCE: select inverter
@@ -100,6 +115,7 @@ PADS = [("B0-1p", "mid", "c")]       # s1: end of the poly bar from the sq and Q
 POLY = [
     [("O1", "mid"), ("B0-1p", "mid")],       # s1 bar
     [("F3", "OP.cap"), ("F5", "OP.cap")],    # RESET_B: MP3 to MP8
+    [("K3", CLK_BAR), ("KN1", CLK_BAR)],     # CLK: MN0/MP0 to MN0B
 ]
 CONTACT_COUNT = {"N0@ON": 1, "N6@ON": 1, "N12@ON": 1, "A8@ON": 1, "X0@ON": 1, "X0@OP": 1}
 
@@ -109,7 +125,7 @@ STRIPS = {
     "B12@IN": ["mid"], "B12@IP": ["mid"], "K0@IN": ["mid", "lo3"], "K0@IP": ["mid", "up0"],
     "K4@IN": ["mid"], "K4@IP": ["mid"], "K2@IN": ["VSS"], "K2@IP": ["VDD"],
     "A4@ON": ["lo0"], "A4@OP": ["up1"], "A10@ON": ["lo0"], "A10@OP": ["up1"],
-    "Y0@IN": ["mid", "lo3"], "Y0@IP": ["mid"],
+    "KN2@IN": [VSS_KN], "Y0@IN": ["mid", SB_LV], "Y0@IP": ["mid"],
     "Y4@IN": ["mid", "ON.m"], "Y4@IP": ["mid", "OP.m"],     # Q_N: one Metal1 column through all four tiers
 }
 
@@ -133,7 +149,8 @@ WIRES = [
     ("m1", [("t3", "lo2"), "B11@IN"]),
     ("m2", ["B9@IN", ("B12", "mid")]),
     ("s1", [("B0-1p", "mid"), ("B6", "mid")]),
-    ("CLK", ["K3@IN", ("t14", "lo2")]),
+    ("CLK", [("K3+0.3333p", CLK_LV), ("t14", CLK_LV)]),
+    ("VSS", [("K2", VSS_KN), ("KN2", VSS_KN)]),
     # jogs inside the tiers to the Metal2 tracks
     ("Q", [("E0", "ON.m"), ("t0", "ON.m")], "jog"), ("Q", [("F0", "OP.m"), ("t0", "OP.m")], "jog"),
     ("m1", [("N6", "ON.m"), ("t7", "ON.m")], "via"), ("m1", [("P4", "OP.m"), ("t7", "OP.m")], "jog"),
@@ -148,11 +165,11 @@ WIRES = [
     ("D", ["A1@OP", ("t13", "up1")], "pad"),
     ("ym", [("A4", "lo0"), "A9@ON"]),
     ("ym", [("A4", "up1"), "A9@OP"]),
-    ("sb", ["A3@ON", ("Y0", "lo3")]),
+    ("sb", ["A3@ON", ("Y0", SB_LV)]),
     ("sb", ["A5@OP", ("Y0", "IP.m")]),
     ("SCE", ["A3@OP", "Y1@IP"]),
-    ("SCE", [("t14", "IN.m"), ("A5+1p", "IN.m")]),  # also area for the contact and Via1
-    ("SCD", [("t15-1p", "mid"), "A7@ON"]),
+    ("SCE", [("t14-1p", SCE_MID), ("t14", SCE_MID)], "via"),   # M1.d: area for the A5 contact and Via1
+    ("SCD", [("t15", "lo3"), ("t15+1p", "lo3")], "via"),       # M1.d
     # dm: band jogs from the A10 drains to track 17
     ("dm", [("A10", "lo0"), ("t17", "lo0")], "via"), ("dm", [("A10", "up1"), ("t17", "up1")], "via"),
     # Q_N inverter: sq from track 18, supply straps of the inner column Y2 on track 18
@@ -165,17 +182,17 @@ M2 = [
     ("Q", 0, "ON.m", "OP.m"), ("sq", 2, "mid", "mid"),
     ("m1", 3, "lo2", "OP.m"), ("VSS", 4, "ON.m-0.12", "IN.m"), ("VDD", 4, "up0b", "OP.m"),
     ("dm", 5, "lo1-0.06", "up1"), ("m1", 7, "ON.m", "OP.m"), ("VSS", 8, "ON.m-0.12", "IN.m"),
-    ("VDD", 8, "IP.m", "OP.m"), ("RESET_B", 9, "lo0-0.2857", "lo0-0.2857"), ("CLK", 14, "lo2", "lo2"),
-    ("D", 13, "lo0", "up1"), ("SCD", 15, "mid", "mid"), ("SCE", 14, "IN.m", "up0"), ("dm", 17, "lo0", "up1"),
+    ("VDD", 8, "IP.m", "OP.m"), ("RESET_B", 9, "lo0-0.2857", "lo0-0.2857"), ("CLK", 14, CLK_LV, CLK_LV),
+    ("D", 13, "lo0", "up1"), ("SCD", 15, "lo3", "lo3"), ("SCE", 14, SCE_MID, "up0"), ("dm", 17, "lo0", "up1"),
     ("sq", 18, "mid", "mid"), ("VSS", 18, VSS_X, VSS_Y), ("VDD", 18, VDD_Y, VDD_X),
 ]
 M2_BARE = [("sq", 2, "mid-0.5", "mid+0.6"), ("sq", 18, "mid-0.5", "mid+0.6")]  # M2.d area
 BRIDGES = [("sq", [2, 18]), ("dm", [5, 17], "m3_track_2")]
-UPRIGHT_VIAS = [(5, "up1"), (4, "up0b"), (13, "lo0"), (13, "up1"), (18, "mid"), (19, "mid"),
+UPRIGHT_VIAS = [(5, "up1"), (4, "up0b"), (13, "up1"), (18, "mid"), (19, "mid"),
                 (18, VSS_Y), (18, VSS_X), (18, VDD_Y), (18, VDD_X)]
 FLAT_VIAS = [(7, "ON.m")]
-PINS = {"Q": (0, "mid"), "Q_N": (19, "mid"), "RESET_B": (9, "lo0-0.2857"), "CLK": (14, "lo2"),
-        "D": (13, "mid"), "SCD": (15, "mid"), "SCE": (14, "mid")}
+PINS = {"Q": (0, "mid"), "Q_N": (19, "mid"), "RESET_B": (9, "lo0-0.2857"), "CLK": (14, CLK_LV),
+        "D": (13, "mid"), "SCD": (15, "lo3"), "SCE": (14, "mid")}
 
 
 def spec_sdfrbp_2(name="grpadff_sdfrbp_2", sites=20):

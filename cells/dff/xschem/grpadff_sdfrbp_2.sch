@@ -481,3 +481,13 @@ N 2780 1550 2740 1550 {lab=sq}
 C {lab_pin.sym} 2740 1550 0 0 {name=l316 sig_type=std_logic lab=sq}
 N 2820 1550 2900 1550 {lab=VSS}
 C {lab_pin.sym} 2900 1550 0 1 {name=l317 sig_type=std_logic lab=VSS}
+T {clock: cb = !CLK, second pull-down finger} -80 1770 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=MN0B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 2220 20 2190 {lab=cb}
+C {lab_pin.sym} 20 2190 0 1 {name=l262 sig_type=std_logic lab=cb}
+N 20 2280 20 2310 {lab=VSS}
+C {lab_pin.sym} 20 2310 0 1 {name=l263 sig_type=std_logic lab=VSS}
+N -20 2250 -60 2250 {lab=CLK}
+C {lab_pin.sym} -60 2250 0 0 {name=l264 sig_type=std_logic lab=CLK}
+N 20 2250 100 2250 {lab=VSS}
+C {lab_pin.sym} 100 2250 0 1 {name=l265 sig_type=std_logic lab=VSS}
