@@ -64,3 +64,6 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 - Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex
   (PyPI `klayout-pex`, in its own Python 3.12 venv `build/kpex-venv`, made by `make setup`).
 - Icarus does not run `specify` timing checks: the flop models carry the same setup checks in procedural form too.
+- The flop report (`reports/flops.md`) measures each kit twin twice on our bench: from the kit's schematic SPICE, and
+  from the kit cell's own layout extracted by the same Magic flow as ours (under `build/report/kitpex`, for the
+  measurement only; no kit shape enters the library).
