@@ -8,7 +8,7 @@ from grpadff import kit
 from grpadff.char import characterize, kit_axes, out_path
 from grpadff.logic import asynchronous, data_pins, sequential
 
-from grpadff.template import REPO, value
+from grpadff.template import REPO, site, value
 from grpadff.views import SPECIFY_POINT, cell_size
 
 TWINS = {"grpadff_inv_1": "sg13g2_inv_1", "grpadff_inv_2": "sg13g2_inv_2", "grpadff_buf_2": "sg13g2_buf_2",
@@ -157,7 +157,7 @@ def flops_report():
     lines += ["", f"![{PICTURE}, four device tiers]({PICTURE}.png)", "",
               f"{PICTURE} (`make cells`, drawn by `grpadff/tiers.py` from `cells/dff/compact.py`): outer NMOS tier "
               "above VSS, inner NMOS below the NWell edge, inner PMOS above it, outer PMOS below VDD; Metal1 in the "
-              "bands between the tiers, Metal2 on the 0.48 um tracks.", ""]
+              f"bands between the tiers, Metal2 on the {site()['width']} um tracks.", ""]
     lines += ["", "Setup and hold of every data input (rise / fall edge of the pin, ps), from the Liberty characterization "
               "(`make char`, build/char/<corner>/<cell>.json); the other data inputs held where next_state follows the pin "
               "(DE: D = 1 against a stored 0; its fall edge must keep Q).", "",

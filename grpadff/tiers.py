@@ -23,8 +23,9 @@ A cell is data (see cells/dff/compact.py):
   poly       [[point, ...]]: GatPoly paths of gate length width
   vias       (track, level): Via1 with its Metal1 pad (end caps along x; along y inside a tier, for
              upright_vias, never for flat_vias)
-  m2         (net, track, level, level): Metal2 on a track, a Via1 at each end; 'VSS' / 'VDD' ends on
-             a Via1 inside that rail
+  m2         (net, track, level, level): Metal2 on a track, a Via1 at each end (supply straps end on an
+             outer tier's supply column, never on a Via1 in a rail: a mirrored row's strap on the same
+             track would put its rail Via1 within V1.b)
   bridges    (net, [track, ...]): Metal3 on the template bridge track, a Via2 on each Metal2 track
   m2_bare    (net, track, level, level): Metal2 on a track without Via1 (optional)
   pins       net -> (track, level)
@@ -414,27 +415,14 @@ class TierCell:
         self.d.box("Metal1", x - a, y - b, x + a, y + b)
 
     def m2(self, track, r0, r1):
-        """Metal2 on a track between two levels, a Via1 at each end; a rail end ('VSS'/'VDD') gets
-        its Via1 inside the rail, the Metal2 end cap then reaches just past the cell edge (where the
-        mirrored row's strap of the same rail meets it; a strap kept inside the cell would stand
-        M2.b short of its mirror image, and its Via1 cannot leave the rail for the neighbouring
-        diffusion Metal1). The LEF declares the whole strap, overhang included, as OBS."""
+        """Metal2 on a track between two levels, a Via1 at each end"""
         rl = self.rl
         x = self.xref(f"t{track}")
         ext = rl.via1 / 2 + rl.m2_endcap_via1
-        ys = []
         for r in (r0, r1):
-            if r in ("VSS", "VDD"):
-                half = value("rails.width") / 2
-                enc = kit.rule("V1_c")
-                yv = snap(half - enc - rl.via1 / 2) if r == "VSS" else snap(self.h - half + enc + rl.via1 / 2)
-                self.d.square("Via1", x, yv, rl.via1)
-                ys.append((yv, ext))
-            else:
-                self.via(track, self.y(r), self.upright(track, r))
-                ys.append((self.y(r), ext))
-        (ya, ea), (yb, eb) = sorted(ys)
-        self.d.box("Metal2", x - rl.m2_width / 2, ya - ea, x + rl.m2_width / 2, yb + eb)
+            self.via(track, self.y(r), self.upright(track, r))
+        ya, yb = sorted(self.y(r) for r in (r0, r1))
+        self.d.box("Metal2", x - rl.m2_width / 2, ya - ext, x + rl.m2_width / 2, yb + ext)
 
     def m2_bare(self, track, r0, r1):
         """Metal2 on a track between two levels without Via1 (e.g. from a Via1 on to a bridge Via2): each end

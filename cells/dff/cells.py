@@ -1,4 +1,5 @@
-"""grpadff_dfrbp_1: master-slave D flip-flop with asynchronous active-low reset (schematic: dff.cdl).
+"""The one-row flop core (the dfrbp_1 schematic of dff.cdl), from which grpadff_sdfrsbp_1 is built; every
+other flop is drawn in four tiers (compact*.py, grpadff.tiers).
 
 Six diffusion chains separated by breaks (column nets as NMOS, PMOS):
   clock   cb | CLK | rails | cb | c
@@ -33,22 +34,17 @@ BREAK = {"break": True}
 S, B = "split", "bare"
 
 
-def outputs(drive: int):
-    """(diffs, gates) of the slave inverter sq and the output drivers Q = !s1, Q_N = !sq; drive 2 gives
-    each driver two fingers, which share the rails column between them (no diffusion break)"""
+def outputs():
+    """(diffs, gates) of the slave inverter sq and the output drivers Q = !s1, Q_N = !sq"""
     wide = dict(wn=WN_OUT, wp=WP_OUT)
-    if drive == 1:
-        return ([("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)],
-                [g("s1", 0, pad="left"), g("s1", 0, **wide), BREAK, g("sq", 2, **wide)])
-    return ([("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S), ("VSS", "VDD")],
-            [g("s1", 0, pad="left"), g("s1", 0, **wide), g("s1", 0, **wide), g("sq", 2, **wide),
-             g("sq", 2, **wide)])
+    return ([("sq", "sq", S), ("VSS", "VDD"), ("Q", "Q", S), ("VSS", "VDD"), ("Q_N", "Q_N", S)],
+            [g("s1", 0, pad="left"), g("s1", 0, **wide), BREAK, g("sq", 2, **wide)])
 
 
-def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0), drive=1) -> dict:
+def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0)) -> dict:
     """data: (net, level) on the master's data gate; a pin when the net is D"""
     t = tracks
-    out_diffs, out_gates = outputs(drive)
+    out_diffs, out_gates = outputs()
     diffs = [("cb", "cb", S), ("VSS", "VDD"), ("c", "c", S),
              ("VSS", "m1"), ("y", "VDD"), ("x", "a", B), ("m1", "m1", S), ("x2", "a2", B), ("z", "VDD"), ("VSS", "m1"),
              ("m2", "m2", S), ("VSS", "VDD"), ("x3", "a3", B), ("s1", "s1", S), ("x4", "a4", B), ("y4", "VDD"), ("VSS", "s1"),
@@ -79,8 +75,8 @@ def dfrbp(tracks: dict, name="grpadff_dfrbp_1", data=("D", 0), drive=1) -> dict:
         {"net": "RESET_B", "level": -2, "columns": ["g3", "g8", "g15"]},
         {"net": "m1", "level": 0, "columns": [f"t{t['m1']}", "g10"]},
         {"net": "m2", "level": 2, "columns": ["g7", f"t{t['m2']}", "g11"]},
-        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"] + (["g19"] if drive == 2 else [])},
-        {"net": "sq", "level": 2, "columns": ["g14", f"t{t['sq']}", "g20"] + (["g21"] if drive == 2 else [])},
+        {"net": "s1", "level": 0, "columns": [f"t{t['s1']}", "g17", "g18"]},
+        {"net": "sq", "level": 2, "columns": ["g14", f"t{t['sq']}", "g20"]},
     ]
     pins = [
         {"net": "CLK", "column": "g0", "track": t["CLK"], "level": 0},
@@ -143,18 +139,6 @@ def with_mux(core: dict, name: str, sel: str, in0: str, in1: str, t: dict) -> di
 TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 6, "m2": 10, "s1": 13, "sq": 17, "Q": 19, "Q_N": 22}
 MUX_TRACKS = {"sb": 0, "SCE": 1, "D": 2, "ym": 4, "SCD": 5, "dm": 6}
 SCAN = 7  # Metal2 tracks taken by the multiplexer chain
-
-
-def on_tracks(spec: dict, first: int, tracks: int) -> dict:
-    """spec with column d<first> moved right to sit where column d0 of the core sits, `tracks` Metal2
-    pitches further on (the core's bars and jumpers were drawn for its own column positions)"""
-    from grpadff.cmos import Rules, column_x
-    from grpadff.template import site
-    rl = Rules()
-    core_x0 = column_x({**spec, "diffs": spec["diffs"][first:], "gates": spec["gates"][first:],
-                        "links": [], "pins": [], "jumpers": []}, rl)["d0"]
-    here = column_x({**spec, "links": [], "pins": []}, rl)[f"d{first}"]
-    return {**spec, "column_shift": {f"d{first}": round(core_x0 + tracks * site()["width"] - here, 3)}}
 
 
 # every other flop is drawn in four tiers (compact*.py); this one-row generator keeps grpadff_sdfrsbp_1
