@@ -68,7 +68,7 @@ flow: cells
 	@$(MAKE) -C flow flow
 
 test: setup
-	@$(PY) -m pytest -q tests
+	@$(PY) -m pytest -q --durations=12 tests
 
 clean:
 	rm -rf build

@@ -14,8 +14,11 @@ $(error PDK_ROOT is not set: the kit must be in $$PDK_ROOT/ihp-sg13g2)
 endif
 
 ROOT      := $(abspath $(CURDIR)/..)
-WORK      := $(ROOT)/build/flow
-NUM_CORES ?= $(shell nproc)
+WORK      ?= $(ROOT)/build/flow
+# CPU budget (affinity and cgroup quota, grpadff/machine.py): nproc ignores a quota
+NUM_CORES ?= $(shell cd $(ROOT) && python3 -m grpadff.machine 2>/dev/null || nproc)
+# A stage that hangs is stopped and named (seconds per ORFS stage and per kit run)
+STAGE_TIMEOUT ?= 900
 PY        ?= python3
 # Python with klayout.db for the kit DRC/LVS scripts: GRPADFF_KIT_PYTHON (as grpadff/drc.py),
 # else the PYTHON_EXE that ORFS uses.
@@ -47,10 +50,10 @@ orfs: $(LIB_GDS)
 	@date +%s > $(WORK)/flow_start
 	@$(foreach s,$(STAGES),\
 	  t0=$$(date +%s); \
-	  if $(ORFS) $(call orfs_target,$(s)) > $(WORK)/make_$(s).log 2>&1; then \
+	  if timeout $(STAGE_TIMEOUT) $(ORFS) $(call orfs_target,$(s)) < /dev/null > $(WORK)/make_$(s).log 2>&1; then \
 	    echo "[flow] $(s) done in $$(( $$(date +%s) - t0 )) s"; \
 	  else \
-	    echo "[flow] $(s) FAILED after $$(( $$(date +%s) - t0 )) s: see build/flow/make_$(s).log"; \
+	    echo "[flow] $(s) FAILED (or over STAGE_TIMEOUT=$(STAGE_TIMEOUT) s) after $$(( $$(date +%s) - t0 )) s: see build/flow/make_$(s).log"; \
 	    tail -n 15 $(WORK)/make_$(s).log; exit 1; \
 	  fi;) true
 	@date +%s > $(WORK)/flow_end
@@ -60,10 +63,11 @@ orfs: $(LIB_GDS)
 kit-drc:
 	@rm -rf $(WORK)/kit_drc && mkdir -p $(WORK)/kit_drc
 	@t0=$$(date +%s); \
-	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+	timeout $(STAGE_TIMEOUT) $(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
 	  --path=$(RESULTS)/6_final.gds --topcell=$(DESIGN) --run_dir=$(WORK)/kit_drc --no_density \
-	  > $(WORK)/kit_drc/run.log 2>&1; rc=$$?; \
-	echo "[flow] kit DRC done in $$(( $$(date +%s) - t0 )) s (exit $$rc; item count in reports/flow.md)"
+	  --density_thr=$(NUM_CORES) < /dev/null > $(WORK)/kit_drc/run.log 2>&1; rc=$$?; \
+	echo "[flow] kit DRC done in $$(( $$(date +%s) - t0 )) s (exit $$rc; item count in reports/flow.md)"; \
+	if [ $$rc -eq 124 ]; then echo "[flow] kit DRC stopped: over STAGE_TIMEOUT=$(STAGE_TIMEOUT) s"; exit 1; fi
 
 # Kit KLayout LVS of 6_final.gds against the CDL written from 6_final.odb with
 # the grpadff cell netlists. Information only: the verdict is read from the

@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from functools import cache
 
+from grpadff.machine import cpus
 from grpadff import kit, spice
 from grpadff.library import generators
 from grpadff.logic import evaluate, function, pins, sequential, truth_table, unate
@@ -162,7 +163,7 @@ def main(names=None, corners=None):
     environment when run as a module)"""
     names = [n for n in (names or generators()) if function(n)]
     jobs = [(n, c) for n in names for c in (corners or value("corners"))]
-    with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(cpus()) as pool:
         for cell, corner in pool.map(char_one, jobs):
             print(f"[char] {cell:20s} {corner} -> build/char/{corner}/{cell}.json", flush=True)
 

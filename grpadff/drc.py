@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
+from grpadff.machine import cpus
 from grpadff import kit
 from grpadff.arrays import abutment, flanked
 from grpadff.library import generators
@@ -22,7 +23,8 @@ def run_kit_drc(gds: Path, top: str, run_dir: Path) -> list:
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     script = kit.kit_file("libs.tech/klayout/tech/drc/run_drc.py")
-    cmd = [KIT_PY, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    cmd = [KIT_PY, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density",
+           f"--density_thr={cpus()}"]  # the deck's tiling threads (default: every host CPU)
     log = run_dir / "drc.log"
     with log.open("w") as fh:
         subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=1200)

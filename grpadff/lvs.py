@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from grpadff.machine import cpus
 from grpadff import kit
 from grpadff.draw import new_layout
 from grpadff.drc import KIT_PY
@@ -105,7 +106,7 @@ def run_kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> tuple:
 
 def main(names=None):
     names = [n for n in (names or generators()) if n != "grpadff_tap"]
-    jobs = min(len(names), os.cpu_count() or 2)
+    jobs = min(len(names), cpus())
     with ThreadPoolExecutor(jobs) as pool:
         results = dict(zip(names, pool.map(lambda n: run_one(n, BUILD / "lvs" / n), names)))
     failed = 0

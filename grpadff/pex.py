@@ -6,6 +6,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from grpadff.machine import cpus
 from grpadff import kit
 from grpadff.library import generators
 from grpadff.template import BUILD
@@ -62,7 +63,7 @@ def extract(cell: str, gds=None, out_dir=None) -> str:
 
 def main(names=None):
     names = names or list(generators())
-    with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(cpus()) as pool:
         for cell, path in zip(names, pool.map(extract, names)):
             devices = sum(1 for line in open(path) if line.startswith("X"))
             print(f"[pex] {cell:20s} {devices} devices -> build/pex/{cell}.spice", flush=True)

@@ -1,5 +1,4 @@
 """The row cells in a real block: OpenROAD-flow-scripts places and routes flow/designs on grpadff_site rows."""
-import os
 import shutil
 import subprocess
 import sys
@@ -7,6 +6,7 @@ import sys
 import klayout.rdb as rdb
 import pytest
 
+from grpadff.machine import cpus
 from grpadff.template import BUILD, REPO
 
 WORK = BUILD / "flow"
@@ -20,10 +20,17 @@ def run_check(work, out):
 
 @pytest.fixture(scope="module")
 def routed(fresh):
-    cores = str(min(os.cpu_count() or 2, 4))
-    res = subprocess.run(["make", "-C", str(REPO / "flow"), "orfs", "kit-drc", f"NUM_CORES={cores}"],
-                         capture_output=True, text=True, timeout=1800)
-    assert res.returncode == 0, res.stdout[-3000:] + res.stderr[-2000:]
+    """ORFS and the kit DRC with the machine's real CPU budget, stdin closed (nothing may wait for a
+    terminal); each stage has its own timeout in flow/Makefile, so a hang fails naming the stage"""
+    cores = str(min(cpus(), 4))
+    WORK.mkdir(parents=True, exist_ok=True)
+    log = WORK / "test_flow.log"
+    with log.open("w") as fh:
+        res = subprocess.run(["make", "-C", str(REPO / "flow"), "orfs", "kit-drc", f"NUM_CORES={cores}",
+                              "STAGE_TIMEOUT=600"], stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    print(text)
+    assert res.returncode == 0, text[-3000:]
     return WORK
 
 
@@ -54,3 +61,13 @@ def test_flow_check_catches_a_foreign_cell(routed, tmp_path):
         shutil.copytree(routed / sub, tmp_path / sub)
     res = run_check(tmp_path, tmp_path / "flow.md")
     assert res.returncode != 0 and "sg13g2_inv_1" in res.stdout, res.stdout
+
+
+def test_a_hung_kit_run_is_stopped_and_named(routed, tmp_path):
+    """damaged: a stage timeout of one second must stop the kit DRC and say so, not wait for CI's limit"""
+    res_dir = tmp_path / "results" / "ihp-sg13g2" / DESIGN / "base"
+    res_dir.mkdir(parents=True)
+    shutil.copy(routed / "results" / "ihp-sg13g2" / DESIGN / "base" / "6_final.gds", res_dir)
+    res = subprocess.run(["make", "-C", str(REPO / "flow"), "kit-drc", f"WORK={tmp_path}", "STAGE_TIMEOUT=1"],
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert res.returncode != 0 and "kit DRC stopped: over STAGE_TIMEOUT=1 s" in res.stdout, res.stdout
