@@ -35,7 +35,7 @@ orfs_target = $(if $(filter synth,$(1)),synth,$(if $(filter finish,$(1)),do-fini
 ORFS = env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
        DESIGN_CONFIG=$(CURDIR)/config.mk WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES)
 
-.PHONY: flow orfs kit-drc kit-lvs check clean-flow
+.PHONY: flow orfs kit-drc kit-lvs kit-lvs-top check clean-flow
 
 flow: orfs kit-drc kit-lvs check
 
@@ -70,27 +70,36 @@ kit-drc:
 	if [ $$rc -eq 124 ]; then echo "[flow] kit DRC stopped: over STAGE_TIMEOUT=$(STAGE_TIMEOUT) s"; exit 1; fi
 
 # Kit KLayout LVS of 6_final.gds against the CDL written from 6_final.odb with
-# the grpadff cell netlists. Information only: the verdict is read from the
-# lvsdb by check_flow.py (run_lvs.py exits 0 even on a mismatch).
+# the hand-written grpadff cell netlists (lib/grpadff.cdl). run_lvs.py exits 0
+# even on a mismatch: check_flow.py reads the verdict from the run log.
+# Verdict: kit-lvs-top, top-level text only (a block LVS names nets from the
+# block's own labels, as Calibre's TEXT DEPTH PRIMARY; every cell's own pin
+# labels are checked by the cell LVS, make lvs). Also reported, not the verdict:
+# the same run with every label in the hierarchy (the flat deck joins a cell
+# pin label and a top pin label into one net name, e.g. A|in[7]).
+LVS_CDL  = $(WORK)/kit_lvs/$(DESIGN).cdl
+LVS_GDS ?= $(RESULTS)/6_final.gds
+LVS_RUN ?= $(WORK)/kit_lvs_top
+run_lvs = $(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=$(1) \
+	--netlist=$(LVS_CDL) --topcell=$(DESIGN) --run_dir=$(2) < /dev/null > $(2)/run.log 2>&1
+
 kit-lvs:
 	@rm -rf $(WORK)/kit_lvs && mkdir -p $(WORK)/kit_lvs
-	@t0=$$(date +%s); \
-	GRPADFF_ODB=$(RESULTS)/6_final.odb GRPADFF_CDL=$(ROOT)/lib/grpadff.cdl \
-	GRPADFF_OUT_CDL=$(WORK)/kit_lvs/$(DESIGN).cdl \
-	  openroad -exit -no_init -no_splash $(CURDIR)/write_cdl.tcl > $(WORK)/kit_lvs/write_cdl.log 2>&1 && \
-	cat $(ROOT)/lib/grpadff.cdl >> $(WORK)/kit_lvs/$(DESIGN).cdl && \
-	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
-	  --layout=$(RESULTS)/6_final.gds --netlist=$(WORK)/kit_lvs/$(DESIGN).cdl --topcell=$(DESIGN) \
-	  --run_dir=$(WORK)/kit_lvs > $(WORK)/kit_lvs/run.log 2>&1; rc=$$?; \
-	echo "[flow] kit LVS done in $$(( $$(date +%s) - t0 )) s (exit $$rc; verdict in reports/flow.md)"
+	@GRPADFF_ODB=$(RESULTS)/6_final.odb GRPADFF_CDL=$(ROOT)/lib/grpadff.cdl GRPADFF_OUT_CDL=$(LVS_CDL) \
+	  openroad -exit -no_init -no_splash $(CURDIR)/write_cdl.tcl < /dev/null > $(WORK)/kit_lvs/write_cdl.log 2>&1
+	@cat $(ROOT)/lib/grpadff.cdl >> $(LVS_CDL)
+	@t0=$$(date +%s); $(call run_lvs,$(RESULTS)/6_final.gds,$(WORK)/kit_lvs); \
+	echo "[flow] kit LVS, every label, done in $$(( $$(date +%s) - t0 )) s (reported, not the verdict)"
 	@$(KIT_PY) $(CURDIR)/lvs_cell_labels.py xref $(WORK)/kit_lvs > $(WORK)/kit_lvs/xref.txt 2>&1 || true
-	@# Diagnostic only (not the verdict): same LVS on a copy without the subcell pin labels.
-	@rm -rf $(WORK)/kit_lvs_diag && mkdir -p $(WORK)/kit_lvs_diag
-	@$(KIT_PY) $(CURDIR)/lvs_cell_labels.py strip $(RESULTS)/6_final.gds $(WORK)/kit_lvs_diag/6_final_nocelllabels.gds \
-	  > $(WORK)/kit_lvs_diag/strip.log 2>&1 && \
-	$(KIT_PY) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
-	  --layout=$(WORK)/kit_lvs_diag/6_final_nocelllabels.gds --netlist=$(WORK)/kit_lvs/$(DESIGN).cdl \
-	  --topcell=$(DESIGN) --run_dir=$(WORK)/kit_lvs_diag > $(WORK)/kit_lvs_diag/run.log 2>&1 || true
+	@$(MAKE) --no-print-directory kit-lvs-top
+
+# LVS_GDS (default 6_final.gds) with top-level text only, into LVS_RUN
+kit-lvs-top:
+	@rm -rf $(LVS_RUN) && mkdir -p $(LVS_RUN)
+	@$(KIT_PY) $(CURDIR)/lvs_cell_labels.py strip $(LVS_GDS) $(LVS_RUN)/top_text.gds > $(LVS_RUN)/strip.log 2>&1
+	@t0=$$(date +%s); $(call run_lvs,$(LVS_RUN)/top_text.gds,$(LVS_RUN)); \
+	v=$$(grep -q "Congratulations! Netlists match" $(LVS_RUN)/run.log && echo match || echo MISMATCH); \
+	echo "[flow] kit LVS, top-level text: netlists $$v ($$(( $$(date +%s) - t0 )) s)"
 
 check:
 	@$(PY) $(CURDIR)/check_flow.py --work $(WORK) --design $(DESIGN) --root $(ROOT) \

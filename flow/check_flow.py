@@ -230,17 +230,14 @@ def main():
                if t0.exists() and t1.exists() else None)
     drc_total, drc_per = kit_drc(work / "kit_drc")
     tim = timing(reps)
-    lvs, lvs_pairs = kit_lvs(work / "kit_lvs")
-    lvs_diag, _ = kit_lvs(work / "kit_lvs_diag")
-    if lvs is None:
-        lvs_text = "not run"
-    else:
-        lvs_text = f"netlists {lvs}"
-        if lvs_pairs:
-            lvs_text += " (circuit compare: " + "; ".join(lvs_pairs) + ")"
-        if lvs != "match" and lvs_diag is not None:
-            lvs_text += (f"; diagnostic with the subcell pin labels removed: netlists {lvs_diag}"
-                         " (see note)")
+    lvs_top, _ = kit_lvs(work / "kit_lvs_top")
+    lvs_all, lvs_pairs = kit_lvs(work / "kit_lvs")
+    if lvs_top is not None:
+        check(lvs_top == "match", f"kit LVS of 6_final.gds (top-level text): netlists {lvs_top}")
+    lvs_text = "not run" if lvs_top is None else f"netlists {lvs_top}"
+    if lvs_all is not None:
+        lvs_text += (f"; with every cell pin label too: netlists {lvs_all}"
+                     + (" (circuit compare: " + "; ".join(lvs_pairs) + ")" if lvs_pairs else "") + ", see note")
 
     fmt = lambda v, f: "n/a" if v is None else f.format(v)
     lines = [
@@ -266,7 +263,7 @@ def main():
         + ("not run" if drc_total is None else
            f"{drc_total} items" + (": " + ", ".join(f"{k} {v}" for k, v in sorted(drc_per.items())) if drc_per else ""))
         + " |",
-        f"| kit KLayout LVS on 6_final.gds (flat) | {lvs_text} |",
+        f"| kit KLayout LVS on 6_final.gds (flat, top-level text) | {lvs_text} |",
         f"| run time (ORFS synth to GDS) | {fmt(runtime, '{} s')} |",
         "",
         "Checks: " + ("all passed." if not failures else "FAILED: " + "; ".join(failures)),
@@ -275,12 +272,12 @@ def main():
         "",
         "- Row ends carry a grpadff_tap (tapcell end cap). The cells' NWell now reaches NW.c past the"
         " cell edge, so a logic cell alone at a row end is clean as well (it was not before).",
-        "- Kit LVS, flat mode: the netlist comparison of the top circuit matches, but the strict port"
-        " check fails because each net is named after every label on it: a top port net reads"
-        " e.g. `A|in[7]` (grpadff cell pin label A plus top pin in[7]). The diagnostic run on a copy"
-        " of 6_final.gds without the labels inside the cells (flow/lvs_cell_labels.py) is reported"
-        " beside the verdict; it is not the verdict. Deep mode fails per cell because the cells have"
-        " no well/substrate ties of their own (bulk terminals become extra pins).",
+        "- Kit LVS of the block (the verdict): flat, nets named by the block's own labels only, as"
+        " Calibre's TEXT DEPTH PRIMARY; the cells' own pin labels are checked by the cell LVS (make lvs)."
+        " With every label in the hierarchy the flat deck joins a cell pin label and a top pin label"
+        " into one net name (e.g. `A|in[7]`), and its strict port check fails although the circuits"
+        " compare equal; that run is reported beside the verdict. Damaged copies (two top pins"
+        " swapped, the longest top-level Metal2 wire cut) fail the verdict (tests/test_flow.py).",
         "",
     ]
     out = Path(a.out)

@@ -7,11 +7,12 @@
   lvs_cell_labels.py xref RUN_DIR
       print the circuit-pair statuses of the lvsdb in RUN_DIR.
 
-Why: in flat mode the kit deck names each net after every label on it, so a top
-port net reads e.g. 'A|in[7]' (cell pin A + top pin in[7]) and the strict port
-check (flag_missing_ports) fails although the circuits compare equal. The
-stripped copy shows whether anything else differs. It is a diagnostic, not the
-LVS verdict.
+Why: the block LVS names nets from the block's own labels (as Calibre's TEXT
+DEPTH PRIMARY): in flat mode the kit deck names each net after every label on
+it, so a top port net reads e.g. 'A|in[7]' (cell pin A + top pin in[7]) and the
+strict port check (flag_missing_ports) fails although the circuits compare
+equal. The cells' own pin labels are checked by the cell LVS (make lvs). The
+stripped copy is the block LVS verdict (flow/Makefile kit-lvs-top).
 """
 import glob
 import sys

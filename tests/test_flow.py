@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
@@ -47,6 +48,53 @@ def test_routed_block_is_clean_in_the_kit_drc(routed):
         items += sum(1 for _ in db.each_item())
     assert list((routed / "kit_drc").glob("*.lyrdb")), "the kit DRC wrote no report"
     assert items == 0
+
+
+def kit_lvs_top(gds, run):
+    """the block's kit LVS with top-level text (flow/Makefile kit-lvs-top): the run log's verdict"""
+    subprocess.run(["make", "-C", str(REPO / "flow"), "kit-lvs-top", f"LVS_GDS={gds}", f"LVS_RUN={run}"],
+                   stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+    log = run / "run.log"
+    return log.exists() and "Congratulations! Netlists match" in log.read_text()
+
+
+@pytest.fixture(scope="module")
+def block_lvs(routed):
+    res = subprocess.run(["make", "-C", str(REPO / "flow"), "kit-lvs"], stdin=subprocess.DEVNULL,
+                         capture_output=True, text=True, timeout=600)
+    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
+    return routed / "results" / "ihp-sg13g2" / DESIGN / "base" / "6_final.gds"
+
+
+def test_routed_block_matches_its_netlist_in_the_kit_lvs(block_lvs, tmp_path):
+    assert kit_lvs_top(block_lvs, tmp_path / "lvs")
+
+
+def damaged_block(gds, recipe, out):
+    """a copy of the routed GDS with two top pin labels swapped, or the longest top-level wire on a layer removed"""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    if "labels" in recipe:
+        a, b = recipe["labels"]
+        swap = {a: b, b: a}
+        for li in ly.layer_indexes():
+            for s in top.shapes(li).each(db.Shapes.STexts):
+                if s.text_string in swap:
+                    s.text_string = swap[s.text_string]
+    else:
+        shapes = top.shapes(ly.layer(*recipe["layer"]))
+        shapes.erase(max(shapes.each(), key=lambda s: max(s.bbox().width(), s.bbox().height())))
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("damage", ["block_pins_swapped", "block_wire_cut"])
+def test_block_lvs_catches_a_damaged_block(block_lvs, damages, damage, tmp_path):
+    recipe = damages[damage]
+    assert recipe["caught_by"] == "block_lvs"
+    bad = damaged_block(block_lvs, recipe, tmp_path / "damaged.gds")
+    assert not kit_lvs_top(bad, tmp_path / "lvs"), f"{damage}: the block LVS passed a damaged copy"
 
 
 def test_flow_check_catches_a_foreign_cell(routed, tmp_path):
