@@ -10,7 +10,7 @@ A cell passes only when netgen says "Netlists match uniquely" without property e
 lists are equal in order, and a device-by-name diff (same names, nets and exact sizes; drain/source
 and resistor ends may be exchanged) is empty: netgen's kit tolerance on w/l is 1 %, the diff is exact.
 
-Every subcircuit of a CDL in a COVERED folder (cells/dff) must have its schematic: one without is
+Every subcircuit of a CDL in a COVERED folder (cells/inv, cells/buf, cells/dff) must have its schematic: one without is
 reported MISSING and fails the run.
 
     python -m grpadff.xschem [cell ...]        exit status 1 when any cell fails or a schematic is missing
@@ -30,6 +30,12 @@ BUILD = ROOT / "build/xschem"
 
 # cell -> (schematic, CDL holding the reference subcircuit)
 CELLS = {
+    "grpadff_inv_1": ("cells/inv/xschem/grpadff_inv_1.sch", "cells/inv/inv.cdl"),
+    "grpadff_inv_2": ("cells/inv/xschem/grpadff_inv_2.sch", "cells/inv/inv.cdl"),
+    "grpadff_inv_4": ("cells/inv/xschem/grpadff_inv_4.sch", "cells/inv/inv.cdl"),
+    "grpadff_buf_2": ("cells/buf/xschem/grpadff_buf_2.sch", "cells/buf/buf.cdl"),
+    "grpadff_buf_4": ("cells/buf/xschem/grpadff_buf_4.sch", "cells/buf/buf.cdl"),
+    "grpadff_buf_8": ("cells/buf/xschem/grpadff_buf_8.sch", "cells/buf/buf.cdl"),
     "grpadff_dfrbp_1": ("cells/dff/xschem/grpadff_dfrbp_1.sch", "cells/dff/dff.cdl"),
     "grpadff_dfrbp_2": ("cells/dff/xschem/grpadff_dfrbp_2.sch", "cells/dff/dff.cdl"),
     "grpadff_dfsbp_1": ("cells/dff/xschem/grpadff_dfsbp_1.sch", "cells/dff/dff.cdl"),
@@ -43,7 +49,7 @@ CELLS = {
 }
 
 # folders whose every CDL subcircuit must have a schematic <folder>/xschem/<cell>.sch listed in CELLS
-COVERED = ("cells/dff",)
+COVERED = ("cells/inv", "cells/buf", "cells/dff")
 
 
 def missing(root: Path = None, folders=COVERED, cells: dict = None) -> list:

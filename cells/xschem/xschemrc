@@ -3,6 +3,8 @@
 if {![info exists ::env(PDK)] || $::env(PDK) ne {ihp-sg13g2}} { set ::env(PDK) ihp-sg13g2 }
 source $::env(PDK_ROOT)/$::env(PDK)/libs.tech/xschem/xschemrc
 set grpadff_root [file normalize [file dirname [info script]]/../..]
+append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/inv/xschem
+append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/buf/xschem
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/dff/xschem
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/receiver/xschem
 # netlist a schematic as a .subckt with the pin order of its .sym (the CDL order)
