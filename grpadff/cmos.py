@@ -34,6 +34,7 @@ from grpadff.draw import CellDrawing, snap
 from grpadff.template import site, track_x, value
 
 RAILS = ("VDD", "VSS")
+EPS = 1e-6  # um: lengths closer than this are equal (float sums of grid values)
 
 
 class Rules:
@@ -189,7 +190,7 @@ def bars(spec):
 def _bar_clash(spec, xs, rl):
     """(column, shift) for the first through diffusion column that a bar of another net comes within
     M1.b of, the bar reaching it from the left; None when every bar is clear"""
-    reach = rl.cnt / 2 + rl.m1_space
+    reach = rl.cnt / 2 + rl.m1_space - EPS  # a bar exactly M1.b from the column is clear
     for net, level, cols in bars(spec):
         pts = [point_x(spec, xs, c, rl) for c in cols]
         x0, x1 = min(x - e for x, e in pts), max(x + e for x, e in pts)
