@@ -2,6 +2,7 @@
 LEF pins are read back from the generated GDS; Liberty and Verilog delays from build/char."""
 import json
 import re
+import sys
 
 
 import jinja2
@@ -284,12 +285,41 @@ def targets():
     return views
 
 
-def main():
+def spliced(committed: str, text: str, kind: str) -> str:
+    """the committed view with the cell groups of a partial regeneration (text) put in: a cell already
+    there replaced, a new one inserted after the cell before it in library order; the header must agree"""
+    blocks = cell_blocks(text, kind)
+    first = next(iter(blocks.values()))
+    head = text[:text.index(first)]
+    if not committed.startswith(head):
+        raise SystemExit(f"[views] the {kind} header differs from the committed one: run make char views")
+    names = list(blocks)
+    sep = text[text.index(first) + len(first):text.index(blocks[names[1]])] if len(names) > 1 else "\n"
+    order = list(generators())
+    for name, block in blocks.items():
+        have = cell_blocks(committed, kind)
+        if name in have:
+            committed = committed.replace(have[name], block, 1)
+            continue
+        before = [n for n in order[:order.index(name)] if n in have]
+        at = committed.index(have[before[-1]]) + len(have[before[-1]]) if before else len(head)
+        committed = committed[:at] + (sep + block if before else block + sep) + committed[at:]
+    return committed
+
+
+def main(names=None):
+    """every view from build/char; names: only these cells' Liberty groups and Verilog modules are
+    regenerated and put into the committed files (the other cells need no characterization data)"""
     LIB.mkdir(exist_ok=True)
+    partial = partial_targets(names) if names else {}
     for path, make in targets().items():
-        path.write_text(make())
+        if path in partial:
+            kind, text = partial[path]
+            path.write_text(spliced(path.read_text(), text, kind))
+        else:
+            path.write_text(make())
         print(f"[views] {path.relative_to(REPO)}", flush=True)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:] or None)

@@ -10,7 +10,7 @@ kit must be in `$PDK_ROOT/ihp-sg13g2`, the EDA tools (KLayout, Magic, ngspice, O
 in `$FLOW_HOME`) on `PATH`, and the kit DRC/LVS scripts run with `$GRPADFF_KIT_PYTHON`, else the machine's `$PYTHON_EXE`.
 Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
 
-`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn at random per run (`GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks them; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables, setup times and asynchronous limits (recovery, removal, pulse widths) are re-simulated at a random point. `make char views` regenerates all of them.
+`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn at random per run (`GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks them; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables, setup times and asynchronous limits (recovery, removal, pulse widths) are re-simulated at a random point. `make char views` regenerates all of them; `python -m grpadff.char <cell...>` then `python -m grpadff.views <cell...>` re-characterizes only those cells and puts their Liberty groups and Verilog modules into the committed files (new cells in library order; the other groups stay byte-identical).
 
 grpadff is an open cell library for the IHP SG13G2 130 nm SiGe BiCMOS kit, made for a pin-limited
 I/O ring: one input per pad slice (as wide as the kit's `sg13g2_IOPadIn`, read from the kit LEF), each slice
@@ -52,14 +52,14 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 
 | family | cells | status |
 |---|---|---|
-| row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `buf_2`, `buf_4` | kit DRC 0 (between taps and abutted in flipped rows), LVS match, extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
+| row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `inv_4`, `buf_2`, `buf_4`, `buf_8` | kit DRC 0 (between taps and abutted in flipped rows), LVS match (inverters and buffers also against xschem drawings, `make schematics`), extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
 | flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block. All but `sdfrsbp_1` are drawn in four device tiers (`grpadff/tiers.py`, data `cells/dff/compact*.py`): `dfrbp_1` 14 sites, `dfrbp_2` and `dfsbp_1` 15, `sdfrbp_1` and `dfrbpe_1` 19, `sdfrbp_2` 20, i.e. at or below the area of the kit twins `sg13g2_dfrbp_1/2`, `sg13g2_sdfrbp_1/2`; clk->Q against the twins in `reports/flops.md`. `sdfrsbp_1` is still on the one-row generator (17.76 um, 2.1x the kit's `sdfbbp_1`). Long internal nets cross a cell on the template's Metal3 bridge tracks 8 and 10 (the receiver strap keeps track 9), declared as OBS in the LEF |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions
 
 - Row-cell schematics are hand-written SPICE/CDL (`cells/<family>/*.cdl`), which the foundation issue allows in place
-  of xschem; the flops and the receiver family also have hand-drawn xschem schematics (`cells/*/xschem/`), each
+  of xschem; the inverters, buffers, flops and the receiver family also have hand-drawn xschem schematics (`cells/*/xschem/`), each
   compared with its CDL by netgen (`make schematics`). The CDL stays the LVS reference.
 - Extraction of the MOS row cells uses Magic (C only); Magic drops npn13G2 `Nx`, so bipolar cells use klayout-pex
   (PyPI `klayout-pex`, in its own Python 3.12 venv `build/kpex-venv`, made by `make setup`).
