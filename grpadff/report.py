@@ -11,8 +11,9 @@ from grpadff.logic import asynchronous, data_pins, sequential
 from grpadff.template import REPO, site, value
 from grpadff.views import SPECIFY_POINT, cell_size
 
-TWINS = {"grpadff_inv_1": "sg13g2_inv_1", "grpadff_inv_2": "sg13g2_inv_2", "grpadff_buf_2": "sg13g2_buf_2",
-         "grpadff_buf_4": "sg13g2_buf_4", "grpadff_tiehi": "sg13g2_tiehi", "grpadff_tielo": "sg13g2_tielo"}
+TWINS = {"grpadff_inv_1": "sg13g2_inv_1", "grpadff_inv_2": "sg13g2_inv_2", "grpadff_inv_4": "sg13g2_inv_4",
+         "grpadff_buf_2": "sg13g2_buf_2", "grpadff_buf_4": "sg13g2_buf_4", "grpadff_buf_8": "sg13g2_buf_8",
+         "grpadff_tiehi": "sg13g2_tiehi", "grpadff_tielo": "sg13g2_tielo"}
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REPORT = REPO / "reports" / "row_cells.md"
 

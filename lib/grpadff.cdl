@@ -18,6 +18,21 @@ MN2 X n1 VSS VSS sg13_lv_nmos W=1.48u L=0.13u
 MP2 X n1 VDD VDD sg13_lv_pmos W=2.24u L=0.13u
 .ends grpadff_buf_4
 
+.subckt grpadff_buf_8 X A VDD VSS
+MN0 n1 A VSS VSS sg13_lv_nmos W=1.11u L=0.13u
+MP0 n1 A VDD VDD sg13_lv_pmos W=1.68u L=0.13u
+MN1 n1 A VSS VSS sg13_lv_nmos W=1.11u L=0.13u
+MP1 n1 A VDD VDD sg13_lv_pmos W=1.68u L=0.13u
+MN2 X n1 VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP2 X n1 VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+MN3 X n1 VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP3 X n1 VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+MN4 X n1 VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP4 X n1 VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+MN5 X n1 VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP5 X n1 VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+.ends grpadff_buf_8
+
 * ---- cells/dff/dff.cdl
 * grpadff_dfrbp_1: D flip-flop, rising CLK, asynchronous active-low RESET_B, outputs Q and Q_N.
 * Hand-written schematic (pin order as the kit). Master-slave with clocked (C2MOS) stages:
@@ -480,6 +495,13 @@ MP0 Y A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 MN0 Y A VSS VSS sg13_lv_nmos W=1.48u L=0.13u
 MP0 Y A VDD VDD sg13_lv_pmos W=2.24u L=0.13u
 .ends grpadff_inv_2
+
+.subckt grpadff_inv_4 Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos W=1.48u L=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos W=2.24u L=0.13u
+.ends grpadff_inv_4
 
 * ---- cells/tap/tap.cdl
 * grpadff_tap: substrate tie to VSS, NWell tie to VDD (plain ties: the kit extracts them as connections)

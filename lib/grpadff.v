@@ -54,6 +54,15 @@ module grpadff_inv_2 (Y, A);
   endspecify
 endmodule
 
+module grpadff_inv_4 (Y, A);
+  output Y;
+  input A;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0647, 0.0587);
+  endspecify
+endmodule
+
 module grpadff_buf_2 (X, A);
   output X;
   input A;
@@ -69,6 +78,15 @@ module grpadff_buf_4 (X, A);
   assign X = A;
   specify
     (A => X) = (0.1344, 0.1206);
+  endspecify
+endmodule
+
+module grpadff_buf_8 (X, A);
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A => X) = (0.1003, 0.1092);
   endspecify
 endmodule
 
