@@ -44,7 +44,7 @@ override export TIEHI_CELL_AND_PORT    = grpadff_tiehi L_HI
 override export TIELO_CELL_AND_PORT    = grpadff_tielo L_LO
 override export MIN_BUF_CELL_AND_PORTS = grpadff_buf_2 A X
 override export ABC_DRIVER_CELL        = grpadff_buf_4
-export CTS_BUF_LIST = grpadff_buf_2 grpadff_buf_4
+export CTS_BUF_LIST = grpadff_buf_2 grpadff_buf_4 grpadff_buf_8
 export FILL_CELLS = grpadff_fill_1 grpadff_fill_2 grpadff_fill_4
 
 export CORE_UTILIZATION = 35
