@@ -7,6 +7,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
+from grpadff import kit
+from grpadff.lvs import verdict
 from grpadff.machine import cpus
 from grpadff.template import BUILD, REPO
 
@@ -51,11 +53,12 @@ def test_routed_block_is_clean_in_the_kit_drc(routed):
 
 
 def kit_lvs_top(gds, run):
-    """the block's kit LVS with top-level text (flow/Makefile kit-lvs-top): the run log's verdict"""
+    """the block's kit LVS with top-level text (flow/Makefile kit-lvs-top): the lvsdb cross-reference and the
+    deck's verdict line, as the cell LVS reads them (grpadff.lvs.verdict)"""
     subprocess.run(["make", "-C", str(REPO / "flow"), "kit-lvs-top", f"LVS_GDS={gds}", f"LVS_RUN={run}"],
                    stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    log = run / "run.log"
-    return log.exists() and "Congratulations! Netlists match" in log.read_text()
+    log, dbs = run / "run.log", list(run.glob("*.lvsdb"))
+    return bool(dbs) and verdict(dbs[0])[0] and "Congratulations! Netlists match" in log.read_text()
 
 
 @pytest.fixture(scope="module")
@@ -83,7 +86,7 @@ def damaged_block(gds, recipe, out):
                 if s.text_string in swap:
                     s.text_string = swap[s.text_string]
     else:
-        shapes = top.shapes(ly.layer(*recipe["layer"]))
+        shapes = top.shapes(ly.layer(*kit.layer(recipe["layer"])))
         shapes.erase(max(shapes.each(), key=lambda s: max(s.bbox().width(), s.bbox().height())))
     ly.write(str(out))
     return out

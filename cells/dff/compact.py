@@ -81,11 +81,7 @@ PINS = {"Q_N": (0, "mid"), "Q": (2, "mid"), "D": (5, "mid"), "RESET_B": CORE.PIN
 
 
 def spec(name="grpadff_dfrbp_1"):
-    return {"name": name, "cdl": "cells/dff/dff.cdl", "netlist_cell": "grpadff_dfrbp_1", "sites": 14,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": CHAINS,
-            "joins": JOINS, "contacts": CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
-            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS, "flat_vias": FLAT_VIAS, "m2": M2, "bridges": BRIDGES,
-            "pins": PINS, "master_storage": CORE.MASTER_STORAGE}
+    return CORE.spec(name, "cells/dff/dff.cdl", 14, globals(), netlist_cell="grpadff_dfrbp_1")
 
 
 CELLS = [spec()]

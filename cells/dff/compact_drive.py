@@ -87,12 +87,7 @@ PINS = {"Q": (0, "mid"), "Q_N": (13, "mid"), "D": (5, "mid"), "RESET_B": CORE.PI
 
 
 def spec_dfrbp_2(name="grpadff_dfrbp_2"):
-    return {"name": name, "cdl": "cells/dff/dff.cdl", "netlist_cell": "grpadff_dfrbp_2", "sites": 15,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": CHAINS,
-            "joins": JOINS, "contacts": CONTACTS, "pads": D2_PADS, "contact_count": CONTACT_COUNT,
-            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS,
-            "flat_vias": FLAT_VIAS, "m2": M2, "bridges": BRIDGES, "m2_bare": M2_BARE,
-            "pins": PINS, "master_storage": CORE.MASTER_STORAGE}
+    return CORE.spec(name, "cells/dff/dff.cdl", 15, globals(), netlist_cell="grpadff_dfrbp_2", pads=D2_PADS)
 
 
 # ---- grpadff_dfsbp_1 ---------------------------------------------------------------------------------
@@ -148,12 +143,9 @@ S_PINS = {"Q": (0, "mid"), "Q_N": (2, "mid"), "D": (14, "mid"), "SET_B": (9, "lo
 
 
 def spec_dfsbp_1(name="grpadff_dfsbp_1"):
-    return {"name": name, "cdl": "cells/dff/dff.cdl", "netlist_cell": "grpadff_dfsbp_1", "sites": 15,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": S_CHAINS,
-            "joins": S_JOINS, "contacts": S_CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
-            "strips": S_STRIPS, "wires": S_WIRES, "poly": S_POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS,
-            "flat_vias": FLAT_VIAS, "m2": S_M2, "bridges": [("dn", [5, 13])],
-            "pins": S_PINS, "master_storage": CORE.MASTER_STORAGE}
+    s_data = {**globals(), **{k[2:]: v for k, v in globals().items() if k.startswith("S_")}}
+    return CORE.spec(name, "cells/dff/dff.cdl", 15, s_data, netlist_cell="grpadff_dfsbp_1",
+                     bridges=[("dn", [5, 13])], m2_bare=None)
 
 
 CELLS = [spec_dfrbp_2(), spec_dfsbp_1()]

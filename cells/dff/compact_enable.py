@@ -81,12 +81,7 @@ PINS = {"Q_N": (0, "mid"), "Q": (2, "IP.m"), "RESET_B": CORE.PIN_RESET_B, "CLK":
 
 
 def spec_dfrbpe_1(name="grpadff_dfrbpe_1", sites=19):
-    return {"name": name, "cdl": "cells/dff/edff.cdl", "netlist_cell": name, "sites": sites,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": CHAINS,
-            "joins": JOINS, "contacts": CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
-            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS,
-            "flat_vias": FLAT_VIAS, "m2": M2, "m2_bare": M2_BARE, "bridges": BRIDGES, "pins": PINS,
-            "master_storage": CORE.MASTER_STORAGE}
+    return CORE.spec(name, "cells/dff/edff.cdl", sites, globals())
 
 
 CELLS = [spec_dfrbpe_1()]

@@ -72,12 +72,7 @@ PINS = {"Q_N": (0, "mid"), "Q": (2, "mid"), "RESET_B": CORE.PIN_RESET_B, **CORE.
 
 
 def spec_sdfrbp_1(name="grpadff_sdfrbp_1", sites=19):
-    return {"name": name, "cdl": "cells/dff/sdff.cdl", "netlist_cell": name, "sites": sites,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": CHAINS,
-            "joins": JOINS, "contacts": CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
-            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS,
-            "flat_vias": FLAT_VIAS, "m2": M2, "bridges": BRIDGES, "pins": PINS,
-            "master_storage": CORE.MASTER_STORAGE}
+    return CORE.spec(name, "cells/dff/sdff.cdl", sites, globals())
 
 
 CELLS = [spec_sdfrbp_1()]

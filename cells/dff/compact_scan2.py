@@ -104,12 +104,7 @@ PINS = {"Q": (0, "mid"), "Q_N": (19, "mid"), "RESET_B": CORE.PIN_RESET_B, **CORE
 
 
 def spec_sdfrbp_2(name="grpadff_sdfrbp_2", sites=20):
-    return {"name": name, "cdl": "cells/dff/sdff.cdl", "netlist_cell": name, "sites": sites,
-            "tiers": CORE.TIERS, "band_tiers": CORE.BAND_TIERS, "chains": CHAINS,
-            "joins": JOINS, "contacts": CONTACTS, "pads": PADS, "contact_count": CONTACT_COUNT,
-            "strips": STRIPS, "wires": WIRES, "poly": POLY, "vias": VIAS, "upright_vias": UPRIGHT_VIAS,
-            "flat_vias": FLAT_VIAS, "m2": M2, "m2_bare": M2_BARE, "bridges": BRIDGES, "pins": PINS,
-            "master_storage": CORE.MASTER_STORAGE}
+    return CORE.spec(name, "cells/dff/sdff.cdl", sites, globals())
 
 
 CELLS = [spec_sdfrbp_2()]

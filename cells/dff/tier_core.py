@@ -211,3 +211,19 @@ UPRIGHT_VIAS = [(5, "up1"), (4, "up0b")]
 FLAT_VIAS = [(7, "ON.m")]
 PIN_RESET_B = (9, "lo0-0.2857")
 PINS_MUX_KN = {"CLK": (14, CLK_LV), "D": (13, "mid"), "SCD": (15, "lo3"), "SCE": (14, "mid")}
+
+
+# ---- a cell spec from a data module --------------------------------------------------------------------
+FIELDS = ("chains", "joins", "contacts", "pads", "contact_count", "strips", "wires", "poly", "vias",
+          "upright_vias", "flat_vias", "m2", "m2_bare", "bridges", "pins")
+
+
+def spec(name, cdl, sites, data, netlist_cell=None, **override):
+    """the tiers.py spec of one cell: each field from the data module's upper-case name (CHAINS, JOINS, ...),
+    then the overrides (None drops a field)"""
+    out = {"name": name, "cdl": cdl, "netlist_cell": netlist_cell or name, "sites": sites,
+           "tiers": TIERS, "band_tiers": BAND_TIERS, "master_storage": MASTER_STORAGE}
+    out.update({k: data[k.upper()] for k in FIELDS if k.upper() in data})
+    out.update(override)
+    return {k: v for k, v in out.items() if v is not None}
+

@@ -13,4 +13,4 @@ removal_negated: {cell: grpadff_sdfrsbp_1, pin: SET_B, timing_type: removal_risi
 clk_width_halved: {cell: grpadff_dfsbp_1, pin: CLK, attribute: min_pulse_width_high, factor: 0.5, test: min_pulse_width_high, caught_by: async_resim}
 dfflibmap_clear_inverted: {cell: grpadff_dfrbp_1, old: 'clear : "!RESET_B";', new: 'clear : "RESET_B";', caught_by: dfflibmap}
 block_pins_swapped: {labels: ['in[0]', 'in[1]'], caught_by: block_lvs}
-block_wire_cut:  {layer: [10, 0], cut: longest, caught_by: block_lvs}
+block_wire_cut:  {layer: Metal2, cut: longest, caught_by: block_lvs}
