@@ -32,3 +32,15 @@ def test_a_missing_device_is_refused():
     spec["chains"] = {k: v for k, v in spec["chains"].items() if k != name}
     with pytest.raises(SystemExit, match=rf"{spec['name']}: devices missing"):
         TierCell(new_layout(), spec)
+
+
+def test_a_bridge_on_the_receiver_strap_track_is_refused(monkeypatch):
+    """damaged template value: the flop Metal3 bridge track moved onto the receiver strap track (the template
+    check refuses it in the table; the generator must refuse it too, naming the cell)"""
+    import grpadff.tiers as tiers
+    real = tiers.value
+    monkeypatch.setattr(tiers, "value",
+                        lambda key: real("receiver.strap_track") if key.startswith("bridges.") else real(key))
+    spec = next(copy.deepcopy(s) for s in tier_specs() if s.get("bridges"))
+    with pytest.raises(SystemExit, match=rf"{spec['name']}: bridge on Metal3 track \d+, the receiver strap track"):
+        TierCell(new_layout(), spec).draw()
