@@ -6,6 +6,11 @@ export PDK := ihp-sg13g2
 # OpenMP threads sleep instead of spinning while waiting: on a loaded machine
 # spinning made global placement of this 66-cell block take 35 s instead of 0.3 s.
 export OMP_WAIT_POLICY := passive
+# The finish stage saves pictures through the OpenROAD GUI. ORFS renders offscreen only when DISPLAY
+# is empty: with a DISPLAY that has no X server the stage aborts, with an unresponsive one it waits.
+# The flow is headless whatever the caller's environment holds.
+export QT_QPA_PLATFORM := offscreen
+unexport DISPLAY
 ifndef FLOW_HOME
 $(error FLOW_HOME is not set: it must point at the OpenROAD-flow-scripts flow directory)
 endif

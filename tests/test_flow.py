@@ -1,4 +1,5 @@
 """The row cells in a real block: OpenROAD-flow-scripts places and routes flow/designs on grpadff_site rows."""
+import os
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,7 @@ from grpadff.template import BUILD, REPO
 
 WORK = BUILD / "flow"
 DESIGN = "grpadff_chain16"
+NO_X_SERVER = ":4242"  # a display number no X server listens on
 
 
 def run_check(work, out):
@@ -24,13 +26,16 @@ def run_check(work, out):
 @pytest.fixture(scope="module")
 def routed(fresh):
     """ORFS and the kit DRC with the machine's real CPU budget, stdin closed (nothing may wait for a
-    terminal); each stage has its own timeout in flow/Makefile, so a hang fails naming the stage"""
+    terminal) and DISPLAY naming an X server that is not there (the flow must render its pictures
+    offscreen whatever the caller's environment holds); each stage has its own timeout in
+    flow/Makefile, so a hang fails naming the stage"""
     cores = str(min(cpus(), 4))
     WORK.mkdir(parents=True, exist_ok=True)
     log = WORK / "test_flow.log"
     with log.open("w") as fh:
         res = subprocess.run(["make", "-C", str(REPO / "flow"), "orfs", "kit-drc", f"NUM_CORES={cores}",
-                              "STAGE_TIMEOUT=600"], stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT)
+                              "STAGE_TIMEOUT=600"], stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT,
+                             env={**os.environ, "DISPLAY": NO_X_SERVER})
     text = log.read_text()
     print(text)
     assert res.returncode == 0, text[-3000:]
