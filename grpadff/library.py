@@ -46,7 +46,8 @@ def generators() -> dict:
     return gens
 
 
-TIER_DATA = ("dff/compact.py", "dff/compact_drive.py", "dff/compact_scan.py", "dff/compact_enable.py", "dff/compact_scan2.py")  # cell data drawn by grpadff.tiers
+TIER_DATA = ("dff/compact.py", "dff/compact_drive.py", "dff/compact_scan.py", "dff/compact_enable.py", "dff/compact_scan2.py",
+             "dff/compact_setreset.py")  # cell data drawn by grpadff.tiers
 
 
 def tier_specs() -> list:

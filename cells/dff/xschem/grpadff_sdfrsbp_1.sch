@@ -536,3 +536,13 @@ N 2820 850 2780 850 {lab=se}
 C {lab_pin.sym} 2780 850 0 0 {name=l339 sig_type=std_logic lab=se}
 N 2860 850 2940 850 {lab=VSS}
 C {lab_pin.sym} 2940 850 0 1 {name=l340 sig_type=std_logic lab=VSS}
+T {clock: cb = !CLK, second pull-down finger} -80 1770 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1850 0 0 {name=MN0B l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 1820 20 1790 {lab=cb}
+C {lab_pin.sym} 20 1790 0 1 {name=l400 sig_type=std_logic lab=cb}
+N 20 1880 20 1910 {lab=VSS}
+C {lab_pin.sym} 20 1910 0 1 {name=l401 sig_type=std_logic lab=VSS}
+N -20 1850 -60 1850 {lab=CLK}
+C {lab_pin.sym} -60 1850 0 0 {name=l402 sig_type=std_logic lab=CLK}
+N 20 1850 100 1850 {lab=VSS}
+C {lab_pin.sym} 100 1850 0 1 {name=l403 sig_type=std_logic lab=VSS}
