@@ -21,9 +21,6 @@ Extensions for multi-chain cells (flip-flops); cells that do not use them are dr
   compact                placement spaces gates only from through columns (all bars kept off the
                          device rows by the cell data)
   column_shift           {column: um} moved right beyond its placement (a chain kept on its tracks)
-  bridges                a net carried across the cell on Metal3: net, m3_track (horizontal track of the
-                         template, never the receiver strap track), tracks (Metal2 tracks whose jumpers it
-                         joins through a Via2 each)
 A level is a height in the middle band, counted from its centre in Metal2 pitches.
 Rule values come from the kit (grpadff.kit), template values from the table (grpadff.template).
 """
@@ -254,26 +251,7 @@ class RowCell:
             self.draw_jumper(j)
         for pin in self.spec.get("pins", []):
             self.draw_pin(pin)
-        for b in self.spec.get("bridges", []):
-            self.draw_bridge(b)
         return self.d
-
-    def draw_bridge(self, b):
-        """Metal3 bar on a template horizontal track between two Metal2 jumpers of its net, a Via2 on each"""
-        rl, name = self.rl, self.spec["name"]
-        if b["m3_track"] == value("receiver.strap_track"):
-            raise SystemExit(f"{name}: bridge of {b['net']} on Metal3 track {b['m3_track']}, the receiver strap track")
-        y = snap((b["m3_track"] + 0.5) * kit.routing_pitch()["Metal3"])
-        xs = [track_x(t) for t in b["tracks"]]
-        for t, x in zip(b["tracks"], xs):
-            j = [j for j in self.spec.get("jumpers", []) if j["track"] == t and j["net"] == b["net"]]
-            span = [self.level_y(lv) for lv in j[0]["levels"]] if j else []
-            reach = rl.via1 / 2 + rl.m2_endcap_via1 - rl.via2 / 2 - rl.m2_endcap_via2
-            if not span or not (span[0] - reach <= y <= span[1] + reach):
-                raise SystemExit(f"{name}: bridge of {b['net']}: no {b['net']} jumper on Metal2 track {t} at y = {y}")
-            self.d.square("Via2", x, y, rl.via2)
-        ext = rl.via2 / 2 + rl.m3_endcap_via2
-        self.d.box("Metal3", min(xs) - ext, y - rl.m3_width / 2, max(xs) + ext, y + rl.m3_width / 2)
 
     def gate_contact_x(self, k):
         return point_x(self.spec, self.x, f"g{k}", self.rl)[0]

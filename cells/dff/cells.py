@@ -1,5 +1,5 @@
-"""The one-row flop core (the dfrbp_1 schematic of dff.cdl), from which grpadff_sdfrsbp_1 is built; every
-other flop is drawn in four tiers (compact*.py, grpadff.tiers).
+"""The one-row flop core (the dfrbp_1 schematic of dff.cdl) and its scan multiplexer on the row-cell
+generator (grpadff.cmos); every flop of the library is drawn in four tiers (compact*.py, grpadff.tiers).
 
 Six diffusion chains separated by breaks (column nets as NMOS, PMOS):
   clock   cb | CLK | rails | cb | c
@@ -14,7 +14,6 @@ the middle band is free for horizontal Metal1 bars on levels -3..3 (the clock ph
 neighbouring levels: cb -3 and 1, c -1 and 3, RESET_B -2, data 0 and 2); level -4 holds the NMOS stubs to
 the jumpers, level 4 the PMOS stubs and PMOS-side links. Vertical paths: gate poly and the jumpers.
 """
-from grpadff.template import value
 
 
 WN, WP = 0.64, 0.90          # master stages, slave feedback
@@ -138,100 +137,7 @@ def with_mux(core: dict, name: str, sel: str, in0: str, in1: str, t: dict) -> di
 
 TRACKS = {"cb": 0, "CLK": 1, "c": 2, "RESET_B": 4, "D": 5, "m1": 6, "m2": 10, "s1": 13, "sq": 17, "Q": 19, "Q_N": 22}
 MUX_TRACKS = {"sb": 0, "SCE": 1, "D": 2, "ym": 4, "SCD": 5, "dm": 6}
-SCAN = 7  # Metal2 tracks taken by the multiplexer chain
 
 
-# every other flop is drawn in four tiers (compact*.py); this one-row generator keeps grpadff_sdfrsbp_1
+# every flop is drawn in four tiers (compact*.py); no cell uses this one-row generator at present
 CELLS = []
-
-
-def nand_from_inverter(spec, k, out, other, inner, level, pad="right"):
-    """the inverter whose output `out` is the split column d<k> (input gate g<k>, rails column d<k+1>)
-    made a NAND2 with `other`: d<k> keeps out on its NMOS side only, a new column d<k+1> = (inner, out)
-    carries out on its PMOS side, a new gate g<k+1> = other (contact at `level`, pad side `pad`)
-        out,VDD | in | inner,out | other | VSS,VDD"""
-    diffs, gates = list(spec["diffs"]), list(spec["gates"])
-    diffs[k] = (out, "VDD")
-    diffs.insert(k + 1, (inner, out))
-    gates.insert(k + 1, g(other, level, wn=gates[k]["wn"], wp=gates[k]["wp"], pad=pad))
-    links = [reindexed(i, 1, k + 1) for i in spec["links"]]
-    links = [{**i, "columns": [f"d{k + 1}" if c == f"d{k}" else c for c in i["columns"]]}
-             if i["net"] == out and i["level"] == HI else i for i in links]
-    return {**spec, "diffs": diffs, "gates": gates, "links": links,
-            "pins": [reindexed(i, 1, k + 1) for i in spec["pins"]]}
-
-
-def set_reset_core(tracks, data=("dm", 2)):
-    """the dfrbp core with a set as well: m2 = NAND(m1, se) and sq = NAND(s1, se), where se is the
-    effective active-low set (SET_B, ignored while RESET_B is low: reset wins). The se gates carry a
-    bar to their own short jumper (tracks se_m2, se_sq), which the Metal3 se bridge joins."""
-    core = dfrbp(tracks, "core", data=data)
-    core = nand_from_inverter(core, 10, "m2", "se", "k1", 0)
-    core = nand_from_inverter(core, 18, "sq", "se", "k2", -1)
-    core["gates"][10] = {**core["gates"][10], "pad": "left"}  # the m1 gate's contact away from the se gate's
-    for name, gate in (("se_m2", "g11"), ("se_sq", "g19")):
-        level = core["gates"][int(gate[1:])]["level"]
-        core["links"].append({"net": "se", "level": level, "columns": [gate, f"t{tracks[name]}"]})
-        core["jumpers"].append({"net": "se", "track": tracks[name], "levels": (-1, 1)})
-    return core
-
-
-def set_chain(t):
-    """the effective set se = NAND(sn, RESET_B), sn = !SET_B, before the multiplexer: while RESET_B is
-    low se stays high, so reset wins over set
-        sn | SET_B | rails | RESET_B | k3,se | sn | se,VDD"""
-    diffs = [("sn", "sn", S), ("VSS", "VDD"), ("k3", "se"), ("se", "VDD")]
-    gates = [g("SET_B", 0), g("RESET_B", -2), g("sn", 2), BREAK]
-    links = [{"net": "sn", "level": LO, "columns": ["d0", f"t{t['sn']}"]},
-             {"net": "sn", "level": HI, "columns": ["d0", f"t{t['sn']}"]},
-             {"net": "sn", "level": 2, "columns": [f"t{t['sn']}", "g2"]},
-             {"net": "se", "level": LO, "columns": ["d3", f"t{t['se']}"]},
-             {"net": "se", "level": HI, "columns": ["d2", f"t{t['se']}"]}]
-    jumpers = [{"net": "sn", "track": t["sn"], "levels": (LO, HI)}, {"net": "se", "track": t["se"], "levels": (LO, HI)}]
-    pins = [{"net": "SET_B", "column": "g0", "track": t["SET_B"], "level": 0}]
-    return {"diffs": diffs, "gates": gates, "links": links, "jumpers": jumpers, "pins": pins}
-
-
-def prepended(chain, spec):
-    """a chain of columns (ending on a break) before spec, whose columns move right"""
-    n = len(chain["gates"])
-    return {**spec, "diffs": chain["diffs"] + spec["diffs"], "gates": chain["gates"] + spec["gates"],
-            "links": chain["links"] + [reindexed(i, n) for i in spec["links"]],
-            "jumpers": chain["jumpers"] + spec["jumpers"], "pins": chain["pins"] + [reindexed(i, n) for i in spec["pins"]]}
-
-
-def set_reset_scan_flop(name):
-    """scan flop with asynchronous active-low SET_B and RESET_B (reset wins): set chain, multiplexer,
-    set-reset core; se reaches its two core gates on a Metal3 bridge"""
-    pre, mux = SET_CHAIN_TRACKS, {k: v + SET_CHAIN for k, v in MUX_TRACKS.items()}
-    core_tracks = {k: v + SET_CHAIN + SCAN for k, v in SR_TRACKS.items()}
-    core = set_reset_core(core_tracks)
-    spec = prepended(set_chain(pre), with_mux(core, name, "SCE", "D", "SCD", mux))
-    reset_gates = [c for i in spec["links"] if i["net"] == "RESET_B" for c in i["columns"]]
-    spec["links"].append({"net": "RESET_B", "level": -2, "columns": ["g1", reset_gates[-3]]})
-    spec["bridges"] = [{"net": "se", "m3_track": value("bridges.m3_track"),
-                        "tracks": [pre["se"], core_tracks["se_m2"], core_tracks["se_sq"]]}]
-    n_pre, n_mux = len(set_chain(pre)["gates"]), 7
-    return with_shifts(spec, {n_pre: SET_CHAIN, n_pre + n_mux: SET_CHAIN + SCAN})
-
-
-def with_shifts(spec, starts):
-    """spec with each chain starting at column d<first> moved right to sit `tracks` Metal2 pitches
-    from the cell's start, as the chain's own track plan assumes ({first: tracks})"""
-    from grpadff.cmos import Rules, column_x
-    from grpadff.template import site
-    rl, shift = Rules(), {}
-    for first, tracks in sorted(starts.items()):
-        alone = column_x({**spec, "diffs": spec["diffs"][first:], "gates": spec["gates"][first:],
-                          "links": [], "pins": [], "jumpers": [], "column_shift": {}}, rl)["d0"]
-        here = column_x({**spec, "links": [], "pins": [], "column_shift": shift}, rl)[f"d{first}"]
-        shift[f"d{first}"] = round(alone + tracks * site()["width"] - here, 3)
-    return {**spec, "column_shift": shift}
-
-
-SET_CHAIN_TRACKS = {"sn": 0, "SET_B": 1, "se": 4}
-SET_CHAIN = 5  # Metal2 tracks taken by the set chain
-SR_TRACKS = {**TRACKS, "se_m2": 12, "s1": 14, "sq": 18, "se_sq": 20, "Q": 21, "Q_N": 23}
-
-
-CELLS.append(set_reset_scan_flop("grpadff_sdfrsbp_1"))
