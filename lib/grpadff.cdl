@@ -431,6 +431,8 @@ MN0 cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP0 cb CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 MN1 c cb VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 MP1 c cb VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+* second finger of the CLK -> cb pull-down (cb falls on the rising CLK edge)
+MN0B cb CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u
 * master input stage: clocked NAND(D, RESET_B) -> m1 while CLK low
 MN3 VSS RESET_B y VSS sg13_lv_nmos W=0.64u L=0.13u
 MP3 m1 RESET_B VDD VDD sg13_lv_pmos W=0.90u L=0.13u

@@ -354,21 +354,21 @@ module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.3594, 0.3095);
-    (posedge CLK => (Q_N -: D)) = (0.4140, 0.4175);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.2077, 0.2077);
-    (negedge RESET_B => (Q_N -: 1'b0)) = (0.3142, 0.3142);
-    (negedge SET_B => (Q +: 1'b1)) = (0.5267, 0.5267);
-    (negedge SET_B => (Q_N -: 1'b1)) = (0.3347, 0.3347);
-    $setuphold(posedge CLK, D, 0.3379, -0.1953, notifier);
-    $setuphold(posedge CLK, SCD, 0.3438, -0.2012, notifier);
-    $setuphold(posedge CLK, SCE, 0.3145, -0.1719, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1387, -0.1250, notifier);
-    $recrem(posedge SET_B, posedge CLK, 0.1387, 0.0215, notifier);
-    $width(posedge CLK, 0.1384, 0, notifier);
-    $width(negedge CLK, 0.1837, 0, notifier);
-    $width(negedge RESET_B, 0.1119, 0, notifier);
-    $width(negedge SET_B, 0.1951, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.2870, 0.2542);
+    (posedge CLK => (Q_N -: D)) = (0.3562, 0.3437);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1980, 0.1980);
+    (negedge RESET_B => (Q_N -: 1'b0)) = (0.3038, 0.3038);
+    (negedge SET_B => (Q +: 1'b1)) = (0.5147, 0.5147);
+    (negedge SET_B => (Q_N -: 1'b1)) = (0.3407, 0.3407);
+    $setuphold(posedge CLK, D, 0.3672, -0.2480, notifier);
+    $setuphold(posedge CLK, SCD, 0.3672, -0.2480, notifier);
+    $setuphold(posedge CLK, SCE, 0.3379, -0.2188, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1680, -0.1426, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.1621, -0.0312, notifier);
+    $width(posedge CLK, 0.0892, 0, notifier);
+    $width(negedge CLK, 0.1988, 0, notifier);
+    $width(negedge RESET_B, 0.1044, 0, notifier);
+    $width(negedge SET_B, 0.1913, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -376,18 +376,18 @@ module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);
   initial t_D = -1.0e9;
   always @(D) t_D = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3379)
-      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3379 ns)", $realtime, $realtime - t_D);
+    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.3672)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.3672 ns)", $realtime, $realtime - t_D);
   realtime t_SCD;
   initial t_SCD = -1.0e9;
   always @(SCD) t_SCD = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3438)
-      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3438 ns)", $realtime, $realtime - t_SCD);
+    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.3672)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.3672 ns)", $realtime, $realtime - t_SCD);
   realtime t_SCE;
   initial t_SCE = -1.0e9;
   always @(SCE) t_SCE = $realtime;
   always @(posedge CLK)
-    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.3145)
-      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.3145 ns)", $realtime, $realtime - t_SCE);
+    if (RESET_B === 1'b1 && SET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.3379)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.3379 ns)", $realtime, $realtime - t_SCE);
 endmodule
