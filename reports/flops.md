@@ -34,10 +34,10 @@ Recovery/removal of RESET_B (SET_B) and the CLK pulse widths by bisection on the
 | ss | sg13g2_sdfrbp_2 (extracted) | 72.58 | 422.0 | 388.7 | 507.8 | -189.5 | 326.2 | -236.3 | 278.2 | 304.6 | 552.5 | 116.1 | 3785.4 |
 | tt | grpadff_dfrbpe_1 | 68.95 | 207.3 | 178.5 | 320.3 | -218.8 | 150.4 | -130.9 | 115.7 | 172.4 | 107.0 | 151.0 | 712.1 |
 | ss | grpadff_dfrbpe_1 | 68.95 | 328.7 | 280.3 | 490.2 | -335.9 | 244.1 | -212.9 | 187.5 | 278.2 | 164.1 | 120.6 | 3311.9 |
-| tt | grpadff_sdfrsbp_1 | 134.27 | 261.7 | 213.7 | 337.9 | -195.3 | 138.7 | -125.0 | 138.4 | 183.7 | 118.2 | 179.5 | 925.7 |
+| tt | grpadff_sdfrsbp_1 | 97.98 | 194.3 | 164.0 | 367.2 | -248.0 | 168.0 | -142.6 | 89.2 | 198.8 | 109.6 | 151.0 | 935.5 |
 | tt | sg13g2_sdfbbp_1 (schematic) | 63.50 | 290.1 | 244.4 | 191.4 | -101.6 | 80.1 | -43.0 | 104.4 | 127.0 | 200.4 | 92.6 | 663.6 |
 | tt | sg13g2_sdfbbp_1 (extracted) | 63.50 | 361.2 | 307.5 | 261.7 | -142.6 | 91.8 | -43.0 | 123.2 | 176.2 | 242.0 | 126.0 | 663.6 |
-| ss | grpadff_sdfrsbp_1 | 134.27 | 419.3 | 339.2 | 525.4 | -294.9 | 232.4 | -207.0 | 225.3 | 293.3 | 182.7 | 143.5 | 4224.5 |
+| ss | grpadff_sdfrsbp_1 | 97.98 | 306.5 | 256.2 | 572.3 | -377.0 | 273.4 | -236.3 | 138.4 | 319.8 | 168.5 | 120.8 | 4287.8 |
 | ss | sg13g2_sdfbbp_1 (schematic) | 63.50 | 455.9 | 384.3 | 302.7 | -160.2 | 127.0 | -66.4 | 172.4 | 206.4 | 313.3 | 74.5 | 3281.9 |
 | ss | sg13g2_sdfbbp_1 (extracted) | 63.50 | 573.6 | 486.4 | 414.1 | -230.5 | 150.4 | -72.3 | 206.4 | 282.0 | 380.1 | 100.9 | 3281.3 |
 
@@ -72,11 +72,11 @@ Setup and hold of every data input (rise / fall edge of the pin, ps), from the L
 | tt | grpadff_dfrbpe_1 | DE | 255.9 | 214.8 | -189.5 | -236.3 |
 | ss | grpadff_dfrbpe_1 | D | 443.4 | 490.2 | -335.9 | -377.0 |
 | ss | grpadff_dfrbpe_1 | DE | 414.1 | 332.0 | -289.1 | -377.0 |
-| tt | grpadff_sdfrsbp_1 | D | 273.4 | 337.9 | -195.3 | -230.5 |
-| tt | grpadff_sdfrsbp_1 | SCD | 273.4 | 343.8 | -201.2 | -230.5 |
-| tt | grpadff_sdfrsbp_1 | SCE | 250.0 | 314.5 | -171.9 | -207.0 |
-| ss | grpadff_sdfrsbp_1 | D | 431.6 | 525.4 | -294.9 | -365.2 |
-| ss | grpadff_sdfrsbp_1 | SCD | 431.6 | 537.1 | -306.6 | -365.2 |
-| ss | grpadff_sdfrsbp_1 | SCE | 396.5 | 490.2 | -259.8 | -335.9 |
+| tt | grpadff_sdfrsbp_1 | D | 302.7 | 367.2 | -248.0 | -253.9 |
+| tt | grpadff_sdfrsbp_1 | SCD | 296.9 | 367.2 | -248.0 | -248.0 |
+| tt | grpadff_sdfrsbp_1 | SCE | 273.4 | 337.9 | -218.8 | -230.5 |
+| ss | grpadff_sdfrsbp_1 | D | 478.5 | 572.3 | -377.0 | -400.4 |
+| ss | grpadff_sdfrsbp_1 | SCD | 472.7 | 578.1 | -377.0 | -394.5 |
+| ss | grpadff_sdfrsbp_1 | SCE | 443.4 | 537.1 | -330.1 | -365.2 |
 
 grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and SET_B arcs of both pins are in the Liberty).
