@@ -35,7 +35,7 @@ RENAME = {"B11": "B13", "B12": "B14", "F4": "F8", "F5": "F9", "F6": "F10"}
 
 
 def track(t):
-    """a Metal2 track of tier_core in this cell"""
+    """a Metal2 track of tier_core in this cell (tier_core's core tracks are 0..9, its multiplexer's 13..17)"""
     return t + (SHIFT if t < 10 else SHIFT_MUX)
 
 
@@ -97,9 +97,9 @@ JOINS = [
 CONTACTS = [
     ("E1", "ON", ">", "l"),          # sq: MN20 (on the sq strip of O0)
     ("X1", "OP", "<", "rv"),         # sq: MP20
-    ("O1", "IN", S1_LV, "rv"),      # s1: MN16/MP16
-    ("O5", "IN", S1_LV, "lv"),      # s1: MN17/MP17
-    ("O3", "IN", SE_LV, "r"),       # se: MN19/MP19
+    ("O1", "IN", S1_LV, "rv"),       # s1: MN16/MP16
+    ("O5", "IN", S1_LV, "lv"),       # s1: MN17/MP17
+    ("O3", "IN", SE_LV, "r"),        # se: MN19/MP19
     ("H1", "ON", "lo0", "c"),        # SET_B: MN40
     ("F1", "OP", "up0", "c"),        # SET_B: MP40
     ("F3", "OP", "up1", "lv"),       # sn: MP42
@@ -161,7 +161,7 @@ M2 = [("Q_N", 1, "ON.m", "OP.m"), ("VSS", 2, VSS_LAND, "IN.m"), ("Q", 5, "mid", 
       ("se", 8, "ON.m", "up1"), ("se", 16, "OP.m", "OP.m"), ("VDD", 17, "IP.m", "OP.m"),
       ] + m2(CORE.M2_M1_4) + m2([("dm", 5, "lo1-0.06", "up1")]) \
     + m2(CORE.M2_M1_8) + m2([CORE.M2_RESET_B]) + m2(CORE.M2_MUX_KN) + m2([("dm", 17, "ON.m", "OP.m")])
-M2_BARE = [("se", 3, SE_LV, "mid+1.5"), ("se", 16, "OP.m", "mid+1.5")]
+M2_BARE = [("se", 3, SE_LV, "mid+1.5"), ("se", 16, "OP.m", "mid+1.5")]  # on to the bridge Via2 (m3_track_2)
 BRIDGES = [("se", [3, 8, 16], "m3_track_2"), ("dm", [track(5), track(17)])]
 UPRIGHT_VIAS = vias(CORE.UPRIGHT_VIAS)
 FLAT_VIAS = vias(CORE.FLAT_VIAS) + [(6, "lo0"), (6, "up0"), (4, "lo1"), (4, "up1")]
