@@ -39,10 +39,8 @@ def generators() -> dict:
     for fam in ("tie", "inv", "buf"):
         for spec in _load(f"{fam}/cells.py").CELLS:
             gens[spec["name"]] = lambda ly, spec=spec: row_cell(ly, spec)
-    for spec in tier_specs():  # four-tier flops (grpadff.tiers) before the one-row ones
+    for spec in tier_specs():  # the flops, drawn in four tiers (grpadff.tiers)
         gens[spec["name"]] = lambda ly, spec=spec: tier_cell(ly, spec)
-    for spec in _load("dff/cells.py").CELLS:
-        gens.setdefault(spec["name"], lambda ly, spec=spec: row_cell(ly, spec))
     return gens
 
 

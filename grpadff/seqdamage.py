@@ -2,47 +2,29 @@
 import klayout.db as kdb
 
 from grpadff import kit
-from grpadff.cmos import RowCell, point_x
 from grpadff.draw import new_layout
-from grpadff.library import _load
+from grpadff.library import tier_specs
 from grpadff.template import BUILD
-
-
-def spec_of(cell):
-    return next(s for s in _load("dff/cells.py").CELLS if s["name"] == cell)
-
-
-def link_box(cell, net, level):
-    """(x0, y0, x1, y1) in um of the Metal1 bar of a link of the cell data"""
-    spec = spec_of(cell)
-    link = next(it for it in spec["links"] if it["net"] == net and it["level"] == level)
-    rc = RowCell(new_layout(), spec)
-    pts = [point_x(spec, rc.x, c, rc.rl) for c in link["columns"]]
-    y = rc.level_y(level)
-    return min(x - e for x, e in pts), y - rc.rl.bar / 2, max(x + e for x, e in pts), y + rc.rl.bar / 2
+from grpadff.tiers import TierCell
 
 
 def tier_spec_of(cell):
-    from grpadff.library import tier_specs
     return next((s for s in tier_specs() if s["name"] == cell), None)
 
 
-def storage_link_cut(cell, out_dir, net="m1", level=0):
+def storage_link_cut(cell, out_dir, net="m1"):
     """the Metal1 that carries the master storage node m1 to the gate of the m2 inverter, removed: the
-    bar from its jumper (one-row cells), the wire to the m2 inverter's gate contact (four-tier cells,
-    whose data name that contact in MASTER_STORAGE)"""
+    wire to the m2 inverter's gate contact (the cell data name that contact in MASTER_STORAGE)"""
     ly = kdb.Layout()
     ly.read(str(BUILD / "gds" / f"{cell}.gds"))
     c = ly.cell(cell)
     li = ly.layer(*kit.layer("Metal1"))
     tier = tier_spec_of(cell)
-    if tier:
-        from grpadff.tiers import TierCell
-        tc = TierCell(new_layout(), tier)
-        tc.draw()  # places the contacts the wire ends on
-        boxes = tc.wire_boxes(net, tier["master_storage"])
-    else:
-        boxes = [link_box(cell, net, level)]
+    if not tier:
+        raise SystemExit(f"{cell}: not a four-tier flop, no master storage wire to cut")
+    tc = TierCell(new_layout(), tier)
+    tc.draw()  # places the contacts the wire ends on
+    boxes = tc.wire_boxes(net, tier["master_storage"])
     for box in boxes:
         want = kdb.DBox(*box)
         hit = [s for s in c.shapes(li).each() if s.dbox == want]
