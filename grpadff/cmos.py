@@ -7,20 +7,7 @@ A cell is data (see cells/<family>/cells.py):
   poly_links gates joined by a GatPoly bar in the middle band: gates, level
   links      Metal1 bars in the middle band: net, level, columns ('d0', 'g1', ...)
   pins       Metal2 pins: net, track (Metal2 track index), level, column the Metal1 bar starts from
-             (column None: the pin lies on a jumper of its net, no bar of its own)
-Extensions for multi-chain cells (flip-flops); cells that do not use them are drawn as before:
-  gate {"break": True}   a diffusion break: no gate, the Activ stops, the next column starts a new chain
-  split gate             net, level and pad as (nmos, pmos) pairs: the GatPoly is cut in the middle band
-                         and each half gets its own contact; link columns name a half as gNn / gNp
-  diff (n, p, "split")   a column whose NMOS and PMOS sides carry the same net but do not join through
-                         the middle band: the NMOS strip stops at its lowest bar, the PMOS at its highest
-                         (the two sides meet through a Metal2 jumper)
-  diff (n, p, "bare")    an uncontacted column between two series devices: the gates sit Gat.b apart
-  link column tN         a Metal2 track: the bar ends there on a Via1
-  jumpers                Metal2 strips on tracks: net, track, levels (low, high), each end on a link's Via1
-  compact                placement spaces gates only from through columns (all bars kept off the
-                         device rows by the cell data)
-  column_shift           {column: um} moved right beyond its placement (a chain kept on its tracks)
+The flip-flops are drawn in four device tiers by grpadff.tiers, which takes its rule values from Rules here.
 A level is a height in the middle band, counted from its centre in Metal2 pitches.
 Rule values come from the kit (grpadff.kit), template values from the table (grpadff.template).
 """
@@ -72,35 +59,16 @@ class Rules:
 
 
 def through_net(diff) -> bool:
-    if len(diff) > 2:
-        return False
     n, p = diff
     return n == p and n not in RAILS
 
 
-def is_bare(diff) -> bool:
-    return len(diff) > 2 and diff[2] == "bare"
-
-
-def is_break(gate) -> bool:
-    return gate.get("break", False)
-
-
-def is_split(gate) -> bool:
-    return isinstance(gate.get("net"), (tuple, list))
-
-
 def gate_index(col: str) -> int:
-    return int(col[1:].rstrip("np"))
-
-
-def pad_side(gate) -> str:
-    pad = gate["pad"]
-    return pad[0] if isinstance(pad, (tuple, list)) else pad
+    return int(col[1:])
 
 
 def item_columns(item) -> list:
-    return item["columns"] if "columns" in item else [c for c in [item["column"]] if c is not None]
+    return item["columns"] if "columns" in item else [item["column"]]
 
 
 def middle_columns(spec) -> set:
@@ -113,7 +81,7 @@ def middle_columns(spec) -> set:
 def gate_m1_reach(spec, k, xg, rl: Rules) -> tuple:
     """Metal1 of gate k's contact (and of a pin via on it) beyond the gate centre: (left, right)"""
     gate = spec["gates"][k]
-    sign = 1 if pad_side(gate) == "right" else -1
+    sign = 1 if gate["pad"] == "right" else -1
     xc = xg + sign * rl.pad_offset
     lo, hi = xc - rl.cnt_m1_half, xc + rl.cnt_m1_half
     for pin in spec.get("pins", []):
@@ -127,7 +95,7 @@ def column_x(spec, rl: Rules) -> dict:
     """x of every column (d0, g0, d1, ...). A gate moves away from a diffusion column that carries
     Metal1 through the middle band until its own contact Metal1 keeps M1.b from it; a diffusion
     column moves right until no Metal1 bar of another net comes within M1.b of it."""
-    extra = dict(spec.get("column_shift", {}))
+    extra = {}
     for _ in range(50):
         xs = _place(spec, rl, extra)
         clash = _bar_clash(spec, xs, rl)
@@ -140,26 +108,18 @@ def column_x(spec, rl: Rules) -> dict:
 
 def _place(spec, rl, extra):
     mid = middle_columns(spec)
-    if spec.get("compact"):
-        mid = {f"d{i}" for i, d in enumerate(spec["diffs"]) if through_net(d)}
     grid = kit.manufacturing_grid()
     x = snap(value("devices.activ_edge_inset") + rl.activ_enc_cnt + rl.cnt / 2)
     xs = {"d0": x}
     for k, gate in enumerate(spec["gates"]):
-        if is_break(gate):
-            xd = snap(x + rl.cnt + 2 * rl.activ_enc_cnt + rl.activ_space)
-            xs[f"g{k}"] = snap((x + xd) / 2)
-            xs[f"d{k+1}"] = x = snap(xd + extra.get(f"d{k+1}", 0))
-            continue
         contact = gate.get("contact", True)
-        bare = is_bare(spec["diffs"][k])
-        xg = snap(x + (rl.l + rl.poly_space) / 2 if bare else x + rl.pitch)
+        xg = snap(x + rl.pitch)
         while contact and f"d{k}" in mid and xg - gate_m1_reach(spec, k, xg, rl)[0] < x + rl.cnt / 2 + rl.m1_space:
             xg = snap(xg + grid)
             if xg > x + 4 * rl.pitch:
                 raise SystemExit(f"{spec['name']}: gate g{k} cannot clear the Metal1 of d{k}: move its pin to a track further right")
         xs[f"g{k}"] = xg
-        xd = snap(xg + ((rl.l + rl.poly_space) / 2 if is_bare(spec["diffs"][k + 1]) else rl.pitch))
+        xd = snap(xg + rl.pitch)
         if contact and f"d{k+1}" in mid:
             xd = max(xd, snap(xg + gate_m1_reach(spec, k, xg, rl)[1] + rl.m1_space + rl.cnt / 2))
         xs[f"d{k+1}"] = x = snap(xd + extra.get(f"d{k+1}", 0))
@@ -170,7 +130,7 @@ def point_x(spec, xs, col, rl):
     """(x, Metal1 half extent) of a column reference: dN diffusion, gN gate contact, tN Metal2 track"""
     if col.startswith("g"):
         k = gate_index(col)
-        sign = 1 if pad_side(spec["gates"][k]) == "right" else -1
+        sign = 1 if spec["gates"][k]["pad"] == "right" else -1
         return snap(xs[f"g{k}"] + sign * rl.pad_offset), rl.cnt_m1_half
     if col.startswith("t"):
         return track_x(int(col[1:])), rl.via_m1_half
@@ -180,7 +140,7 @@ def point_x(spec, xs, col, rl):
 def bars(spec):
     """(net, level, columns) of every Metal1 bar in the middle band"""
     out = [(it["net"], it["level"], it["columns"]) for it in spec.get("links", [])]
-    out += [(p["net"], p["level"], [p["column"], f"t{p['track']}"]) for p in spec.get("pins", []) if p["column"] is not None]
+    out += [(p["net"], p["level"], [p["column"], f"t{p['track']}"]) for p in spec.get("pins", [])]
     return out
 
 
@@ -211,8 +171,8 @@ class RowCell:
         self.x = column_x(spec, self.rl)
         self.yn0 = value("devices.nmos_bottom")
         self.yp1 = value("devices.pmos_top")
-        self.wn = max(g["wn"] for g in spec["gates"] if not is_break(g))
-        self.wp = max(g["wp"] for g in spec["gates"] if not is_break(g))
+        self.wn = max(g["wn"] for g in spec["gates"])
+        self.wp = max(g["wp"] for g in spec["gates"])
         self.check_heights()
         mid = (self.yn0 + self.wn + self.yp1 - self.wp) / 2
         self.level_y = lambda lv: snap(mid + lv * site()["width"])
@@ -244,11 +204,6 @@ class RowCell:
             self.d.box("GatPoly", min(xs) - self.rl.l / 2, y - self.rl.l / 2, max(xs) + self.rl.l / 2, y + self.rl.l / 2)
         for link in self.spec.get("links", []):
             self.bar(link["columns"], link["level"], None)
-            for col in link["columns"]:
-                if col.startswith("t"):
-                    self.d.square("Via1", track_x(int(col[1:])), self.level_y(link["level"]), self.rl.via1)
-        for j in self.spec.get("jumpers", []):
-            self.draw_jumper(j)
         for pin in self.spec.get("pins", []):
             self.draw_pin(pin)
         return self.d
@@ -256,35 +211,18 @@ class RowCell:
     def gate_contact_x(self, k):
         return point_x(self.spec, self.x, f"g{k}", self.rl)[0]
 
-    def draw_jumper(self, j):
-        rl = self.rl
-        x = track_x(j["track"])
-        lo, hi = (self.level_y(lv) for lv in j["levels"])
-        ext = rl.via1 / 2 + rl.m2_endcap_via1
-        self.d.box("Metal2", x - rl.m2_width / 2, lo - ext, x + rl.m2_width / 2, hi + ext)
-
     def draw_gate(self, k, gate):
-        if is_break(gate):
-            return
         rl, xg = self.rl, self.x[f"g{k}"]
-        if is_split(gate):
-            yn, yp = (self.level_y(lv) for lv in gate["level"])
-            if yp - yn - rl.poly_pad < rl.poly_space:
-                raise SystemExit(f"{self.spec['name']}: split gate g{k}: its contacts leave no Gat.b cut")
-            self.d.box("GatPoly", xg - rl.l / 2, self.yn0 - rl.endcap, xg + rl.l / 2, yn + rl.poly_pad / 2)
-            self.d.box("GatPoly", xg - rl.l / 2, yp - rl.poly_pad / 2, xg + rl.l / 2, self.yp1 + rl.endcap)
-        else:
-            self.d.box("GatPoly", xg - rl.l / 2, self.yn0 - rl.endcap, xg + rl.l / 2, self.yp1 + rl.endcap)
+        self.d.box("GatPoly", xg - rl.l / 2, self.yn0 - rl.endcap, xg + rl.l / 2, self.yp1 + rl.endcap)
         for kind in ("wn", "wp"):
             x0, x1 = self.activ_span(k, kind)
             y0, y1 = (self.yn0, self.yn0 + gate[kind]) if kind == "wn" else (self.yp1 - gate[kind], self.yp1)
             self.d.box("Activ", x0, y0, x1, y1)
         if gate.get("contact", True):
             xc = self.gate_contact_x(k)
-            for lv in (gate["level"] if is_split(gate) else [gate["level"]]):
-                yc = self.level_y(lv)
-                self.d.square("GatPoly", xc, yc, rl.poly_pad)
-                self.d.square("Cont", xc, yc, rl.cnt)
+            yc = self.level_y(gate["level"])
+            self.d.square("GatPoly", xc, yc, rl.poly_pad)
+            self.d.square("Cont", xc, yc, rl.cnt)
 
     def activ_span(self, k, kind):
         """x extent of gate k's Activ: past its diffusion contacts, but only to the contact centre where
@@ -294,15 +232,15 @@ class RowCell:
         w = gates[k][kind]
         xg, sd = self.x[f"g{k}"], rl.l / 2 + rl.sd_extension
         x0, x1 = self.x[f"d{k}"] - ext, self.x[f"d{k+1}"] + ext
-        if k > 0 and not is_break(gates[k - 1]) and gates[k - 1][kind] < w:
+        if k > 0 and gates[k - 1][kind] < w:
             x0 = max(x0, xg - sd)
-        if k + 1 < len(gates) and not is_break(gates[k + 1]) and gates[k + 1][kind] < w:
+        if k + 1 < len(gates) and gates[k + 1][kind] < w:
             x1 = min(x1, xg + sd)
         return x0, x1
 
     def diff_height(self, k, kind):
         gates = self.spec["gates"]
-        near = [gates[i][kind] for i in (k - 1, k) if 0 <= i < len(gates) and not is_break(gates[i])]
+        near = [gates[i][kind] for i in (k - 1, k) if 0 <= i < len(gates)]
         return min(near)
 
     def contact_column(self, x, y0, y1):
@@ -317,21 +255,14 @@ class RowCell:
         return first, snap(first + span)
 
     def draw_diff(self, k, diff):
-        if is_bare(diff):
-            return
         rl, x = self.rl, self.x[f"d{k}"]
-        nnet, pnet = diff[:2]
+        nnet, pnet = diff
         n_lo, n_hi = self.contact_column(x, self.yn0, self.yn0 + self.diff_height(k, "wn"))
         p_lo, p_hi = self.contact_column(x, self.yp1 - self.diff_height(k, "wp"), self.yp1)
         reach = self.column_reach(f"d{k}")
         h = site()["height"]
         if through_net(diff):
             self.strip(x, n_lo - rl.cnt_m1_half, p_hi + rl.cnt_m1_half)
-            return
-        if len(diff) > 2:  # split column: NMOS side to its lowest bar, PMOS side to its highest
-            levels = [lv for lv, net in reach if net == nnet]
-            self.strip(x, n_lo - rl.cnt_m1_half, max(n_hi + rl.cnt_m1_half, self.level_y(min(levels)) + rl.bar / 2))
-            self.strip(x, min(p_lo - rl.cnt_m1_half, self.level_y(max(levels)) - rl.bar / 2), p_hi + rl.cnt_m1_half)
             return
         n_top = max([n_hi + rl.cnt_m1_half] + [self.level_y(lv) + rl.bar / 2 for lv, net in reach if net == nnet])
         p_bot = min([p_lo - rl.cnt_m1_half] + [self.level_y(lv) - rl.bar / 2 for lv, net in reach if net == pnet])
@@ -359,15 +290,10 @@ class RowCell:
 
     def draw_pin(self, pin):
         rl = self.rl
-        if pin["column"] is None:  # on a jumper of its net
-            x, y = track_x(pin["track"]), self.level_y(pin["level"])
-            pw, pl = value("pins.width"), value("pins.length")
-            self.d.pin("Metal2", pin["net"], x - pw / 2, y - pl / 2, x + pw / 2, y + pl / 2)
-            return
         track = f"t{pin['track']}"
         side = None
         if pin["column"].startswith("g"):
-            side = pad_side(self.spec["gates"][gate_index(pin["column"])])
+            side = self.spec["gates"][gate_index(pin["column"])]["pad"]
         self.bar([pin["column"], track], pin["level"], side)
         x, y = track_x(pin["track"]), self.level_y(pin["level"])
         if x > self.d.width:
