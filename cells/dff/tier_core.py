@@ -1,5 +1,6 @@
 """The core that the four-tier flip-flops share (data for grpadff.tiers; the cells' own files are
-cells/dff/compact.py, compact_drive.py, compact_scan.py, compact_scan2.py and compact_enable.py).
+cells/dff/compact.py, compact_drive.py, compact_scan.py, compact_scan2.py, compact_enable.py and
+compact_setreset.py).
 
 A cell file gets it with `from grpadff.library import _load` and `CORE = _load("dff/tier_core.py")`,
 then builds its lists and dicts from these constants plus its own entries. The constants are shared
