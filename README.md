@@ -44,7 +44,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
-| `flow` | a registered block (16 lanes of row cells ending in the six flop kinds, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows; kit DRC and kit LVS of the routed GDS (top-level text); headless whatever `DISPLAY` holds (ORFS's pictures rendered offscreen), each stage under `STAGE_TIMEOUT` | `build/flow/`, `reports/flow.md` |
+| `flow` | a registered block (16 lanes of row cells ending in the seven flop kinds, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows; kit DRC and kit LVS of the routed GDS (top-level text); headless whatever `DISPLAY` holds (ORFS's pictures rendered offscreen), each stage under `STAGE_TIMEOUT` | `build/flow/`, `reports/flow.md` |
 
 Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C; ff = mos_ff, hbt_bcs, res_bcs, 1.32 V, -40 C (the kit's three stdcell corners; the kit Liberty of each corner gives the table axes and thresholds).
 
