@@ -28,28 +28,28 @@ RCFILE = ROOT / "cells/xschem/xschemrc"
 NETGEN_SETUP = ROOT / "cells/xschem/netgen_setup.tcl"
 BUILD = ROOT / "build/xschem"
 
-# cell -> (schematic, CDL holding the reference subcircuit)
-CELLS = {
-    "grpadff_inv_1": ("cells/inv/xschem/grpadff_inv_1.sch", "cells/inv/inv.cdl"),
-    "grpadff_inv_2": ("cells/inv/xschem/grpadff_inv_2.sch", "cells/inv/inv.cdl"),
-    "grpadff_inv_4": ("cells/inv/xschem/grpadff_inv_4.sch", "cells/inv/inv.cdl"),
-    "grpadff_buf_2": ("cells/buf/xschem/grpadff_buf_2.sch", "cells/buf/buf.cdl"),
-    "grpadff_buf_4": ("cells/buf/xschem/grpadff_buf_4.sch", "cells/buf/buf.cdl"),
-    "grpadff_buf_8": ("cells/buf/xschem/grpadff_buf_8.sch", "cells/buf/buf.cdl"),
-    "grpadff_dfrbp_1": ("cells/dff/xschem/grpadff_dfrbp_1.sch", "cells/dff/dff.cdl"),
-    "grpadff_dfrbp_2": ("cells/dff/xschem/grpadff_dfrbp_2.sch", "cells/dff/dff.cdl"),
-    "grpadff_dfsbp_1": ("cells/dff/xschem/grpadff_dfsbp_1.sch", "cells/dff/dff.cdl"),
-    "grpadff_sdfrbp_1": ("cells/dff/xschem/grpadff_sdfrbp_1.sch", "cells/dff/sdff.cdl"),
-    "grpadff_sdfrbp_2": ("cells/dff/xschem/grpadff_sdfrbp_2.sch", "cells/dff/sdff.cdl"),
-    "grpadff_dfrbpe_1": ("cells/dff/xschem/grpadff_dfrbpe_1.sch", "cells/dff/edff.cdl"),
-    "grpadff_sdfrsbp_1": ("cells/dff/xschem/grpadff_sdfrsbp_1.sch", "cells/dff/sdfrs.cdl"),
-    "grpadff_drecl": ("cells/receiver/xschem/grpadff_drecl.sch", "cells/receiver/receiver.cdl"),
-    "grpadff_vbb": ("cells/receiver/xschem/grpadff_vbb.sch", "cells/receiver/receiver.cdl"),
-    "grpadff_ecl2cmos": ("cells/receiver/xschem/grpadff_ecl2cmos.sch", "cells/receiver/receiver.cdl"),
-}
-
-# folders whose every CDL subcircuit must have a schematic <folder>/xschem/<cell>.sch listed in CELLS
+# folders whose every CDL subcircuit must have a schematic <folder>/xschem/<cell>.sch
 COVERED = ("cells/inv", "cells/buf", "cells/dff")
+
+
+def subckt_names(cdl_text: str) -> list:
+    """the .subckt names of a CDL, in order"""
+    return [w[1] for w in (line.split() for line in _lines(cdl_text)) if w[0].lower() == ".subckt" and len(w) > 1]
+
+
+def schematics(root: Path = None) -> dict:
+    """cell -> (schematic, CDL holding the reference subcircuit): every cells/<family>/xschem/<cell>.sch,
+    with the CDL of its family folder that defines the cell; a drawing whose cell no CDL defines is refused"""
+    root = Path(root) if root else ROOT
+    out = {}
+    for sch in sorted(root.glob("cells/*/xschem/*.sch")):
+        folder = sch.parent.parent
+        cdl = next((c for c in sorted(folder.glob("*.cdl")) if sch.stem in subckt_names(c.read_text())), None)
+        if cdl is None:
+            raise SystemExit(f"[schematics] {sch.stem}: drawn in {sch.relative_to(root)}, but no CDL of "
+                             f"{folder.relative_to(root)} defines it")
+        out[sch.stem] = (str(sch.relative_to(root)), str(cdl.relative_to(root)))
+    return out
 
 
 def missing(root: Path = None, folders=COVERED, cells: dict = None) -> list:
@@ -60,12 +60,9 @@ def missing(root: Path = None, folders=COVERED, cells: dict = None) -> list:
     out = []
     for folder in folders:
         for cdl in sorted((root / folder).glob("*.cdl")):
-            for line in _lines(cdl.read_text()):
-                words = line.split()
-                if words[0].lower() == ".subckt" and len(words) > 1:
-                    name = words[1]
-                    if name not in cells or not (root / folder / "xschem" / f"{name}.sch").exists():
-                        out.append((name, f"{folder}/{cdl.name}"))
+            for name in subckt_names(cdl.read_text()):
+                if name not in cells or not (root / folder / "xschem" / f"{name}.sch").exists():
+                    out.append((name, f"{folder}/{cdl.name}"))
     return out
 
 
@@ -279,6 +276,9 @@ def check(cell: str, sch: Path = None, cdl: Path = None, outdir: Path = None) ->
         ok = False          # exact, by name: also a size drift below the kit setup's 1 % tolerance
         details += diff
     return Result(cell, ok, verdict, details, report)
+
+
+CELLS = schematics()  # every drawn schematic is checked
 
 
 def main(argv=None) -> int:

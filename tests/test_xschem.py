@@ -94,3 +94,15 @@ def test_cdl_size_drift_is_reported(tmp_path):
     r = xschem.check(cell, cdl=tmp_path / "drift.cdl", outdir=tmp_path / "out")
     assert not r.ok and "property errors" in r.verdict
     assert any(d.strip().startswith("Q5:") and "nx" in d for d in r.details), r.details
+
+
+def test_a_drawing_whose_cell_no_cdl_defines_is_refused(tmp_path):
+    """the checked cells are read from the drawings: a schematic of a cell that no CDL of its family
+    defines is refused naming it (a checked list typed by hand could leave it out silently)"""
+    (tmp_path / "cells/dff/xschem").mkdir(parents=True)
+    (tmp_path / "cells/dff/a.cdl").write_text(".subckt cell_a A VDD VSS\n.ends\n")
+    (tmp_path / "cells/dff/xschem/cell_a.sch").write_text("")
+    assert xschem.schematics(tmp_path) == {"cell_a": ("cells/dff/xschem/cell_a.sch", "cells/dff/a.cdl")}
+    (tmp_path / "cells/dff/xschem/cell_z.sch").write_text("")
+    with pytest.raises(SystemExit, match="cell_z: drawn in cells/dff/xschem/cell_z.sch, but no CDL"):
+        xschem.schematics(tmp_path)

@@ -72,7 +72,7 @@ CHAINS = {
     # outer tiers, left: the Q_N inverter
     "E": {"rows": {"ON": ["VSS", "MN20", "Q_N"]}},
     "X": {"rows": {"OP": ["VDD", "MP20", "Q_N"]}},
-    "B": {"at": {0: 3.76 + SHIFT}, "stretch": {9: 1, 11: 1},
+    "B": {"at": {0: CORE.CHAIN_B["at"][0] + SHIFT}, "stretch": {9: 1, 11: 1},
           "rows": {"IN": CORE.CHAIN_B["rows"]["IN"][:11] + ["MN18", "~k1", "MN10", "m2"],
                    "IP": CORE.CHAIN_B["rows"]["IP"][:11] + ["MP18", "m2", "MP10", "VDD"]}},
     "K": dict(CORE.CHAIN_K, at={0: 10.5417 + SHIFT_MUX}),
@@ -85,7 +85,7 @@ CHAINS = {
     "P": CORE.CHAIN_P,
     "KN": CORE.CHAIN_KN,
     "A": CORE.CHAIN_A,
-    "S": dict(CORE.CHAIN_S, at={0: 16.75 + SHIFT_MUX}),
+    "S": dict(CORE.CHAIN_S, at={0: CORE.CHAIN_S["at"][0] + SHIFT_MUX}),
 }
 
 JOINS = [
@@ -170,7 +170,7 @@ PINS = {"Q_N": (1, "mid"), "Q": (5, "mid"), "SET_B": (6, "mid"),
 
 
 def spec_sdfrsbp_1(name="grpadff_sdfrsbp_1", sites=27):
-    return CORE.spec(name, "cells/dff/sdfrs.cdl", sites, globals(), master_storage="B13@IN")
+    return CORE.spec(name, "cells/dff/sdfrs.cdl", sites, globals(), master_storage=core(CORE.MASTER_STORAGE))
 
 
 CELLS = [spec_sdfrsbp_1()]
