@@ -285,6 +285,15 @@ def targets():
     return views
 
 
+def separator(text: str, kind: str):
+    """the text between the first two cell groups of a view, None with fewer than two"""
+    blocks = list(cell_blocks(text, kind).values())
+    if len(blocks) < 2:
+        return None
+    end = text.index(blocks[0]) + len(blocks[0])
+    return text[end:text.index(blocks[1])]
+
+
 def spliced(committed: str, text: str, kind: str) -> str:
     """the committed view with the cell groups of a partial regeneration (text) put in: a cell already
     there replaced, a new one inserted after the cell before it in library order; the header must agree"""
@@ -293,8 +302,7 @@ def spliced(committed: str, text: str, kind: str) -> str:
     head = text[:text.index(first)]
     if not committed.startswith(head):
         raise SystemExit(f"[views] the {kind} header differs from the committed one: run make char views")
-    names = list(blocks)
-    sep = text[text.index(first) + len(first):text.index(blocks[names[1]])] if len(names) > 1 else "\n"
+    sep = separator(text, kind) or separator(committed, kind) or "\n"
     order = list(generators())
     for name, block in blocks.items():
         have = cell_blocks(committed, kind)

@@ -139,3 +139,27 @@ def test_damaged_async_limit_is_caught_by_resim(fresh, damages, case):
         bench_pin = c["pin"]
     r = checks.async_resim(bad, c["cell"], CORNERS[0], 0, test=c["test"], pin=bench_pin)
     assert not r["ok"], r
+
+
+@pytest.mark.parametrize("kind", ["lib", "v"])
+def test_partial_views_splice_back_in_library_order(kind):
+    """python -m grpadff.views <cell...>: a cell group left out of a committed view comes back where the
+    library order puts it, with the view's own separator (a one-cell regeneration once glued Verilog
+    modules together), and a changed group replaces its old one and nothing else"""
+    path = views.liberty_path(CORNERS[0]) if kind == "lib" else views.VERILOG
+    committed = path.read_text()
+    blocks = views.cell_blocks(committed, kind)
+    names = list(blocks)
+    name = names[len(names) // 2]
+    head = committed[:committed.index(blocks[names[0]])]
+    sep = views.separator(committed, kind)
+    partial = head + blocks[name] + "\n"
+    without = committed.replace(blocks[name] + sep, "", 1)
+    assert name not in views.cell_blocks(without, kind)
+    assert views.spliced(without, partial, kind) == committed
+    changed = blocks[name].replace(";", " ;", 1)
+    out = views.spliced(committed, head + changed + "\n", kind)
+    assert list(views.cell_blocks(out, kind)) == names
+    assert out == committed.replace(blocks[name], changed, 1)
+    with pytest.raises(SystemExit, match="header differs"):
+        views.spliced(committed, "// another header\n" + blocks[name] + "\n", kind)
