@@ -54,9 +54,10 @@ pex: cells
 func: pex
 	@$(PY) -m grpadff.functional
 
-# CELLS=a,b and CORNERS=tt,ss narrow a run (default: every logic cell at every template corner)
+# CELLS=a,b and CORNERS=tt,ss narrow a run (default: every logic cell at every template corner);
+# PROCEDURES=constraint,pulse_width re-runs only those measurements (grpadff/char/procedures.py)
 char: pex
-	@CORNERS=$(CORNERS) $(PY) -m grpadff.char $(subst $(comma), ,$(CELLS))
+	@CORNERS=$(CORNERS) PROCEDURES=$(PROCEDURES) $(PY) -m grpadff.char $(subst $(comma), ,$(CELLS))
 
 views: char
 	@$(PY) -m grpadff.views

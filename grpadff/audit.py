@@ -54,3 +54,46 @@ def code_lines(text: str) -> dict:
         elif tok.type not in text_only and not depth:
             out[tok.start[0]] = out.get(tok.start[0], "") + tok.string + " "
     return {n: re.sub(r"\s*([.()\[\]])\s*", r"\1", code) for n, code in out.items()}
+
+
+# ---- imports: the package's modules import each other downwards only
+
+def imports(root: Path = REPO, package: str = "grpadff") -> dict:
+    """module -> the package modules it imports (at any level of the file: a function's late import counts)"""
+    import ast
+    base = Path(root) / package
+    mods = {}
+    for path in sorted(base.rglob("*.py")):
+        rel = path.relative_to(root).with_suffix("")
+        name = ".".join(p for p in rel.parts if p != "__init__")
+        mods[name] = path
+    out = {}
+    for name, path in mods.items():
+        deps = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                deps |= {a.name for a in node.names}
+            elif isinstance(node, ast.ImportFrom) and node.module:
+                deps.add(node.module)
+                deps |= {f"{node.module}.{a.name}" for a in node.names}
+        out[name] = sorted(d for d in deps if d in mods and d != name and not name.startswith(d + "."))
+    return out
+
+
+def import_cycles(graph: dict) -> list:
+    """every cycle of the import graph, each once, as 'a -> b -> a'"""
+    cycles, seen = [], set()
+
+    def walk(node, path):
+        for nxt in graph.get(node, ()):
+            if nxt in path:
+                cyc = path[path.index(nxt):]
+                key = frozenset(cyc)
+                if key not in seen:
+                    seen.add(key)
+                    cycles.append(" -> ".join(cyc + [nxt]))
+            elif len(path) < len(graph):
+                walk(nxt, path + [nxt])
+    for start in graph:
+        walk(start, [start])
+    return cycles

@@ -8,7 +8,6 @@ from pathlib import Path
 import klayout.db as kdb
 
 from grpadff import kit, procs
-from grpadff.char import characterize
 from grpadff.logic import function, sequential
 from grpadff.template import BUILD
 from grpadff.tools import need
@@ -86,112 +85,169 @@ def sta_messages(lib: Path) -> str:
     return res.stdout + res.stderr
 
 
-# ---- Liberty against a fresh simulation
+# ---- Liberty against a fresh simulation (the characterizer's own benches at a drawn point)
+
+def _cell_body(lib_text, cell):
+    return re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+
+
+def _pin_body(lib_text, cell, pin):
+    return re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", _cell_body(lib_text, cell), re.S).group(1)
+
+
+def _index(lib_text, group, table, which):
+    """a table's own index_1/index_2, else its template's"""
+    m = re.search(rf"{table} \((\w+)\) \{{(.*?)\}}", group, re.S)
+    own = re.search(rf'{which} \("([^"]+)"\);', m.group(2))
+    if own is None:
+        tpl = re.search(rf"_template \({m.group(1)}\) \{{([^}}]*)\}}", lib_text)
+        own = tpl and re.search(rf'{which} \("([^"]+)"\);', tpl.group(1))
+    if own is None:
+        raise LookupError(f"{table}: no {which}")
+    return [float(x) for x in own.group(1).split(",")]
+
+
+def _values(group, table):
+    t = re.search(rf"{table} \(\w+\) \{{.*?values \((.*?)\);", group, re.S).group(1)
+    return [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', t)]
+
 
 def liberty_table(lib_text: str, cell: str, pin: str, related: str, table: str) -> tuple:
     """(index_1, index_2, values) of one table of one output pin of one cell"""
-    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
-    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
+    body = _pin_body(lib_text, cell, pin)
     group = next(g for g in body.split("timing ()") if f'related_pin : "{related}";' in g and f"{table} (" in g)
-    t = re.search(rf"{table} \(\w+\) \{{\s*values \((.*?)\);", group, re.S).group(1)
-    rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]+)"', t)]
-    name = re.search(rf"{table} \((\w+)\)", body).group(1)
-    tmpl = re.search(rf"_template \({name}\) \{{.*?index_1 \(\"([^\"]+)\"\);.*?index_2 \(\"([^\"]+)\"\);", lib_text, re.S)
-    return [float(x) for x in tmpl.group(1).split(",")], [float(x) for x in tmpl.group(2).split(",")], rows
+    return _index(lib_text, group, table, "index_1"), _index(lib_text, group, table, "index_2"), _values(group, table)
 
 
 def liberty_arcs(lib_text: str, cell: str) -> list:
-    """[{from, to, edges}] of the delay arcs of one cell, read from the Liberty (edges: rise/fall tables)"""
-    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
+    """[{from, to, type, edges}] of the delay arcs of one cell, read from the Liberty (edges: rise/fall tables)"""
     arcs = []
-    for pin, body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", cell_body, re.S):
+    for pin, body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", _cell_body(lib_text, cell), re.S):
         for group in body.split("timing ()")[1:]:
             edges = [e for e in ("rise", "fall") if f"cell_{e} (" in group]
             if edges:
-                arcs.append({"from": re.search(r'related_pin : "(\w+)";', group).group(1), "to": pin, "edges": edges})
+                arcs.append({"from": re.search(r'related_pin : "(\w+)";', group).group(1), "to": pin,
+                             "type": re.search(r"timing_type : (\w+);", group).group(1), "edges": edges})
     return arcs
 
 
-def resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None) -> dict:
-    """one arc of the cell at a random table point: Liberty value against a new ngspice run"""
+def simulated_delay(cell, corner, arc, edge, slew, loads, netlist=None, tag="resim"):
+    """the delay (ns) of one arc and output edge at (slew, loads {output: pF}) by the characterizer's bench"""
+    from grpadff.char import async_arc, delay
+    from grpadff.char.bench import Dut
+    dut = Dut(cell, corner, netlist or BUILD / "pex" / f"{cell}.spice", tag)
+    if arc["type"] == "combinational":
+        rows = delay.run_arc(dut, arc["from"], arc["to"], slew, [loads[arc["to"]]])
+        return rows[0][edge]["delay"]
+    if arc["type"] == "rising_edge":
+        m, free = delay.clock_point(dut, slew, loads)
+        stored = int(edge == "rise") if arc["to"] == "Q" else int(edge == "fall")   # the level the edge stores
+        return m[f"d{arc['to']}_{'r1' if stored == free else 'r3'}"] * 1e9   # r1 stores the free level, r3 the forced
+    forced = dict(async_pins(cell))[arc["from"]]
+    return max(async_arc.point(dut, arc["from"], forced, slew, loads, lv)[f"d{arc['to']}"] for lv in async_arc.LEVELS) * 1e9
+
+
+def resim(lib_text: str, cell: str, corner: str, seed, netlist=None) -> dict:
+    """one arc of the cell (a combinational, CLK -> Q or clear/preset arc) at a random table point: the
+    Liberty value against a new ngspice run (the other outputs at the same load column)"""
     rng = random.Random(f"{seed}-{cell}-{corner}")
     arc = rng.choice(liberty_arcs(lib_text, cell))
     edge = rng.choice(arc["edges"])
     slews, loads, rows = liberty_table(lib_text, cell, arc["to"], arc["from"], f"cell_{edge}")
     i, j = rng.randrange(len(slews)), rng.randrange(len(loads))
-    if sequential(cell):
-        from grpadff.flopchar import characterize_flop
-        fresh = characterize_flop(cell, corner, netlist or BUILD / "pex" / f"{cell}.spice", tag="resim",
-                                  slews=[slews[i]], loads=[loads[j]], constraints=False)
-    else:
-        fresh = characterize(cell, corner, netlist=netlist, tag="resim", slews=[slews[i]], loads=[loads[j]])
-    sim = next(a for a in fresh["arcs"] if a["from"] == arc["from"] and a["to"] == arc["to"])[f"{edge}_delay"][0][0]
+    first = {}
+    for a in liberty_arcs(lib_text, cell):
+        first.setdefault(a["to"], a)
+    column = {o: liberty_table(lib_text, cell, o, a["from"], f"cell_{a['edges'][0]}")[1][j] for o, a in first.items()}
+    sim = simulated_delay(cell, corner, arc, edge, slews[i], column, netlist)
     return {"cell": cell, "arc": f"{arc['from']}->{arc['to']} {edge}", "slew": slews[i], "load": loads[j],
             "table": rows[i][j], "sim": sim, "error": abs(rows[i][j] - sim) / abs(sim)}
 
 
-def liberty_constraint(lib_text: str, cell: str, pin: str, timing_type: str, edge: str) -> float:
-    """the scalar rise_ or fall_constraint of one timing group (setup_rising, ...) of an input pin"""
-    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
-    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
+def liberty_constraint(lib_text: str, cell: str, pin: str, timing_type: str, edge: str) -> tuple:
+    """(index_1, index_2 or None, values) of the rise_ or fall_constraint of one timing group (setup_rising,
+    min_pulse_width, ...) of an input pin"""
+    body = _pin_body(lib_text, cell, pin)
     group = next(g for g in body.split("timing ()") if f"timing_type : {timing_type};" in g)
-    return float(re.search(rf"{edge}_constraint \(scalar\) \{{\s*values \(\"([^\"]+)\"\);", group).group(1))
+    table = f"{edge}_constraint"
+    if not re.search(rf"{table} \((\w+)\)", group):
+        raise KeyError(f"{cell} {pin} {timing_type}: no {table}")
+    if re.search(rf"{table} \(scalar\)", group):
+        raise SystemExit(f"{cell} {pin} {timing_type}: {table} is a scalar, not a table over the slews")
+    i1 = _index(lib_text, group, table, "index_1")
+    try:
+        i2 = _index(lib_text, group, table, "index_2")
+    except LookupError:
+        i2 = None
+    vals = _values(group, table)
+    return i1, i2, vals if i2 is not None else vals[0]
 
 
-LIMIT_MARGIN = 0.10    # of the setup (recovery, removal, width) time, at least LIMIT_MARGIN_NS (a few bisection steps of grpadff.seqchar)
+LIMIT_MARGIN = 0.10    # of the limit (setup, hold, recovery, removal, width), at least LIMIT_MARGIN_NS (a few search steps)
 LIMIT_MARGIN_NS = 0.015
 
-
-def setup_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, pin=None, edge=None) -> dict:
-    """one setup time of the flop (random data pin and edge): the edge must capture with the pin settled
-    the Liberty setup plus a margin before it, and must not with the setup minus the margin"""
-    from grpadff.logic import data_pins
-    from grpadff.seqchar import setup_brackets
-    rng = random.Random(f"setup-{seed}-{cell}-{corner}")
-    pin, edge = pin or rng.choice(data_pins(cell)), edge or rng.choice(("rise", "fall"))
-    setup = liberty_constraint(lib_text, cell, pin, "setup_rising", edge)
-    margin = max(LIMIT_MARGIN * abs(setup), LIMIT_MARGIN_NS)
-    late_ok, early_ok = setup_brackets(cell, netlist or BUILD / "pex" / f"{cell}.spice", corner, pin, edge, setup, margin)
-    return {"cell": cell, "pin": pin, "edge": edge, "setup": setup, "margin": margin,
-            "captures_above": late_ok, "captures_below": early_ok, "ok": late_ok and not early_ok}
+KIND = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery", "removal_rising": "removal"}
 
 
-def liberty_pin_attribute(lib_text: str, cell: str, pin: str, attribute: str) -> float:
-    """a simple numeric attribute of an input pin (min_pulse_width_high, ...)"""
-    cell_body = re.search(rf"cell \({re.escape(cell)}\) \{{(.*?)\n  \}}", lib_text, re.S).group(1)
-    body = re.search(rf"\n    pin \({re.escape(pin)}\) \{{(.*?)\n    \}}", cell_body, re.S).group(1)
-    return float(re.search(rf"\n      {attribute} : ([^;]+);", body).group(1))
-
-
-def async_limits(lib_text: str, cell: str) -> list:
-    """[(test, clear/preset pin of the bench, value ns)] of the flop's asynchronous limits in the Liberty:
-    recovery and removal and the low width of every clear/preset pin, the high and low widths of the
-    clock (on the bench of the first clear/preset pin)"""
-    from grpadff.logic import asynchronous_pins
-    ff = sequential(cell)
-    clk = ff["clocked_on"]
+def constraint_timing(lib_text, cell):
+    """[(pin, timing_type, edge)] of every constraint table of the flop"""
     out = []
-    for k, (pin, _) in enumerate(asynchronous_pins(ff)):
-        out += [("recovery", pin, liberty_constraint(lib_text, cell, pin, "recovery_rising", "rise")),
-                ("removal", pin, liberty_constraint(lib_text, cell, pin, "removal_rising", "rise")),
-                ("reset_min_pulse_width_low", pin, liberty_pin_attribute(lib_text, cell, pin, "min_pulse_width_low"))]
-        if k == 0:  # the clock widths are measured with the first pin
-            out += [(f"min_pulse_width_{hl}", pin, liberty_pin_attribute(lib_text, cell, clk, f"min_pulse_width_{hl}"))
-                    for hl in ("high", "low")]
+    for pin, body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", _cell_body(lib_text, cell), re.S):
+        for group in body.split("timing ()")[1:]:
+            m = re.search(r"timing_type : (\w+);", group)
+            if m and m.group(1) in KIND:
+                out += [(pin, m.group(1), e) for e in ("rise", "fall") if f"{e}_constraint (" in group]
     return out
 
 
-def async_resim(lib_text: str, cell: str, corner: str, seed: int, netlist=None, test=None, pin=None) -> dict:
-    """one asynchronous limit of the flop (random: recovery, removal, a clear/preset or clock pulse
-    width): the flop must behave at the Liberty value plus a margin and fail at the value minus it"""
-    from grpadff.seqchar import async_brackets
-    rng = random.Random(f"async-{seed}-{cell}-{corner}")
-    limits = [x for x in async_limits(lib_text, cell) if (test is None or x[0] == test) and (pin is None or x[1] == pin)]
-    test, pin, limit = rng.choice(limits)
+def constraint_resim(lib_text: str, cell: str, corner: str, seed, netlist=None, pick=None, largest=False) -> dict:
+    """one constraint table entry of the flop (random pin, type, edge, point; pick: (pin, type, edge); largest:
+    the entry of the largest magnitude): every data setting passes with the Liberty value plus a margin, and
+    not every one with it minus it"""
+    from grpadff.char.bench import Dut
+    from grpadff.char.constraint import Check
+    rng = random.Random(f"constraint-{seed}-{cell}-{corner}")
+    pin, ttype, edge = pick or rng.choice(constraint_timing(lib_text, cell))
+    i1, i2, vals = liberty_constraint(lib_text, cell, pin, ttype, edge)
+    i, j = rng.randrange(len(i1)), rng.randrange(len(i2))
+    if largest:
+        i, j = max(((a, b) for a in range(len(i1)) for b in range(len(i2))), key=lambda ab: abs(vals[ab[0]][ab[1]]))
+    limit = vals[i][j]
     margin = max(LIMIT_MARGIN * abs(limit), LIMIT_MARGIN_NS)
-    above, below = async_brackets(cell, netlist or BUILD / "pex" / f"{cell}.spice", corner, test, pin, limit, margin)
-    return {"cell": cell, "test": test, "pin": "CLK" if test.startswith("min_pulse") else pin, "limit": limit, "margin": margin,
-            "passes_above": above, "passes_below": below, "ok": above and not below}
+    check = Check(Dut(cell, corner, netlist or BUILD / "pex" / f"{cell}.spice", "resim"), pin, KIND[ttype], edge)
+    settings = check.settings()
+    above = all(check.passes(s, i1[i], i2[j], limit + margin) for s in settings)
+    below = all(check.passes(s, i1[i], i2[j], limit - margin) for s in settings)
+    return {"cell": cell, "pin": pin, "type": ttype, "edge": edge, "slews": (i1[i], i2[j]), "limit": limit,
+            "margin": margin, "passes_above": above, "passes_below": below, "ok": above and not below}
+
+
+def width_resim(lib_text: str, cell: str, corner: str, seed, netlist=None, pick=None, first=False) -> dict:
+    """one minimum pulse width of the flop (random pin, level, slew; pick: (pin, edge)): the pulse passes
+    for every stored value at the Liberty width plus a margin, and not for every one at it minus the margin"""
+    from grpadff.char.bench import Dut
+    from grpadff.char.pulse_width import Width
+    rng = random.Random(f"width-{seed}-{cell}-{corner}")
+    ff = sequential(cell)
+    forced = dict(async_pins(cell))
+    choices = [(ff["clocked_on"], "rise"), (ff["clocked_on"], "fall")] + [(p, "fall") for p in forced]
+    pin, edge = pick or rng.choice(choices)
+    index, _, vals = liberty_constraint(lib_text, cell, pin, "min_pulse_width", edge)
+    i = 0 if first else rng.randrange(len(index))   # first: the smallest slew (the larger ones sit at the ramp's own width)
+    limit = vals[i]
+    margin = max(LIMIT_MARGIN * abs(limit), LIMIT_MARGIN_NS)
+    dut = Dut(cell, corner, netlist or BUILD / "pex" / f"{cell}.spice", "resim")
+    level = 1 if edge == "rise" else 0
+    widths = [Width(dut, pin, level, v) for v in (0, 1)] if pin == ff["clocked_on"] else [Width(dut, pin, 0, forced=forced[pin])]
+    above = all(w.passes(index[i], limit + margin) for w in widths)
+    below = all(w.passes(index[i], limit - margin) for w in widths)
+    return {"cell": cell, "pin": pin, "level": "high" if level else "low", "slew": index[i], "limit": limit,
+            "margin": margin, "passes_above": above, "passes_below": below, "ok": above and not below}
+
+
+def async_pins(cell):
+    from grpadff.logic import asynchronous_pins
+    return asynchronous_pins(sequential(cell))
 
 
 # ---- no kit cell copied: XOR of Activ, GatPoly, Metal1

@@ -84,19 +84,14 @@ def liberty_delay_scaled(lib_text, cell, table, factor):
 
 
 def liberty_constraint_scaled(lib_text, cell, pin, timing_type, edge, factor):
-    """the scalar rise_/fall_constraint of one timing group of one input pin multiplied by factor"""
+    """every value of the rise_/fall_constraint table of one timing group (setup_rising, min_pulse_width, ...)
+    of one input pin multiplied by factor"""
     import re
     start = lib_text.index(f"cell ({cell})")
     p = lib_text.index(f"\n    pin ({pin}) {{", start)  # the cell's own pin group, not its test_cell's
     g = lib_text.index(f"timing_type : {timing_type};", p)
-    m = re.compile(rf'{edge}_constraint \(scalar\) \{{\s*values \("([^"]+)"\);').search(lib_text, g)
-    return lib_text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + lib_text[m.end(1):]
-
-
-def liberty_pin_attribute_scaled(lib_text, cell, pin, attribute, factor):
-    """a numeric attribute of one pin (min_pulse_width_high, ...) multiplied by factor"""
-    import re
-    start = lib_text.index(f"cell ({cell})")
-    p = lib_text.index(f"\n    pin ({pin}) {{", start)  # the cell's own pin group, not its test_cell's
-    m = re.compile(rf"{attribute} : ([^;]+);").search(lib_text, p)
-    return lib_text[:m.start(1)] + f"{float(m.group(1)) * factor:.6g}" + lib_text[m.end(1):]
+    t = lib_text.index(f"{edge}_constraint (", g)
+    v0 = lib_text.index("values (", t) + len("values (")
+    v1 = lib_text.index(");", v0)
+    scaled = re.sub(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", lib_text[v0:v1])
+    return lib_text[:v0] + scaled + lib_text[v1:]

@@ -16,7 +16,7 @@ import tempfile
 from pathlib import Path
 
 from grpadff import kit, procs
-from grpadff.char import kit_axes, kit_lib_path
+from grpadff.char.axes import kit_lib_path
 from grpadff.template import REPO, table, value
 from grpadff.tools import need
 
@@ -45,14 +45,15 @@ def field(key: str):
     return node
 
 
-def number(key: str, lo: float = None, hi: float = None, above: float = None) -> float:
-    """a number of the block section: lo <= v <= hi, v > above"""
+def number(key: str, lo: float = None, hi: float = None, above: float = None, below: float = None) -> float:
+    """a number of the block section: lo <= v <= hi, v > above, v < below"""
     v = field(key)
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
         bad(key, v, "not a number")
-    if (lo is not None and v < lo) or (hi is not None and v > hi) or (above is not None and v <= above):
+    if ((lo is not None and v < lo) or (hi is not None and v > hi) or (above is not None and v <= above)
+            or (below is not None and v >= below)):
         rng = " and ".join(s for s in (lo is not None and f">= {lo}", hi is not None and f"<= {hi}",
-                                        above is not None and f"> {above}") if s)
+                                        above is not None and f"> {above}", below is not None and f"< {below}") if s)
         bad(key, v, f"must be {rng}")
     return float(v)
 
@@ -96,22 +97,52 @@ def kit_liberty_attribute(corner: str, attr: str) -> float:
     return float(m.group(1))
 
 
-MAX_CAP_CRITERIA = {"last_load_index": lambda corner: kit_axes(corner)["loads"][-1]}
+# the criteria of a timed output pin's max_capacitance (block.limits.max_capacitance), checked by liberty_items
+MAX_CAP_CRITERIA = {
+    "output_transition_at_max_transition": "the last load index of the pin's tables, where its worst output "
+                                           "transition lies within [1 - band, 1] x max_transition"}
+MAX_CAP_REFUSED = {  # criteria no longer accepted, and why
+    "last_load_index": "the last load index of the kit table axes is below the kit's own ranges of the larger drives"}
+MAX_CAP_FORM = f"{{criterion: {', '.join(MAX_CAP_CRITERIA)}, band: <number in (0, 1)>}}"
+
+
+def max_capacitance_spec() -> dict:
+    """block.limits.max_capacitance, checked: {criterion, band}"""
+    key = "limits.max_capacitance"
+    mc = field(key)
+    if not isinstance(mc, dict) or "criterion" not in mc:
+        bad(key, mc, f"must be {MAX_CAP_FORM}")
+    crit = mc["criterion"]
+    if isinstance(crit, str) and crit in MAX_CAP_REFUSED:
+        bad(f"{key}.criterion", crit, f"criterion {crit} is refused ({MAX_CAP_REFUSED[crit]}): use {MAX_CAP_FORM}")
+    if not isinstance(crit, str) or crit not in MAX_CAP_CRITERIA:
+        bad(f"{key}.criterion", crit, f"unknown criterion: must be one of {sorted(MAX_CAP_CRITERIA)}")
+    if set(mc) != {"criterion", "band"}:
+        bad(key, mc, f"must be {MAX_CAP_FORM}")
+    return {"criterion": crit, "band": number(f"{key}.band", above=0, below=1)}
 
 
 def limits(corner: str) -> dict:
-    """max_transition (ns), max_capacitance (pF, every output pin), max_fanout of a corner's Liberty"""
+    """max_transition (ns) and max_fanout of a corner's Liberty, and the criterion of every timed output pin's
+    max_capacitance ({criterion, band}: liberty_items checks a Liberty against it, transition_window gives
+    its bounds)"""
     mt = field("limits.max_transition")
     if not isinstance(mt, dict) or set(mt) != {"kit_liberty"}:
         bad("limits.max_transition", mt, "must be {kit_liberty: <attribute of the kit Liberty>}")
-    mc = field("limits.max_capacitance")
-    if not isinstance(mc, dict) or set(mc) != {"criterion"} or mc["criterion"] not in MAX_CAP_CRITERIA:
-        bad("limits.max_capacitance", mc, f"must be {{criterion: one of {sorted(MAX_CAP_CRITERIA)}}}")
+    mc = max_capacitance_spec()
     fanout = number("limits.max_fanout", lo=1)
     if fanout != int(fanout):
         bad("limits.max_fanout", fanout, "not a whole number")
-    return {"max_transition": kit_liberty_attribute(corner, mt["kit_liberty"]),
-            "max_capacitance": MAX_CAP_CRITERIA[mc["criterion"]](corner), "max_fanout": int(fanout)}
+    return {"max_transition": kit_liberty_attribute(corner, mt["kit_liberty"]), "max_capacitance": mc,
+            "max_fanout": int(fanout)}
+
+
+def transition_window(corner: str, lim: dict = None) -> tuple:
+    """(lo, hi) ns: a timed output pin's worst output transition at its max_capacitance (the last load index of
+    its tables) must lie within them, both included: ((1 - band) x max_transition, max_transition); lim: the
+    corner's limits() when the caller has them"""
+    lim = lim or limits(corner)
+    return (1 - lim["max_capacitance"]["band"]) * lim["max_transition"], lim["max_transition"]
 
 
 def design_limits() -> dict:
@@ -362,10 +393,69 @@ def used_liberty(corner: str, path: Path) -> dict:
     return {f"lib {corner} file": str(rel), **liberty_items(corner, path.read_text())}
 
 
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def load_axis(templates: dict, table):
+    """(values axis, load indexes) of a timing table: the index of its template's load variable, the table's own
+    index_N when it has one, else the template's; None when the table has no load axis"""
+    tpl = templates.get(table.args[0]) if table.args else None
+    for n in (1, 2, 3):
+        if tpl is not None and str(tpl[f"variable_{n}"]).strip('"') == LOAD_VARIABLE:
+            src = next((g for g in (table, tpl) if f"index_{n}" in g), None)
+            return None if src is None else (n - 1, [float(x) for x in src.get_array(f"index_{n}").ravel()])
+    return None
+
+
+def max_capacitance_failure(pin, templates: dict, window: tuple):
+    """why a timed output pin's max_capacitance misses the criterion (MAX_CAP_CRITERIA), None when it meets
+    it: it is the last load index of every timing table of the pin, and the pin's worst output transition there
+    (every arc, edge and input slew) lies within window (transition_window). The text opens with the pin's
+    max_capacitance (pF, or none)"""
+    lo, hi = window
+    lasts, worst, why = [], None, []
+    for timing in pin.get_groups("timing"):
+        related = str(timing["related_pin"]).strip('"')
+        for kind in TIMING_TABLES:
+            for table in timing.get_groups(kind):
+                axis = load_axis(templates, table)
+                if axis is None:
+                    why.append(f"{kind} of the arc from {related} has no load index")
+                    continue
+                n, loads = axis
+                lasts.append(loads[-1])
+                if kind.endswith("_transition"):
+                    values = table.get_array("values")
+                    if values.ndim <= n or values.shape[n] != len(loads):
+                        why.append(f"{kind} of the arc from {related}: values do not match its {len(loads)} load indexes")
+                        continue
+                    at = float(values.take(-1, axis=n).max())
+                    worst = at if worst is None else max(worst, at)
+    cap = pin["max_capacitance"]
+    cap = None if cap is None else float(cap)
+    ends = sorted(set(lasts))
+    if len(ends) > 1:
+        why.append(f"the last load indexes of its tables differ: {', '.join(str(x) for x in ends)} pF")
+    elif ends and cap != ends[0]:
+        why.append(f"the last load index of its tables is {ends[0]} pF")
+    elif cap is None:
+        why.append("no max_capacitance")
+    if worst is None:
+        why.append("no output transition table")
+    elif worst > hi:
+        why.append(f"worst output transition at the last load {worst:.6g} ns > max_transition {hi:.6g} ns")
+    elif worst < lo:
+        why.append(f"worst output transition at the last load {worst:.6g} ns < (1 - band) x max_transition {lo:.6g} ns")
+    if not why:
+        return None
+    return f"{'none' if cap is None else f'{cap} pF'}: {'; '.join(why)}"
+
+
 def liberty_items(corner: str, text: str) -> dict:
     """the limits a corner's Liberty holds: its header defaults, and every pin's limit checked against the spec
-    here (a pin is listed only when it differs: each input pin's max_transition, each timed output's
-    max_capacitance)"""
+    here (a pin is listed only when it misses it: each input pin's max_transition, each timed output's
+    max_capacitance against the criterion of block.limits.max_capacitance, listed with the reason)"""
     from liberty.parser import parse_liberty
     lib = parse_liberty(text)
     out = {}
@@ -373,15 +463,20 @@ def liberty_items(corner: str, text: str) -> dict:
         if lib[attr] is not None:
             out[f"lib {corner} {attr}"] = float(lib[attr])
     lim = limits(corner)
+    window = transition_window(corner, lim)
+    templates = {g.args[0]: g for g in lib.get_groups("lu_table_template") if g.args}
     for cell in lib.get_groups("cell"):
         for pin in cell.get_groups("pin"):
+            key = f"lib {corner} {cell.args[0]}/{pin.args[0]}"
             direction = str(pin["direction"]).strip('"')
-            attr = {"input": "max_transition", "output": "max_capacitance" if pin.get_groups("timing") else None}[direction]
-            if attr is None:
-                continue
-            v = pin[attr]
-            if v is None or float(v) != lim[attr]:
-                out[f"lib {corner} {cell.args[0]}/{pin.args[0]} {attr}"] = None if v is None else float(v)
+            if direction == "input":
+                v = pin["max_transition"]
+                if v is None or float(v) != lim["max_transition"]:
+                    out[f"{key} max_transition"] = None if v is None else float(v)
+            elif direction == "output" and pin.get_groups("timing"):
+                why = max_capacitance_failure(pin, templates, window)
+                if why:
+                    out[f"{key} max_capacitance"] = why
     return out
 
 

@@ -22,6 +22,15 @@ BUSY = ".grpadff_busy"
 
 LOCK_TRIES = 100      # looks at a run folder's lock before another process is taken to hold it
 _held = threading.local()
+_gate, _gate_lock = {}, threading.Lock()   # budget -> semaphore: threads of this process beyond the budget wait here
+
+
+def gate(budget: int) -> threading.BoundedSemaphore:
+    """the in-process gate in front of the slot files: at most `budget` threads of this process look for a free
+    slot at once; the others block on the semaphore instead of polling the lock files (hundreds of threads
+    polling starved the simulators of CPU: measured 2 ngspice runs for 8 slots, the Python process at 200 %)"""
+    with _gate_lock:
+        return _gate.setdefault(budget, threading.BoundedSemaphore(budget))
 _busy, _busy_lock = set(), threading.Lock()
 
 
@@ -59,15 +68,22 @@ def slots(n: int = 1):
     fds = []
     try:
         if n == 1:
-            while not fds:
-                for i in range(budget):
-                    fd = _open(i)
-                    if _try_lock(fd):
-                        fds.append(fd)
-                        break
-                    os.close(fd)
-                else:
-                    time.sleep(POLL_S)
+            gated = gate(budget)
+            gated.acquire()
+            try:
+                while not fds:
+                    for i in range(budget):
+                        fd = _open(i)
+                        if _try_lock(fd):
+                            fds.append(fd)
+                            break
+                        os.close(fd)
+                    else:
+                        time.sleep(POLL_S)
+            except BaseException:
+                gated.release()
+                raise
+            _held.gate = gated
         else:
             for i in range(n):
                 fd = _open(i)
@@ -79,6 +95,9 @@ def slots(n: int = 1):
         _held.n = 0
         for fd in fds:
             os.close(fd)   # closing the descriptor releases its lock
+        if getattr(_held, "gate", None) is not None:
+            _held.gate.release()
+            _held.gate = None
 
 
 @contextmanager
@@ -126,16 +145,37 @@ def run(cmd, cwd=None, *, n_slots: int = 1, log: Path = None, env: dict = None, 
             sub = tempfile.mkdtemp(prefix="sub", dir=slot_dir())
             environment.update(GRPADFF_JOBS=str(held), GRPADFF_SLOTS=sub)
         try:
-            res = subprocess.run([str(c) for c in cmd], cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True,
-                                 text=True, env=environment, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"grpadff: {Path(str(cmd[0])).name} ran past the hang guard of {timeout:.0f} s "
-                               f"in {cwd or os.getcwd()}: it hung") from None
+            res = _run(cmd, cwd, environment, timeout)
         finally:
             if sub:
                 shutil.rmtree(sub, ignore_errors=True)
     if log is not None:
         Path(log).write_text(res.stdout + res.stderr)
+    return res
+
+
+def _run(cmd, cwd, environment, timeout) -> subprocess.CompletedProcess:
+    """subprocess.run with the child's own CPU time (user + system, s) as .cpu_s: the process is reaped by
+    os.wait4, which reports its resource use; past the hang guard it is killed and the run refused"""
+    hung = threading.Event()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        proc = subprocess.Popen([str(c) for c in cmd], cwd=cwd, stdin=subprocess.DEVNULL, stdout=out, stderr=err,
+                                env=environment)
+        timer = threading.Timer(timeout, lambda: (hung.set(), proc.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        if hung.is_set():
+            raise RuntimeError(f"grpadff: {Path(str(cmd[0])).name} ran past the hang guard of {timeout:.0f} s "
+                               f"in {cwd or os.getcwd()}: it hung")
+        out.seek(0)
+        err.seek(0)
+        res = subprocess.CompletedProcess(cmd, proc.returncode, out.read().decode(errors="replace"),
+                                          err.read().decode(errors="replace"))
+    res.cpu_s = usage.ru_utime + usage.ru_stime
     return res
 
 

@@ -39,6 +39,11 @@ def folder(run_dir: Path, name: str) -> Path:
 def run(deck: str, run_dir: Path, name: str) -> str:
     """run one deck in batch mode in run_dir/name, a folder of its own (refused while another run holds
     it), under one of the machine's process slots; returns stdout (measures print there)"""
+    return run_timed(deck, run_dir, name)[0]
+
+
+def run_timed(deck: str, run_dir: Path, name: str) -> tuple:
+    """run(), and the CPU seconds ngspice took"""
     where = folder(run_dir, name)
     with procs.own_folder(where):
         prepare(where)
@@ -49,7 +54,7 @@ def run(deck: str, run_dir: Path, name: str) -> str:
     if res.returncode != 0:
         tail = "\n".join((res.stdout + res.stderr).splitlines()[-15:])
         raise RuntimeError(f"ngspice failed on {path}:\n{tail}")
-    return res.stdout
+    return res.stdout, res.cpu_s
 
 
 def measures(stdout: str) -> dict:

@@ -1,6 +1,5 @@
 """make views: lib/grpadff.cdl, lib/grpadff.lef, lib/grpadff.v and the Liberty of every corner.
 LEF pins are read back from the generated GDS; Liberty and Verilog delays from build/char."""
-import json
 import re
 import sys
 
@@ -9,7 +8,8 @@ import jinja2
 import klayout.db as kdb
 
 from grpadff import flowspec, kit
-from grpadff.char import kit_axes, out_path
+from grpadff.char.axes import constraint_slews, kit_axes
+from grpadff.char.procedures import load
 from grpadff.library import generators
 from grpadff.logic import STATE, asynchronous_pins, function, pins, sequential
 from grpadff.schematic import CDL, library_text
@@ -18,7 +18,8 @@ from grpadff.template import BUILD, REPO, site, value
 LIB = REPO / "lib"
 LEF = LIB / "grpadff.lef"
 VERILOG = LIB / "grpadff.v"
-SPECIFY_POINT = (1, 1)  # (slew index, load index) of the Liberty table used in the Verilog specify blocks
+SPECIFY_POINT = (1, 1)  # (slew index, load index) of the kit's delay axes: the point of every cell's tables (interpolated
+                        # in its own load axis) used in the Verilog specify blocks
 
 
 def liberty_path(corner):
@@ -49,38 +50,81 @@ def physical_only(cell):
     return not function(cell)
 
 
+FOOTPRINT_DRIVE = re.compile(r"_\d+(?=(_h)?$)")
+
+
+def footprint(cell):
+    """cell_footprint: the name without the library prefix and the drive (grpadff_dfrbp_2 -> dfrbp), so
+    that OpenROAD's match_footprint swaps only cells of one function"""
+    return FOOTPRINT_DRIVE.sub("", cell.removeprefix(value("library") + "_"))
+
+
+def joined(values):
+    return ", ".join(fmt(v) for v in values)
+
+
+def constraint_groups(groups):
+    """Liberty constraint timing groups from the characterization: setup/hold/recovery/removal tables"""
+    out = []
+    for g in groups:
+        out.append({"related": g["related"], "type": g["type"], "template": "constraint_3x3",
+                    "index_1": joined(g["index_1"]), "index_2": joined(g["index_2"]),
+                    "tables": {f"{e}_constraint": table_text(g[e]) for e in ("rise", "fall") if e in g}})
+    return out
+
+
+def width_groups(pin, widths):
+    """min_pulse_width timing groups (rise_constraint: the high pulse, fall_constraint: the low one)"""
+    if not widths:
+        return []
+    tables = {f"{e}_constraint": '"' + joined(widths[level]) + '"'
+              for e, level in (("rise", "high"), ("fall", "low")) if level in widths}
+    return [{"related": pin, "type": "min_pulse_width", "template": "mpw_3", "index_1": joined(widths["index"]),
+             "index_2": None, "tables": tables}]
+
+
+ARC_TABLES = {"cell_rise": "rise_delay", "rise_transition": "rise_slew", "cell_fall": "fall_delay",
+              "fall_transition": "fall_slew"}
+POWER_TABLES = {"rise_power": "rise_energy", "fall_power": "fall_energy"}
+
+
 def liberty_cells(corner, names=None):
     cells = []
     for name in names or generators():
         w, h = cell_size(name)
         ins, outs = pins(name)
         ff = sequential(name)
-        entry = {"name": name, "area": fmt(w * h), "physical": physical_only(name), "inputs": [], "outputs": [],
-                 "ff": ff or None}
+        entry = {"name": name, "area": fmt(w * h), "footprint": footprint(name), "physical": physical_only(name),
+                 "inputs": [], "outputs": [], "ff": ff or None}
         if physical_only(name):
             entry.update(leakage=[], leakage_avg=0)
             cells.append(entry)
             continue
-        res = json.loads(out_path(name, corner).read_text())
+        res = load(name, corner)
         entry["leakage"] = [(w_, fmt(v)) for w_, v in res["leakage"]]
         entry["leakage_avg"] = fmt(sum(v for _, v in res["leakage"]) / len(res["leakage"]))
         for p in ins:
             c = res["pins"][p]
-            cons = [{"related": res["clock"], "type": t, "rise": fmt(v[0]), "fall": None if v[1] is None else fmt(v[1])}
-                    for t, v in res.get("constraints", {}).get(p, {}).items()]
-            widths = {k: fmt(v) for k, v in res.get("min_pulse_width", {}).get(p, {}).items()}
-            entry["inputs"].append({"name": p, "cap": fmt((c["rise_capacitance"] + c["fall_capacitance"]) / 2),
-                                    "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"]),
-                                    "clock": p == res.get("clock"), "constraints": cons, "min_pulse_width": widths})
+            power = res.get("pin_power", {}).get(p)
+            entry["inputs"].append({
+                "name": p, "cap": fmt((c["rise_capacitance"] + c["fall_capacitance"]) / 2),
+                "rise": fmt(c["rise_capacitance"]), "fall": fmt(c["fall_capacitance"]), "clock": p == res.get("clock"),
+                "timing": width_groups(p, res.get("min_pulse_width", {}).get(p)) + constraint_groups(res.get("constraints", {}).get(p, [])),
+                "power": power and {"index_1": joined(power["index"]), "rise": '"' + joined(power["rise"]) + '"',
+                                    "fall": '"' + joined(power["fall"]) + '"'}})
+        slews = joined(res["slews"])
         for o in outs:
             arcs = []
-            for a in (a for a in res["arcs"] if a["to"] == o):
-                tables = {"cell_rise": "rise_delay", "rise_transition": "rise_slew", "cell_fall": "fall_delay",
-                          "fall_transition": "fall_slew", "rise_power": "rise_energy", "fall_power": "fall_energy"}
-                # an arc with one output edge only (a flop's clear) carries that edge's tables and no power
+            for a in (a for a in res.get("arcs", []) if a["to"] == o):
+                # an arc with one output edge only (a clear or preset) carries that edge's tables; its other
+                # power edge is a scalar 0, as in the kit
                 arcs.append({"from": a["from"], "sense": a["sense"], "type": a.get("type", "combinational"),
-                             **{lib: table_text(a[key]) for lib, key in tables.items() if key in a}})
-            entry["outputs"].append({"name": o, "function": function(name)[o], "arcs": arcs})
+                             "tables": {lib: table_text(a[key]) for lib, key in ARC_TABLES.items() if key in a},
+                             "power": {lib: table_text(a[key]) if key in a else None for lib, key in POWER_TABLES.items()}
+                             if any(k in a for k in POWER_TABLES.values()) else None})
+            entry["outputs"].append({"name": o, "function": function(name)[o], "arcs": arcs, "index_1": slews,
+                                     "index_2": joined(res["loads"][o]) if arcs else None,
+                                     "max_capacitance": fmt(res["max_capacitance"][o]) if arcs else None})
         cells.append(entry)
     return cells
 
@@ -94,8 +138,9 @@ def liberty_text(corner, names=None):
     c = value("corners")[corner]
     ax = kit_axes(corner)
     return env().get_template("liberty.lib.j2").render(
-        name=c["lib"], corner=c, slews=ax["slews"], loads=ax["loads"], thresholds=ax["thresholds"],
-        limits=flowspec.limits(corner), cells=liberty_cells(corner, names))
+        name=c["lib"], corner=c, slews=joined(ax["slews"]), loads=joined(ax["loads"]), thresholds=ax["thresholds"],
+        constraint_index=joined(constraint_slews(corner)), limits=flowspec.limits(corner),
+        cells=liberty_cells(corner, names))
 
 
 # ---- LEF
@@ -174,13 +219,29 @@ def lef_text():
 
 # ---- Verilog
 
+def _between(index, x):
+    """(k, fraction) of x between index[k] and index[k + 1], clamped to the ends"""
+    k = max(0, min(len(index) - 2, sum(1 for v in index[1:-1] if v <= x)))
+    return k, min(1.0, max(0.0, (x - index[k]) / (index[k + 1] - index[k])))
+
+
+def interpolated(index_1, index_2, values, x1, x2=None):
+    """a table's value at (x1, x2) (a 1-D table: index_2 None), linear between its points"""
+    i, a = _between(index_1, x1)
+    if index_2 is None:
+        return values[i] + a * (values[i + 1] - values[i])
+    j, b = _between(index_2, x2)
+    row = lambda r: values[r][j] + b * (values[r][j + 1] - values[r][j])  # noqa: E731
+    return row(i) + a * (row(i + 1) - row(i))
+
+
 def verilog_text(names=None):
     """the Verilog models of the library (names: of these cells only)"""
-    tt = next(iter(value("corners")))
+    tt = VERILOG_CORNER()
     out = [f"// grpadff behavioural models: generated by grpadff.views (make views).",
-           f"// specify delays: corner {tt}, Liberty table point (slew index, load index) = {SPECIFY_POINT}.",
+           f"// specify delays: corner {tt}, input slew {specify_point(tt)[0]} ns, load {specify_point(tt)[1]} pF (the kit's "
+           f"delay axes at {SPECIFY_POINT}), interpolated in each cell's tables.",
            "`timescale 1ns/1ps", ""]
-    si, li = SPECIFY_POINT
     for cell in names or generators():
         ins, outs = pins(cell) if function(cell) else ([], [])
         ports = outs + ins
@@ -188,16 +249,17 @@ def verilog_text(names=None):
         out += [f"  output {o};" for o in outs] + [f"  input {i};" for i in ins]
         ff = sequential(cell)
         if ff:
-            out += verilog_flop(cell, ff, outs, si, li, tt)
+            out += verilog_flop(cell, ff, outs, tt)
             continue
         for o in outs:
             expr = function(cell)[o].replace("!", "~")
             expr = {"1": "1'b1", "0": "1'b0"}.get(expr, expr)
             out.append(f"  assign {o} = {expr};")
-        res = json.loads(out_path(cell, tt).read_text()) if ins else None
+        res = load(cell, tt) if ins else None
         out.append("  specify")
         for a in (res or {}).get("arcs", []):
-            out.append(f"    ({a['from']} => {a['to']}) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
+            out.append(f"    ({a['from']} => {a['to']}) = ({at_point(res, a, 'rise_delay', tt):.4f}, "
+                       f"{at_point(res, a, 'fall_delay', tt):.4f});")
         out += ["  endspecify", "endmodule", ""]
     return "\n".join(out)
 
@@ -209,10 +271,23 @@ def verilog_expr(expr: str, fixed: dict = None) -> str:
     return re.sub(rf"\b{STATE}\b", "iq", expr).replace("!", "~")
 
 
-def verilog_flop(cell, ff, outs, si, li, corner):
+def specify_point(corner):
+    """(slew ns, load pF) of the Verilog specify delays and checks: the kit's delay axes at SPECIFY_POINT"""
+    ax = kit_axes(corner)
+    return ax["slews"][SPECIFY_POINT[0]], ax["loads"][SPECIFY_POINT[1]]
+
+
+def at_point(res, arc, table, corner):
+    """an arc's table (a characterization result's) at the specify point, interpolated in the cell's own axes"""
+    slew, load = specify_point(corner)
+    return interpolated(res["slews"], res["loads"][arc["to"]], arc[table], slew, load)
+
+
+def verilog_flop(cell, ff, outs, corner):
     """behavioural flop with the Liberty's clk->Q delays, its setup/hold, recovery/removal and pulse
     widths as timing checks"""
-    res = json.loads(out_path(cell, corner).read_text())
+    res = load(cell, corner)
+    slew = specify_point(corner)[0]   # the checks at the slew of the specify delays
     clk, d = ff["clocked_on"], ff["data"]
     forcing = asynchronous_pins(ff)  # in priority order
     q, qn = outs
@@ -228,28 +303,32 @@ def verilog_flop(cell, ff, outs, si, li, corner):
     for a in res["arcs"]:
         pol = "+" if a["to"] == q else "-"
         if a["type"] in ("clear", "preset"):  # one output edge: the same delay for both
-            t = (a.get("fall_delay") or a.get("rise_delay"))[si][li]
+            t = at_point(res, a, "fall_delay" if "fall_delay" in a else "rise_delay", corner)
             lines.append(f"    (negedge {a['from']} => ({a['to']} {pol}: 1'b{int(a['type'] == 'preset')})) = ({t:.4f}, {t:.4f});")
             continue
-        lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({a['rise_delay'][si][li]:.4f}, {a['fall_delay'][si][li]:.4f});")
-    setups = {p: c for p, c in res.get("constraints", {}).items() if "setup_rising" in c}
+        lines.append(f"    (posedge {a['from']} => ({a['to']} {pol}: {d})) = ({at_point(res, a, 'rise_delay', corner):.4f}, "
+                     f"{at_point(res, a, 'fall_delay', corner):.4f});")
+    checks = {p: {g["type"]: max(interpolated(g["index_1"], g["index_2"], g[e], slew, slew) for e in ("rise", "fall") if e in g)
+                  for g in groups} for p, groups in res.get("constraints", {}).items()}
+    setups = {p: c for p, c in checks.items() if "setup_rising" in c}
     if not setups:
         return lines + ["  endspecify", "endmodule", ""]
     for p, c in setups.items():
-        lines.append(f"    $setuphold(posedge {clk}, {p}, {max(c['setup_rising']):.4f}, {max(c['hold_rising']):.4f}, notifier);")
+        lines.append(f"    $setuphold(posedge {clk}, {p}, {c['setup_rising']:.4f}, {c['hold_rising']:.4f}, notifier);")
     for clr, _ in forcing:
-        rec = res["constraints"].get(clr, {})
+        rec = checks.get(clr, {})
         if rec:
-            lines.append(f"    $recrem(posedge {clr}, posedge {clk}, {rec['recovery_rising'][0]:.4f}, "
-                         f"{rec['removal_rising'][0]:.4f}, notifier);")
+            lines.append(f"    $recrem(posedge {clr}, posedge {clk}, {rec['recovery_rising']:.4f}, "
+                         f"{rec['removal_rising']:.4f}, notifier);")
     edge_of = {"high": "posedge", "low": "negedge"}
     for pin, widths in res.get("min_pulse_width", {}).items():
-        lines += [f"    $width({edge_of[level]} {pin}, {w:.4f}, 0, notifier);" for level, w in widths.items()]
+        lines += [f"    $width({edge_of[level]} {pin}, {interpolated(widths['index'], None, widths[level], slew):.4f}, 0, notifier);"
+                  for level in ("high", "low") if level in widths]
     lines += ["  endspecify",
               "  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is",
               "  // checked when next_state depends on it at the edge"]
     for p, c in setups.items():
-        setup = max(c["setup_rising"])
+        setup = c["setup_rising"]
         selects = (f" && ({verilog_expr(ff['next_state'], {p: 1})}) !== ({verilog_expr(ff['next_state'], {p: 0})})"
                    if ff["next_state"] != p else "")
         lines += [f"  realtime t_{p};", f"  initial t_{p} = -1.0e9;", f"  always @({p}) t_{p} = $realtime;",
@@ -269,12 +348,23 @@ def cell_blocks(text: str, kind: str) -> dict:
 
 
 def partial_targets(names):
-    """committed view -> (kind, text regenerated for the cells `names` only, Liberty corner or None) of the
-    views that need characterization data"""
-    out = {VERILOG: ("v", verilog_text(names), None)}
+    """committed view -> (kind, text regenerated for some cells only, Liberty corner or None) of the views that
+    need characterization data; names: the cells (at every corner), or cell -> the corners characterized (a
+    corner's Liberty for the cells characterized there, the Verilog for those characterized at its corner)"""
+    plan = names if isinstance(names, dict) else {n: list(value("corners")) for n in names}
+    at = lambda corner: [n for n, cs in plan.items() if corner in cs]  # noqa: E731
+    out = {}
+    if at(VERILOG_CORNER()):
+        out[VERILOG] = ("v", verilog_text(at(VERILOG_CORNER())), None)
     for corner in value("corners"):
-        out[liberty_path(corner)] = ("lib", liberty_text(corner, names), corner)
+        if at(corner):
+            out[liberty_path(corner)] = ("lib", liberty_text(corner, at(corner)), corner)
     return out
+
+
+def VERILOG_CORNER():  # noqa: N802
+    """the corner whose delays the Verilog specify blocks carry: the template's first"""
+    return next(iter(value("corners")))
 
 
 def targets():

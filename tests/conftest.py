@@ -15,22 +15,28 @@ def damages():
     return yaml.safe_load((CASES / "damages.yaml").read_text())
 
 
-def characterized_now() -> list:
-    """the cells the test run characterizes afresh: every combinational cell, and verification.flops_per_run
-    flops drawn with the fixed seed (GRPADFF_FLOPS=name,... picks them): a full flop characterization takes
-    5 to 12 CPU-minutes per flop, too long for CI on two cores; the views check compares these cells'
-    Liberty groups and Verilog modules, and every flop's committed tables are re-simulated at a drawn point"""
+def characterized_now() -> dict:
+    """cell -> the corners the test run characterizes it at afresh: every combinational cell at every corner,
+    and verification.flops_per_run flops, each at one corner, drawn with the fixed seed (GRPADFF_FLOPS=name or
+    name:corner,... picks them): a full flop characterization costs 6 to 20 CPU-minutes per corner
+    (reports/flops.md), too long for CI on two cores; the views check compares these cells' Liberty groups (and
+    Verilog modules, from tt) at these corners, and every flop's committed tables, constraints and pulse widths
+    are re-simulated at a drawn point"""
     from grpadff import seeds
     from grpadff.library import generators
-    from grpadff.logic import sequential
+    from grpadff.logic import function, sequential
     from grpadff.template import value
-    names = list(generators())
+    names = [n for n in generators() if function(n)]
+    corners = list(value("corners"))
     flops = [n for n in names if sequential(n)]
     picked = os.environ.get("GRPADFF_FLOPS")
-    chosen = picked.split(",") if picked else seeds.rng("flops").sample(flops, value("verification.flops_per_run"))
-    print(f"[fresh] seed {seeds.seed()}: flops characterized in this run: {', '.join(chosen)}"
-          f"{' (GRPADFF_FLOPS)' if picked else ''}")
-    return [n for n in names if not sequential(n) or n in chosen]
+    if picked:
+        chosen = {p.split(":")[0]: (p.split(":")[1:] or [seeds.rng("corner", p).choice(corners)])[0] for p in picked.split(",")}
+    else:
+        chosen = {n: seeds.rng("corner", n).choice(corners) for n in seeds.rng("flops").sample(flops, value("verification.flops_per_run"))}
+    print(f"[fresh] seed {seeds.seed()}: flops characterized in this run: "
+          f"{', '.join(f'{n} at {c}' for n, c in chosen.items())}{' (GRPADFF_FLOPS)' if picked else ''}")
+    return {n: ([chosen[n]] if n in chosen else corners) for n in names if not sequential(n) or n in chosen}
 
 
 @pytest.fixture(scope="session")
@@ -42,11 +48,13 @@ def gds():
 
 @pytest.fixture(scope="session")
 def fresh(gds):
-    from grpadff import char, pex
+    """cell -> corners characterized in this run (characterized_now)"""
+    from grpadff import pex
+    from grpadff.char.__main__ import main
     pex.main()
-    names = characterized_now()
-    char.main(names)
-    return names
+    plan = characterized_now()
+    main(jobs=[(n, c) for n, cs in plan.items() for c in cs])
+    return plan
 
 
 @pytest.hookimpl(hookwrapper=True)

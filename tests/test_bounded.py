@@ -1,4 +1,4 @@
-"""Bounded runs: make char on one flip-flop with a CPU budget of 2 never has more than 2 tool processes
+"""Bounded runs: make char on one flip-flop (three of its procedures) with a CPU budget of 2 never has more than 2 tool processes
 (ngspice, and Magic for the extraction it depends on) at once, however the characterizer's thread pools
 nest: counted by a stand-in linked under each tool's name in front of the real one
 (tests/cases/count_tools.sh); the counter itself sees 3 runs started at once outside the slots."""
@@ -11,7 +11,8 @@ from grpadff.template import REPO
 
 STAND_IN = REPO / "tests" / "cases" / "count_tools.sh"
 BUDGET = 2
-CELL, CORNER = "grpadff_dfrbp_1", "tt"   # a flop: pools over slews, data pins and asynchronous tests nest
+CELL, CORNER = "grpadff_dfrbp_1", "tt"   # a flop: pools over procedures, tables, slews and stored values nest
+PROCEDURES = "pulse_width,power,leakage"  # nested pools at a fraction of the flop's cost (the loads search runs first)
 
 
 def counting_env(tmp_path, tools):
@@ -33,12 +34,13 @@ def counted(tmp_path):
 
 def test_make_char_of_a_flop_keeps_to_a_budget_of_two(tmp_path):
     env = {**counting_env(tmp_path, ("ngspice", "magic")), "GRPADFF_JOBS": str(BUDGET)}
-    res = procs.run(["make", "--no-print-directory", "char", f"CELLS={CELL}", f"CORNERS={CORNER}"], REPO, n_slots=0,
+    res = procs.run(["make", "--no-print-directory", "char", f"CELLS={CELL}", f"CORNERS={CORNER}", f"PROCEDURES={PROCEDURES}"],
+                    REPO, n_slots=0,
                     env=env, own=False, log=tmp_path / "make_char.log")
     assert res.returncode == 0, (res.stdout + res.stderr)[-3000:]
     assert f"[char] {CELL}" in res.stdout, res.stdout[-2000:]
     peak, starts = counted(tmp_path)
-    print(f"make char CELLS={CELL} CORNERS={CORNER} GRPADFF_JOBS={BUDGET}: {starts.count('ngspice')} ngspice and "
+    print(f"make char CELLS={CELL} CORNERS={CORNER} PROCEDURES={PROCEDURES} GRPADFF_JOBS={BUDGET}: {starts.count('ngspice')} ngspice and "
           f"{starts.count('magic')} Magic runs, at most {peak} at once")
     # the counter saw the runs: every cell extracted (make setup's version query is one Magic run more), decks run
     assert starts.count("magic") == len(generators()) + 1 and starts.count("ngspice") > 0

@@ -116,3 +116,23 @@ def test_a_nested_tool_run_is_refused(monkeypatch, tmp_path):
         with pytest.raises(RuntimeError, match="already holds a process slot"):
             with procs.slots(1):
                 pass
+
+
+def test_no_import_cycle_in_the_package():
+    """one measurement one module: the old char.py, flopchar.py and seqchar.py imported each other in a circle"""
+    graph = audit.imports()
+    assert "grpadff.char.constraint" in graph and "grpadff.char.bench" in graph["grpadff.char.constraint"]
+    assert audit.import_cycles(graph) == []
+
+
+def test_a_planted_import_cycle_is_named(tmp_path):
+    """a chain a -> b -> c is no cycle; closing it through a function's late import is, named once"""
+    pkg = tmp_path / "grpadff"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    (pkg / "a.py").write_text("from grpadff import b\n")
+    (pkg / "b.py").write_text("import grpadff.c\n")
+    (pkg / "c.py").write_text("def f():\n    return 1\n")
+    assert audit.import_cycles(audit.imports(tmp_path)) == []
+    (pkg / "c.py").write_text("def f():\n    from grpadff.a import x\n    return x\n")
+    assert audit.import_cycles(audit.imports(tmp_path)) == ["grpadff.a -> grpadff.b -> grpadff.c -> grpadff.a"]

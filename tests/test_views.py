@@ -9,20 +9,21 @@ CORNERS = list(value("corners"))
 
 
 def test_committed_views_equal_regenerated(fresh):
-    """CDL and LEF whole; Liberty and Verilog cell by cell for the cells characterized in this run
-    (every cell of the library must be in the committed file)"""
+    """CDL and LEF whole; Liberty and Verilog cell by cell for the cells characterized in this run, each at the
+    corners it was characterized at (every cell of the library must be in the committed file)"""
     partial = views.partial_targets(fresh)
     for path, make in views.targets().items():
         assert path.exists(), f"{path.name} is not committed"
         if path not in partial:
             assert checks.same_text(path.read_text(), make()) == [], f"{path.name} differs from the regenerated view"
             continue
-        kind, text, _ = partial[path]
+        kind, text, corner = partial[path]
         committed, regenerated = views.cell_blocks(path.read_text(), kind), views.cell_blocks(text, kind)
-        assert set(regenerated) == set(fresh), f"{path.name}: regenerated {sorted(regenerated)}"
+        here = [n for n, cs in fresh.items() if (corner or views.VERILOG_CORNER()) in cs]
+        assert set(regenerated) == set(here), f"{path.name}: regenerated {sorted(regenerated)}"
         missing = [n for n in generators() if n not in committed]
         assert not missing, f"{path.name} lacks {missing}"
-        head = text[:text.index(regenerated[fresh[0]])]
+        head = text[:text.index(regenerated[here[0]])]
         assert checks.same_text(path.read_text()[:len(head)], head) == [], f"{path.name}: header differs"
         for name, block in regenerated.items():
             assert checks.same_text(committed[name], block) == [], f"{path.name}: {name} differs from the regenerated one"
@@ -32,7 +33,7 @@ def test_damaged_liberty_differs_from_regenerated(fresh, damages):
     case = damages["liberty_halved"]
     text = views.liberty_path(CORNERS[0]).read_text()
     bad = damage.liberty_delay_scaled(text, case["cell"], case["table"], case["factor"])
-    regenerated = views.cell_blocks(views.liberty_text(CORNERS[0], fresh), "lib")[case["cell"]]
+    regenerated = views.cell_blocks(views.liberty_text(CORNERS[0], [case["cell"]]), "lib")[case["cell"]]
     assert checks.same_text(views.cell_blocks(bad, "lib")[case["cell"]], regenerated)
 
 
@@ -100,44 +101,44 @@ def test_liberty_table_reads_the_named_output_pin():
     assert q != qn
 
 
-@pytest.mark.parametrize("cell", [n for n in generators() if n.startswith(("grpadff_df", "grpadff_sdf"))])
-def test_one_setup_time_resimulates(fresh, cell):
-    """a random data pin and edge of each flop at tt: the edge captures with the pin settled the Liberty
-    setup plus a margin before it, and not with the setup minus the margin"""
-    r = checks.setup_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED)
+FLOPS = [n for n in generators() if n.startswith(("grpadff_df", "grpadff_sdf"))]
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_one_constraint_resimulates(fresh, cell):
+    """a random setup, hold, recovery or removal table entry of each flop at tt: every data setting passes with
+    the pin moved the Liberty value plus a margin from the clock edge, and not every one with it minus the margin"""
+    r = checks.constraint_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED)
     print(f"seed {SEED}: {r}")
     assert r["ok"], r
 
 
-@pytest.mark.parametrize("case", ["setup_halved", "setup_doubled"])
-def test_damaged_setup_time_is_caught_by_resim(fresh, damages, case):
+@pytest.mark.parametrize("case", ["setup_halved", "setup_doubled", "recovery_halved", "removal_negated"])
+def test_damaged_constraint_is_caught_by_resim(fresh, damages, case):
+    """a constraint table scaled by a factor (the entry of the largest magnitude re-simulated)"""
     c = damages[case]
     text = views.liberty_path(CORNERS[0]).read_text()
-    bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], "setup_rising", c["edge"], c["factor"])
-    r = checks.setup_resim(bad, c["cell"], CORNERS[0], SEED, pin=c["pin"], edge=c["edge"])
+    bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], c["timing_type"], c["edge"], c["factor"])
+    r = checks.constraint_resim(bad, c["cell"], CORNERS[0], SEED, pick=(c["pin"], c["timing_type"], c["edge"]), largest=True)
+    print(r)
     assert not r["ok"], r
 
 
-@pytest.mark.parametrize("cell", [n for n in generators() if n.startswith(("grpadff_df", "grpadff_sdf"))])
-def test_one_async_limit_resimulates(fresh, cell):
-    """a random recovery, removal or pulse width of each flop at tt: the flop behaves at the Liberty
-    value plus a margin and not at the value minus the margin"""
-    r = checks.async_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED)
+@pytest.mark.parametrize("cell", FLOPS)
+def test_one_pulse_width_resimulates(fresh, cell):
+    """a random minimum pulse width of each flop at tt (CLK high or low, a clear/preset pin low): the pulse does
+    its work for every stored value at the Liberty width plus a margin, and not for every one at it minus the margin"""
+    r = checks.width_resim(views.liberty_path(CORNERS[0]).read_text(), cell, CORNERS[0], SEED, first=True)
     print(f"seed {SEED}: {r}")
     assert r["ok"], r
 
 
-@pytest.mark.parametrize("case", ["recovery_halved", "removal_negated", "clk_width_halved"])
-def test_damaged_async_limit_is_caught_by_resim(fresh, damages, case):
-    c = damages[case]
+def test_damaged_pulse_width_is_caught_by_resim(fresh, damages):
+    c = damages["clk_width_halved"]
     text = views.liberty_path(CORNERS[0]).read_text()
-    if "attribute" in c:
-        bad = damage.liberty_pin_attribute_scaled(text, c["cell"], c["pin"], c["attribute"], c["factor"])
-        bench_pin = None
-    else:
-        bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], c["timing_type"], "rise", c["factor"])
-        bench_pin = c["pin"]
-    r = checks.async_resim(bad, c["cell"], CORNERS[0], SEED, test=c["test"], pin=bench_pin)
+    bad = damage.liberty_constraint_scaled(text, c["cell"], c["pin"], c["timing_type"], c["edge"], c["factor"])
+    r = checks.width_resim(bad, c["cell"], CORNERS[0], SEED, pick=(c["pin"], c["edge"]), first=True)
+    print(r)
     assert not r["ok"], r
 
 

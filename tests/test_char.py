@@ -1,0 +1,255 @@
+"""The characterizer's mechanisms (grpadff/char), each on a planted case that fails on the old behaviour:
+count-limited searches, the worst data setting, both stored values of a pulse width, both CLK levels of a
+clear arc, the arc type from the output edge, the hold edge; and the committed Liberty's new entries
+(constraint tables over the kit's range, internal power on every flop pin, every leakage state, footprints)."""
+import re
+
+import pytest
+
+from grpadff import kit, views
+from grpadff.char import async_arc, axes, constraint, pulse_width, search
+from grpadff.char.bench import Dut
+from grpadff.char.settings import constraint_settings, release_settings
+from grpadff.library import generators
+from grpadff.logic import asynchronous_pins, data_pins, pins, sequential
+from grpadff.template import BUILD, value
+
+CORNERS = list(value("corners"))
+FLOPS = [n for n in generators() if sequential(n)]
+RES = value("char.resolution")
+
+
+# ---- searches: limits by count, each gate with its just-past case
+
+def test_bracket_finds_a_limit_within_the_resolution():
+    calls = []
+
+    def ok(x):
+        calls.append(x)
+        return x >= 0.1234
+    found = search.bracket(ok, 0.0, -1.0, 1.0, "planted")
+    assert 0.1234 <= found <= 0.1234 + RES
+    assert len(calls) <= 1 + value("char.expand_steps") + value("char.search_steps")
+
+
+@pytest.mark.parametrize("limit, fails", [(0.999, False), (1.001, True)])
+def test_bracket_refuses_a_limit_past_its_bound(limit, fails):
+    """the bench's bound 1.0 ns: a limit just inside is found, one just past is refused naming what"""
+    if fails:
+        with pytest.raises(RuntimeError, match="planted: fails up to the bench's bound"):
+            search.bracket(lambda x: x >= limit, 0.0, -1.0, 1.0, "planted")
+    else:
+        assert abs(search.bracket(lambda x: x >= limit, 0.0, -1.0, 1.0, "planted") - limit) <= RES
+
+
+def test_bracket_expansion_is_limited_by_count():
+    """first_step doubled expand_steps times reaches first_step * (2**(n+1) - 1) above the guess: a limit just
+    inside is found, one just past is refused"""
+    n, step = value("char.expand_steps"), value("char.first_step")
+    reach = step * (2 ** (n + 1) - 1)
+    assert abs(search.bracket(lambda x: x >= reach - 1e-6, 0.0, -100.0, 100.0, "planted") - reach) <= RES
+    with pytest.raises(RuntimeError, match="doublings"):
+        search.bracket(lambda x: x >= reach + 1e-6, 0.0, -100.0, 100.0, "planted")
+
+
+def test_bisect_stops_by_count():
+    """search_steps halvings at most, whatever the resolution"""
+    calls = []
+    search.bisect(lambda x: calls.append(x) or x > 0.3, 0.0, 1e6)
+    assert len(calls) == value("char.search_steps")
+
+
+def test_worst_takes_the_hardest_setting_not_the_first():
+    """the old bench measured one data setting (SCE with D = 0, SCD = 1, the easy one): the entry must be the
+    worst over the settings, here the second one"""
+    limits = {"easy": 0.25, "hard": 0.336, "middle": 0.30}
+    got, which = search.worst(list(limits), lambda s, at: limits[s], lambda s, x: x >= limits[s], "planted")
+    assert (got, which) == (0.336, "hard")
+
+
+# ---- settings read from next_state
+
+def test_scan_enable_setup_has_both_data_settings():
+    """SCE decides next_state only where D != SCD: both such settings are measured (the old bench had one)"""
+    got = {s.levels for s in constraint_settings("grpadff_sdfrbp_1", "SCE", "rise", "setup")}
+    assert got == {(("D", 0), ("SCD", 1)), (("D", 1), ("SCD", 0))}
+
+
+def test_hold_rise_is_the_data_rising_after_the_clock_edge():
+    """Liberty's rise_constraint of a hold is the constrained pin rising after the clock edge: the edge stores
+    the old 0 and the state before it was 1 (the old bench had D falling after the edge under 'rise')"""
+    (s,) = constraint_settings("grpadff_dfrbp_1", "D", "rise", "hold")
+    assert (s.state, s.target) == (1, 0)
+    dut = Dut("grpadff_dfrbp_1", CORNERS[0], BUILD / "pex" / "grpadff_dfrbp_1.spice", "test_char")
+    deck = constraint.data_deck(dut, s, "hold", "rise", 0.0186, 0.0186, 0.1)
+    clk = [float(x) for x in re.findall(r"([\d.e+-]+)n", re.search(r"^VCLK .*$", deck, re.M).group(0))]
+    d = re.search(r"^VD D 0 PWL\((.*)\)$", deck, re.M).group(1).split()
+    points = [(float(t.rstrip("n")), float(v)) for t, v in zip(d[::2], d[1::2])]
+    edge = (clk[-2] + clk[-1]) / 2                       # the measured CLK edge's 50 % time
+    after = [(t, v) for t, v in points if t > edge]
+    assert after and after[0][1] == 0 and after[-1][1] > 0, points
+
+
+def test_release_settings_store_the_free_level():
+    for cell in FLOPS:
+        for pin, forced in asynchronous_pins(sequential(cell)):
+            assert release_settings(cell, forced), cell
+            assert all(s.target == 1 - forced and s.state == forced for s in release_settings(cell, forced))
+
+
+# ---- pulse widths and clear arcs: the worse case kept
+
+class FakeWidth:
+    def __init__(self, limit):
+        self.limit_ns = limit
+
+    def limit(self, slew, guess):
+        return self.limit_ns + slew
+
+    def passes(self, slew, x):
+        return x >= self.limit_ns + slew
+
+
+def test_pulse_width_is_the_worse_stored_value():
+    """storing 0 needs more than storing 1 (measured 218 against 163 ps, CLK low, tt): the table is the worse"""
+    store0, store1 = FakeWidth(0.218), FakeWidth(0.163)
+    assert pulse_width.table([store1, store0], [0.0, 0.5]) == [0.218, 0.718]
+
+
+@pytest.fixture
+def clear_arcs(monkeypatch):
+    """async_arc.measure with a planted point(): CLK high 30 % slower than CLK low"""
+    def point(dut, pin, forced, slew, loads, clk_level, axis=None):
+        d = (1.3 if clk_level else 1.0) * 1e-10 * (1 + slew)
+        return {"dQ": d, "sQ": d, "dQ_N": d, "sQ_N": d, "e_arc": -1e-15, "e_release": -1e-16, "e_again": -1e-16,
+                "q_arc": 1e-15, "q_release": 1e-15, "q_again": -1e-15}
+    monkeypatch.setattr(async_arc, "point", point)
+    dut = Dut("grpadff_sdfrsbp_1", CORNERS[0], BUILD / "pex" / "grpadff_sdfrsbp_1.spice", "test_char")
+    loads = {"Q": [0.001, 0.01], "Q_N": [0.001, 0.02]}
+    return async_arc.measure(dut, {"loads": loads})["arcs"]
+
+
+def test_clear_arc_keeps_the_slower_clk_level(clear_arcs):
+    arc = next(a for a in clear_arcs if a["from"] == "RESET_B" and a["to"] == "Q")
+    assert arc["fall_delay"][0][0] == pytest.approx(0.13 * (1 + 0.0186))
+    assert {lv for row in arc["clk_level_worst"] for lv in row} == {1}
+
+
+@pytest.mark.parametrize("pin, out, kind, edge", [("RESET_B", "Q", "clear", "fall"), ("RESET_B", "Q_N", "preset", "rise"),
+                                                  ("SET_B", "Q", "preset", "rise"), ("SET_B", "Q_N", "clear", "fall")])
+def test_arc_type_follows_the_output_edge(clear_arcs, pin, out, kind, edge):
+    """Liberty's clear drives the output low, preset high: Q_N <- RESET_B is a preset arc with rise tables (the
+    old Liberty had it as clear with rise tables, which OpenSTA does not time)"""
+    arc = next(a for a in clear_arcs if a["from"] == pin and a["to"] == out)
+    other = "rise" if edge == "fall" else "fall"
+    assert arc["type"] == kind and f"{edge}_delay" in arc and f"{other}_delay" not in arc
+
+
+# ---- the committed Liberty: tables over the kit's range, every entry
+
+def cell_group(corner, cell):
+    return views.cell_blocks(views.liberty_path(corner).read_text(), "lib")[cell]
+
+
+def pin_group(corner, cell, pin):
+    return re.search(rf"\n    pin \({pin}\) \{{(.*?)\n    \}}", cell_group(corner, cell), re.S).group(1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_constraints_are_tables_over_the_kit_index(corner):
+    """setup and hold of every data pin, recovery and removal of every clear/preset pin: tables of at least 3 x 3
+    whose index spans the kit's CONSTRAINT index (first and last), rise and fall for setup and hold"""
+    kit_index = axes.kit_axes(corner)["constraint_index"]
+    for cell in FLOPS:
+        wanted = [(p, t) for p in data_pins(cell) for t in ("setup_rising", "hold_rising")]
+        wanted += [(p, t) for p, _ in asynchronous_pins(sequential(cell)) for t in ("recovery_rising", "removal_rising")]
+        for pin, ttype in wanted:
+            body = pin_group(corner, cell, pin)
+            group = next((g for g in body.split("timing ()") if f"timing_type : {ttype};" in g), None)
+            assert group, f"{cell} {pin}: no {ttype}"
+            edges = ("rise", "fall") if ttype in ("setup_rising", "hold_rising") else ("rise",)
+            for e in edges:
+                m = re.search(rf'{e}_constraint \(\w+\) \{{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
+                              group, re.S)
+                assert m, f"{cell} {pin} {ttype}: no {e}_constraint table"
+                i1, i2 = ([float(x) for x in m.group(k).split(",")] for k in (1, 2))
+                rows = re.findall(r'"([^"]+)"', m.group(3))
+                assert len(i1) >= 3 and len(i2) >= 3 and len(rows) == len(i1), f"{cell} {pin} {ttype} {e}"
+                assert (i1[0], i1[-1], i2[0], i2[-1]) == (kit_index[0], kit_index[-1], kit_index[0], kit_index[-1])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_flop_pin_has_internal_power_and_widths(corner):
+    """internal power on CLK (clock-only energy), every data pin and every clear/preset pin; minimum pulse
+    widths as tables of CLK high and low and of each clear/preset pin low"""
+    for cell in FLOPS:
+        for pin in pins(cell)[0]:
+            assert "internal_power ()" in pin_group(corner, cell, pin), f"{cell} {pin}"
+        ff = sequential(cell)
+        for pin, edges in [(ff["clocked_on"], ("rise", "fall"))] + [(p, ("fall",)) for p, _ in asynchronous_pins(ff)]:
+            group = next(g for g in pin_group(corner, cell, pin).split("timing ()") if "min_pulse_width" in g)
+            assert all(f"{e}_constraint (mpw_3)" in group for e in edges), f"{cell} {pin}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_covers_every_state(corner):
+    """every input level and, where no clear/preset pin forces it, both stored values (the old Liberty had the
+    states with RESET_B = 0 only); the cell's leakage is their mean"""
+    for cell in FLOPS:
+        group = cell_group(corner, cell)
+        states = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.e+]+);\s*when : "([^"]+)";', group)
+        ins = pins(cell)[0]
+        forced = sum(1 for k in range(2 ** len(ins))
+                     if any(not (k >> (len(ins) - 1 - ins.index(p))) & 1 for p, _ in asynchronous_pins(sequential(cell))))
+        assert len(states) == forced + 2 * (2 ** len(ins) - forced), cell
+        assert len({w for _, w in states}) == len(states)
+        for p, _ in asynchronous_pins(sequential(cell)):
+            assert any(re.search(rf"(^|&){p}(&|$)", w) for _, w in states), f"{cell}: no state with {p} = 1"
+        mean = sum(float(v) for v, _ in states) / len(states)
+        assert float(re.search(r"cell_leakage_power : ([-\d.e+]+);", group).group(1)) == pytest.approx(mean, rel=1e-5)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_has_a_footprint(corner):
+    """the header declares in_place_swap_mode match_footprint: every cell names its footprint, the name without
+    the drive (inv_1, inv_2 and inv_4 swap among themselves)"""
+    blocks = views.cell_blocks(views.liberty_path(corner).read_text(), "lib")
+    assert set(blocks) == set(generators())
+    for cell, group in blocks.items():
+        m = re.search(r'cell_footprint : "(\w+)";', group)
+        assert m and m.group(1) == views.footprint(cell), cell
+    assert views.footprint("grpadff_inv_4") == views.footprint("grpadff_inv_1") == "inv"
+    assert views.footprint("grpadff_sdfrbp_2") == "sdfrbp" and views.footprint("grpadff_dfrbp_1_h") == "dfrbp_h"
+
+
+@pytest.mark.parametrize("points, ok", [([0, 1, 3], True), ([0, 3], True), ([1, 3], False), ([0, 2], False),
+                                        ([0, 3, 1, 3], False)])
+def test_constraint_points_must_span_the_kit_index(monkeypatch, points, ok):
+    from grpadff import template
+    real = template.value
+    monkeypatch.setattr(axes, "value", lambda k: points if k == "char.constraint_points" else real(k))
+    if ok:
+        assert len(axes.constraint_slews(CORNERS[0])) == len(points)
+    else:
+        with pytest.raises(SystemExit, match="char.constraint_points"):
+            axes.constraint_slews(CORNERS[0])
+
+
+def test_kit_constraint_index_is_read_from_the_kit():
+    text = axes.kit_lib_path(CORNERS[0]).read_text()
+    m = re.search(r"lu_table_template \(CONSTRAINT_4x4\) \{.*?index_1 \(\"([^\"]+)\"\)", text, re.S)
+    assert axes.kit_axes(CORNERS[0])["constraint_index"] == [float(x) for x in m.group(1).split(",")]
+    assert kit.kit_file("libs.ref/sg13g2_stdcell/lib").is_dir()
+
+
+def test_a_clock_edge_inside_the_reset_recovery_is_refused(monkeypatch):
+    """the CLK -> Q bench releases the reset a settle time before its first edge; with the edge at the release (the
+    bench's own first version had 0.2 ns, inside the ss recovery: clk->Q tables 0.8 to 13 ns) the capture moves to a
+    later edge and the point is refused, naming the outputs; the bench as it is measures the old 286 ps"""
+    from grpadff.char import delay
+    dut = Dut("grpadff_dfrbp_2", "ss", BUILD / "pex" / "grpadff_dfrbp_2.spice", "test_char")
+    m, _ = delay.clock_point(dut, 0.0186, {"Q": 0.005, "Q_N": 0.005})
+    assert 0.2 < m["dQ_r1"] * 1e9 < 0.4
+    monkeypatch.setattr(delay, "settle", lambda: 0.0)
+    with pytest.raises(RuntimeError, match="dQ_r1.*later than half a clock period"):
+        delay.clock_point(dut, 0.0186, {"Q": 0.005, "Q_N": 0.005})

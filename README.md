@@ -13,7 +13,7 @@ kit must be in `$PDK_ROOT/ihp-sg13g2` (a `PDK` naming another kit is refused: ma
 in `$FLOW_HOME`) on `PATH`, and the kit DRC/LVS scripts run with `$GRPADFF_KIT_PYTHON`, else the machine's `$PYTHON_EXE`.
 Generated data (GDS, run directories, extracted netlists, simulation logs) lands in `build/` and is never committed.
 
-`make test` builds, extracts and characterizes afresh every combinational cell and one flip-flop drawn with the project's fixed seed (`verification.seed` in the template table, printed by every test that draws; `GRPADFF_FLOPS=grpadff_sdfrsbp_1,...` picks others; a full flop characterization costs 5 to 12 CPU-minutes, too long for CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells, and every flop's committed tables, setup times and asynchronous limits (recovery, removal, pulse widths) are re-simulated at a drawn point. `make char views` regenerates all of them; `make char CELLS=a,b CORNERS=tt` or `python -m grpadff.char <cell...>` then `python -m grpadff.views <cell...>` re-characterizes only those cells and puts their Liberty groups and Verilog modules into the committed files (new cells in library order; the other groups stay byte-identical; a Liberty header that differs only in the template's limit defaults `default_max_*` is taken from the regeneration, any other header change or a pin limit the kept groups lack is refused: `make char views`).
+`make test` builds, extracts and characterizes afresh every combinational cell at every corner and one flip-flop at one corner, both drawn with the project's fixed seed (`verification.seed` in the template table, printed by every test that draws; `GRPADFF_FLOPS=grpadff_sdfrsbp_1:ss,...` picks others; a full flop characterization costs 6 to 20 CPU-minutes per corner, listed per flop and corner in `reports/flops.md`, too long for all of them in CI on two cores): the committed Liberty and Verilog must equal the regenerated groups of those cells at those corners, and every flop's committed tables, constraints and pulse widths are re-simulated at a drawn point. `make char views` regenerates all of them; `make char CELLS=a,b CORNERS=tt` or `python -m grpadff.char <cell...>` then `python -m grpadff.views <cell...>` re-characterizes only those cells and puts their Liberty groups and Verilog modules into the committed files (new cells in library order; the other groups stay byte-identical; a Liberty header that differs only in the template's limit defaults `default_max_*` is taken from the regeneration, any other header change or a pin limit the kept groups lack is refused: `make char views`).
 
 Every simulator and tool process starts through `grpadff/procs.py`: at most the CPU budget of `grpadff/machine.py` at once (affinity mask, cgroup quota, or `GRPADFF_JOBS`), however the thread pools above them nest, each ngspice deck in a run folder of its own; timeouts are hang guards only. Targets not met today are in one list, `reports/not_met.md`, written by `make not-met` from the targets of the template table and the measured reports; CI prints it and `make release` refuses while it holds a row.
 
@@ -30,6 +30,8 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `grpadff/kit.py` | every kit value (rule values, layer numbers, routing pitches, pad width) read from the kit's own files |
 | `grpadff/flowspec.py` | the template's `block:` made into the flow's SDC, per-corner RC (kit layer RC, kit OpenRCX rules) and ORFS corner variables (`build/flow/`), and the Liberty limits; reads back what the flow used and compares it with the spec |
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
+| `grpadff/char/` | the characterizer, one measurement one module behind one registry (`procedures.py`): `loads`, `delay`, `async_arc`, `constraint`, `pulse_width`, `power`, `leakage`, on shared benches (`bench.py`), count-limited searches (`search.py`) and the data settings read from `next_state` (`settings.py`) |
+| `grpadff/verify/` | checks written apart from the characterizer: `arcs.py` (every clear/preset arc typed by its output edge and timed by OpenSTA), `flopbench.py` (an independent flop bench: hold edges, worst data setting, pulse widths of both stored values, clear arcs at both CLK levels, setup over the slews) |
 | `grpadff/tiers.py` | the four-tier generator for the flops: an outer and an inner NMOS tier below the NWell edge, an inner and an outer PMOS tier above it, Metal1 in the bands between them, Metal2 on the tracks; device W and nets read from the hand CDL; a cell is data (`cells/dff/compact*.py`) |
 | `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
 | `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib`, `grpadff_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C: hold analysis) |
@@ -46,7 +48,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `lvs` | kit `run_lvs.py`, each cell between taps (cells without devices: tap, cell, inverter probe) against `lib/grpadff.cdl`; verdict from the lvsdb and the deck's "Netlists match" line | match per cell |
 | `pex` | Magic extraction (devices and coupling C); bodies tied as the taps tie them | `build/pex/<cell>.spice` |
 | `func` | extracted netlists at tt, ss and ff against the cell functions (whole truth table, ties at DC, fill/tap leakage) | ok per cell and corner |
-| `char` | ngspice NLDM (7x7, the kit's own index ranges and thresholds), input caps, internal energy, leakage | `build/char/<corner>/<cell>.json` |
+| `char` | ngspice characterization, one measurement one module (`grpadff/char/`, registry in `procedures.py`): each output's `max_capacitance` (its worst transition at the kit's `max_transition`) and load axis; NLDM delay and transition 7x7 (the kit's slews and thresholds); clear/preset arcs at both CLK levels (the worse kept); setup, hold, recovery, removal as 3x3 tables over the kit's constraint index (constrained pin slew x clock slew), each entry the worst over the data settings `next_state` allows; minimum pulse widths over the slew (CLK high/low: the worse of storing 0 and 1); internal energy of every arc and of every input pin (CLK: clock-only); capacitances; leakage of every input level and stored value, input gate leakage included; the ngspice runs and CPU seconds of each procedure | `build/char/<corner>/<cell>.json` |
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
@@ -61,7 +63,7 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 | family | cells | status |
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `inv_4`, `buf_2`, `buf_4`, `buf_8` | kit DRC 0 (between taps and abutted in flipped rows), LVS match (inverters and buffers also against xschem drawings, `make schematics`), extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
-| flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, setup/hold per data pin, recovery/removal, min pulse width; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block. All are drawn in four device tiers (`grpadff/tiers.py`, data `cells/dff/compact*.py`): `dfrbp_1` 14 sites, `dfrbp_2` and `dfsbp_1` 15, `sdfrbp_1` and `dfrbpe_1` 19, `sdfrbp_2` 20, i.e. at or below the area of the kit twins `sg13g2_dfrbp_1/2`, `sg13g2_sdfrbp_1/2`, and `sdfrsbp_1` 27 (12.96 um, 98.0 um2, 1.5x the kit's `sdfbbp_1`); clk->Q against the twins in `reports/flops.md`. Long internal nets cross a cell on the template's Metal3 bridge tracks 8 and 10 (the receiver strap keeps track 9), declared as OBS in the LEF |
+| flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, timed by OpenSTA with `sta_preset_clear_arcs_enabled`; setup/hold tables per data pin, recovery/removal tables, minimum pulse width tables; internal power on every pin; `cell_footprint`; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block. All are drawn in four device tiers (`grpadff/tiers.py`, data `cells/dff/compact*.py`): `dfrbp_1` 14 sites, `dfrbp_2` and `dfsbp_1` 15, `sdfrbp_1` and `dfrbpe_1` 19, `sdfrbp_2` 20, i.e. at or below the area of the kit twins `sg13g2_dfrbp_1/2`, `sg13g2_sdfrbp_1/2`, and `sdfrsbp_1` 27 (12.96 um, 98.0 um2, 1.5x the kit's `sdfbbp_1`); clk->Q against the twins in `reports/flops.md`. Long internal nets cross a cell on the template's Metal3 bridge tracks 8 and 10 (the receiver strap keeps track 9), declared as OBS in the LEF |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions
