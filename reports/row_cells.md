@@ -1,17 +1,17 @@
 # Row cells beside the kit's
 
-Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): grpadff from the Magic-extracted netlists (devices and coupling C), kit cells from `libs.ref/sg13g2_stdcell/spice` (schematic netlists, no wiring C). Delay 50 %-50 %, ideal ramp input.
+Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): grpadff from the Magic-extracted netlists (devices and coupling C), kit cells from `libs.ref/sg13g2_stdcell/spice` (schematic netlists, no wiring C). Delay 50 %-50 %, ideal ramp input; leakage the mean over the input states, input gate leakage included.
 
 ## tt: mos_tt, 1.2 V, 25 C; input slew 0.0966 ns (20-80 %), load 0.0234 pF
 
 | cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| grpadff_inv_1 | 10.89 | 119.1 | 106.2 | 4.72 | 47.4 | sg13g2_inv_1 | 5.44 | 115.9 | 103.6 | 3.75 | 47.4 |
-| grpadff_inv_2 | 10.89 | 85.3 | 76.2 | 8.29 | 93.7 | sg13g2_inv_2 | 7.26 | 81.8 | 76.0 | 6.72 | 94.5 |
-| grpadff_inv_4 | 14.52 | 64.7 | 58.7 | 16.18 | 187.4 | sg13g2_inv_4 | 10.89 | 61.6 | 58.3 | 12.66 | 188.6 |
-| grpadff_buf_2 | 18.14 | 133.4 | 134.1 | 4.55 | 164.9 | sg13g2_buf_2 | 9.07 | 117.5 | 119.2 | 3.30 | 162.4 |
-| grpadff_buf_4 | 21.77 | 134.4 | 120.6 | 6.00 | 309.1 | sg13g2_buf_4 | 14.52 | 115.5 | 105.2 | 4.52 | 308.4 |
-| grpadff_buf_8 | 29.03 | 100.3 | 109.2 | 12.61 | 631.5 | sg13g2_buf_8 | 23.59 | 89.5 | 95.9 | 9.69 | 622.6 |
+| grpadff_inv_1 | 10.89 | 119.0 | 105.9 | 4.72 | 60.1 | sg13g2_inv_1 | 5.44 | 115.8 | 103.3 | 3.74 | 60.1 |
+| grpadff_inv_2 | 10.89 | 85.1 | 75.7 | 8.28 | 122.7 | sg13g2_inv_2 | 7.26 | 81.6 | 75.5 | 6.68 | 120.2 |
+| grpadff_inv_4 | 14.52 | 64.2 | 57.8 | 16.22 | 245.4 | sg13g2_inv_4 | 10.89 | 61.1 | 57.5 | 12.63 | 240.5 |
+| grpadff_buf_2 | 18.14 | 133.4 | 134.4 | 4.55 | 175.4 | sg13g2_buf_2 | 9.07 | 117.5 | 119.4 | 3.29 | 172.9 |
+| grpadff_buf_4 | 21.77 | 135.1 | 120.8 | 5.98 | 322.1 | sg13g2_buf_4 | 14.52 | 116.0 | 105.1 | 4.51 | 321.4 |
+| grpadff_buf_8 | 29.03 | 100.5 | 109.2 | 12.63 | 673.1 | sg13g2_buf_8 | 23.59 | 89.1 | 95.9 | 9.68 | 661.4 |
 | grpadff_tiehi | 10.89 | - | - | - | 16.4 | sg13g2_tiehi | 7.26 | - | - | - | 58.0 |
 | grpadff_tielo | 10.89 | - | - | - | 21.5 | sg13g2_tielo | 7.26 | - | - | - | 57.8 |
 
@@ -19,12 +19,12 @@ Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): gr
 
 | cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| grpadff_inv_1 | 10.89 | 165.3 | 149.1 | 4.53 | 301.9 | sg13g2_inv_1 | 5.44 | 160.2 | 144.7 | 3.56 | 301.9 |
-| grpadff_inv_2 | 10.89 | 112.9 | 99.0 | 7.92 | 628.2 | sg13g2_inv_2 | 7.26 | 106.3 | 98.8 | 6.33 | 603.5 |
-| grpadff_inv_4 | 14.52 | 84.1 | 76.3 | 15.45 | 1256.2 | sg13g2_inv_4 | 10.89 | 80.0 | 76.0 | 11.89 | 1206.9 |
-| grpadff_buf_2 | 18.14 | 190.6 | 189.9 | 4.38 | 898.7 | sg13g2_buf_2 | 9.07 | 164.0 | 166.9 | 3.13 | 873.4 |
-| grpadff_buf_4 | 21.77 | 192.1 | 167.6 | 5.75 | 1684.0 | sg13g2_buf_4 | 14.52 | 159.5 | 143.1 | 4.28 | 1637.8 |
-| grpadff_buf_8 | 29.03 | 136.5 | 149.0 | 12.04 | 3460.2 | sg13g2_buf_8 | 23.59 | 119.5 | 128.4 | 9.11 | 3337.9 |
+| grpadff_inv_1 | 10.89 | 165.0 | 148.7 | 4.53 | 304.2 | sg13g2_inv_1 | 5.44 | 159.9 | 144.3 | 3.55 | 304.2 |
+| grpadff_inv_2 | 10.89 | 112.6 | 98.7 | 7.93 | 633.5 | sg13g2_inv_2 | 7.26 | 106.1 | 98.5 | 6.32 | 608.2 |
+| grpadff_inv_4 | 14.52 | 83.8 | 75.7 | 15.40 | 1266.7 | sg13g2_inv_4 | 10.89 | 79.6 | 75.4 | 11.81 | 1216.3 |
+| grpadff_buf_2 | 18.14 | 190.7 | 189.8 | 4.37 | 900.7 | sg13g2_buf_2 | 9.07 | 164.2 | 167.0 | 3.11 | 875.3 |
+| grpadff_buf_4 | 21.77 | 192.2 | 167.6 | 5.75 | 1686.4 | sg13g2_buf_4 | 14.52 | 159.9 | 143.3 | 4.25 | 1640.2 |
+| grpadff_buf_8 | 29.03 | 137.3 | 149.0 | 12.02 | 3467.8 | sg13g2_buf_8 | 23.59 | 120.1 | 128.5 | 9.04 | 3344.9 |
 | grpadff_tiehi | 10.89 | - | - | - | 5.9 | sg13g2_tiehi | 7.26 | - | - | - | 14.3 |
 | grpadff_tielo | 10.89 | - | - | - | 5.0 | sg13g2_tielo | 7.26 | - | - | - | 12.6 |
 
@@ -32,12 +32,12 @@ Same ngspice bench for both (`make report`, i.e. `python -m grpadff.report`): gr
 
 | cell | area um2 | rise ps | fall ps | Cin fF | leakage pW | kit twin | area um2 | rise ps | fall ps | Cin fF | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| grpadff_inv_1 | 10.89 | 88.3 | 83.1 | 4.92 | 52.3 | sg13g2_inv_1 | 5.44 | 86.3 | 81.4 | 3.95 | 52.3 |
-| grpadff_inv_2 | 10.89 | 64.7 | 60.1 | 8.70 | 102.3 | sg13g2_inv_2 | 7.26 | 62.0 | 59.7 | 7.13 | 103.7 |
-| grpadff_inv_4 | 14.52 | 47.4 | 45.0 | 17.04 | 204.7 | sg13g2_inv_4 | 10.89 | 45.0 | 44.5 | 13.48 | 206.4 |
-| grpadff_buf_2 | 18.14 | 98.5 | 98.1 | 4.73 | 294.9 | sg13g2_buf_2 | 9.07 | 87.0 | 87.3 | 3.48 | 277.5 |
-| grpadff_buf_4 | 21.77 | 101.6 | 89.0 | 6.26 | 571.1 | sg13g2_buf_4 | 14.52 | 88.8 | 78.0 | 4.78 | 539.2 |
-| grpadff_buf_8 | 29.03 | 77.1 | 81.6 | 13.22 | 1146.7 | sg13g2_buf_8 | 23.59 | 68.6 | 71.7 | 10.31 | 1080.1 |
+| grpadff_inv_1 | 10.89 | 88.2 | 82.8 | 4.92 | 115.0 | sg13g2_inv_1 | 5.44 | 86.2 | 81.1 | 3.94 | 115.0 |
+| grpadff_inv_2 | 10.89 | 64.4 | 59.4 | 8.71 | 248.0 | sg13g2_inv_2 | 7.26 | 61.6 | 59.0 | 7.11 | 230.7 |
+| grpadff_inv_4 | 14.52 | 47.0 | 43.9 | 17.18 | 496.1 | sg13g2_inv_4 | 10.89 | 44.3 | 43.4 | 13.57 | 462.2 |
+| grpadff_buf_2 | 18.14 | 98.8 | 98.2 | 4.76 | 346.5 | sg13g2_buf_2 | 9.07 | 87.7 | 87.7 | 3.49 | 329.2 |
+| grpadff_buf_4 | 21.77 | 101.8 | 88.8 | 6.29 | 634.6 | sg13g2_buf_4 | 14.52 | 88.5 | 78.3 | 4.79 | 602.6 |
+| grpadff_buf_8 | 29.03 | 77.1 | 81.5 | 13.31 | 1354.7 | sg13g2_buf_8 | 23.59 | 69.6 | 72.2 | 10.35 | 1271.5 |
 | grpadff_tiehi | 10.89 | - | - | - | 46.4 | sg13g2_tiehi | 7.26 | - | - | - | 230.8 |
 | grpadff_tielo | 10.89 | - | - | - | 87.2 | sg13g2_tielo | 7.26 | - | - | - | 246.5 |
 
