@@ -46,7 +46,10 @@ override export TIEHI_CELL_AND_PORT    = grpadff_tiehi L_HI
 override export TIELO_CELL_AND_PORT    = grpadff_tielo L_LO
 override export MIN_BUF_CELL_AND_PORTS = grpadff_buf_2 A X
 override export ABC_DRIVER_CELL        = grpadff_buf_4
-export CTS_BUF_LIST = grpadff_buf_2 grpadff_buf_4 grpadff_buf_8
+# the clock tree of buf_4 and buf_8: with buf_2 in the list the ss clock slew reached 0.29 ns and the latency
+# 0.50 ns, and the input-to-flop hold of lane 0 (D falling after the edge) failed at ss by 12 ps, where ORFS
+# cannot add a hold buffer (the lane's cells are dont_touch, and OpenROAD stops on a port net: RSZ-3009)
+export CTS_BUF_LIST = grpadff_buf_4 grpadff_buf_8
 export FILL_CELLS = grpadff_fill_1 grpadff_fill_2 grpadff_fill_4
 
 export CORE_UTILIZATION = 35

@@ -3,6 +3,8 @@
 # each SPEF is read for its own corner, then what OpenROAD holds per corner (RC rules, layer and wire RC,
 # worst slack, limit violations) is written to reports/.../6_corners.rpt for flow/check_flow.py and the
 # tests (tests/test_flow_spec.py). Layer RC in ohm/m and F/m, via resistance in ohm, times in ns.
+# OpenSTA times the clear/preset arcs (RESET_B -> Q, Q_N) only with this set; the Liberty gives them all
+set sta_preset_clear_arcs_enabled 1
 set grpadff_rpt [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach {corner rules} $::env(GRPADFF_RCX_CORNERS) {
   puts "grpadff: corner $corner: extract_parasitics -ext_model_file $rules"
@@ -38,5 +40,7 @@ foreach {corner rules} $::env(GRPADFF_RCX_CORNERS) {
   puts $grpadff_rpt "corner $corner limit_violations $violators"
   puts "grpadff: corner $corner: worst slack setup [format %.3f [worst_slack -max -scene $corner]] ns,\
     hold [format %.3f [worst_slack -min -scene $corner]] ns, $violators slew/cap/fanout violations"
+  puts "grpadff: corner $corner: the worst hold path"
+  report_checks -path_delay min -scenes $corner -format full_clock_expanded -fields {slew cap}
 }
 close $grpadff_rpt
