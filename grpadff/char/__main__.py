@@ -31,9 +31,10 @@ def updated(old: dict, new: dict) -> dict:
     fill, the entries they measured (pins, pin power, arcs by from/to) replace the old entries and the rest stay"""
     out = dict(old)
     for k, v in new.items():
-        if k == "arcs":
-            keys = {(a["from"], a["to"]) for a in v}
-            out[k] = [a for a in old.get(k, []) if (a["from"], a["to"]) not in keys] + v
+        if k == "arcs":   # each re-measured arc in its old place (the Liberty keeps its order), new ones last
+            fresh = {(a["from"], a["to"]): a for a in v}
+            kept = [fresh.pop((a["from"], a["to"]), a) for a in old.get(k, [])]
+            out[k] = kept + list(fresh.values())
         elif k in ("pins", "pin_power", "cost"):
             out[k] = {**old.get(k, {}), **v}
         else:
