@@ -253,3 +253,15 @@ def test_a_clock_edge_inside_the_reset_recovery_is_refused(monkeypatch):
     monkeypatch.setattr(delay, "settle", lambda: 0.0)
     with pytest.raises(RuntimeError, match="dQ_r1.*later than half a clock period"):
         delay.clock_point(dut, 0.0186, {"Q": 0.005, "Q_N": 0.005})
+
+
+def test_a_re_run_procedure_keeps_the_arc_order():
+    """make char PROCEDURES=clock: the re-measured arcs take their old places (the Liberty's timing groups keep the
+    order of a full characterization, which the suite compares), pins are merged, other keys kept"""
+    from grpadff.char.__main__ import updated
+    old = {"arcs": [{"from": "CLK", "to": "Q", "v": 1}, {"from": "RESET_B", "to": "Q", "v": 1}],
+           "pins": {"CLK": 1, "D": 1}, "leakage": [1]}
+    new = {"arcs": [{"from": "CLK", "to": "Q", "v": 2}], "pins": {"CLK": 2}}
+    got = updated(old, new)
+    assert [(a["from"], a["v"]) for a in got["arcs"]] == [("CLK", 2), ("RESET_B", 1)]
+    assert got["pins"] == {"CLK": 2, "D": 1} and got["leakage"] == [1]
