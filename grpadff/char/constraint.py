@@ -26,7 +26,8 @@ def window(dut, slew, clock_slew):
     return settle() + (dut.ramp(slew) + dut.ramp(clock_slew)) / 2
 
 
-def _outputs(dut, end):
+def _outputs():
+    """the load on each output while constraints are measured"""
     return {"Q": value("char.constraint_load"), "Q_N": value("char.constraint_load")}
 
 
@@ -50,7 +51,7 @@ def data_deck(dut, s, kind, edge, sd, sc, x):
     sources = waves_text(waves, dut.vdd) + [f"VOFF_{p} {p} 0 {dut.vdd}" for p, _ in async_pins(dut.model)]
     control = [tran(end)] + capture_measures(dut, "Q", (f"v({clk})", "rise=2"), t_set + f, end)
     return dut.deck(f"{kind} of {s.pin} {edge} ({s.label()}) x={x:.4f} ns, slews {sd}/{sc}", sources,
-                    _outputs(dut, end), control)
+                    _outputs(), control)
 
 
 def release_deck(dut, pin, s, kind, sr, sc, x):
@@ -66,7 +67,7 @@ def release_deck(dut, pin, s, kind, sr, sc, x):
     waves[clk] = Wave(clk, 0).edge(T, 1, rc)
     sources = waves_text(waves, dut.vdd) + [f"VOFF_{p} {p} 0 {dut.vdd}" for p, _ in async_pins(dut.model) if p != pin]
     control = [tran(end)] + capture_measures(dut, "Q", (f"v({clk})", "rise=1"), MARGIN, end)
-    return dut.deck(f"{kind} of {pin} ({s.label()}) x={x:.4f} ns, slews {sr}/{sc}", sources, _outputs(dut, end), control)
+    return dut.deck(f"{kind} of {pin} ({s.label()}) x={x:.4f} ns, slews {sr}/{sc}", sources, _outputs(), control)
 
 
 class Check:

@@ -1,9 +1,9 @@
 """Leakage of every state at DC: every level of the inputs and, for a flop, both stored values (one
 when the clear/preset pins force it), the power the supply and the inputs held high give (input gate
 leakage included): P = -sum(V i) over VDD and the input sources. The cell's leakage is the mean over the
-states. A combinational cell's states are operating points; a flop's state is written by a clock edge
-(CLK to its level, the data moved to the state's levels one at a time) in a transient, and every node's
-voltage at its end given to the operating point as a .nodeset; the stored value is read back, and a
+states. A combinational cell's states are operating points. A flop's state is written in a transient (a
+CLK edge stores the value, CLK goes to its level, the data pins move to theirs one at a time), every node's
+voltage at its end is given to the operating point as a .nodeset, and the stored value is read back: a
 state that does not hold is refused. (A .nodeset on Q alone lands in a contended state when the master
 latch holds: measured 38 uA for grpadff_dfrbp_1 with CLK high; a slow DC walk opens a scan mux half-way
 and flips grpadff_sdfrsbp_1; a transient's currents are not settled to pA.)"""

@@ -2,7 +2,7 @@
 which levels load a stored value, under which levels of the other inputs (and the stored state) a pin
 decides the next state, and what the edge must then store."""
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from grpadff.logic import STATE, asynchronous_pins, data_pins, evaluate, sequential
 
@@ -35,7 +35,6 @@ class Setting:
     levels: tuple            # ((pin, level), ...) of the other data pins
     state: int
     target: int
-    others: dict = field(default=None, compare=False, hash=False)
 
     @property
     def visible(self) -> bool:
