@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from grpadff import kit, procs
-from grpadff.logic import function, sequential
+from grpadff.logic import asynchronous_pins, function, sequential
 from grpadff.template import BUILD
 from grpadff.tools import need
 
@@ -143,7 +143,7 @@ def simulated_delay(cell, corner, arc, edge, slew, loads, netlist=None, tag="res
         m, free = delay.clock_point(dut, slew, loads)
         stored = int(edge == "rise") if arc["to"] == "Q" else int(edge == "fall")   # the level the edge stores
         return m[f"d{arc['to']}_{'r1' if stored == free else 'r3'}"] * 1e9   # r1 stores the free level, r3 the forced
-    forced = dict(async_pins(cell))[arc["from"]]
+    forced = dict(asynchronous_pins(sequential(cell)))[arc["from"]]
     return max(async_arc.point(dut, arc["from"], forced, slew, loads, lv)[f"d{arc['to']}"] for lv in async_arc.LEVELS) * 1e9
 
 
@@ -229,7 +229,7 @@ def width_resim(lib_text: str, cell: str, corner: str, seed, netlist=None, pick=
     from grpadff.char.pulse_width import Width
     rng = random.Random(f"width-{seed}-{cell}-{corner}")
     ff = sequential(cell)
-    forced = dict(async_pins(cell))
+    forced = dict(asynchronous_pins(sequential(cell)))
     choices = [(ff["clocked_on"], "rise"), (ff["clocked_on"], "fall")] + [(p, "fall") for p in forced]
     pin, edge = pick or rng.choice(choices)
     index, _, vals = liberty_constraint(lib_text, cell, pin, "min_pulse_width", edge)
@@ -243,11 +243,6 @@ def width_resim(lib_text: str, cell: str, corner: str, seed, netlist=None, pick=
     below = all(w.passes(index[i], limit - margin) for w in widths)
     return {"cell": cell, "pin": pin, "level": "high" if level else "low", "slew": index[i], "limit": limit,
             "margin": margin, "passes_above": above, "passes_below": below, "ok": above and not below}
-
-
-def async_pins(cell):
-    from grpadff.logic import asynchronous_pins
-    return asynchronous_pins(sequential(cell))
 
 
 # ---- no kit cell copied: XOR of Activ, GatPoly, Metal1

@@ -1,22 +1,23 @@
 """The characterizer's mechanisms (grpadff/char), each on a planted case that fails on the old behaviour:
 count-limited searches, the worst data setting, both stored values of a pulse width, both CLK levels of a
-clear arc, the arc type from the output edge, the hold edge; and the committed Liberty's new entries
-(constraint tables over the kit's range, internal power on every flop pin, every leakage state, footprints)."""
+clear arc, the arc type from the output edge, the hold edge, the capture verdict's gates. The committed
+Liberty's entries are checked in tests/test_liberty_entries.py."""
 import re
 
 import pytest
 
 from grpadff import kit, views
-from grpadff.char import async_arc, axes, constraint, pulse_width, search
+from grpadff.char import async_arc, axes, bench, constraint, pulse_width, search
 from grpadff.char.bench import Dut
 from grpadff.char.settings import constraint_settings, release_settings
 from grpadff.library import generators
-from grpadff.logic import asynchronous_pins, data_pins, pins, sequential
+from grpadff.logic import asynchronous_pins, sequential
 from grpadff.template import BUILD, value
 
 CORNERS = list(value("corners"))
 FLOPS = [n for n in generators() if sequential(n)]
 RES = value("char.resolution")
+SLEW0 = axes.kit_axes(CORNERS[0])["slews"][0]   # the kit's smallest slew
 
 
 # ---- searches: limits by count, each gate with its just-past case
@@ -81,7 +82,7 @@ def test_hold_rise_is_the_data_rising_after_the_clock_edge():
     (s,) = constraint_settings("grpadff_dfrbp_1", "D", "rise", "hold")
     assert (s.state, s.target) == (1, 0)
     dut = Dut("grpadff_dfrbp_1", CORNERS[0], BUILD / "pex" / "grpadff_dfrbp_1.spice", "test_char")
-    deck = constraint.data_deck(dut, s, "hold", "rise", 0.0186, 0.0186, 0.1)
+    deck = constraint.data_deck(dut, s, "hold", "rise", SLEW0, SLEW0, 0.1)
     clk = [float(x) for x in re.findall(r"([\d.e+-]+)n", re.search(r"^VCLK .*$", deck, re.M).group(0))]
     d = re.search(r"^VD D 0 PWL\((.*)\)$", deck, re.M).group(1).split()
     points = [(float(t.rstrip("n")), float(v)) for t, v in zip(d[::2], d[1::2])]
@@ -131,7 +132,7 @@ def clear_arcs(monkeypatch):
 
 def test_clear_arc_keeps_the_slower_clk_level(clear_arcs):
     arc = next(a for a in clear_arcs if a["from"] == "RESET_B" and a["to"] == "Q")
-    assert arc["fall_delay"][0][0] == pytest.approx(0.13 * (1 + 0.0186))
+    assert arc["fall_delay"][0][0] == pytest.approx(0.13 * (1 + SLEW0))
     assert {lv for row in arc["clk_level_worst"] for lv in row} == {1}
 
 
@@ -145,79 +146,10 @@ def test_arc_type_follows_the_output_edge(clear_arcs, pin, out, kind, edge):
     assert arc["type"] == kind and f"{edge}_delay" in arc and f"{other}_delay" not in arc
 
 
-# ---- the committed Liberty: tables over the kit's range, every entry
+# ---- names and template values the Liberty writer reads (the entries themselves: tests/test_liberty_entries.py)
 
-def cell_group(corner, cell):
-    return views.cell_blocks(views.liberty_path(corner).read_text(), "lib")[cell]
-
-
-def pin_group(corner, cell, pin):
-    return re.search(rf"\n    pin \({pin}\) \{{(.*?)\n    \}}", cell_group(corner, cell), re.S).group(1)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_constraints_are_tables_over_the_kit_index(corner):
-    """setup and hold of every data pin, recovery and removal of every clear/preset pin: tables of at least 3 x 3
-    whose index spans the kit's CONSTRAINT index (first and last), rise and fall for setup and hold"""
-    kit_index = axes.kit_axes(corner)["constraint_index"]
-    for cell in FLOPS:
-        wanted = [(p, t) for p in data_pins(cell) for t in ("setup_rising", "hold_rising")]
-        wanted += [(p, t) for p, _ in asynchronous_pins(sequential(cell)) for t in ("recovery_rising", "removal_rising")]
-        for pin, ttype in wanted:
-            body = pin_group(corner, cell, pin)
-            group = next((g for g in body.split("timing ()") if f"timing_type : {ttype};" in g), None)
-            assert group, f"{cell} {pin}: no {ttype}"
-            edges = ("rise", "fall") if ttype in ("setup_rising", "hold_rising") else ("rise",)
-            for e in edges:
-                m = re.search(rf'{e}_constraint \(\w+\) \{{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
-                              group, re.S)
-                assert m, f"{cell} {pin} {ttype}: no {e}_constraint table"
-                i1, i2 = ([float(x) for x in m.group(k).split(",")] for k in (1, 2))
-                rows = re.findall(r'"([^"]+)"', m.group(3))
-                assert len(i1) >= 3 and len(i2) >= 3 and len(rows) == len(i1), f"{cell} {pin} {ttype} {e}"
-                assert (i1[0], i1[-1], i2[0], i2[-1]) == (kit_index[0], kit_index[-1], kit_index[0], kit_index[-1])
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_every_flop_pin_has_internal_power_and_widths(corner):
-    """internal power on CLK (clock-only energy), every data pin and every clear/preset pin; minimum pulse
-    widths as tables of CLK high and low and of each clear/preset pin low"""
-    for cell in FLOPS:
-        for pin in pins(cell)[0]:
-            assert "internal_power ()" in pin_group(corner, cell, pin), f"{cell} {pin}"
-        ff = sequential(cell)
-        for pin, edges in [(ff["clocked_on"], ("rise", "fall"))] + [(p, ("fall",)) for p, _ in asynchronous_pins(ff)]:
-            group = next(g for g in pin_group(corner, cell, pin).split("timing ()") if "min_pulse_width" in g)
-            assert all(f"{e}_constraint (mpw_3)" in group for e in edges), f"{cell} {pin}"
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_leakage_covers_every_state(corner):
-    """every input level and, where no clear/preset pin forces it, both stored values (the old Liberty had the
-    states with RESET_B = 0 only); the cell's leakage is their mean"""
-    for cell in FLOPS:
-        group = cell_group(corner, cell)
-        states = re.findall(r'leakage_power \(\) \{\s*value : ([-\d.e+]+);\s*when : "([^"]+)";', group)
-        ins = pins(cell)[0]
-        forced = sum(1 for k in range(2 ** len(ins))
-                     if any(not (k >> (len(ins) - 1 - ins.index(p))) & 1 for p, _ in asynchronous_pins(sequential(cell))))
-        assert len(states) == forced + 2 * (2 ** len(ins) - forced), cell
-        assert len({w for _, w in states}) == len(states)
-        for p, _ in asynchronous_pins(sequential(cell)):
-            assert any(re.search(rf"(^|&){p}(&|$)", w) for _, w in states), f"{cell}: no state with {p} = 1"
-        mean = sum(float(v) for v, _ in states) / len(states)
-        assert float(re.search(r"cell_leakage_power : ([-\d.e+]+);", group).group(1)) == pytest.approx(mean, rel=1e-5)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_every_cell_has_a_footprint(corner):
-    """the header declares in_place_swap_mode match_footprint: every cell names its footprint, the name without
-    the drive (inv_1, inv_2 and inv_4 swap among themselves)"""
-    blocks = views.cell_blocks(views.liberty_path(corner).read_text(), "lib")
-    assert set(blocks) == set(generators())
-    for cell, group in blocks.items():
-        m = re.search(r'cell_footprint : "(\w+)";', group)
-        assert m and m.group(1) == views.footprint(cell), cell
+def test_footprint_is_the_name_without_the_drive():
+    """the header declares in_place_swap_mode match_footprint: inv_1, inv_2 and inv_4 swap among themselves"""
     assert views.footprint("grpadff_inv_4") == views.footprint("grpadff_inv_1") == "inv"
     assert views.footprint("grpadff_sdfrbp_2") == "sdfrbp" and views.footprint("grpadff_dfrbp_1_h") == "dfrbp_h"
 
@@ -245,14 +177,19 @@ def test_kit_constraint_index_is_read_from_the_kit():
 def test_a_clock_edge_inside_the_reset_recovery_is_refused(monkeypatch):
     """the CLK -> Q bench releases the reset a settle time before its first edge; with the edge at the release (the
     bench's own first version had 0.2 ns, inside the ss recovery: clk->Q tables 0.8 to 13 ns) the capture moves to a
-    later edge and the point is refused, naming the outputs; the bench as it is measures the old 286 ps"""
+    later edge and the point is refused, naming the outputs; the bench as it is gives the committed ss table's value"""
+    from grpadff import checks
     from grpadff.char import delay
-    dut = Dut("grpadff_dfrbp_2", "ss", BUILD / "pex" / "grpadff_dfrbp_2.spice", "test_char")
-    m, _ = delay.clock_point(dut, 0.0186, {"Q": 0.005, "Q_N": 0.005})
-    assert 0.2 < m["dQ_r1"] * 1e9 < 0.4
+    cell, corner = "grpadff_dfrbp_2", "ss"
+    slew, load = axes.kit_axes(corner)["slews"][0], value("char.constraint_load")
+    dut = Dut(cell, corner, BUILD / "pex" / f"{cell}.spice", "test_char")
+    m, _ = delay.clock_point(dut, slew, {"Q": load, "Q_N": load})
+    i1, i2, rows = checks.liberty_table(views.liberty_path(corner).read_text(), cell, "Q", "CLK", "cell_rise")
+    assert i1[0] == slew
+    assert m["dQ_r1"] * 1e9 == pytest.approx(views.interpolated(i1, i2, rows, slew, load), rel=0.05)
     monkeypatch.setattr(delay, "settle", lambda: 0.0)
     with pytest.raises(RuntimeError, match="dQ_r1.*later than half a clock period"):
-        delay.clock_point(dut, 0.0186, {"Q": 0.005, "Q_N": 0.005})
+        delay.clock_point(dut, slew, {"Q": load, "Q_N": load})
 
 
 def test_a_re_run_procedure_keeps_the_arc_order():
@@ -265,3 +202,44 @@ def test_a_re_run_procedure_keeps_the_arc_order():
     got = updated(old, new)
     assert [(a["from"], a["v"]) for a in got["arcs"]] == [("CLK", 2), ("RESET_B", 1)]
     assert got["pins"] == {"CLK": 2, "D": 1} and got["leakage"] == [1]
+
+
+# ---- the capture verdict's gates (char.pushout, char.glitch), each just inside and just past
+
+class Rail:
+    vdd = 1.2
+
+
+NOMINAL = 0.2   # ns, a planted nominal clk->Q
+
+
+@pytest.mark.parametrize("factor, ok", [(0.999, True), (1.001, False)])
+def test_capture_within_the_pushout_passes_and_just_past_fails(factor, ok):
+    t = value("char.pushout") * NOMINAL * factor
+    m = {"tcq": t * 1e-9, "tfirst": 1e-9, "tlast": 1e-9, "qend": Rail.vdd}
+    assert (bench.judged(Rail, m, 0, 1, NOMINAL) is not None) == ok
+
+
+@pytest.mark.parametrize("target, factor, ok", [(1, 0.999, True), (1, 1.001, False), (0, 0.999, True), (0, 1.001, False)])
+def test_capture_must_end_within_the_glitch_of_its_rail(target, factor, ok):
+    """the end level of a visible capture: within char.glitch x VDD of the target rail (just inside passes, just
+    past fails), for a rise and for a fall"""
+    off = value("char.glitch") * Rail.vdd * factor
+    q = Rail.vdd - off if target else off
+    m = {"tcq": 0.1e-9, "tfirst": 1e-9, "tlast": 1e-9, "qend": q}
+    assert (bench.judged(Rail, m, 1 - target, target) is not None) == ok
+
+
+def test_capture_that_crosses_back_fails():
+    m = {"tcq": 0.1e-9, "tfirst": 1e-9, "tlast": 2e-9, "qend": Rail.vdd}
+    assert bench.judged(Rail, m, 0, 1) is None
+
+
+@pytest.mark.parametrize("state, factor, ok", [(0, 0.999, True), (0, 1.001, False), (1, 0.999, True), (1, 1.001, False)])
+def test_kept_level_may_not_move_past_the_glitch(state, factor, ok):
+    """a level that must stay (hold, removal, a kept state): its excursion within char.glitch x VDD passes, just
+    past fails, low and high; any crossing fails"""
+    off = value("char.glitch") * Rail.vdd * factor
+    m = {"tfirst": None, "qmax": off, "qmin": 0.0} if state == 0 else {"tfirst": None, "qmax": Rail.vdd, "qmin": Rail.vdd - off}
+    assert (bench.judged(Rail, m, state, state) == 0.0) == ok
+    assert bench.judged(Rail, {**m, "tfirst": 1e-9}, state, state) is None

@@ -45,37 +45,3 @@ def test_set_reset_flop_model_follows_the_priority(tmp_path):
     out = icarus(tmp_path, "tb_sdfrsbp_priority.v")
     assert re.findall(r"q=(\S)", out) == ["0", "1", "1", "0", "1", "0"], out
 
-
-def test_specify_checks_follow_the_liberty_tables():
-    """$setuphold, $recrem and $width of every flop are its tt Liberty tables at the slew of the specify delays'
-    table point (the worse of the rise and fall tables), read back here from the Liberty itself"""
-    from grpadff import checks
-    from grpadff.library import generators
-    from grpadff.logic import asynchronous_pins, data_pins, sequential
-    corner = views.VERILOG_CORNER()
-    slew = views.specify_point(corner)[0]
-    lib = views.liberty_path(corner).read_text()
-    text = views.VERILOG.read_text()
-    for cell in (n for n in generators() if sequential(n)):
-        module = views.cell_blocks(text, "v")[cell]
-
-        def at(pin, ttype, edges=("rise", "fall")):
-            vals = []
-            for e in edges:
-                i1, i2, v = checks.liberty_constraint(lib, cell, pin, ttype, e)
-                vals.append(views.interpolated(i1, i2, v, slew, slew) if i2 else views.interpolated(i1, None, v, slew))
-            return max(vals)
-        for pin in data_pins(cell):
-            m = re.search(rf"\$setuphold\(posedge CLK, {pin}, ([-\d.]+), ([-\d.]+), notifier\);", module)
-            assert m, f"{cell}: no $setuphold of {pin}"
-            assert float(m.group(1)) == pytest.approx(at(pin, "setup_rising"), abs=1e-4), f"{cell} {pin} setup"
-            assert float(m.group(2)) == pytest.approx(at(pin, "hold_rising"), abs=1e-4), f"{cell} {pin} hold"
-        for pin, _ in asynchronous_pins(sequential(cell)):
-            m = re.search(rf"\$recrem\(posedge {pin}, posedge CLK, ([-\d.]+), ([-\d.]+), notifier\);", module)
-            assert m and float(m.group(1)) == pytest.approx(at(pin, "recovery_rising", ("rise",)), abs=1e-4), cell
-            assert float(m.group(2)) == pytest.approx(at(pin, "removal_rising", ("rise",)), abs=1e-4), cell
-            m = re.search(rf"\$width\(negedge {pin}, ([-\d.]+), 0, notifier\);", module)
-            assert m and float(m.group(1)) == pytest.approx(at(pin, "min_pulse_width", ("fall",)), abs=1e-4), cell
-        for edge, e in (("posedge", "rise"), ("negedge", "fall")):
-            m = re.search(rf"\$width\({edge} CLK, ([-\d.]+), 0, notifier\);", module)
-            assert m and float(m.group(1)) == pytest.approx(at("CLK", "min_pulse_width", (e,)), abs=1e-4), cell

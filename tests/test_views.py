@@ -19,7 +19,7 @@ def test_committed_views_equal_regenerated(fresh):
             continue
         kind, text, corner = partial[path]
         committed, regenerated = views.cell_blocks(path.read_text(), kind), views.cell_blocks(text, kind)
-        here = [n for n, cs in fresh.items() if (corner or views.VERILOG_CORNER()) in cs]
+        here = [n for n, cs in fresh.items() if (corner or views.verilog_corner()) in cs]
         assert set(regenerated) == set(here), f"{path.name}: regenerated {sorted(regenerated)}"
         missing = [n for n in generators() if n not in committed]
         assert not missing, f"{path.name} lacks {missing}"

@@ -11,6 +11,7 @@ from grpadff.logic import sequential
 from grpadff.template import BUILD, value
 
 PROBE = 0.02   # ns: an energy or charge window opens this long before its event's ramp starts
+MARGIN = 0.1   # ns between the events that set a deck up (a first edge after time 0, a setting after an edge)
 UNSET = 1e30   # the value a measure's vector holds when the measure failed
 CAPTURE = ("tfirst", "tlast", "tcq", "qend", "qmax", "qmin")
 
@@ -156,9 +157,9 @@ def judged(dut, m, state, target, nominal=None):
             return 0.0 if m.get("qmax") is not None and m["qmax"] < g * vdd else None
         return 0.0 if m.get("qmin") is not None and m["qmin"] > (1 - g) * vdd else None
     t, first, last, q = m.get("tcq"), m.get("tfirst"), m.get("tlast"), m.get("qend")
-    if None in (t, first, last, q) or t <= 0 or abs(last - first) > 1e-12:
+    if None in (t, first, last, q) or t <= 0 or abs(last - first) > 1e-12:   # one crossing only: no glitch back
         return None
-    if (q > (1 - g) * vdd) != bool(target) or (q < g * vdd) == bool(target):
+    if not (q > (1 - g) * vdd if target else q < g * vdd):
         return None
     t *= 1e9
     if nominal is not None and t > value("char.pushout") * nominal:

@@ -11,13 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 
 from grpadff.char import axes, search
-from grpadff.char.bench import Wave, capture_measures, capture_result, judged, settle, tran, waves_text
+from grpadff.char.bench import MARGIN, Wave, capture_measures, capture_result, judged, settle, tran, waves_text
 from grpadff.char.settings import async_pins, constraint_settings, loading, release_settings
 from grpadff.logic import data_pins
 from grpadff.template import value
 
 PROCEDURE = "constraint"
-MARGIN = 0.1   # ns between the events that set a deck up
 
 
 def window(dut, slew, clock_slew):

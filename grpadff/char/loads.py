@@ -10,6 +10,7 @@ from grpadff.logic import pins, sequential
 PROCEDURE = "loads"
 SECANT_STEPS = 6        # most load trials after the first two (a count)
 DIGITS = 4              # significant digits of a load index
+LEAST = 10              # x the kit's first load index: the smallest load a secant step may try
 
 
 def rounded(x):
@@ -55,7 +56,7 @@ def measure(dut, result):
             if slope <= 0:
                 raise RuntimeError(f"{dut.cell} {dut.corner}: output {o} transition does not grow with its load "
                                    f"({s0[o]:.4f} ns at {c0[o]} pF, {s1[o]:.4f} ns at {c1[o]} pF)")
-            nxt[o] = rounded(max(c1[o] + (aim - s1[o]) / slope, kit_loads[0] * 10))
+            nxt[o] = rounded(max(c1[o] + (aim - s1[o]) / slope, kit_loads[0] * LEAST))
         if len(found) == len(outs):
             break
         seen.append((nxt, worst_transition(dut, nxt)))

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from grpadff.char.bench import PROBE, Wave, echoed, settle, waves_text
 from grpadff.char.settings import async_pins, constraint_settings, next_state
 from grpadff.logic import data_pins
+from grpadff.template import value
 
 PROCEDURE = "power"
 EVENTS = ("up_low", "down_low", "clk", "up_high", "down_high")
@@ -57,7 +58,7 @@ def point(dut, pin, slew):
     m = echoed(dut.run(PROCEDURE, text, f"{pin}_{slew}"), "R", names)
     if None in m.values():
         raise RuntimeError(f"{dut.cell} {dut.corner}: {pin} energy at slew {slew} not measured; see {dut.run_dir}")
-    g = 0.1 * dut.vdd
+    g = value("char.glitch") * dut.vdd
     if (m["qmax"] > g) if forced == 0 else (m["qmin"] < dut.vdd - g):
         raise RuntimeError(f"{dut.cell} {dut.corner}: Q moved while {pin} toggled (its energy deck must move no output); "
                            f"see {dut.run_dir}")

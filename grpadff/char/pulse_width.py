@@ -6,12 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 
 from grpadff.char import axes, search
-from grpadff.char.bench import Wave, capture_measures, capture_result, judged, settle, tran, waves_text
+from grpadff.char.bench import MARGIN, Wave, capture_measures, capture_result, judged, settle, tran, waves_text
 from grpadff.char.settings import async_pins, loading
 from grpadff.template import value
 
 PROCEDURE = "pulse_width"
-MARGIN = 0.1
 NARROWEST = 1.05   # x the pin's own ramp: a pulse narrower than its edges is not a pulse
 WIDE = 3.0         # ns beyond the ramp and settle time: the reference (nominal) pulse
 

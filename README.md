@@ -31,7 +31,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `grpadff/flowspec.py` | the template's `block:` made into the flow's SDC, per-corner RC (kit layer RC, kit OpenRCX rules) and ORFS corner variables (`build/flow/`), and the Liberty limits; reads back what the flow used and compares it with the spec |
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
 | `grpadff/char/` | the characterizer, one measurement one module behind one registry (`procedures.py`): `loads`, `delay`, `async_arc`, `constraint`, `pulse_width`, `power`, `leakage`, on shared benches (`bench.py`), count-limited searches (`search.py`) and the data settings read from `next_state` (`settings.py`) |
-| `grpadff/verify/` | checks written apart from the characterizer: `arcs.py` (every clear/preset arc typed by its output edge and timed by OpenSTA), `flopbench.py` (an independent flop bench: hold edges, worst data setting, pulse widths of both stored values, clear arcs at both CLK levels, setup over the slews) |
+| `grpadff/verify/` | checks written apart from the characterizer: `arcs.py` (every clear/preset arc typed by its output edge and timed by OpenSTA), `flopbench.py` (an independent flop bench: hold edges, worst data setting, pulse widths of both stored values, clear arcs at both CLK levels, setup over the slews), `liberty.py` (every flop entry of the Liberty and the Verilog checks against the tables, each finding naming its cell and pin) |
 | `grpadff/tiers.py` | the four-tier generator for the flops: an outer and an inner NMOS tier below the NWell edge, an inner and an outer PMOS tier above it, Metal1 in the bands between them, Metal2 on the tracks; device W and nets read from the hand CDL; a cell is data (`cells/dff/compact*.py`) |
 | `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
 | `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib`, `grpadff_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C: hold analysis) |
