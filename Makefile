@@ -19,9 +19,9 @@ STAMP := $(VENV)/.installed
 
 KPEX := build/kpex-venv/bin/kpex
 
-.PHONY: library setup cells drc lvs pex func char views refs report receiver flow test schematics not-met release clean
+.PHONY: library setup cells drc lvs pex func char views refs report seu receiver flow test schematics not-met release clean
 
-library: setup refs schematics cells drc lvs pex func char views report receiver not-met
+library: setup refs schematics cells drc lvs pex func char views report seu receiver not-met
 
 # the Python packages, klayout-pex, missing system commands (apt); every tool's version (grpadff/tools.py)
 setup: $(STAMP) $(KPEX)
@@ -64,6 +64,11 @@ views: char
 
 report: views
 	@$(PY) -m grpadff.report
+
+# critical charge of every storage node of every flop (and the kit's), node spacing: reports/seu.md
+# (about 2 CPU-hours: CORNERS=tt narrows it; a cell list re-runs those tables only, without the report)
+seu: pex
+	@CORNERS=$(CORNERS) $(PY) -m grpadff.seu $(subst $(comma), ,$(CELLS))
 
 refs:
 	@mkdir -p docs/references

@@ -65,6 +65,20 @@ def measures(stdout: str) -> dict:
     return out
 
 
+def logical_lines(text: str) -> list:
+    """SPICE logical lines: '+' continuations joined, comments dropped"""
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
 def subckt_ports(netlist: str, cell: str) -> list:
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", netlist, re.M | re.I)
     if not m:

@@ -22,6 +22,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from grpadff import procs
+from grpadff.spice import logical_lines
 from grpadff.tools import need
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,7 +40,7 @@ COVERED = ("cells/inv", "cells/buf", "cells/dff")
 
 def subckt_names(cdl_text: str) -> list:
     """the .subckt names of a CDL, in order"""
-    return [w[1] for w in (line.split() for line in _lines(cdl_text)) if w[0].lower() == ".subckt" and len(w) > 1]
+    return [w[1] for w in (line.split() for line in logical_lines(cdl_text)) if w[0].lower() == ".subckt" and len(w) > 1]
 
 
 def schematics(root: Path = None) -> dict:
@@ -116,25 +117,11 @@ def number(text: str) -> float:
     return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
 
 
-def _lines(text: str) -> list:
-    """SPICE logical lines: '+' continuations joined, comments dropped"""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
 def parse_subckt(text: str, cell: str) -> Subckt:
     """the named .subckt of a CDL or xschem SPICE netlist.  Device names as the CDL writes them (MN0, R1,
     Q1); xschem's spiceprefix X is dropped (XMN0 -> MN0), so the schematic's instance names are the CDL's."""
     inside, ports, devices = False, None, []
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         low = words[0].lower()
         if low == ".subckt" and words[1] == cell:

@@ -47,11 +47,16 @@ def gds():
 
 
 @pytest.fixture(scope="session")
-def fresh(gds):
-    """cell -> corners characterized in this run (characterized_now)"""
+def extracted(gds):
+    """every cell extracted afresh (build/pex)"""
     from grpadff import pex
-    from grpadff.char.__main__ import main
     pex.main()
+
+
+@pytest.fixture(scope="session")
+def fresh(extracted):
+    """cell -> corners characterized in this run (characterized_now)"""
+    from grpadff.char.__main__ import main
     plan = characterized_now()
     main(jobs=[(n, c) for n, cs in plan.items() for c in cs])
     return plan

@@ -52,6 +52,7 @@ from grpadff.logic import STATE, asynchronous_pins, data_pins, evaluate, sequent
 from grpadff.machine import cpus
 from grpadff.seqbench import wells_to_vdd
 from grpadff.template import BUILD, REPO
+from grpadff.verify.halving import halve
 
 RUNS = BUILD / "verify_flopbench"
 
@@ -422,13 +423,7 @@ def bisect(passes, lo: float, hi: float, steps: int = BISECT_STEPS) -> tuple:
         raise BenchError(f"passes already at the low end {lo} ns of the bisection range")
     if not passes(hi):
         raise BenchError(f"fails still at the high end {hi} ns of the bisection range")
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if passes(mid):
-            hi = mid
-        else:
-            lo = mid
-    return lo, hi
+    return halve(passes, lo, hi, steps)
 
 
 # ---------------------------------------------------------------- the bench

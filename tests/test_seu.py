@@ -1,0 +1,239 @@
+"""The upset bench (grpadff/seu): storage nodes found from the schematic and a damaged one, the mapping to
+the extraction, the bisection's limits, the committed table against the independent bench
+(grpadff/verify/qcrit.py), and damaged netlists that must move the critical charge."""
+import os
+import re
+
+import pytest
+
+os.environ["PDK"] = "ihp-sg13g2"
+
+from grpadff import seeds  # noqa: E402
+from grpadff.seu import nodes, search, sources, strike, table, xref  # noqa: E402
+from grpadff.seu.netlist import read, read_file  # noqa: E402
+from grpadff.template import BUILD, REPO, value  # noqa: E402
+from grpadff.verify import qcrit  # noqa: E402
+
+PLAIN = ("grpadff_dfrbp_1", "grpadff_dfrbp_2", "grpadff_dfsbp_1", "grpadff_sdfrbp_1", "grpadff_dfrbpe_1",
+         "grpadff_sdfrbp_2", "grpadff_sdfrsbp_1")
+
+
+def latch_sets(circuit, clock="CLK"):
+    return {(x.level, x.nodes) for x in nodes.latches(circuit, clock)}
+
+
+@pytest.mark.parametrize("cell", PLAIN)
+def test_plain_flops_store_on_two_loops(cell):
+    assert latch_sets(sources.schematic(cell)) == {(1, ("m1", "m2")), (0, ("s1", "sq"))}
+
+
+def test_kit_flops_nodes_found_in_their_spice():
+    assert latch_sets(sources.schematic("sg13g2_dfrbp_1")) == {(1, ("net4", "net6")), (0, ("net2", "net5"))}
+    assert latch_sets(sources.schematic("sg13g2_sdfbbp_1")) == {(1, ("DbLatchM", "DbbTG")), (0, ("DbbLatch2", "pre_q"))}
+
+
+def test_every_table_cell_is_in_the_list():
+    assert table.flops() == list(PLAIN) + list(value("seu.kit_cells"))
+
+
+@pytest.mark.parametrize("cell, device, gone", [
+    ("grpadff_dfrbp_1", "MN7", (1, ("m1", "m2"))),       # master feedback NAND: its m2 NMOS
+    ("grpadff_dfrbp_1", "MP14", (0, ("s1", "sq"))),      # slave feedback NAND: its sq PMOS
+    ("grpadff_sdfrsbp_1", "MN16", (0, ("s1", "sq"))),    # slave inverter sq = !s1: its NMOS
+    ("sg13g2_dfrbp_1", "XN6", (1, ("net4", "net6"))),    # kit master feedback: its net4 NMOS
+])
+def test_a_feedback_device_removed_changes_the_node_list(cell, device, gone):
+    whole = sources.schematic(cell)
+    damaged = whole.without(device)
+    before, after = latch_sets(whole), latch_sets(damaged)
+    print(cell, "without", device, ":", sorted(after))
+    assert after == before - {gone}
+
+
+def test_a_loop_free_netlist_is_refused_naming_the_cell():
+    inv = read(".subckt inv A Y CLK VDD VSS\nMN Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n"
+               "MP Y A VDD VDD sg13_lv_pmos W=1u L=0.13u\n.ends\n", "inv")
+    with pytest.raises(SystemExit, match="^inv: no feedback loop"):
+        nodes.latches(inv)
+    with pytest.raises(SystemExit, match="^inv: clock CK is not a pin"):
+        nodes.latches(inv, "CK")
+
+
+def test_printed_nodes_name_their_drivers(capsys, extracted):
+    nodes.main(["grpadff_dfrbp_1"])
+    out = capsys.readouterr().out
+    print(out)
+    assert re.search(r"^  m1 +driven by MN6 MN7 MN8 MP6 MP7 \(extracted: a_\d+_\d+#\)$", out, re.M)
+    assert re.search(r"^  sq +driven by MN16 MP16 \(extracted: a_\d+_\d+#\)$", out, re.M)
+
+
+def test_nodes_map_to_the_extraction_and_a_damaged_one_is_refused(extracted, tmp_path):
+    cell = "grpadff_dfrbp_1"
+    path = sources.extracted_path(cell)
+    names = xref.net_map(sources.schematic(cell), read_file(path, cell))
+    ext = read_file(path, cell)
+    m1, m2 = names["m1"], names["m2"]
+    assert any(d.g == m1 and m2 in d.terminals() for d in ext.devices)   # m2 = !m1 in the extraction too
+    cut = next(d.name for d in ext.devices if d.g == m1 and m2 in d.terminals() and d.kind == "n")
+    with pytest.raises(SystemExit, match=f"^{cell}: schematic against extraction: the netlists do not match"):
+        xref.net_map(sources.schematic(cell), ext.without(cut))
+
+
+# --- the bisection's own limits: a fake flop that upsets at q >= qc ---
+
+def fake(qc):
+    seen = []
+
+    def upsets(q):
+        seen.append(q)
+        return q >= qc
+    return upsets, seen
+
+
+def test_bound_just_inside_and_just_past_the_last_doubling():
+    last = value("seu.first_bound") * 2 ** value("seu.bound_doublings")
+    upsets, seen = fake(last)
+    f = search.critical_charge(upsets, "fake node")
+    assert f.bound == last and f.below < last <= f.charge
+    assert f.runs == value("seu.bound_doublings") + 1 + value("seu.steps") == len(seen)
+    with pytest.raises(search.NoUpset, match=rf"^fake node: no upset up to {last:g} fC"):
+        search.critical_charge(fake(last * 1.001)[0], "fake node")
+
+
+def test_steps_make_the_bracket_and_its_edges():
+    steps = value("seu.steps")
+    bound = value("seu.first_bound") * 4
+    grid = bound / 2 ** steps
+    qc = value("seu.first_bound") * 2 + 3 * grid      # past the second bound: the third one holds it
+    f = search.critical_charge(fake(qc)[0], "fake")
+    assert f.bound == bound and f.charge - f.below == pytest.approx(grid)
+    assert f.below < qc <= f.charge
+    on = grid * 300                        # a grid point of the same bound: upsets there, so it is the answer
+    assert search.critical_charge(fake(on)[0], "fake").charge == pytest.approx(on)
+    past = on * (1 + 1e-9)                 # just past it: the next grid point
+    assert search.critical_charge(fake(past)[0], "fake").charge == pytest.approx(on + grid)
+    f = search.critical_charge(fake(0.5)[0], "fake")        # below the first bound: bracket of the first bound
+    assert f.bound == value("seu.first_bound") and f.charge - f.below == pytest.approx(f.bound / 2 ** steps)
+
+
+def test_a_start_that_already_upsets_is_the_bound():
+    f = search.critical_charge(fake(10.0)[0], "fake", start=12.5)
+    assert f.bound == 12.5 and f.below < 10.0 <= f.charge
+
+
+# --- the committed table against the independent bench ---
+
+def committed_rows():
+    """(cell, latch, node, level) -> {corner: (min fC, strike ps, settled fC)} of the table in reports/seu.md"""
+    text = (REPO / "reports" / "seu.md").read_text()
+    part = text.split("## Every storage node", 1)[1].split("\n## ", 1)[0]
+    corners = list(value("seu.corners"))
+    out = {}
+    for line in part.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) != 5 + 3 * len(corners) or not cols[0].startswith("grpadff_"):
+            continue
+        latch = int(re.search(r"CLK=(\d)", cols[1]).group(1))
+        out[(cols[0], latch, cols[2], int(cols[4]))] = {
+            k: (float(cols[5 + 3 * i]), float(cols[6 + 3 * i]) / 1e3, float(cols[7 + 3 * i])) for i, k in enumerate(corners)}
+    return out
+
+
+def test_committed_table_lists_every_node_of_every_plain_flop():
+    rows = committed_rows()
+    for cell in PLAIN:
+        for latch in nodes.latches(sources.schematic(cell)):
+            for node in latch.nodes:
+                for level in (0, 1):
+                    assert (cell, latch.level, node, level) in rows, f"{cell} {node} at {level} not in reports/seu.md"
+
+
+def agrees(measured, committed, share=None) -> bool:
+    share = value("seu.agreement") if share is None else share
+    return abs(measured - committed) <= share * committed
+
+
+def test_agreement_gate_just_inside_and_just_past_each_side():
+    s = value("seu.agreement")
+    assert agrees(100 * (1 + s * 0.99), 100) and agrees(100 * (1 - s * 0.99), 100)
+    assert not agrees(100 * (1 + s * 1.01), 100) and not agrees(100 * (1 - s * 1.01), 100)
+
+
+def test_independent_bench_re_finds_a_committed_figure(extracted):
+    """one (cell, node, level) of the table drawn by the seed, re-found at tt by grpadff/verify/qcrit.py at
+    the table's worst strike time and in the settled state; the committed figure, doubled and halved, fails"""
+    rows = committed_rows()
+    key = seeds.rng("seu").choice(sorted(rows))
+    cell, latch, node, level = key
+    worst_fc, worst_t, settled_fc = rows[key]["tt"]
+    print(f"[seu] seed {seeds.seed()}: {cell} {node} at {level} (CLK={latch} hold), tt: table {worst_fc} fC at "
+          f"{worst_t * 1e3:+.1f} ps, {settled_fc} fC settled")
+    for offset, committed in ((worst_t, worst_fc), (value("seu.offsets")[-1], settled_fc)):
+        got = qcrit.critical_charge(cell, "tt", node, level, offset)
+        print(f"  strike {offset * 1e3:+.1f} ps: independent {got:.2f} fC, table {committed} fC")
+        assert agrees(got, committed), f"{cell} {node} at {level}, strike {offset * 1e3:+.1f} ps: {got:.2f} against {committed}"
+        assert not agrees(got, 2 * committed) and not agrees(got, committed / 2)
+
+
+# --- damaged netlists move the critical charge the right way (the table's own bench) ---
+
+def damaged(tmp_path, cell, name, edit):
+    text = sources.extracted_path(cell).read_text()
+    path = tmp_path / f"{cell}_{name}.spice"
+    path.write_text(edit(text))
+    return path
+
+
+def found(path, point, tag):
+    bench = strike.Bench(point.bench.cell, "extracted", "tt", path, tag=f"test_{tag}")
+    return strike.critical_charge(strike.Runner(bench), strike.at(point, bench=bench))
+
+
+def test_damaged_node_capacitance_and_feedback_move_the_charge(extracted, tmp_path):
+    cell = "grpadff_dfrbp_1"
+    path = sources.extracted_path(cell)
+    names = xref.net_map(sources.schematic(cell), read_file(path, cell))
+    m1, m2 = names["m1"], names["m2"]
+    # m2 at 1 (the flop storing 1), settled: restored by the PMOS of the master's inverter m2 = !m1
+    point = strike.Point(strike.Bench(cell, "extracted", "tt", path), "m2", m2, 1, 1, 1, value("seu.offsets")[-1],
+                         value("seu.tau_fall"))
+    nominal = found(path, point, "nominal")
+    extra_c = 5.0   # fF on the struck node
+    cap = damaged(tmp_path, cell, "cap", lambda t: t.replace(".ends", f"Cdamage {m2} VSS {extra_c}f\n.ends"))
+    pullup = [d.name for d in read_file(path, cell).devices if d.g == m1 and m2 in d.terminals() and d.kind == "p"]
+    assert pullup, f"{cell}: no PMOS of m2 = !m1 in the extraction"
+
+    def shrink(text):
+        for dev in pullup:
+            text = re.sub(rf"^({re.escape(dev)} .*? w=)([0-9.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}u",
+                          text, flags=re.M)
+        return text
+    weak = damaged(tmp_path, cell, "weak", shrink)
+    assert weak.read_text() != path.read_text()
+    more, less = found(cap, point, "cap"), found(weak, point, "weak")
+    print(f"{cell} m2 at 1 settled, tt: {nominal.charge:.2f} fC; +{extra_c} fF: {more.charge:.2f}; "
+          f"inverter PMOS halved: {less.charge:.2f}")
+    assert more.below > nominal.charge          # brackets apart: higher beyond the resolution
+    assert less.charge < nominal.below
+
+
+
+def test_committed_spacing_equals_both_measurements(gds):
+    """every row of the spacing table in reports/seu.md: our distance and KLayout's separation check (a second
+    method) on the layout of today's build, each within one database unit"""
+    from grpadff.seu import spacing
+    text = (REPO / "reports" / "seu.md").read_text().split("## Drain spacing of the storage nodes", 1)[1].split("\n## ", 1)[0]
+    committed = {}
+    for line in text.splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cols) == 7 and cols[0] in table.flops():
+            committed[(cols[0], cols[2], cols[3])] = [None if c == "-" else float(c) for c in cols[4:]]
+    assert {c for c, _, _ in committed} == set(table.flops())
+    for cell in table.flops():
+        ours, theirs = spacing.measure(cell), spacing.measure(cell, how=spacing.klayout_distance)
+        for a, b in zip(ours, theirs):
+            got = committed.pop((cell, a["a"], a["b"]))
+            for k, c in zip(("nn", "pp", "any"), got):
+                assert c == pytest.approx(a[k], abs=0.0015) and c == pytest.approx(b[k], abs=0.0015), \
+                    f"{cell} {a['a']}/{a['b']} {k}: committed {c}, measured {a[k]}, separation check {b[k]}"
+    assert not committed, f"rows of no storage-node pair: {sorted(committed)}"

@@ -32,10 +32,11 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `grpadff/cmos.py` | the row-cell generator: a chain of vertical gates shared by an NMOS band and a PMOS band; a cell is data |
 | `grpadff/char/` | the characterizer, one measurement one module behind one registry (`procedures.py`): `loads`, `delay`, `async_arc`, `constraint`, `pulse_width`, `power`, `leakage`, on shared benches (`bench.py`), count-limited searches (`search.py`) and the data settings read from `next_state` (`settings.py`) |
 | `grpadff/verify/` | checks written apart from the characterizer: `arcs.py` (every clear/preset arc typed by its output edge and timed by OpenSTA), `flopbench.py` (an independent flop bench: hold edges, worst data setting, pulse widths of both stored values, clear arcs at both CLK levels, setup over the slews), `liberty.py` (every flop entry of the Liberty and the Verilog checks against the tables, each finding naming its cell and pin) |
+| `grpadff/seu/` | single-event upset of the flops: `nodes.py` (storage nodes found from the schematic: the nets on a feedback loop of restoring stages in the clock phase where it holds), `xref.py` (schematic nets to an extraction's by KLayout's netlist comparer), `strike.py` (the double-exponential strike bench and upset verdict), `search.py` (bound by doubling, bisection by count), `table.py` (every node, level, phase and strike time), `spacing.py` (drain spacing of the storage nodes on the layout, klayout.db), `report.py`; the independent bench is `grpadff/verify/qcrit.py` |
 | `grpadff/tiers.py` | the four-tier generator for the flops: an outer and an inner NMOS tier below the NWell edge, an inner and an outer PMOS tier above it, Metal1 in the bands between them, Metal2 on the tracks; device W and nets read from the hand CDL; a cell is data (`cells/dff/compact*.py`) |
 | `cells/<family>/` | one folder per family: cell data (`cells.py`) or generator (`tap.py`, `fill.py`), hand-written schematic (`*.cdl`); `cells/dff/` the flip-flops, `cells/receiver/` the DRECL receiver, its fixed-VBB twin and the ECL-to-CMOS converter (own generator on the kit device PCells, benches, klayout-pex) |
 | `lib/` | committed views: `grpadff.lef`, `grpadff.v`, `grpadff.cdl`, `grpadff_typ_1p20V_25C.lib`, `grpadff_slow_1p08V_125C.lib`, `grpadff_fast_1p32V_m40C.lib` (mos_ff, 1.32 V, -40 C: hold analysis) |
-| `reports/` | short measured reports: `row_cells.md`, `flops.md`, `receiver.md`, `flow.md` |
+| `reports/` | short measured reports: `row_cells.md`, `flops.md`, `seu.md`, `receiver.md`, `flow.md` |
 | `tests/` | pytest suite; `tests/cases/` holds the damaged-copy recipes and a bad template table |
 | `docs/references/` | the reference papers, copied by `make refs` |
 
@@ -51,6 +52,7 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `char` | ngspice characterization, one measurement one module (`grpadff/char/`, registry in `procedures.py`): each output's `max_capacitance` (its worst transition at the kit's `max_transition`) and load axis; NLDM delay and transition 7x7 (the kit's slews and thresholds); clear/preset arcs at both CLK levels (the worse kept); setup, hold, recovery, removal as 3x3 tables over the kit's constraint index (constrained pin slew x clock slew), each entry the worst over the data settings `next_state` allows; minimum pulse widths over the slew (CLK high/low: the worse of storing 0 and 1); internal energy of every arc and of every input pin (CLK: clock-only); capacitances; leakage of every input level and stored value, input gate leakage included; the ngspice runs and CPU seconds of each procedure | `build/char/<corner>/<cell>.json` |
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
+| `seu` | critical charge of every storage node (found from the schematic) of every plain flop and of the kit's `sg13g2_dfrbp_1` and `sg13g2_sdfbbp_1` (schematic and own layout extracted), at tt and ss: a double-exponential strike per node, level, latch phase and strike time across the edge, bisection by count; the weakest node's strike-time curve and fall times 20/200 ps; drain spacing of the storage nodes from the layout | `build/seu/`, `reports/seu.md`, `reports/seu_curve.png` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
 | `not-met` | the targets of the template table (`targets:`) against the committed reports and views | `reports/not_met.md`, printed |
 | `release` | refuses, naming the rows, while `reports/not_met.md` holds any | exit status |

@@ -23,7 +23,6 @@ Every target of the library that is not met today, one row each; written by `pyt
 | hardened flop grpadff_dfrbpe_1_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |
 | hardened flop grpadff_sdfrsbp_1_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |
 | hardened flop grpadff_sdfrbp_2_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |
-| critical-charge table of every flop storage node, tt and ss, with node spacing | built | no '# Critical charge' in reports/seu.md | issue 11 | `python -m grpadff.targets` |
 | capture slice (receiver, bias, converter, scan flop) latching PRBS7 after extraction, tt and ss | built | no '# Capture slice' in reports/capture.md | issue 15 | `python -m grpadff.targets` |
 | 16-input capture block with its scan chain, routed, the chain shifted by Icarus | built | no '# grpadff_capture16' in reports/capture16.md | issue 16 | `python -m grpadff.targets` |
 | next release: every Liberty entry type and reported figure against an independent bench | built | no '# Independent bench' in reports/independent.md | issue 13 | `python -m grpadff.targets` |
