@@ -98,17 +98,10 @@ PICTURE = "grpadff_dfrbp_1"  # the layout shown in the report
 FLOP_REPORT_CORNERS = 2  # tt and ss (the first two of the template): a flop row costs bisections; ff is in the Liberty
 
 
-KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-KIT_PEX = REPO / "build" / "report" / "kitpex"
-
-
 def kit_extracted(twin: str) -> Path:
     """the kit cell's own layout extracted by our Magic flow (measurement only, never part of the library)"""
-    from grpadff import pex
-    path = KIT_PEX / f"{twin}.spice"
-    if not path.exists():
-        pex.extract(twin, gds=kit.kit_file(KIT_GDS), out_dir=KIT_PEX)
-    return path
+    from grpadff.seu.sources import kit_extracted as extracted
+    return extracted(twin)
 
 
 REPORT_SLEW_INDEX = 0     # the kit's smallest slew, on the clock and on every constrained pin
