@@ -12,7 +12,7 @@ from grpadff import seeds  # noqa: E402
 from grpadff.seu import nodes, search, sources, strike, table, xref  # noqa: E402
 from grpadff.seu.netlist import read, read_file  # noqa: E402
 from grpadff.template import BUILD, REPO, value  # noqa: E402
-from grpadff.verify import qcrit  # noqa: E402
+from grpadff.verify import qcrit, seu_table  # noqa: E402
 
 PLAIN = ("grpadff_dfrbp_1", "grpadff_dfrbp_2", "grpadff_dfsbp_1", "grpadff_sdfrbp_1", "grpadff_dfrbpe_1",
          "grpadff_sdfrbp_2", "grpadff_sdfrsbp_1")
@@ -124,33 +124,28 @@ def test_a_start_that_already_upsets_is_the_bound():
 # --- the committed table against the independent bench ---
 
 def committed_rows():
-    """(cell, latch, node, level) -> {corner: (min fC, strike ps, settled fC)} of the table in reports/seu.md"""
-    text = (REPO / "reports" / "seu.md").read_text()
-    part = text.split("## Every storage node", 1)[1].split("\n## ", 1)[0]
-    corners = list(value("seu.corners"))
-    out = {}
-    for line in part.splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) != 5 + 3 * len(corners) or not cols[0].startswith("grpadff_"):
-            continue
-        latch = int(re.search(r"CLK=(\d)", cols[1]).group(1))
-        out[(cols[0], latch, cols[2], int(cols[4]))] = {
-            k: (float(cols[5 + 3 * i]), float(cols[6 + 3 * i]) / 1e3, float(cols[7 + 3 * i])) for i, k in enumerate(corners)}
-    return out
+    return seu_table.committed_rows((REPO / "reports" / "seu.md").read_text())
+
+
+def expected_nodes():
+    return [(c, latch.level, n, lv) for c in PLAIN for latch in nodes.latches(sources.schematic(c))
+            for n in latch.nodes for lv in (0, 1)]
 
 
 def test_committed_table_lists_every_node_of_every_plain_flop():
+    assert seu_table.missing_nodes(committed_rows(), expected_nodes()) == []
+
+
+def test_a_missing_node_row_is_named_alone():
     rows = committed_rows()
-    for cell in PLAIN:
-        for latch in nodes.latches(sources.schematic(cell)):
-            for node in latch.nodes:
-                for level in (0, 1):
-                    assert (cell, latch.level, node, level) in rows, f"{cell} {node} at {level} not in reports/seu.md"
+    drop = seeds.rng("seu", "drop").choice(sorted(rows))
+    del rows[drop]
+    found = seu_table.missing_nodes(rows, expected_nodes())
+    print(found)
+    assert found == [f"{drop[0]}: node {drop[2]} at {drop[3]} (latch holding at CLK={drop[1]}) is not in the table"]
 
 
-def agrees(measured, committed, share=None) -> bool:
-    share = value("seu.agreement") if share is None else share
-    return abs(measured - committed) <= share * committed
+agrees = seu_table.agrees
 
 
 def test_agreement_gate_just_inside_and_just_past_each_side():
@@ -218,22 +213,45 @@ def test_damaged_node_capacitance_and_feedback_move_the_charge(extracted, tmp_pa
 
 
 
-def test_committed_spacing_equals_both_measurements(gds):
-    """every row of the spacing table in reports/seu.md: our distance and KLayout's separation check (a second
-    method) on the layout of today's build, each within one database unit"""
+@pytest.fixture(scope="module")
+def measured_spacing(gds):
+    """both measurements of every pair (the two tests below share them)"""
     from grpadff.seu import spacing
-    text = (REPO / "reports" / "seu.md").read_text().split("## Drain spacing of the storage nodes", 1)[1].split("\n## ", 1)[0]
-    committed = {}
-    for line in text.splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) == 7 and cols[0] in table.flops():
-            committed[(cols[0], cols[2], cols[3])] = [None if c == "-" else float(c) for c in cols[4:]]
+    ours = [r for c in table.flops() for r in spacing.measure(c)]
+    second = [r for c in table.flops() for r in spacing.measure(c, how=spacing.klayout_distance)]
+    return ours, second
+
+
+def test_committed_spacing_equals_both_measurements(measured_spacing):
+    """every row of the spacing table in reports/seu.md against our distance and KLayout's separation check (a
+    second method) on the layout of today's build"""
+    text = (REPO / "reports" / "seu.md").read_text()
+    committed = seu_table.committed_spacing(text, table.flops())
     assert {c for c, _, _ in committed} == set(table.flops())
-    for cell in table.flops():
-        ours, theirs = spacing.measure(cell), spacing.measure(cell, how=spacing.klayout_distance)
-        for a, b in zip(ours, theirs):
-            got = committed.pop((cell, a["a"], a["b"]))
-            for k, c in zip(("nn", "pp", "any"), got):
-                assert c == pytest.approx(a[k], abs=0.0015) and c == pytest.approx(b[k], abs=0.0015), \
-                    f"{cell} {a['a']}/{a['b']} {k}: committed {c}, measured {a[k]}, separation check {b[k]}"
-    assert not committed, f"rows of no storage-node pair: {sorted(committed)}"
+    ours, second = measured_spacing
+    assert seu_table.spacing_findings(committed, ours, second) == []
+
+
+@pytest.mark.parametrize("kind", ["nn", "pp", "any"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_spacing_figure_just_past_the_tolerance_is_named_alone(measured_spacing, kind, sign):
+    """one committed figure moved just past the tolerance (either side, each kind) is the one finding; moved
+    just inside it, none"""
+    text = (REPO / "reports" / "seu.md").read_text()
+    ours, second = measured_spacing
+    committed = {(r["cell"], r["a"], r["b"]): [r["nn"], r["pp"], r["any"]] for r in ours}
+    key = seeds.rng("seu", "spacing", kind, sign).choice(sorted(committed))
+    i = ("nn", "pp", "any").index(kind)
+    tol = seu_table.SPACING_TOLERANCE
+    worst_gap = max(abs(a[kind] - b[kind]) for a, b in zip(ours, second))   # the two methods differ this much
+    inside = dict(committed)
+    inside[key] = list(committed[key])
+    inside[key][i] += sign * (tol - worst_gap - 1e-4)
+    assert seu_table.spacing_findings(inside, ours, second) == []
+    past = dict(committed)
+    past[key] = list(committed[key])
+    past[key][i] += sign * (tol + 1e-4)
+    found = seu_table.spacing_findings(past, ours, second)
+    print(found)
+    assert found and all(f.startswith(f"{key[0]}: {key[1]}/{key[2]} {kind} committed ") for f in found)
+    assert seu_table.committed_spacing(text, table.flops()).keys() == committed.keys()
