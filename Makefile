@@ -68,7 +68,7 @@ report: views
 # critical charge of every storage node of every flop (and the kit's), node spacing: reports/seu.md
 # (about 2 CPU-hours: CORNERS=tt narrows it; a cell list re-runs those tables only, without the report)
 seu: pex
-	@CORNERS=$(CORNERS) $(PY) -m grpadff.seu $(subst $(comma), ,$(CELLS))
+	@CORNERS=$(CORNERS) SEU_PARTS=$(SEU_PARTS) $(PY) -m grpadff.seu $(subst $(comma), ,$(CELLS))
 
 refs:
 	@mkdir -p docs/references

@@ -9,6 +9,8 @@ from grpadff.tiers import tier_cell
 from grpadff.template import REPO
 
 FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff")  # cells/<family>/ folders that make up the library
+DESIGN = ("dff_h",)   # cells/<family>/ folders with hand schematics whose cells are not drawn yet (measured from
+#                       the schematic, in no view)
 
 
 _LOADING = threading.RLock()  # parallel first calls must not see a half-executed module

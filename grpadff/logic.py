@@ -2,7 +2,7 @@
 import itertools
 import re
 
-from grpadff.schematic import library_text, subckt_pins
+from grpadff.schematic import all_text, subckt_pins
 
 # family prefix -> {output: boolean expression (Liberty syntax: ! & | ^)}
 FUNCTIONS = {
@@ -87,7 +87,7 @@ def function(cell: str) -> dict:
 
 def pins(cell: str) -> tuple:
     """(inputs, outputs) in schematic order"""
-    all_pins = [p for p in subckt_pins(library_text())[cell] if p not in SUPPLIES]
+    all_pins = [p for p in subckt_pins(all_text())[cell] if p not in SUPPLIES]
     outs = list(function(cell))
     return [p for p in all_pins if p not in outs], outs
 

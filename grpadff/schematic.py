@@ -17,6 +17,13 @@ def library_text() -> str:
     return "".join(parts)
 
 
+def all_text() -> str:
+    """the library's schematics and those of the cells not drawn yet (library.DESIGN)"""
+    from grpadff.library import DESIGN
+    extra = sorted(p for fam in DESIGN for p in (REPO / "cells" / fam).glob("*.cdl"))
+    return library_text() + "".join(f"\n* ---- {p.relative_to(REPO)}\n" + p.read_text() for p in extra)
+
+
 def subckt_pins(text: str) -> dict:
     """cell -> pin list"""
     return {m.group(1): m.group(2).split() for m in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", text, re.M | re.I)}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from grpadff import spice
 from grpadff.logic import STATE, asynchronous_pins, data_pins, evaluate, sequential
-from grpadff.schematic import library_text
+from grpadff.schematic import all_text
 from grpadff.template import BUILD, value
 
 PERIOD = 4.0     # ns; CLK rises at 2 + 4k, falls at 4 + 4k
@@ -91,7 +91,7 @@ def pwl(pin, vdd):
 
 def schematic_spice(cell: str) -> str:
     """the hand-written CDL subcircuit with its M devices as X instances (the kit models are subcircuits)"""
-    text = library_text()
+    text = all_text()
     body = re.search(rf"^\.subckt {cell} .*?^\.ends[^\n]*$", text, re.M | re.S).group(0)
     return re.sub(r"^M(\S+)\s+(.*?)W=(\S+)\s+L=(\S+)", r"XM\1 \2w=\3 l=\4", body, flags=re.M) + "\n"
 

@@ -144,6 +144,93 @@ def receiver(spec: dict) -> list:
     return out
 
 
+def charge_value(text: str, what: str) -> float:
+    """a critical charge of reports/seu.md: 'x' or '> bound' (held up to the bound: the bound counts)"""
+    return number(text.lstrip("> ").strip(), what)
+
+
+def lef_area(cell: str):
+    m = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", views.LEF.read_text(), re.S)
+    return float(m.group(1)) * float(m.group(2)) if m else None
+
+
+def hardened(spec: dict, text: str = None, area=None) -> list:
+    """(met, Row) per _h flop and target of issue 12, from reports/seu.md and the LEF: closed guard rings, drain
+    spacing of the node pairs that pair strikes upset, critical charge at or above the twin's (every node of a
+    phase against the twin's strongest node of that phase), no single-node upset below spec no_upset_fc, area"""
+    sec = sections(report(spec["report"]) if text is None else text)
+    area = area or lef_area
+    nodes = table(sec.get("Every storage node", []))
+    pairs = table(sec.get("Pair strikes", []))
+    space = table(sec.get("Drain spacing of the storage nodes", []))
+    rings = table(sec.get("Guard rings", []))
+    out = []
+    for cell, twin in spec["twins"].items():
+        def row(what, target, measured_, met):
+            out.append((met, Row(f"{cell} {what}", target, measured_, spec["written"], spec["command"])))
+        drawn = any(r["cell"] == cell for r in nodes)
+        view = "extracted" if drawn else "schematic only: not drawn"
+        g = next((r for r in rings if r["cell"] == cell), None)
+        if g is None:
+            row("guard rings", "closed p+ and n+ rings around every storage drain", "no layout", False)
+        else:
+            bad = [k for k in ("n drains outside", "p drains outside", "other findings") if g[k] != "0"]
+            row("guard rings", "closed p+ and n+ rings around every storage drain",
+                f"{g['p+ rings']} p+ / {g['n+ rings']} n+ rings" + (f"; {', '.join(f'{k} {g[k]}' for k in bad)}" if bad else ""),
+                not bad and g["p+ rings"] != "0" and g["n+ rings"] != "0")
+        twin_min = min((number(r["any um"], f"{twin} spacing") for r in space if r["cell"] == twin), default=None)
+        floor = max(spec["spacing_factor"] * twin_min, spec["spacing_floor"]) if twin_min is not None else spec["spacing_floor"]
+        # the drains that collect for each pair strike that upsets: n of a node at 1, p of a node at 0
+        counted = set()
+        for r in pairs:
+            if r["cell"].split(" (")[0] != cell:
+                continue
+            if all(r[k].startswith(">") for k in r if k not in ("cell", "latch", "pair", "stored", "levels")):
+                continue
+            a, b = r["pair"].split(" + ")
+            ka, kb = ("n" if lv == "1" else "p" for lv in r["levels"])
+            counted.add((a, b, f"{ka}-{kb} um"))
+        dist = {}
+        for r in space:
+            if r["cell"] == cell:
+                for k in ("n-n um", "p-p um", "n-p um", "p-n um"):
+                    rev = k[2] + "-" + k[0] + " um"
+                    dist[(r["node a"], r["node b"], k)] = r[k]
+                    dist[(r["node b"], r["node a"], rev)] = r[k]
+        target = f">= {floor:g} um (drains of the node pairs one strike upsets)"
+        got = [number(dist[c], f"{cell} spacing {c}") for c in counted if dist.get(c, "-") != "-"]
+        if not got:
+            row("storage-node spacing", target, "no layout" if not drawn else "no pair measured", False)
+        else:
+            least = min(got)
+            row("storage-node spacing", target, f"{least:g} um", least >= floor)
+        for corner in spec["corners"]:
+            h = [r for r in nodes if r["cell"].split(" (")[0] == cell]
+            t = [r for r in nodes if r["cell"] == twin]
+            col = f"{corner} min fC"
+            def shown(rows):   # the smallest charge as the report writes it ('> bound' where every point held)
+                best = min(rows, key=lambda r: charge_value(r[col], cell))
+                return charge_value(best[col], cell), best[col].replace(" ", "")
+            for latch in sorted({r["latch"] for r in t}):
+                mine = [r for r in h if r["latch"] == latch]
+                hq, htext = shown(mine) if mine else (None, "")
+                tq = max(charge_value(r[col], twin) for r in t if r["latch"] == latch)
+                lab = latch.split(" ")[0]
+                if hq is None:
+                    row(f"critical charge, {lab}, {corner}", f">= {tq:g} fC ({twin})", "not measured", False)
+                    continue
+                row(f"critical charge, {lab}, {corner}", f">= {tq:g} fC ({twin})",
+                    f"{htext} fC ({view})" if not drawn else f"{htext} fC", drawn and hq >= tq)
+            hq, htext = shown(h) if h else (None, "")
+            row(f"no single-node upset, {corner}", f">= {spec['no_upset_fc']:g} fC", "not measured" if hq is None else
+                (f"{htext} fC ({view})" if not drawn else f"{htext} fC"), drawn and hq is not None and hq >= spec["no_upset_fc"])
+        a, b = area(cell), area(twin)
+        lim = spec["area_factor"] * b
+        row("area", f"<= {lim:g} um2 ({spec['area_factor']:g} x {twin})", "no layout" if a is None else f"{a:g} um2",
+            a is not None and a <= lim)
+    return out
+
+
 def committed_views() -> dict:
     """the committed views by name: LEF, Verilog, CDL and the Liberty of every corner (paths of grpadff.views)"""
     return {"LEF": views.LEF, "Verilog": views.VERILOG, "CDL": CDL,
@@ -193,7 +280,8 @@ def deliverables(items: list) -> list:
 def measured() -> list:
     """(met, Row) of every target of the template table"""
     t = value("targets")
-    return flops_vs_kit(t["flops_vs_kit"]) + receiver(t["receiver"]) + deliverables(t["deliverables"])
+    return (flops_vs_kit(t["flops_vs_kit"]) + receiver(t["receiver"]) + hardened(t["hardened"]) +
+            deliverables(t["deliverables"]))
 
 
 # ---- the list

@@ -10,8 +10,8 @@ A cell passes only when netgen says "Netlists match uniquely" without property e
 lists are equal in order, and a device-by-name diff (same names, nets and exact sizes; drain/source
 and resistor ends may be exchanged) is empty: netgen's kit tolerance on w/l is 1 %, the diff is exact.
 
-Every subcircuit of a CDL in a COVERED folder (cells/inv, cells/buf, cells/dff) must have its schematic: one without is
-reported MISSING and fails the run.
+Every subcircuit of a CDL in a COVERED folder (cells/inv, cells/buf, cells/dff, cells/dff_h) must have its schematic:
+one without is reported MISSING and fails the run.
 
     python -m grpadff.xschem [cell ...]        exit status 1 when any cell fails or a schematic is missing
 """
@@ -35,7 +35,7 @@ HANG_GUARD_S = 600   # xschem and netgen take about a second per cell
 HOME = BUILD / "home"
 
 # folders whose every CDL subcircuit must have a schematic <folder>/xschem/<cell>.sch
-COVERED = ("cells/inv", "cells/buf", "cells/dff")
+COVERED = ("cells/inv", "cells/buf", "cells/dff", "cells/dff_h")
 
 
 def subckt_names(cdl_text: str) -> list:

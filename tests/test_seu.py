@@ -18,22 +18,28 @@ PLAIN = ("grpadff_dfrbp_1", "grpadff_dfrbp_2", "grpadff_dfsbp_1", "grpadff_sdfrb
          "grpadff_sdfrbp_2", "grpadff_sdfrsbp_1")
 
 
-def latch_sets(circuit, clock="CLK"):
-    return {(x.level, x.nodes) for x in nodes.latches(circuit, clock)}
+def latch_sets(cell, circuit=None):
+    return {(x.level, x.nodes) for x in sources.latches(cell, circuit)}
 
 
 @pytest.mark.parametrize("cell", PLAIN)
 def test_plain_flops_store_on_two_loops(cell):
-    assert latch_sets(sources.schematic(cell)) == {(1, ("m1", "m2")), (0, ("s1", "sq"))}
+    assert latch_sets(cell) == {(1, ("m1", "m2")), (0, ("s1", "sq"))}
 
 
 def test_kit_flops_nodes_found_in_their_spice():
-    assert latch_sets(sources.schematic("sg13g2_dfrbp_1")) == {(1, ("net4", "net6")), (0, ("net2", "net5"))}
-    assert latch_sets(sources.schematic("sg13g2_sdfbbp_1")) == {(1, ("DbLatchM", "DbbTG")), (0, ("DbbLatch2", "pre_q"))}
+    assert latch_sets("sg13g2_dfrbp_1") == {(1, ("net4", "net6")), (0, ("net2", "net5"))}
+    assert latch_sets("sg13g2_sdfbbp_1") == {(1, ("DbLatchM", "DbbTG")), (0, ("DbbLatch2", "pre_q"))}
+
+
+HARDENED = ("grpadff_dfrbp_1_h", "grpadff_sdfrbp_1_h")
 
 
 def test_every_table_cell_is_in_the_list():
-    assert table.flops() == list(PLAIN) + list(value("seu.kit_cells"))
+    """each hardened twin right after its plain cell, the kit cells last"""
+    order = [x for c in PLAIN for x in (c, f"{c}_h") if x in PLAIN + HARDENED]
+    assert table.flops() == order + list(value("seu.kit_cells"))
+    assert table.layouts() == [c for c in table.flops() if sources.is_kit(c) or sources.drawn(c)]
 
 
 @pytest.mark.parametrize("cell, device, gone", [
@@ -45,7 +51,7 @@ def test_every_table_cell_is_in_the_list():
 def test_a_feedback_device_removed_changes_the_node_list(cell, device, gone):
     whole = sources.schematic(cell)
     damaged = whole.without(device)
-    before, after = latch_sets(whole), latch_sets(damaged)
+    before, after = latch_sets(cell, whole), latch_sets(cell, damaged)
     print(cell, "without", device, ":", sorted(after))
     assert after == before - {gone}
 
@@ -128,7 +134,7 @@ def committed_rows():
 
 
 def expected_nodes():
-    return [(c, latch.level, n, lv) for c in PLAIN for latch in nodes.latches(sources.schematic(c))
+    return [(c, latch.level, n, lv) for c in PLAIN for latch in sources.latches(c)
             for n in latch.nodes for lv in (0, 1)]
 
 
@@ -217,8 +223,8 @@ def test_damaged_node_capacitance_and_feedback_move_the_charge(extracted, tmp_pa
 def measured_spacing(gds):
     """both measurements of every pair (the two tests below share them)"""
     from grpadff.seu import spacing
-    ours = [r for c in table.flops() for r in spacing.measure(c)]
-    second = [r for c in table.flops() for r in spacing.measure(c, how=spacing.klayout_distance)]
+    ours = [r for c in table.layouts() for r in spacing.measure(c)]
+    second = [r for c in table.layouts() for r in spacing.measure(c, how=spacing.klayout_distance)]
     return ours, second
 
 
@@ -226,22 +232,22 @@ def test_committed_spacing_equals_both_measurements(measured_spacing):
     """every row of the spacing table in reports/seu.md against our distance and KLayout's separation check (a
     second method) on the layout of today's build"""
     text = (REPO / "reports" / "seu.md").read_text()
-    committed = seu_table.committed_spacing(text, table.flops())
-    assert {c for c, _, _ in committed} == set(table.flops())
+    committed = seu_table.committed_spacing(text, table.layouts())
+    assert {c for c, _, _ in committed} == set(table.layouts())
     ours, second = measured_spacing
     assert seu_table.spacing_findings(committed, ours, second) == []
 
 
-@pytest.mark.parametrize("kind", ["nn", "pp", "any"])
+@pytest.mark.parametrize("kind", ["nn", "pp", "np", "pn", "any"])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_one_spacing_figure_just_past_the_tolerance_is_named_alone(measured_spacing, kind, sign):
     """one committed figure moved just past the tolerance (either side, each kind) is the one finding; moved
     just inside it, none"""
     text = (REPO / "reports" / "seu.md").read_text()
     ours, second = measured_spacing
-    committed = {(r["cell"], r["a"], r["b"]): [r["nn"], r["pp"], r["any"]] for r in ours}
+    committed = {(r["cell"], r["a"], r["b"]): [r[k] for k in seu_table.KINDS] for r in ours}
     key = seeds.rng("seu", "spacing", kind, sign).choice(sorted(committed))
-    i = ("nn", "pp", "any").index(kind)
+    i = seu_table.KINDS.index(kind)
     tol = seu_table.SPACING_TOLERANCE
     worst_gap = max(abs(a[kind] - b[kind]) for a, b in zip(ours, second))   # the two methods differ this much
     inside = dict(committed)
@@ -254,4 +260,4 @@ def test_one_spacing_figure_just_past_the_tolerance_is_named_alone(measured_spac
     found = seu_table.spacing_findings(past, ours, second)
     print(found)
     assert found and all(f.startswith(f"{key[0]}: {key[1]}/{key[2]} {kind} committed ") for f in found)
-    assert seu_table.committed_spacing(text, table.flops()).keys() == committed.keys()
+    assert seu_table.committed_spacing(text, table.layouts()).keys() == committed.keys()

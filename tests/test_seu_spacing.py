@@ -8,7 +8,7 @@ from grpadff.seu import nodes, sources, spacing
 from grpadff.seu.netlist import read
 
 PLANTED = "planted_pair"
-KINDS = ("nn", "pp", "any")
+KINDS = spacing.KINDS
 
 
 def grid() -> float:
@@ -121,6 +121,7 @@ def planted_distances(path):
     out = {}
     for how in (spacing.distance, spacing.klayout_distance):
         out[how.__name__] = {"nn": how(a["n"], b["n"], ext.dbu), "pp": how(a["p"], b["p"], ext.dbu),
+                             "np": how(a["n"], b["p"], ext.dbu), "pn": how(a["p"], b["n"], ext.dbu),
                              "any": how(a["n"] + a["p"], b["n"] + b["p"], ext.dbu)}
     return out
 
@@ -185,7 +186,7 @@ def test_kit_dfrbp_1_from_the_kit_layout():
     cell = "sg13g2_dfrbp_1"
     found, shapes, _ = spacing.storage_drains(cell)
     storage = sorted(n for latch in found for n in latch.nodes)
-    assert storage == nodes.storage_nodes(sources.schematic(cell), sources.clock_pin(cell))
+    assert storage == nodes.storage_nodes(sources.schematic(cell), sources.clock_pin(cell), sources.quiet(cell))
     assert len(storage) == 4 and sorted(shapes) == storage
     for node in storage:
         assert not shapes[node]["n"].is_empty() and not shapes[node]["p"].is_empty(), node

@@ -20,7 +20,10 @@ def test_schematic_matches_cdl(cell, tmp_path):
 
 
 def test_every_dff_subckt_has_a_schematic():
-    """each .subckt in cells/dff/*.cdl has cells/dff/xschem/<cell>.sch and is checked (in CELLS)"""
+    """each .subckt in cells/dff/*.cdl and cells/dff_h/*.cdl (the hardened DICE flops) has
+    <folder>/xschem/<cell>.sch and is checked (in CELLS)"""
+    assert {"cells/dff", "cells/dff_h"} <= set(xschem.COVERED)
+    assert {"grpadff_dfrbp_1_h", "grpadff_sdfrbp_1_h"} <= set(xschem.CELLS)
     assert xschem.missing() == []
 
 

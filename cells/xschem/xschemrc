@@ -6,6 +6,7 @@ set grpadff_root [file normalize [file dirname [info script]]/../..]
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/inv/xschem
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/buf/xschem
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/dff/xschem
+append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/dff_h/xschem
 append XSCHEM_LIBRARY_PATH :$grpadff_root/cells/receiver/xschem
 # netlist a schematic as a .subckt with the pin order of its .sym (the CDL order)
 set top_is_subckt 1

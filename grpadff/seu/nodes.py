@@ -1,12 +1,15 @@
 """The storage nodes of a flop, found from its transistor netlist, never typed.
 
-Switch level, one clock phase at a time: the clock pin is held at 0 (then 1) and every net that the
-supplies and the clock alone decide (the local clock phases) is evaluated; a device whose gate is at its
-off level is dropped. A net G drives a net N when G gates a device on a conducting path from N to VDD
-and a device on one from N to VSS (a restoring stage: an inverter, a NAND, a clocked inverter in its
-active phase, through a transfer gate that conducts). The storage nodes of the latch that holds in that
-phase are the nets on a cycle of this graph (a strongly connected set of two or more nets): the
-feedback loop, through the NAND gates of a set/reset flop too.
+Switch level, one clock phase at a time: the clock pin is held at 0 (then 1), the asynchronous inputs
+at their inactive levels, and every net that these and the supplies alone decide (the local clock
+phases) is evaluated; a device whose gate is at its off level is dropped. For every other net the gates
+of the devices on its conducting paths to VDD and to VSS are collected (through series devices and
+transfer gates that conduct). A latch is a set of two or more nets, strongly connected by these gates,
+that restores each of its nets to both rails from gates inside the set: a pull-up gated by one of its
+nets and a pull-down gated by one of its nets (the same net in an inverter or a NAND loop; two different
+nets in an interlocked DICE cell). A net without such a pair is pruned and the rest searched again. A
+latch holds in the phase where no gate outside it restores one of its nets to both rails (its writer is
+off). Its nets are the storage nodes: the feedback loop, through the NAND gates of a set/reset flop too.
 
     python -m grpadff.seu.nodes grpadff_dfrbp_1 [netlist]   prints every node with the devices that drive it
 """
@@ -103,23 +106,48 @@ def _paths(circuit, start, goal, devices, stop):
 
 
 def drive_graph(circuit: Circuit, values: dict) -> tuple:
-    """(edges {gate net: {driven nets}}, drivers {(gate, net): device names}) of one phase"""
+    """(rails {net: {gate net: {rail: device names on the paths it gates}}}) of one phase: for every net, the
+    gates of the devices on its conducting paths to VDD and to VSS"""
     active = [d for d in circuit.devices if _on(d, values) is not False]
     constant = set(values) | set(SUPPLIES)
     stop = constant | set(circuit.pins)
-    edges, drivers = {}, {}
+    rails = {}
     for net in sorted({t for d in active for t in d.terminals()} - stop):
-        gates = {}
         for rail in SUPPLIES:
             for path in _paths(circuit, net, rail, active, stop):
                 for dev in path:
                     if dev.g not in constant:
-                        gates.setdefault(dev.g, {}).setdefault(rail, set()).update(x.name for x in path)
-        for g, rails in gates.items():
-            if set(rails) == set(SUPPLIES):
-                edges.setdefault(g, set()).add(net)
-                drivers[(g, net)] = rails["VDD"] | rails["VSS"]
-    return edges, drivers
+                        rails.setdefault(net, {}).setdefault(dev.g, {}).setdefault(rail, set()).update(x.name for x in path)
+    return rails
+
+
+def _holding(rails, loop) -> tuple:
+    """the nets of `loop` that the loop itself restores to both rails (a pull-up gated by a loop net and a
+    pull-down gated by a loop net, the same one or not), pruned until every kept net is so restored"""
+    kept = set(loop)
+    while True:
+        keep = {n for n in kept if {r for g, by in rails.get(n, {}).items() if g in kept for r in by} == set(SUPPLIES)}
+        if keep == kept:
+            return tuple(sorted(kept))
+        kept = keep
+
+
+def _loops(edges, rails, nets) -> list:
+    """the holding loops among `nets`: each strongly connected set pruned to the nets it restores itself;
+    what a pruning leaves is searched again"""
+    out = []
+    for scc in _cycles({g: {n for n in v if n in nets} for g, v in edges.items() if g in nets}):
+        kept = _holding(rails, scc)
+        if len(kept) < 2:
+            continue
+        out += [kept] if set(kept) == set(scc) else _loops(edges, rails, set(kept))
+    return out
+
+
+def _written(rails, loop) -> bool:
+    """a net of the loop is also restored to both rails by one gate outside it: the latch is being written
+    (transparent) in this phase, not holding"""
+    return any(set(by) == set(SUPPLIES) for n in loop for g, by in rails.get(n, {}).items() if g not in loop)
 
 
 def _cycles(edges) -> list:
@@ -154,31 +182,41 @@ def _cycles(edges) -> list:
     return out
 
 
-def latches(circuit: Circuit, clock: str = "CLK") -> list:
-    """the latches of a flop, one per clock level at which a feedback loop holds; refused, naming the
-    cell, when the clock is no pin or no loop holds in either phase"""
+def latches(circuit: Circuit, clock: str = "CLK", quiet: dict = None) -> list:
+    """the latches of a flop, one per clock level at which a feedback loop holds; quiet: the asynchronous
+    inputs at their inactive levels. Refused, naming the cell, when the clock is no pin or no loop holds in
+    either phase"""
     if clock not in circuit.pins:
         raise SystemExit(f"{circuit.name}: clock {clock} is not a pin ({' '.join(circuit.pins)})")
     out = []
     for level in (1, 0):
-        values = evaluate(circuit, {clock: level})
-        edges, drivers = drive_graph(circuit, values)
-        for loop in _cycles(edges):
-            devs = {n: sorted(set().union(*(drivers[(g, n)] for g in loop if (g, n) in drivers))) for n in loop}
+        values = evaluate(circuit, {clock: level, **(quiet or {})})
+        rails = drive_graph(circuit, values)
+        edges = {}
+        for net, gates in rails.items():
+            for g in gates:
+                edges.setdefault(g, set()).add(net)
+        for loop in _loops(edges, rails, set(edges)):
+            if _written(rails, loop):
+                continue
+            devs = {n: sorted(set().union(*(d for g, by in rails[n].items() if g in loop for d in by.values())))
+                    for n in loop}
             out.append(Latch(clock, level, loop, devs))
     if not out:
         raise SystemExit(f"{circuit.name}: no feedback loop holds at either level of {clock}: no storage node")
     return out
 
 
-def storage_nodes(circuit: Circuit, clock: str = "CLK") -> list:
-    return sorted(n for latch in latches(circuit, clock) for n in latch.nodes)
+def storage_nodes(circuit: Circuit, clock: str = "CLK", quiet: dict = None) -> list:
+    return sorted(n for latch in latches(circuit, clock, quiet) for n in latch.nodes)
 
 
-def describe(circuit: Circuit, clock: str = "CLK", names: dict = None) -> list:
-    """a line per latch and per node with the devices that drive it; names: schematic net -> extracted net"""
+def describe(circuit: Circuit, found: list, names: dict = None) -> list:
+    """a line per latch (found: latches()) and per node with the devices that drive it; names: schematic
+    net -> extracted net"""
     lines = []
-    for latch in latches(circuit, clock):
+    for latch in found:
+        clock = latch.clock
         lines.append(f"{circuit.name}: {latch.label} latch, holds at {clock}={latch.level}")
         for n in latch.nodes:
             where = f" (extracted: {names[n]})" if names else ""
@@ -195,7 +233,7 @@ def main(argv):
     circuit = sources.schematic(cell)
     path = argv[1] if len(argv) > 1 else sources.extracted_path(cell)
     names = xref.net_map(circuit, read_file(path, cell), f"{cell}: schematic against {path}")
-    print("\n".join(describe(circuit, sources.clock_pin(cell), names)))
+    print("\n".join(describe(circuit, sources.latches(cell), names)))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ RUN = BUILD / "seu" / "run.json"
 
 
 def name(cell, view) -> str:
-    return f"{cell} ({view})" if sources.is_kit(cell) else cell
+    if sources.is_kit(cell):
+        return f"{cell} ({view})"
+    return cell if view == "extracted" else f"{cell} (schematic, not drawn yet)"
 
 
 def fc(x) -> str:
@@ -123,18 +125,20 @@ def main():
                 lines.append(f"| {name(c, v)} | {'master' if latch else 'slave'} (CLK={latch}) | {node} | "
                              f"`{net}` | {level} | " + " | ".join(cols) + " |")
     lines += curve(cells, corners, res)
-    lines += spacing_lines(cells)
+    lines += pair_lines(cells, corners, res)
+    lines += spacing_lines(table.layouts())
+    lines += ring_lines(table.layouts())
     lines += cost_lines(cells, corners, res)
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"[seu] {REPORT.relative_to(REPO)}, {CURVE.relative_to(REPO)}")
 
 
 def curve_points(r):
-    """(offset, charge) of the weakest node at the reference tau over every strike time"""
+    """(offset, charge or None where the node held up to the bound) of the weakest node at the reference tau
+    over every strike time"""
     w, tau = r["weakest"], value("seu.tau_fall")
-    pts = sorted((x["offset"], x["charge"] if x["charge"] is not None else x["bound"]) for x in r["rows"]
-                 if x["node"] == w["node"] and x["level"] == w["level"] and x["tau_fall"] == tau)
-    return pts
+    return sorted((x["offset"], x["charge"]) for x in r["rows"]
+                  if x["node"] == w["node"] and x["level"] == w["level"] and x["tau_fall"] == tau)
 
 
 def curve(cells, corners, res) -> list:
@@ -146,7 +150,9 @@ def curve(cells, corners, res) -> list:
     for ax, k in zip(axes, corners):
         for c in cells:
             for v in table.views(c):
-                pts = [(o * 1e3, q) for o, q in curve_points(res[(c, v, k)]) if o in near]
+                pts = [(o * 1e3, q) for o, q in curve_points(res[(c, v, k)]) if o in near and q is not None]
+                if not pts:
+                    continue   # no upset at any strike time: said in the table
                 ax.plot([p[0] for p in pts], [p[1] for p in pts], marker="o", ms=3, label=name(c, v),
                         ls="--" if sources.is_kit(c) else "-")
         ax.set_title(f"weakest node of each flop, {k}, tau_f {value('seu.tau_fall') * 1e3:g} ps")
@@ -171,7 +177,40 @@ def curve(cells, corners, res) -> list:
                 pts = dict(curve_points(r))
                 w = r["weakest"]
                 lines.append(f"| {name(c, v)} | {k} | {w['node']} at {w['level']} | " +
-                             " | ".join(fc(pts.get(o)) for o in offs) + " |")
+                             " | ".join(fc(pts[o]) if pts.get(o) is not None else f"> {r['rows'][0]['bound']:g}"
+                                        for o in offs) + " |")
+    return lines
+
+
+def pair_lines(cells, corners, res) -> list:
+    offs = value("seu.pair_offsets")
+    lines = ["", "## Pair strikes", "",
+             "Two storage nodes of one latch struck together (the same pulse and charge on each, each toward its "
+             "opposite rail), for every pair of nodes of each latch and both stored values: the critical charge per "
+             f"node (fC, tau_f {value('seu.tau_fall') * 1e3:g} ps) at strike times "
+             f"{', '.join(ps(o) for o in offs)} ps; levels: of node a and node b before the strike. A pair that holds up "
+             "to the bound cannot be upset together; the others must not be reached by one charge-collection event: "
+             "the drains that collect (n of a node at 1, p of a node at 0) must lie apart (spacing below).", "",
+             "| cell | latch | pair | stored | levels | " + " | ".join(f"{k} {ps(o)} ps" for k in corners for o in offs) + " |",
+             "|---|---|---|---|---|" + "---|" * (len(corners) * len(offs))]
+    for c in cells:
+        for v in table.views(c):
+            per = {k: res[(c, v, k)].get("pairs", []) for k in corners}
+            keys, levels = [], {}
+            for r in per[corners[0]]:
+                kk = (r["latch"], r["a"]["node"], r["b"]["node"], r["stored"])
+                levels[kk] = (r["a"]["level"], r["b"]["level"])
+                if kk not in keys:
+                    keys.append(kk)
+            for latch, a, b, stored in keys:
+                la, lb = levels[(latch, a, b, stored)]
+                cols = []
+                for k in corners:
+                    got = {r["offset"]: r for r in per[k] if (r["latch"], r["a"]["node"], r["b"]["node"], r["stored"]) ==
+                           (latch, a, b, stored)}
+                    cols += [charge(got[o]) if o in got else "-" for o in offs]
+                lines.append(f"| {name(c, v)} | {'master' if latch else 'slave'} (CLK={latch}) | {a} + {b} | {stored} | "
+                             f"{la}{lb} | " + " | ".join(cols) + " |")
     return lines
 
 
@@ -181,10 +220,29 @@ def spacing_lines(cells) -> list:
              "Minimum edge-to-edge distance (um) between the drain diffusions of each pair of storage nodes of a latch "
              "(n to n, p to p, any), measured on the layout by `grpadff/seu/spacing.py` (klayout.db: its own "
              "connectivity extraction, net names from a cross-reference with the schematic CDL). Kit cells from the kit "
-             "GDS and CDL.", "", "| cell | latch | node a | node b | n-n um | p-p um | any um |", "|---|---|---|---|---|---|---|"]
+             "GDS and CDL. n-p: the n drains of node a to the p drains of node b; p-n the other way. A strike upsets a node "
+             "at 1 through its n drains and a node at 0 through its p drains: the pair strikes above say which of these "
+             "distances counts.", "",
+             "| cell | latch | node a | node b | n-n um | p-p um | n-p um | p-n um | any um |", "|---|---|---|---|---|---|---|---|---|"]
     um = lambda x: "-" if x is None else f"{x:.3f}"  # noqa: E731
     for r in rows:
-        lines.append(f"| {r['cell']} | {r['latch']} | {r['a']} | {r['b']} | {um(r['nn'])} | {um(r['pp'])} | {um(r['any'])} |")
+        lines.append(f"| {r['cell']} | {r['latch']} | {r['a']} | {r['b']} | " + " | ".join(um(r[k]) for k in spacing.KINDS) + " |")
+    return lines
+
+
+def ring_lines(cells) -> list:
+    from grpadff.seu import rings
+    lines = ["", "## Guard rings", "",
+             "Tie rings found on each layout by `grpadff/seu/rings.py` (klayout.db: a merged p+ substrate-tie or n+ "
+             "well-tie polygon with a hole, the hole the proof that it is closed), and the storage-node drains that lie "
+             "outside every closed ring of the opposite tie (n drains in p+ rings, p drains in n+ rings).", "",
+             "| cell | p+ rings | n+ rings | n drains outside | p drains outside | other findings |", "|---|---|---|---|---|---|"]
+    for c in cells:
+        found, findings = rings.measure(c)
+        n_out = sum(1 for f in findings if " n drain: " in f)
+        p_out = sum(1 for f in findings if " p drain: " in f)
+        other = len(findings) - n_out - p_out
+        lines.append(f"| {c} | {len(found.of('p'))} | {len(found.of('n'))} | {n_out} | {p_out} | {other} |")
     return lines
 
 

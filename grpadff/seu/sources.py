@@ -5,7 +5,7 @@ extracted by the same Magic flow (measurement only, build/report/kitpex). A kit 
 from pathlib import Path
 
 from grpadff import kit
-from grpadff.logic import sequential
+from grpadff.logic import asynchronous_pins, sequential
 from grpadff.seu.netlist import Circuit, read, read_file
 from grpadff.template import BUILD, value
 
@@ -36,12 +36,23 @@ def clock_pin(cell: str) -> str:
     return sequential(model(cell))["clocked_on"]
 
 
+def quiet(cell: str) -> dict:
+    """the asynchronous inputs at their inactive (high) levels"""
+    return {p: 1 for p, _ in asynchronous_pins(sequential(model(cell)))}
+
+
+def latches(cell: str, circuit: Circuit = None) -> list:
+    """the latches of the cell (grpadff.seu.nodes) from its schematic, or from `circuit` (a damaged copy)"""
+    from grpadff.seu.nodes import latches as found
+    return found(circuit or schematic(cell), clock_pin(cell), quiet(cell))
+
+
 def schematic(cell: str) -> Circuit:
     """the hand schematic (grpadff) or the kit's schematic SPICE"""
     if is_kit(cell):
         return read_file(kit.kit_file(KIT_SPICE), cell)
-    from grpadff.schematic import library_text
-    return read(library_text(), cell)
+    from grpadff.schematic import all_text
+    return read(all_text(), cell)
 
 
 def schematic_cdl(cell: str) -> Circuit:
@@ -58,6 +69,12 @@ def kit_extracted(cell: str) -> Path:
     return path
 
 
+def drawn(cell: str) -> bool:
+    """a library cell (drawn, extracted); else a cell of library.DESIGN measured from its schematic"""
+    from grpadff.library import generators
+    return cell in generators()
+
+
 def extracted_path(cell: str) -> Path:
     if is_kit(cell):
         return kit_extracted(cell)
@@ -68,12 +85,19 @@ def extracted_path(cell: str) -> Path:
 
 
 def netlist_path(cell: str, view: str) -> Path:
-    """the netlist simulated for a view: 'extracted' (every cell) or 'schematic' (kit cells only: a grpadff
-    cell is measured after extraction)"""
+    """the netlist simulated for a view: 'extracted' (every drawn cell) or 'schematic' (kit cells, and grpadff
+    cells not drawn yet: a drawn grpadff cell is measured after extraction)"""
     if view == "extracted":
         return extracted_path(cell)
     if view == "schematic" and is_kit(cell):
         return kit.kit_file(KIT_SPICE)
+    if view == "schematic" and not drawn(cell):
+        from grpadff.seqbench import schematic_spice
+        path = BUILD / "seu" / "schematic" / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.exists() or path.read_text() != schematic_spice(cell):
+            path.write_text(schematic_spice(cell))
+        return path
     raise SystemExit(f"{cell}: no {view} view in the upset table ({', '.join(VIEWS)}; schematic for kit cells)")
 
 

@@ -22,7 +22,6 @@ import klayout.db as db
 from grpadff import kit
 from grpadff.seu import sources, xref
 from grpadff.seu.netlist import Circuit
-from grpadff.seu.nodes import latches
 
 # layers read from the layout (kit names); Via2/Metal3 are taken when present
 DRAWN = {"activ": "Activ", "poly": "GatPoly", "cont": "Cont", "psd": "pSD", "nsd_block": "nSD.block",
@@ -226,9 +225,11 @@ def storage_drains(cell: str, gds=None) -> tuple:
 
 
 def measure(cell: str, gds=None, how=None) -> list:
-    """one row per pair of storage nodes of each latch: {'cell', 'latch', 'a', 'b', 'nn', 'pp', 'any'} in um
-    (None where a node has no drain of that type); how: the distance function (distance, or klayout_distance
-    for the cross-check)"""
+    """one row per pair of storage nodes of each latch: {'cell', 'latch', 'a', 'b', 'nn', 'pp', 'np', 'pn', 'any'}
+    in um: n drains of a to n drains of b, p to p, n of a to p of b, p of a to n of b, any to any (None where a
+    node has no drain of that type); how: the distance function (distance, or klayout_distance for the
+    cross-check). A node at 1 collects a strike's charge at its n drains, a node at 0 at its p drains: which
+    distance counts for a pair depends on the levels it stores (grpadff.seu.pairs)"""
     how = how or distance
     found, shapes, dbu = storage_drains(cell, gds)
     rows = []
@@ -237,12 +238,13 @@ def measure(cell: str, gds=None, how=None) -> list:
             sa, sb = shapes[a], shapes[b]
             rows.append({"cell": cell, "latch": latch.label, "a": a, "b": b,
                          "nn": how(sa["n"], sb["n"], dbu), "pp": how(sa["p"], sb["p"], dbu),
+                         "np": how(sa["n"], sb["p"], dbu), "pn": how(sa["p"], sb["n"], dbu),
                          "any": how(_any(sa), _any(sb), dbu)})
     return rows
 
 
 def nodes_latches(cell: str, circuit: Circuit) -> list:
-    return latches(circuit, sources.clock_pin(cell))
+    return sources.latches(cell, circuit)
 
 
 def default_cells() -> list:
@@ -252,13 +254,17 @@ def default_cells() -> list:
     return [n for n in generators() if sequential(n)] + list(value("seu.kit_cells"))
 
 
+KINDS = ("nn", "pp", "np", "pn", "any")   # the distances of a row (measure)
+
+
 def table(rows: list) -> list:
     def um(v):
         return "-" if v is None else f"{v:.3f}"
-    lines = [f"{'cell':20s} {'latch':7s} {'a':10s} {'b':10s} {'nn um':>7s} {'pp um':>7s} {'any um':>7s}"]
+    lines = [f"{'cell':20s} {'latch':7s} {'a':10s} {'b':10s} {'nn um':>7s} {'pp um':>7s} {'np um':>7s} {'pn um':>7s} "
+             f"{'any um':>7s}"]
     for r in rows:
-        lines.append(f"{r['cell']:20s} {r['latch']:7s} {r['a']:10s} {r['b']:10s} "
-                     f"{um(r['nn']):>7s} {um(r['pp']):>7s} {um(r['any']):>7s}")
+        lines.append(f"{r['cell']:20s} {r['latch']:7s} {r['a']:10s} {r['b']:10s} " +
+                     " ".join(f"{um(r[k]):>7s}" for k in KINDS))
     return lines
 
 

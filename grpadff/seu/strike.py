@@ -143,7 +143,7 @@ def deck(bench, latch, v, strikes=(), probes=()) -> str:
     return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\nquit\n.endc\n.end\n"
 
 
-def _echo(stdout, tag, n):
+def echoed(stdout, tag, n):
     for line in stdout.splitlines():
         if line.startswith(tag + " "):
             vals = [float(x) for x in line.split()[1:]]
@@ -176,7 +176,7 @@ def node_levels(runner, latch, nets) -> dict:
     b = runner.bench
     out = {}
     for v in (0, 1):
-        vals = _echo(runner.run(deck(b, latch, v, probes=nets), f"probe_L{latch}_v{v}"), "P", len(nets))
+        vals = echoed(runner.run(deck(b, latch, v, probes=nets), f"probe_L{latch}_v{v}"), "P", len(nets))
         out[v] = {n: int(x > b.vdd / 2) for n, x in zip(nets, vals)}
         for n, x in zip(nets, vals):
             if 0.1 * b.vdd < x < 0.9 * b.vdd:
@@ -192,7 +192,7 @@ def upsets(runner, point, q) -> bool:
     b = point.bench
     t = edge_time() + point.offset
     text = deck(b, point.latch, point.stored, strikes=[(point.net, point.level, t, q, point.tau_fall)])
-    (qr,) = _echo(runner.run(text, f"{point.node}_{point.level}_{point.offset:+.4f}_{point.tau_fall}"), "R", 1)
+    (qr,) = echoed(runner.run(text, f"{point.node}_{point.level}_{point.offset:+.4f}_{point.tau_fall}"), "R", 1)
     return (qr > b.vdd / 2) != bool(point.stored)
 
 

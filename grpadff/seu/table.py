@@ -14,20 +14,46 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff.logic import sequential
 from grpadff.machine import cpus
-from grpadff.seu import nodes, search, sources, strike, xref
+from grpadff.seu import pairs, search, sources, strike, xref
 from grpadff.seu.netlist import read_file
 from grpadff.template import BUILD, value
 
 
 def flops() -> list:
-    """the plain grpadff flops, in library order, then the kit flops of the table"""
+    """the grpadff flops in library order, each hardened twin (_h, drawn or still a schematic of
+    library.DESIGN) after its plain cell, then the kit flops of the table"""
     from grpadff.library import generators
-    ours = [c for c in generators() if sequential(c) and not c.endswith("_h")]
-    return ours + list(value("seu.kit_cells"))
+    from grpadff.schematic import all_text, subckt_pins
+    every = list(generators()) + [c for c in subckt_pins(all_text()) if c not in generators()]
+    ours = [c for c in every if sequential(c)]
+    plain = [c for c in ours if not c.endswith("_h")]
+    return [x for c in plain for x in (c, f"{c}_h") if x in ours] + list(value("seu.kit_cells"))
+
+
+def layouts() -> list:
+    """the flops of the table that have a layout (drawn grpadff cells and the kit's)"""
+    return [c for c in flops() if sources.is_kit(c) or sources.drawn(c)]
 
 
 def views(cell) -> list:
-    return ["schematic", "extracted"] if sources.is_kit(cell) else ["extracted"]
+    """a kit cell from its schematic and its own layout extracted; a grpadff cell after extraction, or from its
+    schematic while it is not drawn"""
+    if sources.is_kit(cell):
+        return ["schematic", "extracted"]
+    return ["extracted"] if sources.drawn(cell) else ["schematic"]
+
+
+def snapshot(cell, view):
+    """a copy of the netlist a table simulates, in build/seu/netlists: every run of the table reads the same
+    file, whatever rewrites build/pex meanwhile"""
+    import shutil
+    src = sources.netlist_path(cell, view)
+    if sources.is_kit(cell) and view == "schematic":
+        return src   # the kit's file, never rewritten
+    dst = BUILD / "seu" / "netlists" / view / f"{cell}.spice"
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(src, dst)
+    return dst
 
 
 def result_path(cell, view, corner):
@@ -54,7 +80,7 @@ def base_points(bench, runner) -> list:
     circuit = sources.schematic(bench.cell)
     names = net_names(bench)
     out = []
-    for latch in nodes.latches(circuit, sources.clock_pin(bench.cell)):
+    for latch in sources.latches(bench.cell, circuit):
         nets = [names[n] for n in latch.nodes]
         levels = strike.node_levels(runner, latch.level, nets)
         for node, net in zip(latch.nodes, nets):
@@ -95,9 +121,11 @@ def weakest(points, rows_of) -> tuple:
     return best[1], best[2]
 
 
-def measure(bench, pool, progress) -> dict:
-    runner = strike.Runner(bench)
-    points = base_points(bench, runner)
+PARTS = ("nodes", "pairs")   # what make seu measures; SEU_PARTS=pairs adds the pair strikes to the tables in build/seu
+
+
+def single_nodes(bench, runner, points, pool, progress) -> dict:
+    """every node, level and strike time; then the weakest node's curve and its other pulse fall times"""
     tf = value("seu.tau_fall")
     sweeps = dict(zip(points, pool.map(lambda p: sweep(runner, p, value("seu.offsets"), tf), points)))
     progress(bench, "table", runner)
@@ -108,18 +136,43 @@ def measure(bench, pool, progress) -> dict:
     rows = [{**key(p), **r} for p in points for r in sweeps[p]]
     rows += [{**key(weak), **r} for m in more for r in m]
     progress(bench, "weakest node", runner)
-    return {"cell": bench.cell, "view": bench.view, "corner": bench.corner, "netlist": str(bench.netlist.name),
-            "weakest": key(weak), "rows": rows, "runs": runner.runs, "cpu_s": round(runner.cpu_s, 1),
-            "settings": {k: value(f"seu.{k}") for k in ("tau_rise", "tau_fall", "lead", "phase", "read_before",
-                                                            "steps", "bound_doublings", "first_bound", "max_step")}}
+    return {"weakest": key(weak), "rows": rows}
+
+
+def pair_strikes(bench, runner, points, pool, progress) -> dict:
+    couples = pairs.pair_points(points)
+    rows = [{"latch": a.latch, "stored": a.stored, "a": key(a), "b": key(b), **r}
+            for (a, b), rs in zip(couples, pool.map(lambda ab: pairs.sweep(runner, *ab), couples)) for r in rs]
+    progress(bench, "pairs", runner)
+    return {"pairs": rows}
+
+
+def measure(bench, pool, progress, parts=PARTS) -> dict:
+    """the bench's results: the parts measured now, the others kept from its file in build/seu"""
+    runner = strike.Runner(bench)
+    points = base_points(bench, runner)
+    kept = {} if set(parts) == set(PARTS) else load(bench.cell, bench.view, bench.corner)
+    out = {**kept, "cell": bench.cell, "view": bench.view, "corner": bench.corner, "netlist": str(bench.netlist.name)}
+    if "nodes" in parts:
+        out.update(single_nodes(bench, runner, points, pool, progress))
+    if "pairs" in parts:
+        out.update(pair_strikes(bench, runner, points, pool, progress))
+    out["runs"] = kept.get("runs", 0) + runner.runs
+    out["cpu_s"] = round(kept.get("cpu_s", 0) + runner.cpu_s, 1)
+    out["settings"] = {k: value(f"seu.{k}") for k in ("tau_rise", "tau_fall", "lead", "phase", "read_before", "steps",
+                                                      "bound_doublings", "first_bound", "max_step", "pair_offsets")}
+    return out
 
 
 def main(cells=None):
     start = time.monotonic()
-    whole = not cells and not os.environ.get("CORNERS")
+    parts = tuple((os.environ.get("SEU_PARTS") or ",".join(PARTS)).split(","))
+    if set(parts) - set(PARTS):
+        raise SystemExit(f"SEU_PARTS={','.join(parts)}: known parts are {', '.join(PARTS)}")
+    whole = not cells and not os.environ.get("CORNERS") and set(parts) == set(PARTS)
     cells = cells or flops()
     corners = [c for c in value("seu.corners") if not os.environ.get("CORNERS") or c in os.environ["CORNERS"].split(",")]
-    paths = {(c, v): sources.netlist_path(c, v) for c in cells for v in views(c)}   # kit extractions made once, here
+    paths = {(c, v): snapshot(c, v) for c in cells for v in views(c)}   # kit extractions made once, here
     benches = [strike.Bench(c, v, k, paths[(c, v)]) for c in cells for v in views(c) for k in corners]
     done = []
 
@@ -130,7 +183,7 @@ def main(cells=None):
 
     # two pools: the benches' own threads wait on the point sweeps, which hold the ngspice slots
     with ThreadPoolExecutor(cpus()) as inner, ThreadPoolExecutor(len(benches)) as outer:
-        results = list(outer.map(lambda b: measure(b, inner, progress), benches))
+        results = list(outer.map(lambda b: measure(b, inner, progress, parts), benches))
     for r in results:
         path = result_path(r["cell"], r["view"], r["corner"])
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -26,8 +26,8 @@ def committed_rows(text: str) -> dict:
     out = {}
     for line in section(text, "Every storage node").splitlines():
         cols = _cols(line)
-        if len(cols) != 5 + 3 * len(corners) or not cols[0].startswith("grpadff_"):
-            continue
+        if len(cols) != 5 + 3 * len(corners) or not cols[0].startswith("grpadff_") or "(" in cols[0]:
+            continue    # the extracted grpadff rows only (kit cells and undrawn schematics are marked)
         latch = int(re.search(r"CLK=(\d)", cols[1]).group(1))
         out[(cols[0], latch, cols[2], int(cols[4]))] = {
             k: (float(cols[5 + 3 * i]), float(cols[6 + 3 * i]) / 1e3, float(cols[7 + 3 * i])) for i, k in enumerate(corners)}
@@ -40,12 +40,15 @@ def missing_nodes(rows: dict, expected: list) -> list:
             if (c, lt, n, lv) not in rows]
 
 
+KINDS = ("nn", "pp", "np", "pn", "any")   # the columns of the spacing table after the two nodes
+
+
 def committed_spacing(text: str, cells) -> dict:
-    """(cell, node a, node b) -> [n-n, p-p, any] um (None for '-') of the spacing table"""
+    """(cell, node a, node b) -> [n-n, p-p, n-p, p-n, any] um (None for '-') of the spacing table"""
     out = {}
     for line in section(text, "Drain spacing of the storage nodes").splitlines():
         cols = _cols(line)
-        if len(cols) == 7 and cols[0] in cells:
+        if len(cols) == 4 + len(KINDS) and cols[0] in cells:
             out[(cols[0], cols[2], cols[3])] = [None if c == "-" else float(c) for c in cols[4:]]
     return out
 
@@ -59,7 +62,7 @@ def spacing_findings(committed: dict, ours: list, second: list, tol: float = SPA
         if key not in left:
             out.append(f"{a['cell']}: pair {a['a']}/{a['b']} is not in the spacing table")
             continue
-        for kind, c in zip(("nn", "pp", "any"), left.pop(key)):
+        for kind, c in zip(KINDS, left.pop(key)):
             for how, m in (("measured", a[kind]), ("separation check", b[kind])):
                 if (c is None) != (m is None) or (c is not None and abs(c - m) > tol):
                     out.append(f"{a['cell']}: {a['a']}/{a['b']} {kind} committed {c}, {how} {m}")

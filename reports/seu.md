@@ -22,12 +22,16 @@ The smallest critical charge over every storage node, level, latch phase and str
 |---|---|---|---|---|---|---|---|---|
 | grpadff_dfrbp_1 | tt | 13.5 | m1 | 0 | master (CLK=1) | +12.5 | 11.1 | 26.1 |
 | grpadff_dfrbp_1 | ss | 10.5 | m1 | 0 | master (CLK=1) | +25 | 9.2 | 17.5 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | tt | > 2560 | m1 | 1 | master (CLK=1) | -100 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | ss | > 2560 | m1 | 1 | master (CLK=1) | -100 | > 2560 | > 2560 |
 | grpadff_dfrbp_2 | tt | 13.4 | m1 | 0 | master (CLK=1) | +0 | 11.2 | 25.5 |
 | grpadff_dfrbp_2 | ss | 10.4 | m1 | 0 | master (CLK=1) | +12.5 | 9.2 | 17.3 |
 | grpadff_dfsbp_1 | tt | 12.2 | s1 | 1 | slave (CLK=0) | +25 | 10.6 | 22.7 |
 | grpadff_dfsbp_1 | ss | 9.9 | m1 | 0 | master (CLK=1) | +25 | 8.9 | 15.9 |
 | grpadff_sdfrbp_1 | tt | 12.2 | s1 | 1 | slave (CLK=0) | +25 | 10.5 | 22.6 |
 | grpadff_sdfrbp_1 | ss | 10.2 | s1 | 1 | slave (CLK=0) | +50 | 9.5 | 16.3 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | tt | > 2560 | m1 | 1 | master (CLK=1) | -100 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | ss | > 2560 | m1 | 1 | master (CLK=1) | -100 | > 2560 | > 2560 |
 | grpadff_dfrbpe_1 | tt | 12.7 | m1 | 0 | master (CLK=1) | +12.5 | 10.5 | 24.2 |
 | grpadff_dfrbpe_1 | ss | 10.0 | m1 | 0 | master (CLK=1) | +25 | 9.0 | 16.0 |
 | grpadff_sdfrbp_2 | tt | 13.5 | m1 | 0 | master (CLK=1) | +0 | 11.3 | 25.7 |
@@ -57,6 +61,22 @@ Critical charge (fC, tau_f 50 ps) of each node at each level, in the phase where
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 | `a_104_530#` | 0 | 19.3 | +1000 | 19.3 | 14.7 | +1000 | 14.7 |
 | grpadff_dfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 1 | 29.1 | +1000 | 29.1 | 22.6 | +1000 | 22.6 |
 | grpadff_dfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 0 | 32.9 | +50 | 35.4 | 26.5 | +1000 | 26.5 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 | `a_232_1220#` | 1 | 18.4 | +1000 | 18.4 | 14.7 | -25 | 14.7 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 | `a_232_1220#` | 0 | 13.4 | +0 | 18.9 | 10.5 | +25 | 14.6 |
 | grpadff_dfrbp_2 | master (CLK=1) | m2 | `a_792_76#` | 1 | 27.3 | +50 | 27.9 | 21.6 | +1000 | 21.6 |
@@ -81,6 +101,22 @@ Critical charge (fC, tau_f 50 ps) of each node at each level, in the phase where
 | grpadff_sdfrbp_1 | slave (CLK=0) | s1 | `a_104_530#` | 0 | 19.4 | +1000 | 19.4 | 14.8 | +1000 | 14.8 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 1 | 29.2 | +1000 | 29.2 | 22.6 | +1000 | 22.6 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 0 | 34.6 | +50 | 35.4 | 26.5 | +1000 | 26.5 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 1 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 0 | > 2560 | -100 | > 2560 | > 2560 | -100 | > 2560 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 | `a_232_1220#` | 1 | 18.6 | -25 | 18.7 | 14.9 | -25 | 14.9 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 | `a_232_1220#` | 0 | 12.9 | +25 | 19.1 | 10.0 | +25 | 14.8 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m2 | `a_792_76#` | 1 | 27.6 | +50 | 28.0 | 21.7 | +1000 | 21.7 |
@@ -148,12 +184,16 @@ Critical charge (fC, tau_f 50 ps) of each cell's weakest node (node, level) agai
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | grpadff_dfrbp_1 | tt | m1 at 0 | 20.9 | 19.0 | 17.9 | 16.5 | 14.8 | 14.1 | 13.6 | 13.5 | 14.2 | 16.5 | 18.2 | 18.6 | 18.8 |
 | grpadff_dfrbp_1 | ss | m1 at 0 | 15.2 | 14.1 | 13.4 | 12.6 | 11.7 | 11.2 | 10.8 | 10.5 | 10.5 | 11.3 | 13.5 | 14.2 | 14.5 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_2 | tt | m1 at 0 | 20.9 | 19.0 | 17.8 | 16.3 | 14.6 | 13.9 | 13.4 | 13.4 | 14.1 | 16.2 | 17.9 | 18.6 | 18.9 |
 | grpadff_dfrbp_2 | ss | m1 at 0 | 15.2 | 14.0 | 13.3 | 12.5 | 11.5 | 11.1 | 10.7 | 10.4 | 10.5 | 11.4 | 13.4 | 14.3 | 14.6 |
 | grpadff_dfsbp_1 | tt | s1 at 1 | 25.0 | 21.3 | 19.3 | 17.3 | 15.2 | 14.2 | 13.1 | 12.4 | 12.2 | 13.4 | 17.4 | 18.5 | 18.7 |
 | grpadff_dfsbp_1 | ss | m1 at 0 | 15.6 | 14.3 | 13.6 | 12.8 | 11.8 | 11.2 | 10.6 | 10.1 | 9.9 | 10.1 | 11.9 | 13.7 | 14.6 |
 | grpadff_sdfrbp_1 | tt | s1 at 1 | 25.2 | 21.5 | 19.5 | 17.5 | 15.4 | 14.3 | 13.3 | 12.4 | 12.2 | 13.1 | 17.2 | 18.5 | 18.7 |
 | grpadff_sdfrbp_1 | ss | s1 at 1 | 18.0 | 16.1 | 15.1 | 14.1 | 13.0 | 12.4 | 11.7 | 11.1 | 10.6 | 10.2 | 11.6 | 14.7 | 15.0 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbpe_1 | tt | m1 at 0 | 21.6 | 19.5 | 18.2 | 16.5 | 14.7 | 13.8 | 13.1 | 12.7 | 12.9 | 14.7 | 18.1 | 18.9 | 19.1 |
 | grpadff_dfrbpe_1 | ss | m1 at 0 | 15.7 | 14.5 | 13.8 | 12.9 | 11.9 | 11.3 | 10.8 | 10.3 | 10.0 | 10.2 | 12.0 | 13.7 | 14.8 |
 | grpadff_sdfrbp_2 | tt | m1 at 0 | 21.0 | 19.1 | 17.9 | 16.3 | 14.6 | 13.9 | 13.5 | 13.5 | 14.4 | 16.6 | 18.3 | 18.8 | 18.9 |
@@ -169,30 +209,145 @@ Critical charge (fC, tau_f 50 ps) of each cell's weakest node (node, level) agai
 | sg13g2_sdfbbp_1 (extracted) | tt | DbbTG at 0 | 15.4 | 13.5 | 12.7 | 11.7 | 10.5 | 9.7 | 9.0 | 8.5 | 8.7 | 10.5 | 13.9 | 14.6 | 14.7 |
 | sg13g2_sdfbbp_1 (extracted) | ss | DbbTG at 0 | 11.1 | 10.3 | 9.9 | 9.3 | 8.5 | 8.0 | 7.4 | 6.9 | 6.6 | 6.7 | 8.7 | 10.8 | 11.0 |
 
+## Pair strikes
+
+Two storage nodes of one latch struck together (the same pulse and charge on each, each toward its opposite rail), for every pair of nodes of each latch and both stored values: the critical charge per node (fC, tau_f 50 ps) at strike times +0, +1000 ps; levels: of node a and node b before the strike. A pair that holds up to the bound cannot be upset together; the others must not be reached by one charge-collection event: the drains that collect (n of a node at 1, p of a node at 0) must lie apart (spacing below).
+
+| cell | latch | pair | stored | levels | tt +0 ps | tt +1000 ps | ss +0 ps | ss +1000 ps |
+|---|---|---|---|---|---|---|---|---|
+| grpadff_dfrbp_1 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.6 | 11.1 | 8.8 | 8.3 |
+| grpadff_dfrbp_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
+| grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 9.8 | 11.0 | 7.9 | 8.3 |
+| grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 13.5 | 10.7 | 10.6 | 8.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 24.2 | 15.7 | 19.1 | 12.5 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 13.4 | 8.5 | 11.6 | 7.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 13.4 | 8.4 | 11.6 | 6.4 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 27.0 | 21.1 | 20.9 | 15.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 13.4 | 8.4 | 11.5 | 6.4 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 27.0 | 21.1 | 20.7 | 15.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 24.1 | 15.6 | 18.9 | 12.3 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 13.4 | 8.7 | 11.5 | 7.1 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 20.1 | 13.6 | 16.5 | 10.6 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.9 | 7.3 | 13.9 | 5.7 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.0 | 7.5 | 14.8 | 6.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 32.6 | 18.6 | 22.7 | 13.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.7 | 8.7 | 15.2 | 6.8 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 32.9 | 19.2 | 22.9 | 13.7 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 20.1 | 13.8 | 16.5 | 10.9 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 14.9 | 6.0 | 13.4 | 4.6 |
+| grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.5 | 11.1 | 8.8 | 8.3 |
+| grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
+| grpadff_dfrbp_2 | slave (CLK=0) | s1 + sq | 0 | 10 | 12.5 | 13.6 | 9.9 | 10.5 |
+| grpadff_dfrbp_2 | slave (CLK=0) | s1 + sq | 1 | 01 | 15.7 | 13.2 | 12.9 | 10.2 |
+| grpadff_dfsbp_1 | master (CLK=1) | m1 + m2 | 1 | 10 | 11.9 | 11.1 | 9.2 | 8.3 |
+| grpadff_dfsbp_1 | master (CLK=1) | m1 + m2 | 0 | 01 | 9.6 | 10.7 | 7.8 | 8.0 |
+| grpadff_dfsbp_1 | slave (CLK=0) | s1 + sq | 1 | 10 | 9.8 | 11.0 | 8.1 | 8.3 |
+| grpadff_dfsbp_1 | slave (CLK=0) | s1 + sq | 0 | 01 | 14.8 | 10.7 | 12.0 | 8.0 |
+| grpadff_sdfrbp_1 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.6 | 11.1 | 8.7 | 8.3 |
+| grpadff_sdfrbp_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
+| grpadff_sdfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 10.0 | 11.0 | 8.2 | 8.3 |
+| grpadff_sdfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 15.1 | 10.7 | 12.6 | 8.0 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 24.9 | 15.7 | 19.4 | 12.5 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 13.8 | 8.5 | 11.9 | 7.0 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 13.8 | 8.4 | 11.9 | 6.4 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 27.7 | 21.1 | 21.1 | 15.2 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 13.8 | 8.4 | 11.5 | 6.4 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 27.7 | 21.1 | 20.7 | 15.2 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 24.8 | 15.6 | 18.9 | 12.3 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 13.8 | 8.7 | 11.5 | 7.1 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 20.1 | 13.6 | 16.5 | 10.6 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.9 | 7.3 | 13.9 | 5.7 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.0 | 7.5 | 14.8 | 6.0 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 32.6 | 18.6 | 22.7 | 13.2 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.7 | 8.7 | 15.2 | 6.8 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 32.9 | 19.2 | 22.9 | 13.7 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 20.1 | 13.8 | 16.5 | 10.9 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 14.9 | 6.0 | 13.4 | 4.6 |
+| grpadff_dfrbpe_1 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.8 | 11.2 | 9.3 | 8.4 |
+| grpadff_dfrbpe_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.7 | 10.7 | 7.9 | 8.1 |
+| grpadff_dfrbpe_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 11.0 | 12.2 | 8.8 | 9.4 |
+| grpadff_dfrbpe_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 16.2 | 12.0 | 12.8 | 9.1 |
+| grpadff_sdfrbp_2 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.5 | 11.1 | 8.8 | 8.3 |
+| grpadff_sdfrbp_2 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
+| grpadff_sdfrbp_2 | slave (CLK=0) | s1 + sq | 0 | 10 | 12.7 | 13.5 | 10.0 | 10.4 |
+| grpadff_sdfrbp_2 | slave (CLK=0) | s1 + sq | 1 | 01 | 17.5 | 13.1 | 14.6 | 10.2 |
+| grpadff_sdfrsbp_1 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.1 | 10.7 | 8.8 | 8.2 |
+| grpadff_sdfrsbp_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.8 | 11.0 | 7.7 | 8.3 |
+| grpadff_sdfrsbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 10.5 | 11.2 | 8.3 | 8.6 |
+| grpadff_sdfrsbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 16.1 | 11.5 | 13.5 | 8.8 |
+| sg13g2_dfrbp_1 (schematic) | master (CLK=1) | net4 + net6 | 1 | 10 | 4.5 | 8.1 | 3.5 | 6.1 |
+| sg13g2_dfrbp_1 (schematic) | master (CLK=1) | net4 + net6 | 0 | 01 | 5.4 | 7.4 | 5.5 | 5.7 |
+| sg13g2_dfrbp_1 (schematic) | slave (CLK=0) | net2 + net5 | 0 | 10 | 7.7 | 6.2 | 6.5 | 4.7 |
+| sg13g2_dfrbp_1 (schematic) | slave (CLK=0) | net2 + net5 | 1 | 01 | 6.4 | 6.2 | 4.8 | 4.6 |
+| sg13g2_dfrbp_1 (extracted) | master (CLK=1) | net4 + net6 | 1 | 10 | 6.2 | 10.2 | 5.1 | 7.9 |
+| sg13g2_dfrbp_1 (extracted) | master (CLK=1) | net4 + net6 | 0 | 01 | 6.9 | 9.2 | 5.6 | 7.3 |
+| sg13g2_dfrbp_1 (extracted) | slave (CLK=0) | net2 + net5 | 0 | 10 | 9.9 | 7.1 | 8.6 | 5.5 |
+| sg13g2_dfrbp_1 (extracted) | slave (CLK=0) | net2 + net5 | 1 | 01 | 7.2 | 7.1 | 5.6 | 5.4 |
+| sg13g2_sdfbbp_1 (schematic) | master (CLK=1) | DbLatchM + DbbTG | 1 | 10 | 5.2 | 6.7 | 4.0 | 4.9 |
+| sg13g2_sdfbbp_1 (schematic) | master (CLK=1) | DbLatchM + DbbTG | 0 | 01 | 6.2 | 5.6 | 4.8 | 4.3 |
+| sg13g2_sdfbbp_1 (schematic) | slave (CLK=0) | DbbLatch2 + pre_q | 0 | 10 | 6.2 | 6.9 | 5.0 | 5.4 |
+| sg13g2_sdfbbp_1 (schematic) | slave (CLK=0) | DbbLatch2 + pre_q | 1 | 01 | 9.9 | 8.2 | 7.5 | 6.1 |
+| sg13g2_sdfbbp_1 (extracted) | master (CLK=1) | DbLatchM + DbbTG | 1 | 10 | 6.6 | 8.3 | 5.3 | 6.3 |
+| sg13g2_sdfbbp_1 (extracted) | master (CLK=1) | DbLatchM + DbbTG | 0 | 01 | 8.1 | 7.1 | 6.5 | 5.5 |
+| sg13g2_sdfbbp_1 (extracted) | slave (CLK=0) | DbbLatch2 + pre_q | 0 | 10 | 8.4 | 8.3 | 6.9 | 6.5 |
+| sg13g2_sdfbbp_1 (extracted) | slave (CLK=0) | DbbLatch2 + pre_q | 1 | 01 | 11.7 | 9.5 | 9.5 | 7.2 |
+
 ## Drain spacing of the storage nodes
 
-Minimum edge-to-edge distance (um) between the drain diffusions of each pair of storage nodes of a latch (n to n, p to p, any), measured on the layout by `grpadff/seu/spacing.py` (klayout.db: its own connectivity extraction, net names from a cross-reference with the schematic CDL). Kit cells from the kit GDS and CDL.
+Minimum edge-to-edge distance (um) between the drain diffusions of each pair of storage nodes of a latch (n to n, p to p, any), measured on the layout by `grpadff/seu/spacing.py` (klayout.db: its own connectivity extraction, net names from a cross-reference with the schematic CDL). Kit cells from the kit GDS and CDL. n-p: the n drains of node a to the p drains of node b; p-n the other way. A strike upsets a node at 1 through its n drains and a node at 0 through its p drains: the pair strikes above say which of these distances counts.
 
-| cell | latch | node a | node b | n-n um | p-p um | any um |
-|---|---|---|---|---|---|---|
-| grpadff_dfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_dfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 1.375 |
-| grpadff_dfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_dfrbp_2 | slave | s1 | sq | 1.685 | 0.395 | 0.395 |
-| grpadff_dfsbp_1 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_dfsbp_1 | slave | s1 | sq | 2.665 | 1.375 | 1.375 |
-| grpadff_sdfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_sdfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 1.375 |
-| grpadff_dfrbpe_1 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_dfrbpe_1 | slave | s1 | sq | 2.665 | 1.375 | 1.375 |
-| grpadff_sdfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 1.518 |
-| grpadff_sdfrbp_2 | slave | s1 | sq | 1.685 | 0.395 | 0.395 |
-| grpadff_sdfrsbp_1 | master | m1 | m2 | 2.305 | 1.577 | 1.577 |
-| grpadff_sdfrsbp_1 | slave | s1 | sq | 5.545 | 3.745 | 3.745 |
-| sg13g2_dfrbp_1 | master | net4 | net6 | 1.835 | 0.230 | 0.230 |
-| sg13g2_dfrbp_1 | slave | net2 | net5 | 2.000 | 1.215 | 1.215 |
-| sg13g2_sdfbbp_1 | master | DbLatchM | DbbTG | 1.920 | 1.140 | 1.140 |
-| sg13g2_sdfbbp_1 | slave | DbbLatch2 | pre_q | 1.690 | 1.565 | 1.547 |
+| cell | latch | node a | node b | n-n um | p-p um | n-p um | p-n um | any um |
+|---|---|---|---|---|---|---|---|---|
+| grpadff_dfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_dfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_dfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_dfrbp_2 | slave | s1 | sq | 1.685 | 0.395 | 1.795 | 0.735 | 0.395 |
+| grpadff_dfsbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_dfsbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_sdfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_sdfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_dfrbpe_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_dfrbpe_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_sdfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
+| grpadff_sdfrbp_2 | slave | s1 | sq | 1.685 | 0.395 | 1.795 | 0.735 | 0.395 |
+| grpadff_sdfrsbp_1 | master | m1 | m2 | 2.305 | 1.577 | 3.099 | 3.094 | 1.577 |
+| grpadff_sdfrsbp_1 | slave | s1 | sq | 5.545 | 3.745 | 5.073 | 4.300 | 3.745 |
+| sg13g2_dfrbp_1 | master | net4 | net6 | 1.835 | 0.230 | 1.008 | 1.913 | 0.230 |
+| sg13g2_dfrbp_1 | slave | net2 | net5 | 2.000 | 1.215 | 1.913 | 1.857 | 1.215 |
+| sg13g2_sdfbbp_1 | master | DbLatchM | DbbTG | 1.920 | 1.140 | 2.044 | 1.598 | 1.140 |
+| sg13g2_sdfbbp_1 | slave | DbbLatch2 | pre_q | 1.690 | 1.565 | 1.547 | 2.367 | 1.547 |
+
+## Guard rings
+
+Tie rings found on each layout by `grpadff/seu/rings.py` (klayout.db: a merged p+ substrate-tie or n+ well-tie polygon with a hole, the hole the proof that it is closed), and the storage-node drains that lie outside every closed ring of the opposite tie (n drains in p+ rings, p drains in n+ rings).
+
+| cell | p+ rings | n+ rings | n drains outside | p drains outside | other findings |
+|---|---|---|---|---|---|
+| grpadff_dfrbp_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_dfrbp_2 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_dfsbp_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_sdfrbp_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_dfrbpe_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_sdfrbp_2 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_sdfrsbp_1 | 0 | 0 | 4 | 4 | 0 |
+| sg13g2_dfrbp_1 | 0 | 0 | 4 | 4 | 0 |
+| sg13g2_sdfbbp_1 | 0 | 0 | 4 | 4 | 0 |
 
 ## Cost
 
@@ -200,14 +355,16 @@ ngspice runs and their CPU-minutes (each run's own user + system time) per table
 
 | cell | tt runs | tt CPU-min | ss runs | ss CPU-min |
 |---|---|---|---|---|
-| grpadff_dfrbp_1 | 802 | 7.0 | 801 | 6.8 |
-| grpadff_dfrbp_2 | 800 | 7.1 | 798 | 6.5 |
-| grpadff_dfsbp_1 | 807 | 7.0 | 804 | 6.4 |
-| grpadff_sdfrbp_1 | 806 | 8.5 | 803 | 8.7 |
-| grpadff_dfrbpe_1 | 806 | 7.8 | 802 | 7.8 |
-| grpadff_sdfrbp_2 | 803 | 9.1 | 800 | 9.0 |
-| grpadff_sdfrsbp_1 | 804 | 9.5 | 800 | 10.3 |
-| sg13g2_dfrbp_1 (schematic) | 801 | 6.4 | 795 | 6.4 |
-| sg13g2_dfrbp_1 (extracted) | 804 | 6.0 | 799 | 6.0 |
-| sg13g2_sdfbbp_1 (schematic) | 793 | 7.8 | 789 | 7.9 |
-| sg13g2_sdfbbp_1 (extracted) | 796 | 7.9 | 793 | 7.9 |
+| grpadff_dfrbp_1 | 900 | 7.7 | 894 | 7.5 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | 1870 | 24.2 | 1863 | 25.0 |
+| grpadff_dfrbp_2 | 899 | 7.9 | 893 | 7.3 |
+| grpadff_dfsbp_1 | 905 | 7.7 | 897 | 7.1 |
+| grpadff_sdfrbp_1 | 904 | 9.4 | 896 | 9.5 |
+| grpadff_sdfrbp_1_h (schematic, not drawn yet) | 1870 | 30.2 | 1863 | 29.4 |
+| grpadff_dfrbpe_1 | 905 | 8.7 | 895 | 8.7 |
+| grpadff_sdfrbp_2 | 902 | 10.1 | 895 | 10.0 |
+| grpadff_sdfrsbp_1 | 903 | 10.6 | 893 | 11.3 |
+| sg13g2_dfrbp_1 (schematic) | 892 | 7.1 | 883 | 7.1 |
+| sg13g2_dfrbp_1 (extracted) | 897 | 6.6 | 891 | 6.7 |
+| sg13g2_sdfbbp_1 (schematic) | 885 | 8.7 | 876 | 8.7 |
+| sg13g2_sdfbbp_1 (extracted) | 889 | 8.7 | 885 | 8.7 |
