@@ -261,3 +261,32 @@ def test_one_spacing_figure_just_past_the_tolerance_is_named_alone(measured_spac
     print(found)
     assert found and all(f.startswith(f"{key[0]}: {key[1]}/{key[2]} {kind} committed ") for f in found)
     assert seu_table.committed_spacing(text, table.layouts()).keys() == committed.keys()
+
+
+def test_a_dice_node_with_its_feedback_cut_upsets_below_the_target():
+    """grpadff_dfrbp_1_h with the NMOS that pulls m2 down from m3 removed (one redundant node's feedback cut):
+    a strike of hardened.no_upset_fc on m1 at 1 or m2 at 0 then upsets it; the intact cell holds both"""
+    cell = "grpadff_dfrbp_1_h"
+    view = table.views(cell)[0]
+    path = table.snapshot(cell, view)
+    names = table.net_names(strike.Bench(cell, view, "tt", path))
+    m2, m3 = names["m2"], names["m3"]
+    circuit = read_file(path, cell)
+    cut = [d.name for d in circuit.devices if d.kind == "n" and d.g == m3 and m2 in d.terminals()]
+    assert len(cut) == 1, cut
+    text = path.read_text()
+    damaged = BUILD / "seu" / "test" / f"{cell}_cut.spice"
+    damaged.parent.mkdir(parents=True, exist_ok=True)
+    damaged.write_text(re.sub(rf"^{re.escape(cut[0])} .*\n", "", text, flags=re.M))
+    q = value("targets.hardened.no_upset_fc")
+    settled = value("seu.offsets")[-1]
+    for netlist, tag, expect in ((path, "intact", False), (damaged, "cut", True)):
+        bench = strike.Bench(cell, view, "tt", netlist, tag=f"test_{tag}")
+        runner = strike.Runner(bench)
+        levels = strike.node_levels(runner, 1, [names[n] for n in ("m1", "m2", "m3", "m4")])
+        for node, level in (("m1", 1), ("m2", 0)):
+            stored = next(v for v in (0, 1) if levels[v][names[node]] == level)
+            point = strike.Point(bench, node, names[node], 1, level, stored, settled, value("seu.tau_fall"))
+            got = strike.upsets(runner, point, q)
+            print(f"{cell} {tag}: {node} at {level}, {q} fC: {'upset' if got else 'held'}")
+            assert got == expect, f"{cell} {tag}: {node} at {level} {'held' if expect else 'upset'} at {q} fC"
