@@ -147,9 +147,12 @@ def flops_report():
     corners = list(value("corners"))[:FLOP_REPORT_CORNERS]
     for tw in filter(None, FLOP_TWINS.values()):  # extracted once, before the parallel runs
         kit_extracted(tw)
-    pairs = {o: [(o, None, None)] + ([(f"{tw} (schematic)", tw, "schematic"), (f"{tw} (extracted)", tw, "extracted")]
-                                     if tw else []) for o, tw in FLOP_TWINS.items()}  # (name, kit twin, kit view)
-    jobs = [(o, c, t, v) for o in pairs for c in corners for _, t, v in pairs[o]]
+    from grpadff.library import generators
+    # rows per plain flop: (label, cell simulated, kit twin or None, kit view); its hardened twin (_h) beside it
+    pairs = {o: [(o, o, None, None)] + ([(f"{o}_h", f"{o}_h", None, None)] if f"{o}_h" in generators() else []) +
+             ([(f"{tw} (schematic)", o, tw, "schematic"), (f"{tw} (extracted)", o, tw, "extracted")] if tw else [])
+             for o, tw in FLOP_TWINS.items()}
+    jobs = [(cell, c, t, v) for o in pairs for c in corners for _, cell, t, v in pairs[o]]
     with ThreadPoolExecutor(4) as pool:
         res = dict(zip(jobs, pool.map(flop_summary, jobs)))
     lines = ["# Flip-flops beside the kit's", "",
@@ -169,9 +172,9 @@ def flops_report():
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for o in pairs:
         for c in corners:
-            for name, t, v in pairs[o]:
-                w, h = cell_size(o) if t is None else kit.kit_cell_size(t)
-                r = res[(o, c, t, v)]
+            for name, cell, t, v in pairs[o]:
+                w, h = cell_size(cell) if t is None else kit.kit_cell_size(t)
+                r = res[(cell, c, t, v)]
                 lines.append(f"| {c} | {name} | {w * h:.2f} | {r['cq_r']:.1f} | {r['cq_f']:.1f} | {r['su']:.1f} | "
                              f"{r['ho']:.1f} | {r['rec']:.1f} | {r['rem']:.1f} | {r['wh']:.1f} | {r['wl']:.1f} | "
                              f"{r['rst_q']:.1f} | {r['e']:.1f} | {r['leak']:.1f} |")
@@ -185,7 +188,8 @@ def flops_report():
               "of the Liberty tables (data slew / clock slew, ns), from the characterization (`make char`, "
               "build/char/<corner>/<cell>.json): each the worst over the data settings that next_state allows.", "",
               "| corner | cell | pin | slews | setup rise | setup fall | hold rise | hold fall |", "|---|---|---|---|---|---|---|---|"]
-    for o in pairs:
+    ours = [cell for o in pairs for _, cell, t, _v in pairs[o] if t is None]   # plain flops and their _h twins
+    for o in ours:
         for c in corners:
             cons = load(o, c)["constraints"]
             for pin in data_pins(o):
@@ -195,7 +199,7 @@ def flops_report():
                     lines.append(f"| {c} | {o} | {pin} | {su['index_1'][i]} / {su['index_2'][j]} | "
                                  f"{su['rise'][i][j] * 1e3:.1f} | {su['fall'][i][j] * 1e3:.1f} | "
                                  f"{ho['rise'][i][j] * 1e3:.1f} | {ho['fall'][i][j] * 1e3:.1f} |")
-    lines += cost_lines(list(pairs))
+    lines += cost_lines(ours)
     lines += ["", "grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable "
               "flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and "
               "SET_B arcs of both pins are in the Liberty).", ""]

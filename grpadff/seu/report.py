@@ -101,6 +101,9 @@ def main():
                 mine = [x for x in r["rows"] if x["node"] == w["node"] and x["level"] == w["level"]]
                 best = worst([x for x in mine if x["tau_fall"] == tau])
                 others = [charge(worst([x for x in mine if x["tau_fall"] == t])) for t in value("seu.tau_fall_weakest")]
+                if all(x["charge"] is None for x in r["rows"]):   # no node upset anywhere: no weakest node
+                    lines.append(f"| {name(c, v)} | {k} | {charge(best)} | every node | - | - | - | " + " | ".join(others) + " |")
+                    continue
                 lines.append(f"| {name(c, v)} | {k} | {charge(best)} | {w['node']} | {w['level']} | "
                              f"{'master' if w['latch'] else 'slave'} (CLK={w['latch']}) | {ps(best['offset'])} | "
                              + " | ".join(others) + " |")
@@ -120,7 +123,8 @@ def main():
                 for k in corners:
                     rows = per[k][key]
                     b = worst(rows)
-                    cols += [charge(b), ps(b["offset"]), charge(settled(rows))]
+                    held = all(x["charge"] is None for x in rows)
+                    cols += [charge(b), "-" if held else ps(b["offset"]), charge(settled(rows))]
                 net = nets[(latch, node)] if v == "extracted" else "(schematic)"
                 lines.append(f"| {name(c, v)} | {'master' if latch else 'slave'} (CLK={latch}) | {node} | "
                              f"`{net}` | {level} | " + " | ".join(cols) + " |")

@@ -29,6 +29,8 @@ def committed_rows(text: str) -> dict:
         if len(cols) != 5 + 3 * len(corners) or not cols[0].startswith("grpadff_") or "(" in cols[0]:
             continue    # the extracted grpadff rows only (kit cells and undrawn schematics are marked)
         latch = int(re.search(r"CLK=(\d)", cols[1]).group(1))
+        if any(c.startswith(">") or c == "-" for c in cols[5:]):
+            continue    # held up to the bound somewhere: no charge to re-find
         out[(cols[0], latch, cols[2], int(cols[4]))] = {
             k: (float(cols[5 + 3 * i]), float(cols[6 + 3 * i]) / 1e3, float(cols[7 + 3 * i])) for i, k in enumerate(corners)}
     return out
