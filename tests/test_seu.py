@@ -19,7 +19,7 @@ PLAIN = ("grpadff_dfrbp_1", "grpadff_dfrbp_2", "grpadff_dfsbp_1", "grpadff_sdfrb
 
 
 def latch_sets(cell, circuit=None):
-    return {(x.level, x.nodes) for x in sources.latches(cell, circuit)}
+    return {(x.level, x.nodes) for x in nodes.of_cell(cell, circuit)}
 
 
 @pytest.mark.parametrize("cell", PLAIN)
@@ -134,7 +134,7 @@ def committed_rows():
 
 
 def expected_nodes():
-    return [(c, latch.level, n, lv) for c in PLAIN for latch in sources.latches(c)
+    return [(c, latch.level, n, lv) for c in PLAIN for latch in nodes.of_cell(c)
             for n in latch.nodes for lv in (0, 1)]
 
 

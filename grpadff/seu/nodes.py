@@ -16,6 +16,7 @@ off). Its nets are the storage nodes: the feedback loop, through the NAND gates 
 import sys
 from dataclasses import dataclass
 
+from grpadff.seu import sources
 from grpadff.seu.netlist import Circuit
 
 SUPPLIES = ("VDD", "VSS")
@@ -207,6 +208,12 @@ def latches(circuit: Circuit, clock: str = "CLK", quiet: dict = None) -> list:
     return out
 
 
+def of_cell(cell: str, circuit: Circuit = None) -> list:
+    """the latches of a flop from its schematic (or from `circuit`, a damaged copy): its clock pin, its
+    asynchronous inputs inactive"""
+    return latches(circuit or sources.schematic(cell), sources.clock_pin(cell), sources.quiet(cell))
+
+
 def storage_nodes(circuit: Circuit, clock: str = "CLK", quiet: dict = None) -> list:
     return sorted(n for latch in latches(circuit, clock, quiet) for n in latch.nodes)
 
@@ -225,7 +232,7 @@ def describe(circuit: Circuit, found: list, names: dict = None) -> list:
 
 
 def main(argv):
-    from grpadff.seu import sources, xref
+    from grpadff.seu import xref
     from grpadff.seu.netlist import read_file
     if not argv:
         raise SystemExit("usage: python -m grpadff.seu.nodes <cell> [extracted netlist]")
@@ -233,7 +240,7 @@ def main(argv):
     circuit = sources.schematic(cell)
     path = argv[1] if len(argv) > 1 else sources.extracted_path(cell)
     names = xref.net_map(circuit, read_file(path, cell), f"{cell}: schematic against {path}")
-    print("\n".join(describe(circuit, sources.latches(cell), names)))
+    print("\n".join(describe(circuit, of_cell(cell), names)))
 
 
 if __name__ == "__main__":

@@ -41,12 +41,6 @@ def quiet(cell: str) -> dict:
     return {p: 1 for p, _ in asynchronous_pins(sequential(model(cell)))}
 
 
-def latches(cell: str, circuit: Circuit = None) -> list:
-    """the latches of the cell (grpadff.seu.nodes) from its schematic, or from `circuit` (a damaged copy)"""
-    from grpadff.seu.nodes import latches as found
-    return found(circuit or schematic(cell), clock_pin(cell), quiet(cell))
-
-
 def schematic(cell: str) -> Circuit:
     """the hand schematic (grpadff) or the kit's schematic SPICE"""
     if is_kit(cell):

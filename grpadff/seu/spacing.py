@@ -20,7 +20,7 @@ from itertools import combinations
 import klayout.db as db
 
 from grpadff import kit
-from grpadff.seu import sources, xref
+from grpadff.seu import nodes, sources, xref
 from grpadff.seu.netlist import Circuit
 
 # layers read from the layout (kit names); Via2/Metal3 are taken when present
@@ -244,7 +244,7 @@ def measure(cell: str, gds=None, how=None) -> list:
 
 
 def nodes_latches(cell: str, circuit: Circuit) -> list:
-    return sources.latches(cell, circuit)
+    return nodes.of_cell(cell, circuit)
 
 
 def default_cells() -> list:

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from grpadff.logic import sequential
 from grpadff.machine import cpus
-from grpadff.seu import pairs, search, sources, strike, xref
+from grpadff.seu import nodes, pairs, search, sources, strike, xref
 from grpadff.seu.netlist import read_file
 from grpadff.template import BUILD, value
 
@@ -80,7 +80,7 @@ def base_points(bench, runner) -> list:
     circuit = sources.schematic(bench.cell)
     names = net_names(bench)
     out = []
-    for latch in sources.latches(bench.cell, circuit):
+    for latch in nodes.of_cell(bench.cell, circuit):
         nets = [names[n] for n in latch.nodes]
         levels = strike.node_levels(runner, latch.level, nets)
         for node, net in zip(latch.nodes, nets):

@@ -140,7 +140,7 @@ def locate(cell: str, node: str, path: Path) -> tuple:
     sch = sources.schematic(cell)
     if node not in sch.nets():
         raise SystemExit(f"{cell}: node {node!r} is not a net of the schematic ({' '.join(sorted(sch.nets()))})")
-    holds = [latch.level for latch in sources.latches(cell, sch) if node in latch.nodes]
+    holds = [latch.level for latch in nodes.of_cell(cell, sch) if node in latch.nodes]
     if not holds:
         raise SystemExit(f"{cell}: node {node!r} is no storage node of a latch "
                          f"({' '.join(nodes.storage_nodes(sch, sources.clock_pin(cell), sources.quiet(cell)))})")
