@@ -8,7 +8,7 @@ from grpadff import kit
 from grpadff.template import REPO
 
 
-BRIDGE_KEYS = ("m3_track", "m3_track_2")
+BRIDGE_KEYS = ("m3_track", "m3_track_2", "m3_track_3")
 
 
 def errors(t: dict) -> list:
@@ -36,8 +36,8 @@ def errors(t: dict) -> list:
         (p["width"] * p["length"] >= r("M2_d"), "pin area below M2.d"),
         (0 <= t["receiver"]["strap_track"] < s["m1_tracks"], "receiver strap track outside the site"),
         (all(0 <= t["bridges"][k] < s["m1_tracks"] and t["bridges"][k] != t["receiver"]["strap_track"] for k in BRIDGE_KEYS)
-         and t["bridges"]["m3_track"] != t["bridges"]["m3_track_2"],
-         "flop Metal3 bridge track outside the site, on the receiver strap track, or both bridge tracks the same"),
+         and len({t["bridges"][k] for k in BRIDGE_KEYS}) == len(BRIDGE_KEYS),
+         "flop Metal3 bridge track outside the site, on the receiver strap track, or two bridge tracks the same"),
     ]
     return [msg for ok, msg in checks if not ok]
 

@@ -8,7 +8,8 @@ A cell is data (see cells/dff/compact.py):
              "~net" for an uncontacted series node) and gate (CDL device name); the rows of a chain
              share their column x. Placement: "after" (a chain: start Act.b after its last column),
              "anchor" {column: column name, or ("gap", chain): the gate just left of that chain at
-             Gat.d}, "at" {column: track index}, "align" {column: column name} (both only move right),
+             Gat.d}, "at" {column: track index, or an x reference "tN+kp"}, "align" {column: column name}
+             (both only move right),
              "stretch" {column: pad offsets added before it}
   joins      groups of (column, tier) gates drawn as one poly (same x, same net)
   contacts   (column, tier, level, side): a poly contact on that gate; side l/c/r puts the pad flush
@@ -31,6 +32,9 @@ A cell is data (see cells/dff/compact.py):
   pins       net -> (track, level)
 x: a column name, a track "tN", or either with "+kp" / "-kp" (k contact-to-gate pitches beside it).
 A level is a name from make_levels() with an optional offset in Metal1 pitches ("lo0+1", "up1-0.5").
+A hardened cell (spec "rings": tie rings, see ring_frame) has its tiers anchored by the rings and the levels
+md0..md3 (middle band), ln0..ln3 / un0..un3 (lower / upper band, laid out for spec "band_w" {tier: width}
+when given) and bridge / bridge2 / bridge3 (the Metal3 bridge tracks' heights).
 Device W and nets come from the CDL subcircuit; rule values from grpadff.kit, template values from
 grpadff.template.
 """
@@ -122,7 +126,7 @@ class TierCell:
                     x += rl.pitch if contacted else (rl.l + rl.poly_space) / 2
                     x += ch.get("stretch", {}).get(i, 0) * rl.pad_offset
                 if i in at:
-                    target = track_x(0) + at[i] * site()["width"]
+                    target = self.xref(at[i]) if isinstance(at[i], str) else track_x(0) + at[i] * site()["width"]
                     if target < x - 1e-6:
                         raise SystemExit(f"chain {cname} column {i}: track {at[i]} lies left of {x:.3f}")
                     x = target
@@ -173,7 +177,65 @@ class TierCell:
             "inner_p": ("bottom", well + kit.rule("NW_c")),
             "outer_p": ("top", value("devices.pmos_top")),
         }
+        if self.spec.get("rings"):
+            rg = self.ring_frame()
+            self.anchor["inner_n"] = ("top", rg["inner_n_top"])
+            self.anchor["inner_p"] = ("bottom", rg["inner_p_bottom"])
+            # the outer tiers as close to the rail tie strips as their gates allow: an NMOS gate pSD.j from the
+            # VSS tie's pSD (and its end cap Gat.d from the tie), a PMOS gate enclosed pSD.i in the ring's pSD
+            half = value("taps.tie_half_height")
+            cap = half + kit.rule("Gat_d") + kit.rule("Gat_c")
+            self.anchor["outer_n"] = ("bottom", snap(max(cap, rg["p_psd"][0][3] + kit.rule("pSD_j"))))
+            self.anchor["outer_p"] = ("top", snap(min(h - cap, rg["hole_psd"][3] - kit.rule("pSD_i"))))
         self.h = h
+
+    def ring_frame(self) -> dict:
+        """the tie rings of a hardened cell (spec "rings"): a p+ substrate-tie ring around the NMOS half (its
+        bottom side the VSS-rail tie strip, as grpadff_tap draws it) and an n+ well-tie ring around the PMOS half
+        (its top side the VDD-rail tie strip). Strips of minimum Activ width (Act.a), the p+ sides wide enough for
+        a pSD of pSD.a; the p+ ring's pSD stays pSD.b from the cell edge (a neighbour's PMOS pSD band reaches
+        the edge above the NWell edge), the n+ ring sits NW.e inside the cell edge as the tap's ntap. Between
+        the inner tiers: the p+ strip NW.f below the NWell edge, the n+ strip NW.e above it, each far enough
+        from the inner tier for pSD.j / pSD.i and for a gate contact pad (Cnt.e, Cnt.d) at Gat.d from it.
+        Returns the Activ and pSD boxes and the keep-out of the devices inside."""
+        r = kit.rule
+        w_cell, h = self.width_um(), site()["height"]
+        well, half = value("wells.nwell_bottom"), value("taps.tie_half_height")
+        strip = r("Act_a")
+        side_p = r("pSD_a") - 2 * r("pSD_c1")          # p+ side Activ: its pSD exactly pSD.a wide
+        pad_clear = r("Cnt_e") + r("Cnt_a") + r("Cnt_d") + r("Gat_d")   # gate edge to a strip past a contact pad
+        out = {}
+        # p+ ring
+        px = r("pSD_b") + r("pSD_c1")                  # Activ left edge
+        p_top = snap(well - r("NW_f"))
+        p_bot = snap(p_top - strip)
+        out["inner_n_top"] = snap(p_bot - max(r("pSD_c1") + r("pSD_j"), pad_clear))
+        p_act = [(px, -half, w_cell - px, half),                          # VSS-rail tie strip
+                 (px, p_bot, w_cell - px, p_top),                         # strip below the NWell edge
+                 (px, -half, px + side_p, p_top), (w_cell - px - side_p, -half, w_cell - px, p_top)]
+        enc = r("pSD_c1")
+        psd_strip_top = max(p_top + enc, p_bot - enc + r("pSD_a"))
+        p_sd = [(0, -half - max(enc, (r("pSD_a") - 2 * half) / 2), w_cell, half + max(enc, (r("pSD_a") - 2 * half) / 2)),
+                (px - enc, p_bot - enc, w_cell - px + enc, psd_strip_top),
+                (px - enc, -half, px + side_p + enc, psd_strip_top),
+                (w_cell - px - side_p - enc, -half, w_cell - px + enc, psd_strip_top)]
+        # n+ ring
+        nx = r("NW_e")
+        n_bot = snap(well + r("NW_e"))
+        n_top = snap(n_bot + strip)
+        out["inner_p_bottom"] = snap(n_top + max(r("pSD_d1") + r("pSD_i"), pad_clear))
+        n_act = [(nx, h - half, w_cell - nx, h + half),                    # VDD-rail tie strip
+                 (nx, n_bot, w_cell - nx, n_top),                          # strip above the NWell edge
+                 (nx, n_bot, nx + strip, h + half), (w_cell - nx - strip, n_bot, w_cell - nx, h + half)]
+        hole = (nx + strip + r("pSD_d1"), n_top + r("pSD_d1"), w_cell - nx - strip - r("pSD_d1"), h - half - r("pSD_d1"))
+        out.update(p_activ=p_act, p_psd=p_sd, n_activ=n_act, hole_psd=hole)
+        # keep-out of the devices inside: Activ and gate x limits of each kind
+        p_in = px + side_p + enc
+        out["keep"] = {"n": (p_in + r("pSD_d"), p_in + r("pSD_j")), "p": (hole[0] + r("pSD_c"), hole[0] + r("pSD_i"))}
+        return out
+
+    def width_um(self) -> float:
+        return site()["width"] * self.spec["sites"]
 
     def span(self, tier, w):
         kind, where = self.spec["tiers"][tier]
@@ -206,6 +268,21 @@ class TierCell:
         bar = kit.rule("Gat_d") + rl.l / 2  # a poly bar just clear of the Activ
         lv[f"{up_t}.cap"] = snap(lv[f"{up_t}.t"] + bar)
         lv[f"{lo_t}.cap"] = snap(lv[f"{lo_t}.b"] - bar)
+        if self.spec.get("rings"):   # the middle band between the rings' strips: md0 (gate contacts above the
+            #                          inner n tier) .. md3 (below the inner p tier), evenly spaced
+            first, last = lv[f"{lo_b}.t"] + off, lv[f"{up_b}.b"] - off
+            for k in range(4):
+                lv[f"md{k}"] = snap(first + k * (last - first) / 3)
+            # four evenly spaced levels in each outer band: ln0 (gate contacts above the outer n tier) .. ln3
+            # (below the inner n tier), un0 (above the inner p tier) .. un3 (below the outer p tier)
+            for key, name in (("m3_track", "bridge"), ("m3_track_2", "bridge2"), ("m3_track_3", "bridge3")):
+                lv[name] = snap((value(f"bridges.{key}") + 0.5) * kit.routing_pitch()["Metal3"])
+            bw = self.spec.get("band_w", {})     # the widest device the bands are laid out for, per tier
+            edge = {tr: (self.span(tr, bw[tr]) if tr in bw else (lv[f"{tr}.b"], lv[f"{tr}.t"])) for tr in self.spec["tiers"]}
+            for name, lo, hi in (("ln", edge[lo_t][1] + off, edge[lo_b][0] - off),
+                                 ("un", edge[up_b][1] + off, edge[up_t][0] - off)):
+                for k in range(4):
+                    lv[f"{name}{k}"] = snap(lo + k * (hi - lo) / 3)
         return lv
 
     def y(self, ref):
@@ -239,7 +316,10 @@ class TierCell:
     # ---- drawing ---------------------------------------------------------------------------
     def draw(self):
         self.d.frame(self.width)
-        self.d.psd_band()
+        if self.spec.get("rings"):
+            self.draw_rings()
+        else:
+            self.d.psd_band()
         self.draw_contacts_pads()
         for cname, ch in self.spec["chains"].items():
             for tier, row in ch["rows"].items():
@@ -269,6 +349,34 @@ class TierCell:
             self.d.pin("Metal2", net, x - pw / 2, yc - pl / 2, x + pw / 2, yc + pl / 2)
         return self.d
 
+    def draw_rings(self):
+        """the tie rings (ring_frame), contacted along both rail strips, and the PMOS pSD inside the n+ ring"""
+        rg, rl = self.ring_frame(), self.rl
+        for box in rg["p_activ"] + rg["n_activ"]:
+            self.d.box("Activ", *box)
+        for box in rg["p_psd"]:
+            self.d.box("pSD", *box)
+        self.d.box("pSD", *rg["hole_psd"])
+        for (x0, _, x1, _), y in ((rg["p_activ"][0], 0.0), (rg["n_activ"][0], site()["height"])):
+            usable = x1 - x0 - 2 * rl.activ_enc_cnt
+            n = int((usable - rl.cnt) / (rl.cnt + rl.cnt_space) + 1e-9) + 1
+            first = (x0 + x1) / 2 - (n - 1) * (rl.cnt + rl.cnt_space) / 2
+            for k in range(n):
+                self.d.square("Cont", snap(first + k * (rl.cnt + rl.cnt_space)), y, rl.cnt)
+
+    def check_keep(self, kind, x0, x1, xg=None):
+        """a hardened cell's device stays inside its ring: Activ (and gate) clear of the ring's pSD rules"""
+        if not self.spec.get("rings"):
+            return
+        act, gate = self.ring_frame()["keep"][kind]
+        w = self.width
+        bad = x0 < act - 1e-6 or x1 > w - act + 1e-6
+        if xg is not None:
+            bad |= xg - self.rl.l / 2 < gate - 1e-6 or xg + self.rl.l / 2 > w - gate + 1e-6
+        if bad:
+            raise SystemExit(f"{self.spec['name']}: {kind}MOS Activ {x0:.3f}..{x1:.3f} (gate {xg}) crosses the ring keep-out "
+                             f"{act:.3f} / {gate:.3f} from the cell edges")
+
     def draw_activ(self, cname, tier, row, i):
         rl = self.rl
         w = self.dev[row[i]]["w"]
@@ -279,11 +387,14 @@ class TierCell:
             x0 = self.x[f"{cname}{i-1}"]
         if bare(row[i + 1]):
             x1 = self.x[f"{cname}{i+1}"]
+        # beside a narrower neighbour the Activ steps down past the shared diffusion, but never short of where
+        # the neighbour's own Activ begins (a column stretched away from the gate)
         if i > 1 and self.dev[row[i - 2]]["w"] < w:
-            x0 = max(x0, xg - sd)
+            x0 = max(x0, min(xg - sd, self.x[f"{cname}{i-1}"] + ext))
         if i + 2 < len(row) and self.dev[row[i + 2]]["w"] < w:
-            x1 = min(x1, xg + sd)
+            x1 = min(x1, max(xg + sd, self.x[f"{cname}{i+1}"] - ext))
         y0, y1 = self.span(tier, w)
+        self.check_keep(self.spec["tiers"][tier][0], x0, x1, xg)
         self.d.box("Activ", x0, y0, x1, y1)
 
     def diff_span(self, row, i, tier):
@@ -434,7 +545,7 @@ class TierCell:
         self.d.box("Metal2", x - rl.m2_width / 2, ya - ext, x + rl.m2_width / 2, yb + ext)
 
     def bridge(self, tracks, key="m3_track"):
-        """Metal3 on the template bridge track `key` (bridges.m3_track or bridges.m3_track_2), a Via2 on
+        """Metal3 on the template bridge track `key` (bridges.m3_track, m3_track_2 or m3_track_3), a Via2 on
         each Metal2 track"""
         rl = self.rl
         track = value(f"bridges.{key}")

@@ -36,6 +36,7 @@ pins:
 bridges:
   m3_track: 9            # damaged: on the receiver strap track
   m3_track_2: 10
+  m3_track_3: 12
 receiver:
   strap_layer: Metal3    # receiver supply: own Metal3 strap, never the shared rails
   strap_track: 9         # Metal3 horizontal track index (0..17) reserved for VCC_RX across the slice

@@ -140,10 +140,10 @@ N 1240 -930 1200 -930 {lab=RESET_B}
 C {lab_pin.sym} 1200 -930 0 0 {name=l36 sig_type=std_logic lab=RESET_B}
 T {master writers (clocked inverters, on while CLK low): m1 = m3 = !da, m2 = m4 = !dn} -420 -450 0 0 0.3 0.3 {}
 T {m1 = !da} -420 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP6 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MP7 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=MN7 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 20 0 0 {name=MN6 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP6 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MP7 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=MN7 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 20 0 0 {name=MN6 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 -330 -280 -350 {lab=VDD}
 C {lab_pin.sym} -280 -350 0 1 {name=l37 sig_type=std_logic lab=VDD}
 N -280 50 -280 70 {lab=VSS}
@@ -179,10 +179,10 @@ C {lab_pin.sym} -340 -200 0 0 {name=l47 sig_type=std_logic lab=c}
 N -320 -80 -340 -80 {lab=cb}
 C {lab_pin.sym} -340 -80 0 0 {name=l48 sig_type=std_logic lab=cb}
 T {m2 = !dn} -100 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -300 0 0 {name=MP17 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 0 {name=MP18 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -80 0 0 {name=MN18 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 20 0 0 {name=MN17 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -300 0 0 {name=MP17 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 0 {name=MP18 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -80 0 0 {name=MN18 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 20 0 0 {name=MN17 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 40 -330 40 -350 {lab=VDD}
 C {lab_pin.sym} 40 -350 0 1 {name=l49 sig_type=std_logic lab=VDD}
 N 40 50 40 70 {lab=VSS}
@@ -218,10 +218,10 @@ C {lab_pin.sym} -20 -200 0 0 {name=l59 sig_type=std_logic lab=c}
 N 0 -80 -20 -80 {lab=cb}
 C {lab_pin.sym} -20 -80 0 0 {name=l60 sig_type=std_logic lab=cb}
 T {m3 = !da} 220 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MP8 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MP9 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MN9 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MN8 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MP8 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MP9 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MN9 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MN8 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 -330 360 -350 {lab=VDD}
 C {lab_pin.sym} 360 -350 0 1 {name=l61 sig_type=std_logic lab=VDD}
 N 360 50 360 70 {lab=VSS}
@@ -257,10 +257,10 @@ C {lab_pin.sym} 300 -200 0 0 {name=l71 sig_type=std_logic lab=c}
 N 320 -80 300 -80 {lab=cb}
 C {lab_pin.sym} 300 -80 0 0 {name=l72 sig_type=std_logic lab=cb}
 T {m4 = !dn} 540 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=MP19 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=MP20 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MN20 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 20 0 0 {name=MN19 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=MP19 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=MP20 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MN20 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 20 0 0 {name=MN19 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 -330 680 -350 {lab=VDD}
 C {lab_pin.sym} 680 -350 0 1 {name=l73 sig_type=std_logic lab=VDD}
 N 680 50 680 70 {lab=VSS}
@@ -390,7 +390,7 @@ N 1010 50 2000 50 {lab=m1}
 N 2000 50 2000 -40 {lab=m1}
 N 2000 -40 1940 -40 {lab=m1}
 T {master reset: m1, m3 up, m2, m4 down} 2240 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -260 0 0 {name=MP15 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -260 0 0 {name=MP15 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 -290 2380 -310 {lab=VDD}
 C {lab_pin.sym} 2380 -310 0 1 {name=l105 sig_type=std_logic lab=VDD}
 N 2380 -230 2380 -210 {lab=m1}
@@ -399,7 +399,7 @@ N 2380 -260 2410 -260 {lab=VDD}
 C {lab_pin.sym} 2410 -260 0 1 {name=l107 sig_type=std_logic lab=VDD}
 N 2340 -260 2310 -260 {lab=RESET_B}
 C {lab_pin.sym} 2310 -260 0 0 {name=l108 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -260 0 0 {name=MP16 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -260 0 0 {name=MP16 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 -290 2580 -310 {lab=VDD}
 C {lab_pin.sym} 2580 -310 0 1 {name=l109 sig_type=std_logic lab=VDD}
 N 2580 -230 2580 -210 {lab=m3}
@@ -408,7 +408,7 @@ N 2580 -260 2610 -260 {lab=VDD}
 C {lab_pin.sym} 2610 -260 0 1 {name=l111 sig_type=std_logic lab=VDD}
 N 2540 -260 2510 -260 {lab=RESET_B}
 C {lab_pin.sym} 2510 -260 0 0 {name=l112 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -60 0 0 {name=MN15 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -60 0 0 {name=MN15 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 -90 2380 -110 {lab=m2}
 C {lab_pin.sym} 2380 -110 0 1 {name=l113 sig_type=std_logic lab=m2}
 N 2380 -30 2380 -10 {lab=VSS}
@@ -417,7 +417,7 @@ N 2380 -60 2410 -60 {lab=VSS}
 C {lab_pin.sym} 2410 -60 0 1 {name=l115 sig_type=std_logic lab=VSS}
 N 2340 -60 2310 -60 {lab=rst}
 C {lab_pin.sym} 2310 -60 0 0 {name=l116 sig_type=std_logic lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -60 0 0 {name=MN16 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -60 0 0 {name=MN16 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2580 -90 2580 -110 {lab=m4}
 C {lab_pin.sym} 2580 -110 0 1 {name=l117 sig_type=std_logic lab=m4}
 N 2580 -30 2580 -10 {lab=VSS}
@@ -428,10 +428,10 @@ N 2540 -60 2510 -60 {lab=rst}
 C {lab_pin.sym} 2510 -60 0 0 {name=l120 sig_type=std_logic lab=rst}
 T {slave writers (clocked inverters, on while CLK high): s1 = !m2, s2 = !m1, s3 = !m4, s4 = !m3} -420 250 0 0 0.3 0.3 {}
 T {s1 = !m2} -420 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=MP21 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MP22 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MN22 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MN21 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=MP21 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MP22 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MN22 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MN21 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 370 -280 350 {lab=VDD}
 C {lab_pin.sym} -280 350 0 1 {name=l121 sig_type=std_logic lab=VDD}
 N -280 750 -280 770 {lab=VSS}
@@ -467,10 +467,10 @@ C {lab_pin.sym} -340 500 0 0 {name=l131 sig_type=std_logic lab=cb}
 N -320 620 -340 620 {lab=c}
 C {lab_pin.sym} -340 620 0 0 {name=l132 sig_type=std_logic lab=c}
 T {s2 = !m1} -100 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 400 0 0 {name=MP25 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 500 0 0 {name=MP26 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 620 0 0 {name=MN26 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 720 0 0 {name=MN25 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 400 0 0 {name=MP25 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 500 0 0 {name=MP26 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 620 0 0 {name=MN26 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 720 0 0 {name=MN25 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 40 370 40 350 {lab=VDD}
 C {lab_pin.sym} 40 350 0 1 {name=l133 sig_type=std_logic lab=VDD}
 N 40 750 40 770 {lab=VSS}
@@ -506,10 +506,10 @@ C {lab_pin.sym} -20 500 0 0 {name=l143 sig_type=std_logic lab=cb}
 N 0 620 -20 620 {lab=c}
 C {lab_pin.sym} -20 620 0 0 {name=l144 sig_type=std_logic lab=c}
 T {s3 = !m4} 220 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MP23 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=MP24 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 620 0 0 {name=MN24 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 720 0 0 {name=MN23 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MP23 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=MP24 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 620 0 0 {name=MN24 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 720 0 0 {name=MN23 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 370 360 350 {lab=VDD}
 C {lab_pin.sym} 360 350 0 1 {name=l145 sig_type=std_logic lab=VDD}
 N 360 750 360 770 {lab=VSS}
@@ -545,10 +545,10 @@ C {lab_pin.sym} 300 500 0 0 {name=l155 sig_type=std_logic lab=cb}
 N 320 620 300 620 {lab=c}
 C {lab_pin.sym} 300 620 0 0 {name=l156 sig_type=std_logic lab=c}
 T {s4 = !m3} 540 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=MP27 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 500 0 0 {name=MP28 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MN28 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 720 0 0 {name=MN27 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=MP27 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 500 0 0 {name=MP28 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MN28 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 720 0 0 {name=MN27 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 370 680 350 {lab=VDD}
 C {lab_pin.sym} 680 350 0 1 {name=l157 sig_type=std_logic lab=VDD}
 N 680 750 680 770 {lab=VSS}
@@ -678,7 +678,7 @@ N 1010 750 2000 750 {lab=s1}
 N 2000 750 2000 660 {lab=s1}
 N 2000 660 1940 660 {lab=s1}
 T {slave reset: s1, s3 up, s2, s4 down} 2240 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 440 0 0 {name=MP35 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 440 0 0 {name=MP35 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 410 2380 390 {lab=VDD}
 C {lab_pin.sym} 2380 390 0 1 {name=l189 sig_type=std_logic lab=VDD}
 N 2380 470 2380 490 {lab=s1}
@@ -687,7 +687,7 @@ N 2380 440 2410 440 {lab=VDD}
 C {lab_pin.sym} 2410 440 0 1 {name=l191 sig_type=std_logic lab=VDD}
 N 2340 440 2310 440 {lab=RESET_B}
 C {lab_pin.sym} 2310 440 0 0 {name=l192 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=MP36 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=MP36 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 410 2580 390 {lab=VDD}
 C {lab_pin.sym} 2580 390 0 1 {name=l193 sig_type=std_logic lab=VDD}
 N 2580 470 2580 490 {lab=s3}
@@ -696,7 +696,7 @@ N 2580 440 2610 440 {lab=VDD}
 C {lab_pin.sym} 2610 440 0 1 {name=l195 sig_type=std_logic lab=VDD}
 N 2540 440 2510 440 {lab=RESET_B}
 C {lab_pin.sym} 2510 440 0 0 {name=l196 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 640 0 0 {name=MN35 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 640 0 0 {name=MN35 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 610 2380 590 {lab=s2}
 C {lab_pin.sym} 2380 590 0 1 {name=l197 sig_type=std_logic lab=s2}
 N 2380 670 2380 690 {lab=VSS}
@@ -705,7 +705,7 @@ N 2380 640 2410 640 {lab=VSS}
 C {lab_pin.sym} 2410 640 0 1 {name=l199 sig_type=std_logic lab=VSS}
 N 2340 640 2310 640 {lab=rst}
 C {lab_pin.sym} 2310 640 0 0 {name=l200 sig_type=std_logic lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=MN36 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=MN36 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2580 610 2580 590 {lab=s4}
 C {lab_pin.sym} 2580 590 0 1 {name=l201 sig_type=std_logic lab=s4}
 N 2580 670 2580 690 {lab=VSS}

@@ -220,29 +220,29 @@ Two storage nodes of one latch struck together (the same pulse and charge on eac
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 9.8 | 11.0 | 7.9 | 8.3 |
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 13.5 | 10.7 | 10.6 | 8.0 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 24.2 | 15.7 | 19.1 | 12.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 13.4 | 8.5 | 11.6 | 7.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 13.4 | 8.4 | 11.6 | 6.4 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 27.0 | 21.1 | 20.9 | 15.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 15.6 | 12.5 | 11.9 | 9.7 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 8.1 | 6.4 | 6.3 | 5.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 8.1 | 6.4 | 6.3 | 5.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 20.5 | 18.1 | 14.7 | 12.7 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 13.4 | 8.4 | 11.5 | 6.4 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 27.0 | 21.1 | 20.7 | 15.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 8.1 | 6.3 | 6.3 | 4.9 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 20.3 | 18.0 | 14.6 | 12.6 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 24.1 | 15.6 | 18.9 | 12.3 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 13.4 | 8.7 | 11.5 | 7.1 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 15.6 | 12.5 | 11.9 | 9.7 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 8.1 | 6.3 | 6.3 | 4.9 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 20.1 | 13.6 | 16.5 | 10.6 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.9 | 7.3 | 13.9 | 5.7 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.0 | 7.5 | 14.8 | 6.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 32.6 | 18.6 | 22.7 | 13.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 14.1 | 12.1 | 11.1 | 9.2 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 9.5 | 6.5 | 7.7 | 4.9 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 9.9 | 6.5 | 8.5 | 5.1 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 24.5 | 17.3 | 16.6 | 12.0 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.7 | 8.7 | 15.2 | 6.8 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 32.9 | 19.2 | 22.9 | 13.7 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 11.4 | 7.9 | 9.5 | 6.1 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 25.0 | 18.0 | 17.0 | 12.6 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 20.1 | 13.8 | 16.5 | 10.9 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 14.9 | 6.0 | 13.4 | 4.6 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 14.1 | 12.6 | 11.1 | 9.8 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 8.1 | 5.2 | 7.0 | 3.9 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.5 | 11.1 | 8.8 | 8.3 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
 | grpadff_dfrbp_2 | slave (CLK=0) | s1 + sq | 0 | 10 | 12.5 | 13.6 | 9.9 | 10.5 |
@@ -356,7 +356,7 @@ ngspice runs and their CPU-minutes (each run's own user + system time) per table
 | cell | tt runs | tt CPU-min | ss runs | ss CPU-min |
 |---|---|---|---|---|
 | grpadff_dfrbp_1 | 900 | 7.7 | 894 | 7.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | 1870 | 24.2 | 1863 | 25.0 |
+| grpadff_dfrbp_1_h (schematic, not drawn yet) | 1857 | 24.7 | 1842 | 25.8 |
 | grpadff_dfrbp_2 | 899 | 7.9 | 893 | 7.3 |
 | grpadff_dfsbp_1 | 905 | 7.7 | 897 | 7.1 |
 | grpadff_sdfrbp_1 | 904 | 9.4 | 896 | 9.5 |
