@@ -66,6 +66,7 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `inv_4`, `buf_2`, `buf_4`, `buf_8` | kit DRC 0 (between taps and abutted in flipped rows), LVS match (inverters and buffers also against xschem drawings, `make schematics`), extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
 | flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, timed by OpenSTA with `sta_preset_clear_arcs_enabled`; setup/hold tables per data pin, recovery/removal tables, minimum pulse width tables; internal power on every pin; `cell_footprint`; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block. All are drawn in four device tiers (`grpadff/tiers.py`, data `cells/dff/compact*.py`): `dfrbp_1` 14 sites, `dfrbp_2` and `dfsbp_1` 15, `sdfrbp_1` and `dfrbpe_1` 19, `sdfrbp_2` 20, i.e. at or below the area of the kit twins `sg13g2_dfrbp_1/2`, `sg13g2_sdfrbp_1/2`, and `sdfrsbp_1` 27 (12.96 um, 98.0 um2, 1.5x the kit's `sdfbbp_1`); clk->Q against the twins in `reports/flops.md`. Long internal nets cross a cell on the template's Metal3 bridge tracks 8 and 10 (the receiver strap keeps track 9), declared as OBS in the LEF |
+| hardened flop (design stage) | `grpadff_dfrbp_1_h`, `grpadff_sdfrbp_1_h` | not yet in the library (`library.DESIGN`): hand CDL `cells/dff_h/dice.cdl` (DICE master and slave, four C2MOS writers per latch, reset on every node) and xschem drawings (`make schematics` MATCH); the schematic follows the flop bench at tt/ss/ff; `make seu` on the schematic: no single-node upset up to 2560 fC at any node, level or strike time, pair strikes in `reports/seu.md`. `grpadff_dfrbp_1_h` is being drawn by `grpadff/tiers.py` with tie rings (`cells/dff_h/compact_h.py`, 55 of 72 devices; `cells/dff_h/LAYOUT.md`); its targets (rings, spacing, charge, area) are rows of `reports/not_met.md` |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions
