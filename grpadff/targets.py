@@ -150,8 +150,13 @@ def charge_value(text: str, what: str) -> float:
 
 
 def lef_area(cell: str):
-    m = re.search(rf"MACRO {re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", views.LEF.read_text(), re.S)
-    return float(m.group(1)) * float(m.group(2)) if m else None
+    """um2 of the cell's MACRO SIZE in the committed LEF, None when the LEF has no such macro"""
+    from grpadff.kit import _lef_macro_size
+    try:
+        w, h = _lef_macro_size(views.LEF, cell)
+    except SystemExit:
+        return None
+    return w * h
 
 
 def hardened(spec: dict, text: str = None, area=None) -> list:

@@ -290,3 +290,49 @@ def test_a_dice_node_with_its_feedback_cut_upsets_below_the_target():
             got = strike.upsets(runner, point, q)
             print(f"{cell} {tag}: {node} at {level}, {q} fC: {'upset' if got else 'held'}")
             assert got == expect, f"{cell} {tag}: {node} at {level} {'held' if expect else 'upset'} at {q} fC"
+
+
+class FakeRunner:
+    """a strike Runner whose probe runs print planted node voltages (no ngspice)"""
+
+    def __init__(self, bench, levels):
+        self.bench, self.levels = bench, levels
+
+    def run(self, text, name):
+        v = int(name.rsplit("_v", 1)[1])
+        return "P " + " ".join(f"{x:.6g}" for x in self.levels[v]) + "\n"
+
+
+@pytest.mark.parametrize("node, rail", [("na", 0), ("nb", 1)])
+def test_a_probe_node_off_its_rail_is_named_alone_just_past_the_glitch_band(node, rail, extracted):
+    """node_levels: a node char.glitch x VDD less 1 mV from its rail passes; 1 mV past it only that node is
+    named; a node at one level for both stored values is named"""
+    bench = strike.Bench("grpadff_dfrbp_1", "extracted", "tt", sources.extracted_path("grpadff_dfrbp_1"))
+    vdd, g, eps = bench.vdd, value("char.glitch") * bench.vdd, 1e-3
+    nets = ["na", "nb"]
+
+    def planted(off):   # storing 0: na at 0, nb at VDD; `node` moved off its rail by `off`
+        at = {"na": 0.0, "nb": vdd}
+        at[node] = at[node] + off if rail == 0 else at[node] - off
+        return {0: [at["na"], at["nb"]], 1: [vdd, 0.0]}
+    assert strike.node_levels(FakeRunner(bench, planted(g - eps)), 1, nets)[0] == {"na": 0, "nb": 1}
+    with pytest.raises(SystemExit, match=rf"storage node {node} sits at .* mid-rail"):
+        strike.node_levels(FakeRunner(bench, planted(g + eps)), 1, nets)
+    with pytest.raises(SystemExit, match="storage node nb is at 0 whichever value is stored"):
+        strike.node_levels(FakeRunner(bench, {0: [0.0, 0.0], 1: [vdd, 0.0]}), 1, nets)
+
+
+@pytest.mark.parametrize("share, match", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_xref_width_tolerance_just_inside_and_just_past(share, match, sign):
+    """xref pairs an extracted device with the drawn one within W_TOLERANCE of its width, either side"""
+    cell = "grpadff_dfrbp_1"
+    sch = sources.schematic(cell)
+    dev = next(d for d in sch.devices if d.name == "MN10")
+    other = sch.scaled("MN10", 1 + sign * share * xref.W_TOLERANCE)
+    assert other.devices != sch.devices and dev.w > 0
+    if match:
+        assert xref.net_map(sch, other)["m1"] == "m1"
+    else:
+        with pytest.raises(SystemExit, match=f"^{cell}: "):
+            xref.net_map(sch, other)

@@ -21,7 +21,8 @@ def report(h_charge=2560, t_charge=18.0, spacing=3.0, twin_spacing=1.375, rings=
     """a seu.md with one latch per cell, every twin meeting its targets unless changed"""
     corners = SPEC["corners"]
     def node_row(cell, node, q):
-        return f"| {cell} | master (CLK=1) | {node} | `n` | 1 | " + " | ".join(f"{q} | +0 | {q}" for _ in corners) + " |"
+        qs = q if isinstance(q, dict) else {k: q for k in corners}
+        return f"| {cell} | master (CLK=1) | {node} | `n` | 1 | " + " | ".join(f"{qs[k]} | +0 | {qs[k]}" for k in corners) + " |"
     cells = list(SPEC["twins"].items())
     lines = ["# Critical charge", "", "## Every storage node", "",
              "| cell | latch | node | extracted net | node at | " + " | ".join(f"{k} min fC | {k} strike ps | {k} settled fC"
@@ -30,6 +31,8 @@ def report(h_charge=2560, t_charge=18.0, spacing=3.0, twin_spacing=1.375, rings=
     for h, t in cells:
         lines += [node_row(t, "m1", t_charge), node_row(t, "m2", t_charge * 1.5)]
         hq = f"> {h_charge}" if h is H and h_charge == 2560 else (h_charge if h is H else "> 2560")
+        if h is H and isinstance(h_charge, dict):
+            hq = h_charge
         lines += [node_row(h, n, hq) for n in ("m1", "m2", "m3", "m4")]
     lines += ["", "## Pair strikes", "", "| cell | latch | pair | stored | levels | tt +0 ps | ss +0 ps |",
               "|---|---|---|---|---|---|---|"]
@@ -116,3 +119,10 @@ def test_an_undrawn_cell_meets_nothing_but_is_listed_by_target():
     got = failing(text)
     assert set(got) >= {f"{H} critical charge, master, {k}" for k in SPEC["corners"]}
     assert all(w.startswith(f"{H} ") for w in got)
+
+
+@pytest.mark.parametrize("corner", SPEC["corners"])
+def test_one_corner_alone_just_below_the_no_upset_limit_is_named_alone(corner):
+    lim = SPEC["no_upset_fc"]
+    charges = {k: (lim - 0.1 if k == corner else lim) for k in SPEC["corners"]}
+    assert failing(report(h_charge=charges)) == [f"{H} no single-node upset, {corner}"]

@@ -172,14 +172,16 @@ class Runner:
 
 def node_levels(runner, latch, nets) -> dict:
     """{stored value v: {net: level 0/1}} of the nets of the latch holding at CLK=latch, at the edge of its
-    bench, from two runs without a strike; refused, naming the node, when a node does not follow v"""
+    bench, from two runs without a strike; refused, naming the node, when a node does not follow v or sits
+    further than char.glitch x VDD from its rail"""
     b = runner.bench
+    g = value("char.glitch") * b.vdd
     out = {}
     for v in (0, 1):
         vals = echoed(runner.run(deck(b, latch, v, probes=nets), f"probe_L{latch}_v{v}"), "P", len(nets))
         out[v] = {n: int(x > b.vdd / 2) for n, x in zip(nets, vals)}
         for n, x in zip(nets, vals):
-            if 0.1 * b.vdd < x < 0.9 * b.vdd:
+            if g < x < b.vdd - g:
                 raise SystemExit(f"{b.cell} ({b.view}) {b.corner}: storage node {n} sits at {x:.3f} V, mid-rail, "
                                  f"storing {v}")
     for n in nets:
