@@ -8,9 +8,9 @@ from grpadff.cmos import row_cell
 from grpadff.tiers import tier_cell
 from grpadff.template import REPO
 
-FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff")  # cells/<family>/ folders that make up the library
-DESIGN = ("dff_h",)   # cells/<family>/ folders with hand schematics whose cells are not drawn yet (measured from
-#                       the schematic, in no view)
+FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff", "dff_h")  # cells/<family>/ folders that make up the library
+DESIGN = ("dff_h/dice_scan.cdl",)   # hand schematics (cells/<path>) of cells not drawn yet: measured from the
+#                                     schematic, in no view, left out of the library netlist
 
 
 _LOADING = threading.RLock()  # parallel first calls must not see a half-executed module
@@ -47,7 +47,7 @@ def generators() -> dict:
 
 
 TIER_DATA = ("dff/compact.py", "dff/compact_drive.py", "dff/compact_scan.py", "dff/compact_enable.py", "dff/compact_scan2.py",
-             "dff/compact_setreset.py")  # cell data drawn by grpadff.tiers
+             "dff/compact_setreset.py", "dff_h/compact_h.py")  # cell data drawn by grpadff.tiers
 
 
 def tier_specs() -> list:
@@ -55,10 +55,13 @@ def tier_specs() -> list:
 
 
 FAMILY_OF_PREFIX = {"df": "dff", "sdf": "dff"}  # flop names do not start with their folder name
+HARDENED_SUFFIX = "_h"   # a hardened flop (cells/dff_h) is named as its plain twin with this suffix
 
 
 def family(cell: str) -> str:
     core = cell.removeprefix("grpadff_")
+    if core.endswith(HARDENED_SUFFIX) and family(cell.removesuffix(HARDENED_SUFFIX)) == "dff":
+        return "dff_h"
     for fam in FAMILIES:
         if core.startswith(fam):
             return fam

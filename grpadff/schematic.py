@@ -7,8 +7,9 @@ CDL = REPO / "lib" / "grpadff.cdl"
 
 
 def sources() -> list:
-    from grpadff.library import FAMILIES
-    return sorted(p for fam in FAMILIES for p in (REPO / "cells" / fam).glob("*.cdl"))
+    from grpadff.library import DESIGN, FAMILIES
+    undrawn = {REPO / "cells" / d for d in DESIGN}
+    return sorted(p for fam in FAMILIES for p in (REPO / "cells" / fam).glob("*.cdl") if p not in undrawn)
 
 
 def library_text() -> str:
@@ -20,7 +21,7 @@ def library_text() -> str:
 def all_text() -> str:
     """the library's schematics and those of the cells not drawn yet (library.DESIGN)"""
     from grpadff.library import DESIGN
-    extra = sorted(p for fam in DESIGN for p in (REPO / "cells" / fam).glob("*.cdl"))
+    extra = sorted(REPO / "cells" / d for d in DESIGN)
     return library_text() + "".join(f"\n* ---- {p.relative_to(REPO)}\n" + p.read_text() for p in extra)
 
 

@@ -199,7 +199,7 @@ class TierCell:
         from the inner tier for pSD.j / pSD.i and for a gate contact pad (Cnt.e, Cnt.d) at Gat.d from it.
         Returns the Activ and pSD boxes and the keep-out of the devices inside."""
         r = kit.rule
-        w_cell, h = self.width_um(), site()["height"]
+        w_cell, h = self.ring_width(), site()["height"]
         well, half = value("wells.nwell_bottom"), value("taps.tie_half_height")
         strip = r("Act_a")
         side_p = r("pSD_a") - 2 * r("pSD_c1")          # p+ side Activ: its pSD exactly pSD.a wide
@@ -215,7 +215,7 @@ class TierCell:
                  (px, -half, px + side_p, p_top), (w_cell - px - side_p, -half, w_cell - px, p_top)]
         enc = r("pSD_c1")
         psd_strip_top = max(p_top + enc, p_bot - enc + r("pSD_a"))
-        p_sd = [(0, -half - max(enc, (r("pSD_a") - 2 * half) / 2), w_cell, half + max(enc, (r("pSD_a") - 2 * half) / 2)),
+        p_sd = [(0, -half - max(enc, (r("pSD_a") - 2 * half) / 2), self.width_um(), half + max(enc, (r("pSD_a") - 2 * half) / 2)),
                 (px - enc, p_bot - enc, w_cell - px + enc, psd_strip_top),
                 (px - enc, -half, px + side_p + enc, psd_strip_top),
                 (w_cell - px - side_p - enc, -half, w_cell - px + enc, psd_strip_top)]
@@ -237,6 +237,11 @@ class TierCell:
     def width_um(self) -> float:
         return site()["width"] * self.spec["sites"]
 
+    def ring_width(self) -> float:
+        """the rings span the cell from its left edge over spec "ring_sites" sites (default: all); right of them
+        the cell's periphery (devices outside the rings), drawn as a neighbour cell abutting the rings' edge"""
+        return site()["width"] * self.spec.get("ring_sites", self.spec["sites"])
+
     def span(self, tier, w):
         kind, where = self.spec["tiers"][tier]
         side, y = self.anchor[f"{where}_{kind}"]
@@ -249,9 +254,11 @@ class TierCell:
         rl = self.rl
         off = kit.rule("Cnt_e") + rl.cnt / 2
         lv = {"VSS": 0.0, "VDD": self.h, "mid": value("wells.nwell_bottom")}
+        bw = self.spec.get("band_w", {})     # the widest device the levels are laid out for, per tier
         for t in self.spec["tiers"]:
             ws = [self.dev[it]["w"] for ch in self.spec["chains"].values() for tt, r in ch["rows"].items()
                   if tt == t for it in r if is_gate(it)]
+            ws = [w for w in ws if w <= bw.get(t, w) + 1e-9]
             spans = [self.span(t, w) for w in ws]
             lv[f"{t}.b"], lv[f"{t}.t"] = min(a for a, _ in spans), max(b for _, b in spans)
             lv[f"{t}.b2"], lv[f"{t}.t2"] = max(a for a, _ in spans), min(b for _, b in spans)
@@ -277,7 +284,6 @@ class TierCell:
             # (below the inner n tier), un0 (above the inner p tier) .. un3 (below the outer p tier)
             for key, name in (("m3_track", "bridge"), ("m3_track_2", "bridge2"), ("m3_track_3", "bridge3")):
                 lv[name] = snap((value(f"bridges.{key}") + 0.5) * kit.routing_pitch()["Metal3"])
-            bw = self.spec.get("band_w", {})     # the widest device the bands are laid out for, per tier
             edge = {tr: (self.span(tr, bw[tr]) if tr in bw else (lv[f"{tr}.b"], lv[f"{tr}.t"])) for tr in self.spec["tiers"]}
             for name, lo, hi in (("ln", edge[lo_t][1] + off, edge[lo_b][0] - off),
                                  ("un", edge[up_b][1] + off, edge[up_t][0] - off)):
@@ -357,25 +363,35 @@ class TierCell:
         for box in rg["p_psd"]:
             self.d.box("pSD", *box)
         self.d.box("pSD", *rg["hole_psd"])
+        wr = self.ring_width()
+        if wr < self.width - 1e-6:    # the periphery's PMOS: pSD as a neighbour cell's band, from the rings' edge
+            self.d.box("pSD", wr, value("wells.psd_bottom"), self.width, rg["hole_psd"][3])
+        # the rail strips' contacts on the site boundaries, where grpadff_tap has its own: a tap in the row above
+        # or below shares the rail, and its contacts must fall exactly on these or a site away (Cnt.b, CntB)
+        sw = site()["width"]
         for (x0, _, x1, _), y in ((rg["p_activ"][0], 0.0), (rg["n_activ"][0], site()["height"])):
-            usable = x1 - x0 - 2 * rl.activ_enc_cnt
-            n = int((usable - rl.cnt) / (rl.cnt + rl.cnt_space) + 1e-9) + 1
-            first = (x0 + x1) / 2 - (n - 1) * (rl.cnt + rl.cnt_space) / 2
-            for k in range(n):
-                self.d.square("Cont", snap(first + k * (rl.cnt + rl.cnt_space)), y, rl.cnt)
+            lo, hi = x0 + rl.activ_enc_cnt + rl.cnt / 2, x1 - rl.activ_enc_cnt - rl.cnt / 2
+            for k in range(int(lo / sw - 1e-9) + 1, int(hi / sw + 1e-9) + 1):
+                self.d.square("Cont", snap(k * sw), y, rl.cnt)
 
     def check_keep(self, kind, x0, x1, xg=None):
-        """a hardened cell's device stays inside its ring: Activ (and gate) clear of the ring's pSD rules"""
+        """a hardened cell's device stays inside its ring (Activ and gate clear of the ring's pSD rules) or, right of
+        the rings, in the periphery as a neighbour cell's device would (devices.activ_edge_inset from both edges)"""
         if not self.spec.get("rings"):
             return
         act, gate = self.ring_frame()["keep"][kind]
-        w = self.width
-        bad = x0 < act - 1e-6 or x1 > w - act + 1e-6
-        if xg is not None:
-            bad |= xg - self.rl.l / 2 < gate - 1e-6 or xg + self.rl.l / 2 > w - gate + 1e-6
+        w, wr = self.width, self.ring_width()
+        if x0 >= wr - 1e-6:
+            inset = value("devices.activ_edge_inset")
+            bad, where = x0 < wr + inset - 1e-6 or x1 > w - inset + 1e-6, "periphery"
+        else:
+            bad, where = x0 < act - 1e-6 or x1 > wr - act + 1e-6, "ring"
+            if xg is not None:
+                bad |= xg - self.rl.l / 2 < gate - 1e-6 or xg + self.rl.l / 2 > wr - gate + 1e-6
         if bad:
-            raise SystemExit(f"{self.spec['name']}: {kind}MOS Activ {x0:.3f}..{x1:.3f} (gate {xg}) crosses the ring keep-out "
-                             f"{act:.3f} / {gate:.3f} from the cell edges")
+            raise SystemExit(f"{self.spec['name']}: {kind}MOS Activ {x0:.3f}..{x1:.3f} (gate {xg}) crosses the {where} keep-out "
+                             f"({act:.3f} / {gate:.3f} inside the rings of {wr:.3f} um, {value('devices.activ_edge_inset'):.3f} "
+                             f"in the periphery)")
 
     def draw_activ(self, cname, tier, row, i):
         rl = self.rl

@@ -391,3 +391,37 @@ module grpadff_sdfrsbp_1 (Q, Q_N, CLK, D, RESET_B, SCD, SCE, SET_B);
     if (RESET_B === 1'b1 && SET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.3750)
       $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.3750 ns)", $realtime, $realtime - t_SCE);
 endmodule
+
+module grpadff_dfrbp_1_h (Q, Q_N, CLK, D, RESET_B);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= D;
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.5366, 0.5582);
+    (posedge CLK => (Q_N -: D)) = (0.6882, 0.6591);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.2476, 0.2476);
+    (negedge RESET_B => (Q_N -: 1'b1)) = (0.3635, 0.3635);
+    $setuphold(posedge CLK, D, 0.4749, -0.3196, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4775, -0.4505, notifier);
+    $width(posedge CLK, 0.4220, 0, notifier);
+    $width(negedge CLK, 0.3588, 0, notifier);
+    $width(negedge RESET_B, 0.3082, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && $realtime - t_D < 0.4749)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.4749 ns)", $realtime, $realtime - t_D);
+endmodule

@@ -1,13 +1,8 @@
 """grpadff_dfrbp_1_h (netlist cells/dff_h/dice.cdl) drawn in four tiers by grpadff.tiers, with tie rings.
 
-STATUS: INCOMPLETE, not registered in grpadff.library (library.DESIGN still lists dff_h). Drawn and routed: the
-48 storage devices (master and slave writers, both DICE rings) and 7 of the 8 reset devices; kit DRC clean on
-that subset (tap|cell|cell|tap, two rows, the second flipped). Missing: the s3 reset MP36 (right end, s3 on md2
-from period 4's V track), the 16 shared devices (clock, reset, NAND and da inverters, outputs) and the pins
-(the ends' PMOS are the bottleneck at 38 sites: wide PMOS need the upper band for their gate contacts). While
-devices are missing the cell loads (its levels) but does not draw against the full CDL: a device-subset CDL
-can be given by GRPADFF_H_CDL=<path> (development override, see CDL below).
-
+The 56 storage-latch devices (master and slave writers, both DICE rings, the eight resets) stand inside the tie
+rings, which span the left RING_SITES sites; the 16 shared devices (clock, reset, NAND and da inverters, outputs)
+stand right of the rings in the periphery (see PERIPHERY below), drawn as a neighbour cell of the rings would be.
 Tiers: ON outer NMOS = master NMOS, IN inner NMOS = slave NMOS, IP inner PMOS = master PMOS, OP outer PMOS =
 slave PMOS. A p+ ring closes around the NMOS half and an n+ ring around the PMOS half (spec "rings", see
 TierCell.ring_frame): no poly crosses between the halves, so every connection between them is Metal1 or Metal2.
@@ -41,18 +36,21 @@ them on the third Metal3 bridge track m3_track_3 from its Y track), m1 (OP, righ
 Metal1 levels: ln0 rst, ln1 da, ln2 dn, ln3 cb (lower band), md0..md3 (middle band), un0 RESET_B, un1 local,
 un2 s2, un3 cb (upper band); Metal3: c on bridges.m3_track, m1 on m3_track_2, m3 on m3_track_3.
 """
-import os
+import math
 
+from grpadff import kit
+from grpadff.cmos import Rules
 from grpadff.library import _load
+from grpadff.template import site, track_x, value
 
 CORE = _load("dff/tier_core.py")
 
 NAME = "grpadff_dfrbp_1_h"
-CDL = os.environ.get("GRPADFF_H_CDL", "cells/dff_h/dice.cdl")   # (development override)
-K0 = 5                      # track of period 1's t0
+CDL = "cells/dff_h/dice.cdl"
+K0 = 3                      # track of period 1's t0
 PER = 6                     # tracks per period
 SIGMA = {1: 2, 2: 1, 3: 4, 4: 3}     # slave node written from m_j
-SITES = 38
+RING_SITES = 33            # the rings' span; right of it the periphery (shared devices), see PERIPHERY
 
 
 def B(j, k=0):
@@ -91,8 +89,8 @@ COLS = {}     # (tier, label) -> column name; label: a device, or a net column (
 
 class Piece:
     """one Activ chain in one tier: items appended with optional x references, labels recorded in COLS"""
-    def __init__(self, name, tier, **place):
-        self.name, self.tier, self.items, self.at = name, tier, [], {}
+    def __init__(self, name, tier, at=None, **place):
+        self.name, self.tier, self.items, self.at = name, tier, [], dict(at or {})
         CHAINS[name] = {"rows": {tier: self.items}, "at": self.at, **place}
 
     def add(self, item, at=None, label=None):
@@ -153,9 +151,78 @@ def rows():
         op.add(src, t(j, 0, -1)).add("~" + xa).add(cb, t(j + 1, 0, -5)).add(f"s{a}", t(j + 1, 0, -4)).add(OP_DICE[a])
         op.add("VDD", t(j + 1, 0, -2))
     op.add(RST_P["m1"]).add("m1", label="m1r")
+    # s3's reset PMOS right of m1's, as far right as the n+ ring allows; its VDD column takes the IP VDD strap
+    Piece("Pr", "OP", at={0: x_track(RING_RIGHT_P - 2 * RL.pitch)}).add("VDD", label="VDDp").add(RST_P["s3"]).add("s3", label="s3r")
+    periphery_rows()
+
+
+# ---- periphery: the shared devices right of the rings ------------------------------------------------------------
+# Outside the rings the cell is drawn as a neighbour cell abutting them: each gate one poly from the outer NMOS
+# tier to the outer PMOS tier (the inner tiers stay empty), each output drain a Metal2 column from ON.m to OP.m, the
+# core's lanes running on into it at their own levels (ln0 rst, ln1 da, ln2 dn, ln3 / un3 cb, un0 RESET_B, md2 s3,
+# Metal3 c). Chains left to right (a lane passes only chains whose drain contacts stay M1.b from it; the rst lane
+# rises to md3 before the clock inverters, whose NMOS are wider than ln0 allows):
+#   Ka  clock inverters      ON: cb [MN0 CLK] VSS [MN1 cb] c               OP: cb [MP0 CLK] VDD [MP1 cb] c
+#                            (second fingers MN0B, MN1B / MP0B, MP1B in the inner tiers, each gate one poly)
+#   Ra  NAND + rst inverter  ON: rst [MN2 RB] VSS [MN4 RB] ~y [MN3 D] dn   OP: rst [MP2 RB] VDD [MP4 RB] dn [MP3 D] VDD
+#   Qa  outputs              ON: Q_N [MN41 Q] VSS [MN42 rst] Q [MN40 s3] VSS   OP: Q_N [MP41 Q] VDD [MP42 rst] ~nq [MP40 s3] Q
+#   Da  da inverter          ON: da [MN5 dn] VSS                           OP: da [MP5 dn] VDD
+# Pins on Metal2 tracks: D and RESET_B right of Ra (middle band / un0), CLK on Ka's supply column, Q_N and Q on their
+# drain columns (each at most PIN_SLIP off its column: the pin's Metal2 keeps M2.b from the next drain's).
+SITE_W = site()["width"]
+RL = Rules()
+EXT = RL.cnt / 2 + RL.activ_enc_cnt                      # Activ beyond a diffusion column's centre
+STEP = 2 * EXT + kit.rule("Act_b")                       # first column of a chain after the last of the one before
+PIN_SLIP = 2 * RL.pitch - kit.rule("M2_a") - kit.rule("M2_b")
+INSET = value("devices.activ_edge_inset")
+RING = SITE_W * RING_SITES
+# a PMOS inside the n+ ring keeps its Activ pSD.c inside the ring's pSD hole (tiers.TierCell.ring_frame)
+RING_RIGHT_P = RING - (kit.rule("NW_e") + kit.rule("Act_a") + kit.rule("pSD_d1") + kit.rule("pSD_c")) - EXT
+
+
+def x_track(x):
+    """an x as a fractional Metal2 track index (the chains' "at", Metal2 off the tracks for internal nets)"""
+    return (x - track_x(0)) / SITE_W
+
+
+def pin_track(x):
+    """the Metal2 track within PIN_SLIP of x, or None"""
+    k = round(x_track(x))
+    return k if abs(track_x(k) - x) <= PIN_SLIP + 1e-9 else None
+
+
+def first_fit(x_min, offsets):
+    """the leftmost column-0 x >= x_min putting every column offset within PIN_SLIP of a track"""
+    x = x_min
+    while any(pin_track(x + o) is None for o in offsets):
+        x = round(x + 0.005, 3)
+    return x
+
+
+PER_X = {}
+# the rst lane's way up: the first track M2.b clear of s3's Metal2 (on s3's reset drain, RING_RIGHT_P)
+RST_TRACK = math.ceil(x_track(RING_RIGHT_P) + (kit.rule("M2_a") + kit.rule("M2_b")) / SITE_W - 1e-9)
+
+
+def periphery_rows():
+    p = RL.pitch
+    ka = first_fit(RING + INSET + EXT, [2 * p])
+    ra = first_fit(ka + 4 * p + STEP, [6 * p])
+    qa = first_fit(ra + 6 * p + STEP, [0, 4 * p])
+    da = qa + 6 * p + STEP
+    PER_X.update(Ka=ka, Ra=ra, Qa=qa, Da=da, s3r=RING_RIGHT_P)
+    CHAINS["Ka"] = {"at": {0: x_track(ka)}, "rows": {
+        "ON": ["cb", "MN0", "VSS", "MN1", "c"], "IN": ["cb", "MN0B", "VSS", "MN1B", "c"],
+        "IP": ["cb", "MP0B", "VDD", "MP1B", "c"], "OP": ["cb", "MP0", "VDD", "MP1", "c"]}}
+    CHAINS["Ra"] = {"at": {0: x_track(ra)}, "rows": {
+        "ON": ["rst", "MN2", "VSS", "MN4", "~y", "MN3", "dn"], "OP": ["rst", "MP2", "VDD", "MP4", "dn", "MP3", "VDD"]}}
+    CHAINS["Qa"] = {"at": {0: x_track(qa)}, "rows": {
+        "ON": ["Q_N", "MN41", "VSS", "MN42", "Q", "MN40", "VSS"], "OP": ["Q_N", "MP41", "VDD", "MP42", "~nq", "MP40", "Q"]}}
+    CHAINS["Da"] = {"at": {0: x_track(da)}, "rows": {"ON": ["da", "MN5", "VSS"], "OP": ["da", "MP5", "VDD"]}}
 
 
 rows()
+SITES = math.ceil((PER_X["Da"] + 2 * RL.pitch + EXT + INSET) / SITE_W - 1e-9)
 JOINS = [[(col(ON_DICE[j], "ON"), "ON"), (col(IN_W[SIGMA[j % 4 + 1]][0], "IN"), "IN")] for j in range(1, 5)]
 
 # ---- contacts, wires, vias, Metal2 ---------------------------------------------------------------------------
@@ -286,11 +353,11 @@ def build():
         WIRES.append(("VDD", [(t(j, 5, -0.45), VDD_V), (t(j, 5, 0.45), VDD_V)], "via"))
     # lanes: cb below (ln3, ON) and above (un3, OP), the master writer inputs da (ln1) and dn (ln2)
     on_cb = [col(ON_W[j][1], "ON") for j in range(1, 5)]
-    WIRES.append(("cb", [(on_cb[0], "ln3"), (on_cb[-1], "ln3")]))
+    WIRES.append(("cb", [(on_cb[0], "ln3"), ("Ka3", "ln3")]))         # on to the clock inverters (periphery)
     op_cb = [col(OP_W[SIGMA[j]][1], "OP") for j in range(1, 5)]
-    WIRES.append(("cb", [(op_cb[0], "un3"), (op_cb[-1], "un3")]))
-    WIRES.append(("da", [(col(ON_W[1][0], "ON"), "ln1"), (t(5, 2), "ln1")]))
-    WIRES.append(("dn", [(col(ON_W[2][0], "ON"), "ln2"), (t(4, 4), "ln2")]))
+    WIRES.append(("cb", [(op_cb[0], "un3"), ("Ka0", "un3")]))
+    WIRES.append(("da", [(col(ON_W[1][0], "ON"), "ln1"), ("Da0", "ln1")]))
+    WIRES.append(("dn", [(col(ON_W[2][0], "ON"), "ln2"), ("Da1", "ln2")]))
     # s2 crosses on un2 from its U cluster (period 4, t2) to its V cluster (period 1, t1)
     WIRES.append(("s2", [(t(4, 2), "un2"), (t(1, 1), "un2")]))
     VIAS += [(B(4, 2), "un2"), (B(1, 1), "un2")]
@@ -308,12 +375,12 @@ def build():
     WIRES.append(("c", [f"{col(IP_W[1][0], 'IP')}@IP", (t(5, 1), "md3")], "via"))
     VIAS.append((B(5, 1), "md3"))
     M2_BARE.append(("c", B(5, 1), "bridge", "md3"))
-    BRIDGES.append(("c", [B(j, 3) for j in range(1, 5)] + [B(5, 1)], "m3_track"))
+    BRIDGES.append(("c", [B(j, 3) for j in range(1, 5)] + [B(5, 1), x_track(PER_X["Ka"] + 4 * RL.pitch)], "m3_track"))
     CONTACTS.append((col(IP_W[1][1], "IP"), "IP", "md3", "c"))
     M2.append(("da", B(5, 2), "ln1", "md3"))
     WIRES.append(("da", [(t(5, 2), "md3"), (t(5, 2), W_UP)]))
-    # its VDD column strapped to the rail on t3 of period 5
-    M2.append(("VDD", B(5, 3), VDD_V, RAIL_V))
+    # its VDD column strapped on t3 of period 5 to the VDD column of s3's reset PMOS
+    M2.append(("VDD", B(5, 3), VDD_V, "OP.m"))
     WIRES.append(("VDD", [(t(5, 3, -0.55), VDD_V), (t(5, 3, 0.45), VDD_V)], "via"))
     resets()
 
@@ -344,13 +411,82 @@ def resets():
     rst_cols = [(col(RST_N[n], "IN"), "IN") for n in ("m2", "m4")]
     for c_, tier in rst_cols:
         CONTACTS.append((c_, tier, "ln0", "c"))
-    WIRES.append(("rst", [(rst_cols[0][0], "ln0"), (rst_cols[-1][0], "ln0")]))
+    WIRES.append(("rst", [(rst_cols[0][0], "ln0"), (f"t{RST_TRACK}", "ln0")]))     # on to the periphery
     for n in ("s1", "m3"):
         CONTACTS.append((col(RST_P[n], "IP"), "IP", "un0", "c"))
     g = col(RST_P["m1"], "OP")
     CONTACTS.append((g, "OP", "un1", "c"))
     WIRES.append(("RESET_B", [f"{g}@OP", (g, "un0")]))
     WIRES.append(("RESET_B", [(col(RST_P["s1"], "IP"), "un0"), (g, "un0")]))
+    # s3 (OP, right end): its Metal2 from the s3 lane (md2) up to the drain; the gate as m1's
+    g3 = col(RST_P["s3"], "OP")
+    CONTACTS.append((g3, "OP", "un1", "c"))
+    WIRES.append(("RESET_B", [f"{g3}@OP", (g3, "un0")]))
+    s3 = x_track(PER_X["s3r"])
+    M2.append(("s3", s3, "md2", "OP.m"))
+    WIRES.append(("s3", [(col("s3r", "OP"), "OP.m"), (col("s3r", "OP") + "+0.6p", "OP.m")], "jog"))   # M1.d
+    WIRES.append(("s3", [(t(4, 1), "md2"), ("Qa5", "md2")]))      # on to the output stage (periphery)
+    periphery()
+
+
+def periphery():
+    """the periphery's gates, drains, pins and the lanes' ends (see PERIPHERY above)"""
+    global VIAS, M2, CONTACTS, WIRES
+    p = RL.pitch
+    trk = {c: x_track(PER_X[c[:2]] + int(c[2:]) * p) for c in
+           ("Ra0", "Ra2", "Ra4", "Ra6", "Ka0", "Ka2", "Ka4", "Qa0", "Qa4", "Qa6", "Da0")}
+    JOINS.extend([[(f"{c}", "ON"), (f"{c}", "OP")] for c in ("Ra1", "Ra3", "Ra5", "Qa1", "Qa3", "Qa5", "Da1")])
+    JOINS.extend([[(c, "ON"), (c, "IN"), (c, "IP"), (c, "OP")] for c in ("Ka1", "Ka3")])     # both fingers
+    # rst: Ra0's drains on Metal2; the rst lane (ln0) up on the first free track right of s3's Metal2 (RST_TRACK) to
+    # md3, which passes the clock inverters (their NMOS wider than ln0 allows) to it
+    M2.append(("rst", trk["Ra0"], "ON.m", "OP.m"))
+    M2.append(("rst", RST_TRACK, "ln0", "md3"))
+    WIRES.append(("rst", [(f"t{RST_TRACK}", "md3"), ("Ra0", "md3")]))
+    VIAS.append((trk["Ra0"], "md3"))
+    # RESET_B: both gates on the un0 lane, on to the pin right of Ra; D: a middle-band stub to its pin on the same track
+    pin_rd = pin_track(PER_X["Ra"] + 6 * p)
+    for c in ("Ra1", "Ra3"):
+        CONTACTS.append((c, "ON", "un0", "c"))
+    WIRES.append(("RESET_B", [(col(RST_P["m1"], "OP"), "un0"), (f"t{pin_rd}", "un0")]))
+    VIAS.append((pin_rd, "un0"))
+    CONTACTS.append(("Ra5", "ON", "md1", "c"))
+    WIRES.append(("D", ["Ra5@ON", (f"t{pin_rd}", "md1")]))
+    VIAS.append((pin_rd, "md1"))
+    # dn: Ra4's PMOS drain and Ra6's NMOS drain on Metal2 down / up to the dn lane (ln2), which runs on to Da1
+    M2.append(("dn", trk["Ra4"], "ln2", "OP.m"))
+    M2.append(("dn", trk["Ra6"], "ON.m", "ln2"))
+    CONTACTS.append(("Da1", "ON", "ln2", "c"))
+    # cb: Ka0's drains (four tiers) on Metal2, both cb lanes ending on it; the c inverter's gate on the lower one
+    M2.append(("cb", trk["Ka0"], "ON.m", "OP.m"))
+    VIAS += [(trk["Ka0"], "ln3"), (trk["Ka0"], "un3"), (trk["Ka0"], "IN.m"), (trk["Ka0"], "IP.m")]
+    # the inner fingers' supply column strapped to the outer one (the CLK pin between the straps)
+    M2 += [("VSS", trk["Ka2"], "ON.m", "IN.m"), ("VDD", trk["Ka2"], "IP.m", "OP.m")]
+    # (M1.d: Metal1 area on the inner fingers' single-contact columns carrying a Via1, a jog over a gate beside it,
+    # M1.b short of the next column's Via1 pad)
+    for c, nets, jog in (("Ka0", ("cb", "cb"), "-0.6p"), ("Ka2", ("VSS", "VDD"), "+0.55p"), ("Ka4", ("c", "c"), "+0.6p")):
+        WIRES += [(nets[0], [(c, "IN.m"), (c + jog, "IN.m")], "jog"), (nets[1], [(c, "IP.m"), (c + jog, "IP.m")], "jog")]
+    CONTACTS.append(("Ka3", "ON", "ln3", "c"))
+    # CLK: a middle-band stub to its pin on Ka's supply column
+    pin_clk = pin_track(PER_X["Ka"] + 2 * p)
+    CONTACTS.append(("Ka1", "ON", "md1", "c"))
+    WIRES.append(("CLK", ["Ka1@ON", (f"t{pin_clk}", "md1")]))
+    VIAS.append((pin_clk, "md1"))
+    # c: Ka4's drains on Metal2, a Via2 to the c bridge
+    M2.append(("c", trk["Ka4"], "ON.m", "OP.m"))
+    VIAS += [(trk["Ka4"], "IN.m"), (trk["Ka4"], "IP.m")]
+    # outputs: Q = NOR(s3, rst): its gates s3 (md2, the s3 lane) and rst (md3, the rst lane on from Ra0); Q on Qa4's
+    # NMOS drain and Qa6's PMOS drain, their Metal2 down / up to md0, which links them and the Q_N inverter's gate
+    CONTACTS += [("Qa3", "ON", "md3", "c"), ("Qa5", "ON", "md2", "c"), ("Qa1", "ON", "md0", "c")]
+    WIRES.append(("rst", [("Ra0", "md3"), ("Qa3", "md3")]))
+    pin_qn, pin_q = pin_track(PER_X["Qa"]), pin_track(PER_X["Qa"] + 4 * p)
+    M2 += [("Q_N", pin_qn, "ON.m", "OP.m"), ("Q", pin_q, "ON.m", "md0"), ("Q", trk["Qa6"], "md0", "OP.m")]
+    WIRES.append(("Q", ["Qa1@ON", ("Qa6", "md0")]))
+    # da: Da0's drains on Metal2, the da lane (ln1) ending on it
+    M2.append(("da", trk["Da0"], "ON.m", "OP.m"))
+    VIAS.append((trk["Da0"], "ln1"))
+    PINS.update({"D": (pin_rd, "md1"), "RESET_B": (pin_rd, "un0"), "CLK": (pin_clk, "md1"), "Q_N": (pin_qn, "md1"),
+                 "Q": (pin_q, "ln2")})
+    return trk
 
 
 VSS_V = VDD_V = RAIL_V = None
@@ -363,7 +499,12 @@ BAND_TIERS = CORE.BAND_TIERS
 
 
 def spec(name=NAME):
-    return CORE.spec(name, CDL, SITES, globals(), netlist_cell=NAME, rings=True, master_storage=None)
+    return CORE.spec(name, CDL, SITES, globals(), netlist_cell=NAME, rings=True, master_storage=None,
+                     ring_sites=RING_SITES, band_w={t: STORAGE_W for t in TIERS})
+
+
+STORAGE_W = 0.46   # the widest storage device: the levels are laid out for it (the periphery's wider devices end
+#                    the lanes they would reach)
 
 
 VSS_V, VDD_V, RAIL_V = supply_levels()

@@ -1,7 +1,8 @@
 // grpadff_chain16: structural netlist made only of grpadff cells (no synthesis).
 // 16 lanes: in[i] -> inv_1 -> buf_2 -> inv_2 (lanes 0-7) or inv_4 (lanes 8-15) -> buf_4 -> capture flop -> out[i]
 // (out = in, one clock later); rst_n reaches the flops through a grpadff_buf_8 (rst_b),
-// the flop kinds in turn (dfrbp_1, dfsbp_1, sdfrbp_1, dfrbpe_1, sdfrbp_2, sdfrsbp_1; lane 12 dfrbp_2); the scan flops take the
+// the flop kinds in turn (dfrbp_1, dfsbp_1, sdfrbp_1, dfrbpe_1, sdfrbp_2, sdfrsbp_1; lane 6 the hardened dfrbp_1_h,
+// lane 12 dfrbp_2); the scan flops take the
 // previous lane's out as scan data; plus tie outputs.
 module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   input  clk, rst_n, set_n, de, sce;
@@ -47,7 +48,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u6_buf2 (.A(n1[6]), .X(n2[6]));
   grpadff_inv_2 u6_inv2 (.A(n2[6]), .Y(n3[6]));
   grpadff_buf_4 u6_buf4 (.A(n3[6]), .X(n4[6]));
-  grpadff_dfrbp_1 u6_ff (.CLK(clk), .D(n4[6]), .RESET_B(rst_b), .Q(out[6]), .Q_N(out_n[6]));
+  grpadff_dfrbp_1_h u6_ff (.CLK(clk), .D(n4[6]), .RESET_B(rst_b), .Q(out[6]), .Q_N(out_n[6]));
   grpadff_inv_1 u7_inv1 (.A(in[7]), .Y(n1[7]));
   grpadff_buf_2 u7_buf2 (.A(n1[7]), .X(n2[7]));
   grpadff_inv_2 u7_inv2 (.A(n2[7]), .Y(n3[7]));

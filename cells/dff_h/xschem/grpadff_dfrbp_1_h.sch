@@ -76,9 +76,9 @@ N 140 -930 140 -860 {lab=dn}
 N 140 -860 160 -860 {lab=dn}
 N 140 -930 100 -930 {lab=dn}
 C {lab_pin.sym} 100 -930 0 0 {name=l18 sig_type=std_logic lab=dn}
-T {clock inverters: cb = !CLK, c = !cb} 460 -1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1000 0 0 {name=MP0 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -860 0 0 {name=MN0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock inverters: cb = !CLK, c = !cb (two fingers each)} 460 -1150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -1000 0 0 {name=MP0 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -860 0 0 {name=MN0 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 600 -1030 600 -1050 {lab=VDD}
 C {lab_pin.sym} 600 -1050 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 600 -830 600 -810 {lab=VSS}
@@ -97,8 +97,8 @@ N 540 -930 540 -860 {lab=CLK}
 N 540 -860 560 -860 {lab=CLK}
 N 540 -930 500 -930 {lab=CLK}
 C {lab_pin.sym} 500 -930 0 0 {name=l24 sig_type=std_logic lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1000 0 0 {name=MP1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -860 0 0 {name=MN1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -1000 0 0 {name=MP1 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -860 0 0 {name=MN1 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 -1030 900 -1050 {lab=VDD}
 C {lab_pin.sym} 900 -1050 0 1 {name=l25 sig_type=std_logic lab=VDD}
 N 900 -830 900 -810 {lab=VSS}
@@ -714,11 +714,11 @@ N 2580 640 2610 640 {lab=VSS}
 C {lab_pin.sym} 2610 640 0 1 {name=l203 sig_type=std_logic lab=VSS}
 N 2540 640 2510 640 {lab=rst}
 C {lab_pin.sym} 2510 640 0 0 {name=l204 sig_type=std_logic lab=rst}
-T {outputs: Q = !s1, Q_N = !s2} 2760 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 440 0 0 {name=MP40 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outputs: Q = NOR(s3, rst), Q_N = !Q} 2760 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 440 0 0 {name=MP40 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 580 0 0 {name=MN40 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2900 410 2900 390 {lab=VDD}
-C {lab_pin.sym} 2900 390 0 1 {name=l205 sig_type=std_logic lab=VDD}
+N 2900 410 2900 390 {lab=nq}
+C {lab_pin.sym} 2900 390 0 1 {name=l205 sig_type=std_logic lab=nq}
 N 2900 610 2900 630 {lab=VSS}
 C {lab_pin.sym} 2900 630 0 1 {name=l206 sig_type=std_logic lab=VSS}
 N 2900 440 2930 440 {lab=VDD}
@@ -729,14 +729,14 @@ N 2900 470 2900 510 {lab=Q}
 N 2900 510 2900 550 {lab=Q}
 N 2900 510 2970 510 {lab=Q}
 C {lab_pin.sym} 2970 510 0 1 {name=l209 sig_type=std_logic lab=Q}
-N 2860 440 2840 440 {lab=s1}
-N 2840 440 2840 510 {lab=s1}
-N 2840 510 2840 580 {lab=s1}
-N 2840 580 2860 580 {lab=s1}
-N 2840 510 2800 510 {lab=s1}
-C {lab_pin.sym} 2800 510 0 0 {name=l210 sig_type=std_logic lab=s1}
+N 2860 440 2840 440 {lab=s3}
+N 2840 440 2840 510 {lab=s3}
+N 2840 510 2840 580 {lab=s3}
+N 2840 580 2860 580 {lab=s3}
+N 2840 510 2800 510 {lab=s3}
+C {lab_pin.sym} 2800 510 0 0 {name=l210 sig_type=std_logic lab=s3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 440 0 0 {name=MP41 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 580 0 0 {name=MN41 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 580 0 0 {name=MN41 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3200 410 3200 390 {lab=VDD}
 C {lab_pin.sym} 3200 390 0 1 {name=l211 sig_type=std_logic lab=VDD}
 N 3200 610 3200 630 {lab=VSS}
@@ -749,9 +749,41 @@ N 3200 470 3200 510 {lab=Q_N}
 N 3200 510 3200 550 {lab=Q_N}
 N 3200 510 3270 510 {lab=Q_N}
 C {lab_pin.sym} 3270 510 0 1 {name=l215 sig_type=std_logic lab=Q_N}
-N 3160 440 3140 440 {lab=s2}
-N 3140 440 3140 510 {lab=s2}
-N 3140 510 3140 580 {lab=s2}
-N 3140 580 3160 580 {lab=s2}
-N 3140 510 3100 510 {lab=s2}
-C {lab_pin.sym} 3100 510 0 0 {name=l216 sig_type=std_logic lab=s2}
+N 3160 440 3140 440 {lab=Q}
+N 3140 440 3140 510 {lab=Q}
+N 3140 510 3140 580 {lab=Q}
+N 3140 580 3160 580 {lab=Q}
+N 3140 510 3100 510 {lab=Q}
+C {lab_pin.sym} 3100 510 0 0 {name=l216 sig_type=std_logic lab=Q}
+T {second fingers of the clock inverters} 3500 -1150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1000 0 0 {name=MP0B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -970 0 1 {name=l217 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 3620 -1030 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 -1000 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 -1000 0 0 {name=l220 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -860 0 0 {name=MN0B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -890 0 1 {name=l221 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 3620 -830 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -860 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 -860 0 0 {name=l224 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -1000 0 0 {name=MP1B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -970 0 1 {name=l225 sig_type=std_logic lab=c}
+C {lab_pin.sym} 3820 -1030 0 1 {name=l226 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -1000 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 -1000 0 0 {name=l228 sig_type=std_logic lab=cb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -860 0 0 {name=MN1B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -890 0 1 {name=l229 sig_type=std_logic lab=c}
+C {lab_pin.sym} 3820 -830 0 1 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3820 -860 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 -860 0 0 {name=l232 sig_type=std_logic lab=cb}
+T {Q = NOR(s3, rst): MP42 above MP40, MN42 beside MN40} 3500 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 380 0 0 {name=MP42 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 410 0 1 {name=l233 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3620 350 0 1 {name=l234 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 380 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 380 0 0 {name=l236 sig_type=std_logic lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 580 0 0 {name=MN42 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 550 0 1 {name=l237 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 3620 610 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 580 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 580 0 0 {name=l240 sig_type=std_logic lab=rst}

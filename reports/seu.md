@@ -22,8 +22,8 @@ The smallest critical charge over every storage node, level, latch phase and str
 |---|---|---|---|---|---|---|---|---|
 | grpadff_dfrbp_1 | tt | 13.5 | m1 | 0 | master (CLK=1) | +12.5 | 11.1 | 26.1 |
 | grpadff_dfrbp_1 | ss | 10.5 | m1 | 0 | master (CLK=1) | +25 | 9.2 | 17.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | tt | > 2560 | every node | - | - | - | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | ss | > 2560 | every node | - | - | - | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | tt | > 2560 | every node | - | - | - | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | ss | > 2560 | every node | - | - | - | > 2560 | > 2560 |
 | grpadff_dfrbp_2 | tt | 13.4 | m1 | 0 | master (CLK=1) | +0 | 11.2 | 25.5 |
 | grpadff_dfrbp_2 | ss | 10.4 | m1 | 0 | master (CLK=1) | +12.5 | 9.2 | 17.3 |
 | grpadff_dfsbp_1 | tt | 12.2 | s1 | 1 | slave (CLK=0) | +25 | 10.6 | 22.7 |
@@ -61,22 +61,22 @@ Critical charge (fC, tau_f 50 ps) of each node at each level, in the phase where
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 | `a_104_530#` | 0 | 19.3 | +1000 | 19.3 | 14.7 | +1000 | 14.7 |
 | grpadff_dfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 1 | 29.1 | +1000 | 29.1 | 22.6 | +1000 | 22.6 |
 | grpadff_dfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 0 | 32.9 | +50 | 35.4 | 26.5 | +1000 | 26.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 | `a_255_1102#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 | `a_255_1102#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 | `a_300_498#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 | `a_300_498#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m3 | `a_670_922#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m3 | `a_670_922#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m4 | `a_1983_1102#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m4 | `a_1983_1102#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 | `a_474_922#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 | `a_474_922#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 | `a_453_604#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 | `a_453_604#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s3 | `a_1648_506#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s3 | `a_1648_506#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s4 | `a_1072_96#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s4 | `a_1072_96#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 | `a_232_1220#` | 1 | 18.4 | +1000 | 18.4 | 14.7 | -25 | 14.7 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 | `a_232_1220#` | 0 | 13.4 | +0 | 18.9 | 10.5 | +25 | 14.6 |
 | grpadff_dfrbp_2 | master (CLK=1) | m2 | `a_792_76#` | 1 | 27.3 | +50 | 27.9 | 21.6 | +1000 | 21.6 |
@@ -184,8 +184,8 @@ Critical charge (fC, tau_f 50 ps) of each cell's weakest node (node, level) agai
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | grpadff_dfrbp_1 | tt | m1 at 0 | 20.9 | 19.0 | 17.9 | 16.5 | 14.8 | 14.1 | 13.6 | 13.5 | 14.2 | 16.5 | 18.2 | 18.6 | 18.8 |
 | grpadff_dfrbp_1 | ss | m1 at 0 | 15.2 | 14.1 | 13.4 | 12.6 | 11.7 | 11.2 | 10.8 | 10.5 | 10.5 | 11.3 | 13.5 | 14.2 | 14.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_2 | tt | m1 at 0 | 20.9 | 19.0 | 17.8 | 16.3 | 14.6 | 13.9 | 13.4 | 13.4 | 14.1 | 16.2 | 17.9 | 18.6 | 18.9 |
 | grpadff_dfrbp_2 | ss | m1 at 0 | 15.2 | 14.0 | 13.3 | 12.5 | 11.5 | 11.1 | 10.7 | 10.4 | 10.5 | 11.4 | 13.4 | 14.3 | 14.6 |
 | grpadff_dfsbp_1 | tt | s1 at 1 | 25.0 | 21.3 | 19.3 | 17.3 | 15.2 | 14.2 | 13.1 | 12.4 | 12.2 | 13.4 | 17.4 | 18.5 | 18.7 |
@@ -219,30 +219,30 @@ Two storage nodes of one latch struck together (the same pulse and charge on eac
 | grpadff_dfrbp_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 9.8 | 11.0 | 7.9 | 8.3 |
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 13.5 | 10.7 | 10.6 | 8.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 15.6 | 12.5 | 11.9 | 9.7 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 8.1 | 6.4 | 6.3 | 5.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 8.1 | 6.4 | 6.3 | 5.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 20.5 | 18.1 | 14.7 | 12.7 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 8.1 | 6.3 | 6.3 | 4.9 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 20.3 | 18.0 | 14.6 | 12.6 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 15.6 | 12.5 | 11.9 | 9.7 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 8.1 | 6.3 | 6.3 | 4.9 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 14.1 | 12.1 | 11.1 | 9.2 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 9.5 | 6.5 | 7.7 | 4.9 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 9.9 | 6.5 | 8.5 | 5.1 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 24.5 | 17.3 | 16.6 | 12.0 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 11.4 | 7.9 | 9.5 | 6.1 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 25.0 | 18.0 | 17.0 | 12.6 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 14.1 | 12.6 | 11.1 | 9.8 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 8.1 | 5.2 | 7.0 | 3.9 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 0 | 11 | 23.3 | 19.5 | 18.6 | 15.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m4 | 0 | 10 | 13.4 | 11.0 | 11.0 | 9.2 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m3 | 0 | 01 | 12.8 | 11.0 | 10.4 | 9.3 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m4 | 0 | 00 | 28.4 | 25.2 | 21.7 | 18.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m2 | 1 | 01 | 12.4 | 10.9 | 10.4 | 9.2 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 1 | 00 | 27.3 | 25.2 | 21.0 | 18.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m4 | 1 | 11 | 22.3 | 19.4 | 18.0 | 15.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m3 + m4 | 1 | 01 | 12.7 | 10.8 | 10.8 | 9.2 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 0 | 11 | 23.6 | 22.7 | 19.5 | 18.2 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.5 | 10.0 | 13.3 | 8.5 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.2 | 14.4 | 13.8 | 11.1 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 0 | 00 | 33.7 | 26.7 | 24.8 | 20.2 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s2 | 1 | 01 | 16.9 | 10.9 | 14.6 | 9.3 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 1 | 00 | 37.8 | 28.4 | 28.0 | 21.4 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 1 | 11 | 23.6 | 20.5 | 19.6 | 16.7 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s3 + s4 | 1 | 01 | 20.4 | 13.6 | 17.7 | 11.4 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.5 | 11.1 | 8.8 | 8.3 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
 | grpadff_dfrbp_2 | slave (CLK=0) | s1 + sq | 0 | 10 | 12.5 | 13.6 | 9.9 | 10.5 |
@@ -316,6 +316,18 @@ Minimum edge-to-edge distance (um) between the drain diffusions of each pair of 
 |---|---|---|---|---|---|---|---|---|
 | grpadff_dfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
 | grpadff_dfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_dfrbp_1_h | master | m1 | m2 | 2.500 | 8.260 | 3.670 | 6.747 | 2.500 |
+| grpadff_dfrbp_1_h | master | m1 | m3 | 5.380 | 5.380 | 3.695 | 4.621 | 3.695 |
+| grpadff_dfrbp_1_h | master | m1 | m4 | 8.260 | 2.500 | 6.747 | 1.769 | 1.769 |
+| grpadff_dfrbp_1_h | master | m2 | m3 | 2.500 | 0.680 | 2.244 | 6.304 | 0.680 |
+| grpadff_dfrbp_1_h | master | m2 | m4 | 5.380 | 5.380 | 4.621 | 8.806 | 4.621 |
+| grpadff_dfrbp_1_h | master | m3 | m4 | 2.500 | 2.500 | 3.670 | 6.304 | 2.500 |
+| grpadff_dfrbp_1_h | slave | s1 | s2 | 8.260 | 1.677 | 3.703 | 5.840 | 1.677 |
+| grpadff_dfrbp_1_h | slave | s1 | s3 | 5.380 | 5.380 | 9.840 | 4.052 | 4.052 |
+| grpadff_dfrbp_1_h | slave | s1 | s4 | 2.500 | 2.500 | 7.248 | 3.127 | 2.500 |
+| grpadff_dfrbp_1_h | slave | s2 | s3 | 2.500 | 8.260 | 3.703 | 5.840 | 2.500 |
+| grpadff_dfrbp_1_h | slave | s2 | s4 | 5.380 | 5.380 | 4.052 | 4.052 | 4.052 |
+| grpadff_dfrbp_1_h | slave | s3 | s4 | 2.500 | 2.500 | 3.703 | 7.248 | 2.500 |
 | grpadff_dfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
 | grpadff_dfrbp_2 | slave | s1 | sq | 1.685 | 0.395 | 1.795 | 0.735 | 0.395 |
 | grpadff_dfsbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
@@ -340,6 +352,7 @@ Tie rings found on each layout by `grpadff/seu/rings.py` (klayout.db: a merged p
 | cell | p+ rings | n+ rings | n drains outside | p drains outside | other findings |
 |---|---|---|---|---|---|
 | grpadff_dfrbp_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_dfrbp_1_h | 1 | 1 | 0 | 0 | 0 |
 | grpadff_dfrbp_2 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_dfsbp_1 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_sdfrbp_1 | 0 | 0 | 4 | 4 | 0 |
@@ -356,7 +369,7 @@ ngspice runs and their CPU-minutes (each run's own user + system time) per table
 | cell | tt runs | tt CPU-min | ss runs | ss CPU-min |
 |---|---|---|---|---|
 | grpadff_dfrbp_1 | 900 | 7.7 | 894 | 7.5 |
-| grpadff_dfrbp_1_h (schematic, not drawn yet) | 1857 | 24.7 | 1842 | 25.8 |
+| grpadff_dfrbp_1_h | 1883 | 18.5 | 1868 | 18.8 |
 | grpadff_dfrbp_2 | 899 | 7.9 | 893 | 7.3 |
 | grpadff_dfsbp_1 | 905 | 7.7 | 897 | 7.1 |
 | grpadff_sdfrbp_1 | 904 | 9.4 | 896 | 9.5 |
