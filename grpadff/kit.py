@@ -105,6 +105,25 @@ def routing_pitch() -> dict:
 
 
 @functools.cache
+def via_landing(cut: str, metal: str) -> float:
+    """the narrowest side of `metal` in the kit tech LEF's DEFAULT vias through `cut` (the landing a router puts
+    on a pin of that metal: 0.21 um of Metal2 for Via2)"""
+    text = kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read_text()
+    sides = []
+    for m in re.finditer(r"Via\s+\S+\s+DEFAULT(.*?)END\s+\S+", text, re.S):
+        body = m.group(1)
+        if not re.search(rf"LAYER\s+{cut}\s*;", body):
+            continue
+        r = re.search(rf"LAYER\s+{metal}\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", body)
+        if r:
+            x0, y0, x1, y1 = map(float, r.groups())
+            sides.append(min(x1 - x0, y1 - y0))
+    if not sides:
+        raise SystemExit(f"kit tech LEF: no DEFAULT via through {cut} with {metal}")
+    return round(min(sides), 4)
+
+
+@functools.cache
 def manufacturing_grid() -> float:
     text = kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef").read_text()
     return float(re.search(r"MANUFACTURINGGRID\s+([\d.]+)", text).group(1))

@@ -9,8 +9,8 @@ from grpadff.tiers import tier_cell
 from grpadff.template import REPO
 
 FAMILIES = ("tap", "fill", "tie", "inv", "buf", "dff", "dff_h")  # cells/<family>/ folders that make up the library
-DESIGN = ("dff_h/dice_scan.cdl",)   # hand schematics (cells/<path>) of cells not drawn yet: measured from the
-#                                     schematic, in no view, left out of the library netlist
+DESIGN = ()   # hand schematics (cells/<path>) of cells not drawn yet: measured from the schematic, in no view, left
+#               out of the library netlist
 
 
 _LOADING = threading.RLock()  # parallel first calls must not see a half-executed module
@@ -47,7 +47,7 @@ def generators() -> dict:
 
 
 TIER_DATA = ("dff/compact.py", "dff/compact_drive.py", "dff/compact_scan.py", "dff/compact_enable.py", "dff/compact_scan2.py",
-             "dff/compact_setreset.py", "dff_h/compact_h.py")  # cell data drawn by grpadff.tiers
+             "dff/compact_setreset.py", "dff_h/compact_h.py", "dff_h/compact_h_scan.py")  # cell data drawn by grpadff.tiers
 
 
 def tier_specs() -> list:

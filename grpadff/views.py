@@ -145,17 +145,24 @@ def liberty_text(corner, names=None):
 
 # ---- LEF
 
-def shapes_by_label(ly, cell, layer):
-    """net -> [DBox] of pin shapes carrying that net's label"""
+def shapes_by_label(ly, cell, layer, whole=False):
+    """net -> [DBox] of pin shapes carrying that net's label; whole: the pin's metal of that layer in full (the
+    drawn polygons that touch the pin shape), so that none of the pin's own metal is left to the OBS (a pin boxed
+    in by its own net's obstruction above and below offers the router no access: grpadff_sdfrbp_1_h's SCE)"""
     pin_li = ly.layer(*kit.layer(f"{layer}.pin"))
     txt_li = ly.layer(*kit.layer(f"{layer}.text"))
     texts = [(s.text.string, s.text.trans.disp) for s in cell.shapes(txt_li).each() if s.is_text()]
     region = kdb.Region(cell.begin_shapes_rec(pin_li)).merged()
+    drawn = kdb.Region(cell.begin_shapes_rec(ly.layer(*kit.layer(layer)))).merged()
     out = {}
     for net, pt in texts:
         for poly in region.each():
             if poly.bbox().enlarged(1, 1).contains(pt):
-                out.setdefault(net, []).append(poly.bbox().to_dtype(ly.dbu))
+                if whole:
+                    metal = drawn.interacting(kdb.Region(poly)).decompose_trapezoids_to_region()
+                    out.setdefault(net, []).extend(p.bbox().to_dtype(ly.dbu) for p in metal.each())
+                else:
+                    out.setdefault(net, []).append(poly.bbox().to_dtype(ly.dbu))
     return out
 
 
@@ -187,7 +194,7 @@ def lef_macro(cell):
              "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;", f"  SIZE {w:.3f} BY {h:.3f} ;",
              "  SYMMETRY X Y ;", f"  SITE {site()['name']} ;"]
     rails = shapes_by_label(ly, c, "Metal1")
-    sig = shapes_by_label(ly, c, "Metal2")
+    sig = shapes_by_label(ly, c, "Metal2", whole=True)
     for net in ins + outs:
         if net not in sig:
             raise SystemExit(f"[views] {cell}: pin {net} has no labelled Metal2 pin shape in the GDS")

@@ -406,15 +406,15 @@ module grpadff_dfrbp_1_h (Q, Q_N, CLK, D, RESET_B);
   assign Q = iq;
   assign Q_N = ~iq;
   specify
-    (posedge CLK => (Q +: D)) = (0.5366, 0.5582);
-    (posedge CLK => (Q_N -: D)) = (0.6882, 0.6591);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.2476, 0.2476);
-    (negedge RESET_B => (Q_N -: 1'b1)) = (0.3635, 0.3635);
+    (posedge CLK => (Q +: D)) = (0.5401, 0.5613);
+    (posedge CLK => (Q_N -: D)) = (0.6912, 0.6623);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.2483, 0.2483);
+    (negedge RESET_B => (Q_N -: 1'b1)) = (0.3641, 0.3641);
     $setuphold(posedge CLK, D, 0.4749, -0.3196, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.4775, -0.4505, notifier);
-    $width(posedge CLK, 0.4220, 0, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4769, -0.4499, notifier);
+    $width(posedge CLK, 0.4263, 0, notifier);
     $width(negedge CLK, 0.3588, 0, notifier);
-    $width(negedge RESET_B, 0.3082, 0, notifier);
+    $width(negedge RESET_B, 0.3124, 0, notifier);
   endspecify
   // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
   // checked when next_state depends on it at the edge
@@ -424,4 +424,54 @@ module grpadff_dfrbp_1_h (Q, Q_N, CLK, D, RESET_B);
   always @(posedge CLK)
     if (RESET_B === 1'b1 && $realtime - t_D < 0.4749)
       $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.4749 ns)", $realtime, $realtime - t_D);
+endmodule
+
+module grpadff_sdfrbp_1_h (Q, Q_N, CLK, D, RESET_B, SCD, SCE);
+  output Q;
+  output Q_N;
+  input CLK;
+  input D;
+  input RESET_B;
+  input SCD;
+  input SCE;
+  reg iq;
+  reg notifier;
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) iq <= 1'b0;
+    else iq <= (SCE&SCD)|(~SCE&D);
+  assign Q = iq;
+  assign Q_N = ~iq;
+  specify
+    (posedge CLK => (Q +: D)) = (0.5419, 0.5631);
+    (posedge CLK => (Q_N -: D)) = (0.6930, 0.6641);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.2488, 0.2488);
+    (negedge RESET_B => (Q_N -: 1'b1)) = (0.3647, 0.3647);
+    $setuphold(posedge CLK, D, 0.6071, -0.4694, notifier);
+    $setuphold(posedge CLK, SCD, 0.5978, -0.4694, notifier);
+    $setuphold(posedge CLK, SCE, 0.6427, -0.4394, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.4782, -0.4541, notifier);
+    $width(posedge CLK, 0.4263, 0, notifier);
+    $width(negedge CLK, 0.3588, 0, notifier);
+    $width(negedge RESET_B, 0.3124, 0, notifier);
+  endspecify
+  // the setup checks in procedural form, for simulators without timing checks (Icarus); a pin is
+  // checked when next_state depends on it at the edge
+  realtime t_D;
+  initial t_D = -1.0e9;
+  always @(D) t_D = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&SCD)|(~SCE&1'b1)) !== ((SCE&SCD)|(~SCE&1'b0)) && $realtime - t_D < 0.6071)
+      $display("%t %m: setup violation: D changed %.4f ns before posedge CLK (limit 0.6071 ns)", $realtime, $realtime - t_D);
+  realtime t_SCD;
+  initial t_SCD = -1.0e9;
+  always @(SCD) t_SCD = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((SCE&1'b1)|(~SCE&D)) !== ((SCE&1'b0)|(~SCE&D)) && $realtime - t_SCD < 0.5978)
+      $display("%t %m: setup violation: SCD changed %.4f ns before posedge CLK (limit 0.5978 ns)", $realtime, $realtime - t_SCD);
+  realtime t_SCE;
+  initial t_SCE = -1.0e9;
+  always @(SCE) t_SCE = $realtime;
+  always @(posedge CLK)
+    if (RESET_B === 1'b1 && ((1'b1&SCD)|(~1'b1&D)) !== ((1'b0&SCD)|(~1'b0&D)) && $realtime - t_SCE < 0.6427)
+      $display("%t %m: setup violation: SCE changed %.4f ns before posedge CLK (limit 0.6427 ns)", $realtime, $realtime - t_SCE);
 endmodule

@@ -1,8 +1,10 @@
-"""grpadff_dfrbp_1_h (netlist cells/dff_h/dice.cdl) drawn in four tiers by grpadff.tiers, with tie rings.
+"""grpadff_dfrbp_1_h (netlist cells/dff_h/dice.cdl) drawn in four tiers by grpadff.tiers, with tie rings; with
+VARIANT "scan" (cells/dff_h/compact_h_scan.py) its scan twin grpadff_sdfrbp_1_h (cells/dff_h/dice_scan.cdl).
 
 The 56 storage-latch devices (master and slave writers, both DICE rings, the eight resets) stand inside the tie
-rings, which span the left RING_SITES sites; the 16 shared devices (clock, reset, NAND and da inverters, outputs)
-stand right of the rings in the periphery (see PERIPHERY below), drawn as a neighbour cell of the rings would be.
+rings, which span the left RING_SITES sites; the 22 shared devices (two-finger clock inverters, reset, NAND and da
+inverters, the NOR / inverter outputs; the scan twin adds its 12 multiplexer devices) stand right of the rings in
+the periphery (see the periphery section below), drawn as a neighbour cell of the rings would be.
 Tiers: ON outer NMOS = master NMOS, IN inner NMOS = slave NMOS, IP inner PMOS = master PMOS, OP outer PMOS =
 slave PMOS. A p+ ring closes around the NMOS half and an n+ ring around the PMOS half (spec "rings", see
 TierCell.ring_frame): no poly crosses between the halves, so every connection between them is Metal1 or Metal2.
@@ -32,9 +34,11 @@ t5 (VDD: inner p tier to outer), their inner Via1 flat at levels between the lan
 crosses on the Metal3 bridge track m3_track_2), the OP writer of s2 left of period 1 (s2 crosses on un2).
 Resets (each node's reset drain >= 2.75 um from the drains of the nodes it must not share a strike with): m2
 (IN, left end, md1), m4 (IN, right end, md1), s4 / s2 (ON slots), s1 and m3 (IP, left of period 2; m3 reaches
-them on the third Metal3 bridge track m3_track_3 from its Y track), m1 (OP, right end, on its Y track).
-Metal1 levels: ln0 rst, ln1 da, ln2 dn, ln3 cb (lower band), md0..md3 (middle band), un0 RESET_B, un1 local,
-un2 s2, un3 cb (upper band); Metal3: c on bridges.m3_track, m1 on m3_track_2, m3 on m3_track_3.
+them on the third Metal3 bridge track m3_track_3 from its Y track), m1 (OP, right end, on its Y track), s3 (OP,
+right end: its Metal2 from the s3 lane on md2, which runs on to the output stage).
+Metal1 levels: ln0 rst, ln1 da, ln2 dn, ln3 cb (lower band), md0..md3 (middle band; md2 s3 to the periphery),
+un0 RESET_B, un1 local, un2 s2, un3 cb (upper band); Metal3: c on bridges.m3_track, m1 on m3_track_2, m3 on
+m3_track_3.
 """
 import math
 
@@ -45,8 +49,9 @@ from grpadff.template import site, track_x, value
 
 CORE = _load("dff/tier_core.py")
 
-NAME = "grpadff_dfrbp_1_h"
-CDL = "cells/dff_h/dice.cdl"
+SCAN = globals().get("VARIANT") == "scan"   # set by cells/dff_h/compact_h_scan.py: the scan twin, same core
+NAME = "grpadff_sdfrbp_1_h" if SCAN else "grpadff_dfrbp_1_h"
+CDL = "cells/dff_h/dice_scan.cdl" if SCAN else "cells/dff_h/dice.cdl"
 K0 = 3                      # track of period 1's t0
 PER = 6                     # tracks per period
 SIGMA = {1: 2, 2: 1, 3: 4, 4: 3}     # slave node written from m_j
@@ -173,7 +178,9 @@ SITE_W = site()["width"]
 RL = Rules()
 EXT = RL.cnt / 2 + RL.activ_enc_cnt                      # Activ beyond a diffusion column's centre
 STEP = 2 * EXT + kit.rule("Act_b")                       # first column of a chain after the last of the one before
-PIN_SLIP = 2 * RL.pitch - kit.rule("M2_a") - kit.rule("M2_b")
+# a pin's Metal2 (M2.a wide) at most this far off its column: the router's Via2 landing on it (kit tech LEF) keeps M2.b
+# from the next column's Metal2
+PIN_SLIP = 2 * RL.pitch - kit.rule("M2_a") / 2 - kit.via_landing("Via2", "Metal2") / 2 - kit.rule("M2_b")
 INSET = value("devices.activ_edge_inset")
 RING = SITE_W * RING_SITES
 # a PMOS inside the n+ ring keeps its Activ pSD.c inside the ring's pSD hole (tiers.TierCell.ring_frame)
@@ -200,6 +207,7 @@ def first_fit(x_min, offsets):
 
 
 PER_X = {}
+M2_PITCH_MIN = kit.rule("M2_a") + kit.rule("M2_b")
 # the rst lane's way up: the first track M2.b clear of s3's Metal2 (on s3's reset drain, RING_RIGHT_P)
 RST_TRACK = math.ceil(x_track(RING_RIGHT_P) + (kit.rule("M2_a") + kit.rule("M2_b")) / SITE_W - 1e-9)
 
@@ -219,10 +227,36 @@ def periphery_rows():
     CHAINS["Qa"] = {"at": {0: x_track(qa)}, "rows": {
         "ON": ["Q_N", "MN41", "VSS", "MN42", "Q", "MN40", "VSS"], "OP": ["Q_N", "MP41", "VDD", "MP42", "~nq", "MP40", "Q"]}}
     CHAINS["Da"] = {"at": {0: x_track(da)}, "rows": {"ON": ["da", "MN5", "VSS"], "OP": ["da", "MP5", "VDD"]}}
+    PER_X["end"] = da + 2 * p + EXT
+    if SCAN:   # the scan multiplexer (SCAN_MUX) right of the da inverter
+        sa = first_fit(da + 2 * p + STEP, [2 * p])
+        ma = sa + 4 * p + STEP
+        PER_X.update(Sa=sa, Ma=ma)
+        CHAINS["Sa"] = {"at": {0: x_track(sa)}, "rows": {
+            "ON": ["sb", "MN50", "VSS", "MN55", "dm"], "OP": ["sb", "MP50", "VDD", "MP55", "dm"]}}
+        CHAINS["Ma"] = {"at": {0: x_track(ma)}, "rows": {
+            "ON": ["VSS", "MN51", "n0", "MN52", "ym", "MN53", "n1", "MN54", "VSS"],
+            "OP": ["VDD", "MP51", "p0", "MP52", "ym", "MP53", "p1", "MP54", "VDD"]}}
+
+
+# SCAN_MUX (grpadff_sdfrbp_1_h): Sa  ON: sb [MN50 SCE] VSS [MN55 ym] dm   OP: the same with MP50, MP55
+#                                 Ma  ON: VSS [MN51 D] n0 [MN52 sb] ym [MN53 SCE] n1 [MN54 SCD] VSS
+#                                     OP: VDD [MP51 D] p0 [MP52 SCE] ym [MP53 sb] p1 [MP54 SCD] VDD
+# D and SCD: one poly each, contacted at md1, stubs to their pins; Ma's middle gates carry sb and SCE below and SCE
+# and sb above: split, the NMOS contacted at ln1 (sb) / ln2 (SCE), the PMOS at un1 (SCE) / un0 (sb: a 0.9 um PMOS
+# leaves no contact room at un2), the stubs from sb's Metal2 (Sa0) and the SCE pin's (on Sa2); the series nodes n0,
+# n1, p0, p1 contacted, so that the split gates' contact pads keep Gat.b from the next gate. ym (Ma4's Metal2) on md2
+# to the dm inverter's gate, dm (Sa4's Metal2) on md1 to the NAND's (Ra5), where the plain cell's D comes in.
 
 
 rows()
-SITES = math.ceil((PER_X["Da"] + 2 * RL.pitch + EXT + INSET) / SITE_W - 1e-9)
+C_X = PER_X["Ka"] - M2_PITCH_MIN   # c's Metal2 to its bridge: M2.b from the cb Metal2 (Ka0) and from the rst one
+if C_X < track_x(RST_TRACK) + M2_PITCH_MIN - 1e-9:
+    raise SystemExit(f"{NAME}: no room for c's Metal2 between the rst track and the clock inverters")
+if SCAN:   # the SCD pin right of the multiplexer
+    PER_X["scd"] = track_x(math.ceil(x_track(PER_X["Ma"] + 8 * RL.pitch - PIN_SLIP) - 1e-9))
+    PER_X["end"] = max(PER_X["Ma"] + 8 * RL.pitch + EXT, PER_X["scd"] + SITE_W / 2 - INSET)
+SITES = math.ceil((PER_X["end"] + INSET) / SITE_W - 1e-9)
 JOINS = [[(col(ON_DICE[j], "ON"), "ON"), (col(IN_W[SIGMA[j % 4 + 1]][0], "IN"), "IN")] for j in range(1, 5)]
 
 # ---- contacts, wires, vias, Metal2 ---------------------------------------------------------------------------
@@ -375,7 +409,7 @@ def build():
     WIRES.append(("c", [f"{col(IP_W[1][0], 'IP')}@IP", (t(5, 1), "md3")], "via"))
     VIAS.append((B(5, 1), "md3"))
     M2_BARE.append(("c", B(5, 1), "bridge", "md3"))
-    BRIDGES.append(("c", [B(j, 3) for j in range(1, 5)] + [B(5, 1), x_track(PER_X["Ka"] + 4 * RL.pitch)], "m3_track"))
+    BRIDGES.append(("c", [B(j, 3) for j in range(1, 5)] + [B(5, 1), x_track(C_X)], "m3_track"))
     CONTACTS.append((col(IP_W[1][1], "IP"), "IP", "md3", "c"))
     M2.append(("da", B(5, 2), "ln1", "md3"))
     WIRES.append(("da", [(t(5, 2), "md3"), (t(5, 2), W_UP)]))
@@ -431,7 +465,7 @@ def resets():
 
 def periphery():
     """the periphery's gates, drains, pins and the lanes' ends (see PERIPHERY above)"""
-    global VIAS, M2, CONTACTS, WIRES
+    global VIAS, M2, CONTACTS, WIRES, M2_BARE
     p = RL.pitch
     trk = {c: x_track(PER_X[c[:2]] + int(c[2:]) * p) for c in
            ("Ra0", "Ra2", "Ra4", "Ra6", "Ka0", "Ka2", "Ka4", "Qa0", "Qa4", "Qa6", "Da0")}
@@ -450,8 +484,10 @@ def periphery():
     WIRES.append(("RESET_B", [(col(RST_P["m1"], "OP"), "un0"), (f"t{pin_rd}", "un0")]))
     VIAS.append((pin_rd, "un0"))
     CONTACTS.append(("Ra5", "ON", "md1", "c"))
-    WIRES.append(("D", ["Ra5@ON", (f"t{pin_rd}", "md1")]))
-    VIAS.append((pin_rd, "md1"))
+    if not SCAN:
+        WIRES.append(("D", ["Ra5@ON", (f"t{pin_rd}", "md1")]))
+        VIAS.append((pin_rd, "md1"))
+        PINS["D"] = (pin_rd, "md1")
     # dn: Ra4's PMOS drain and Ra6's NMOS drain on Metal2 down / up to the dn lane (ln2), which runs on to Da1
     M2.append(("dn", trk["Ra4"], "ln2", "OP.m"))
     M2.append(("dn", trk["Ra6"], "ON.m", "ln2"))
@@ -474,6 +510,11 @@ def periphery():
     # c: Ka4's drains on Metal2, a Via2 to the c bridge
     M2.append(("c", trk["Ka4"], "ON.m", "OP.m"))
     VIAS += [(trk["Ka4"], "IN.m"), (trk["Ka4"], "IP.m")]
+    # c reaches the bridge left of the clock inverters (C_X): Metal3 stays off the CLK pin, whose only Metal3 access
+    # is the bridge track; from there on md0 to Ka4's Metal2
+    M2_BARE.append(("c", x_track(C_X), "md0-0.25", "bridge"))    # (M2.d: on below the Via1)
+    VIAS += [(x_track(C_X), "md0"), (trk["Ka4"], "md0")]
+    WIRES.append(("c", [(f"t{x_track(C_X)}", "md0"), ("Ka4", "md0")]))
     # outputs: Q = NOR(s3, rst): its gates s3 (md2, the s3 lane) and rst (md3, the rst lane on from Ra0); Q on Qa4's
     # NMOS drain and Qa6's PMOS drain, their Metal2 down / up to md0, which links them and the Q_N inverter's gate
     CONTACTS += [("Qa3", "ON", "md3", "c"), ("Qa5", "ON", "md2", "c"), ("Qa1", "ON", "md0", "c")]
@@ -484,9 +525,42 @@ def periphery():
     # da: Da0's drains on Metal2, the da lane (ln1) ending on it
     M2.append(("da", trk["Da0"], "ON.m", "OP.m"))
     VIAS.append((trk["Da0"], "ln1"))
-    PINS.update({"D": (pin_rd, "md1"), "RESET_B": (pin_rd, "un0"), "CLK": (pin_clk, "md1"), "Q_N": (pin_qn, "md1"),
-                 "Q": (pin_q, "ln2")})
+    PINS.update({"RESET_B": (pin_rd, "un0"), "CLK": (pin_clk, "md1"), "Q_N": (pin_qn, "md1"), "Q": (pin_q, "ln2")})
+    if SCAN:
+        scan_mux()
     return trk
+
+
+def scan_mux():
+    """SCAN_MUX: the multiplexer's gates, drains and pins"""
+    global VIAS, M2, CONTACTS, WIRES
+    p = RL.pitch
+    trk = {c: x_track(PER_X[c[:2]] + int(c[2:]) * p) for c in ("Sa0", "Sa4", "Ma4")}
+    JOINS.extend([[(c, "ON"), (c, "OP")] for c in ("Sa1", "Sa3", "Ma1", "Ma7")])
+    # sb: Sa0's drains on Metal2, on ln1 to MN52's gate and on un0 to MP53's
+    M2.append(("sb", trk["Sa0"], "ON.m", "OP.m"))
+    VIAS += [(trk["Sa0"], "ln1"), (trk["Sa0"], "un0")]
+    CONTACTS += [("Ma3", "ON", "ln1", "c"), ("Ma5", "OP", "un0", "c")]
+    WIRES += [("sb", [("Sa0", "ln1"), "Ma3@ON"]), ("sb", [("Sa0", "un0"), "Ma5@OP"])]
+    # SCE: its pin on Sa's supply column, Metal2 from ln2 to un1: MN53's gate on ln2, MP52's on un1, MN50 / MP50's on md3
+    pin_sce = pin_track(PER_X["Sa"] + 2 * p)
+    M2.append(("SCE", pin_sce, "ln2", "un1"))
+    VIAS.append((pin_sce, "md3"))
+    CONTACTS += [("Ma5", "ON", "ln2", "c"), ("Ma3", "OP", "un1", "c"), ("Sa1", "ON", "md3", "c")]
+    WIRES += [("SCE", [(f"t{pin_sce}", "ln2"), "Ma5@ON"]), ("SCE", [(f"t{pin_sce}", "un1"), "Ma3@OP"]),
+              ("SCE", ["Sa1@ON", (f"t{pin_sce}", "md3")])]
+    # ym: Ma4's drains on Metal2, on md2 to the dm inverter's gate; dm: Sa4's drains on Metal2, on md1 to the NAND
+    M2 += [("ym", trk["Ma4"], "ON.m", "OP.m"), ("dm", trk["Sa4"], "ON.m", "OP.m")]
+    VIAS += [(trk["Ma4"], "md2"), (trk["Sa4"], "md1")]
+    CONTACTS.append(("Sa3", "ON", "md2", "c"))
+    WIRES += [("ym", [("Ma4", "md2"), "Sa3@ON"]), ("dm", ["Ra5@ON", ("Sa4", "md1")])]
+    # D and SCD: md1 stubs to their pins (D on the first track from Ma0 on, SCD right of the multiplexer)
+    pin_d = math.ceil(x_track(PER_X["Ma"] - PIN_SLIP) - 1e-9)
+    pin_scd = round(x_track(PER_X["scd"]))
+    CONTACTS += [("Ma1", "ON", "md1", "c"), ("Ma7", "ON", "md1", "c")]
+    WIRES += [("D", ["Ma1@ON", (f"t{pin_d}", "md1")]), ("SCD", ["Ma7@ON", (f"t{pin_scd}+0.5p", "md1")])]   # (M1.d)
+    VIAS += [(pin_d, "md1"), (pin_scd, "md1")]
+    PINS.update({"SCE": (pin_sce, "md1"), "D": (pin_d, "md1"), "SCD": (pin_scd, "md1")})
 
 
 VSS_V = VDD_V = RAIL_V = None

@@ -1,8 +1,9 @@
 // grpadff_chain16: structural netlist made only of grpadff cells (no synthesis).
 // 16 lanes: in[i] -> inv_1 -> buf_2 -> inv_2 (lanes 0-7) or inv_4 (lanes 8-15) -> buf_4 -> capture flop -> out[i]
-// (out = in, one clock later); rst_n reaches the flops through a grpadff_buf_8 (rst_b),
+// (out = in, one clock later); rst_n reaches the flops through a grpadff_buf_8 (rst_b), set_n through two grpadff_buf_2
+// (set_b: the SET_B removal check at ss wants the delay),
 // the flop kinds in turn (dfrbp_1, dfsbp_1, sdfrbp_1, dfrbpe_1, sdfrbp_2, sdfrsbp_1; lane 6 the hardened dfrbp_1_h,
-// lane 12 dfrbp_2); the scan flops take the
+// lane 8 the hardened sdfrbp_1_h, lane 12 dfrbp_2); the scan flops take the
 // previous lane's out as scan data; plus tie outputs.
 module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   input  clk, rst_n, set_n, de, sce;
@@ -12,8 +13,10 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   output hi;
   output lo;
   wire [15:0] n1, n2, n3, n4;
-  wire rst_b;
+  wire rst_b, set_a, set_b;
   grpadff_buf_8 u_rstbuf (.A(rst_n), .X(rst_b));
+  grpadff_buf_2 u_setbuf0 (.A(set_n), .X(set_a));
+  grpadff_buf_2 u_setbuf1 (.A(set_a), .X(set_b));
   grpadff_inv_1 u0_inv1 (.A(in[0]), .Y(n1[0]));
   grpadff_buf_2 u0_buf2 (.A(n1[0]), .X(n2[0]));
   grpadff_inv_2 u0_inv2 (.A(n2[0]), .Y(n3[0]));
@@ -23,7 +26,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u1_buf2 (.A(n1[1]), .X(n2[1]));
   grpadff_inv_2 u1_inv2 (.A(n2[1]), .Y(n3[1]));
   grpadff_buf_4 u1_buf4 (.A(n3[1]), .X(n4[1]));
-  grpadff_dfsbp_1 u1_ff (.CLK(clk), .D(n4[1]), .SET_B(set_n), .Q(out[1]), .Q_N(out_n[1]));
+  grpadff_dfsbp_1 u1_ff (.CLK(clk), .D(n4[1]), .SET_B(set_b), .Q(out[1]), .Q_N(out_n[1]));
   grpadff_inv_1 u2_inv1 (.A(in[2]), .Y(n1[2]));
   grpadff_buf_2 u2_buf2 (.A(n1[2]), .X(n2[2]));
   grpadff_inv_2 u2_inv2 (.A(n2[2]), .Y(n3[2]));
@@ -43,7 +46,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u5_buf2 (.A(n1[5]), .X(n2[5]));
   grpadff_inv_2 u5_inv2 (.A(n2[5]), .Y(n3[5]));
   grpadff_buf_4 u5_buf4 (.A(n3[5]), .X(n4[5]));
-  grpadff_sdfrsbp_1 u5_ff (.CLK(clk), .D(n4[5]), .RESET_B(rst_b), .SET_B(set_n), .SCD(out[4]), .SCE(sce), .Q(out[5]), .Q_N(out_n[5]));
+  grpadff_sdfrsbp_1 u5_ff (.CLK(clk), .D(n4[5]), .RESET_B(rst_b), .SET_B(set_b), .SCD(out[4]), .SCE(sce), .Q(out[5]), .Q_N(out_n[5]));
   grpadff_inv_1 u6_inv1 (.A(in[6]), .Y(n1[6]));
   grpadff_buf_2 u6_buf2 (.A(n1[6]), .X(n2[6]));
   grpadff_inv_2 u6_inv2 (.A(n2[6]), .Y(n3[6]));
@@ -53,12 +56,12 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u7_buf2 (.A(n1[7]), .X(n2[7]));
   grpadff_inv_2 u7_inv2 (.A(n2[7]), .Y(n3[7]));
   grpadff_buf_4 u7_buf4 (.A(n3[7]), .X(n4[7]));
-  grpadff_dfsbp_1 u7_ff (.CLK(clk), .D(n4[7]), .SET_B(set_n), .Q(out[7]), .Q_N(out_n[7]));
+  grpadff_dfsbp_1 u7_ff (.CLK(clk), .D(n4[7]), .SET_B(set_b), .Q(out[7]), .Q_N(out_n[7]));
   grpadff_inv_1 u8_inv1 (.A(in[8]), .Y(n1[8]));
   grpadff_buf_2 u8_buf2 (.A(n1[8]), .X(n2[8]));
   grpadff_inv_4 u8_inv4 (.A(n2[8]), .Y(n3[8]));
   grpadff_buf_4 u8_buf4 (.A(n3[8]), .X(n4[8]));
-  grpadff_sdfrbp_1 u8_ff (.CLK(clk), .D(n4[8]), .RESET_B(rst_b), .SCD(out[7]), .SCE(sce), .Q(out[8]), .Q_N(out_n[8]));
+  grpadff_sdfrbp_1_h u8_ff (.CLK(clk), .D(n4[8]), .RESET_B(rst_b), .SCD(out[7]), .SCE(sce), .Q(out[8]), .Q_N(out_n[8]));
   grpadff_inv_1 u9_inv1 (.A(in[9]), .Y(n1[9]));
   grpadff_buf_2 u9_buf2 (.A(n1[9]), .X(n2[9]));
   grpadff_inv_4 u9_inv4 (.A(n2[9]), .Y(n3[9]));
@@ -73,7 +76,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u11_buf2 (.A(n1[11]), .X(n2[11]));
   grpadff_inv_4 u11_inv4 (.A(n2[11]), .Y(n3[11]));
   grpadff_buf_4 u11_buf4 (.A(n3[11]), .X(n4[11]));
-  grpadff_sdfrsbp_1 u11_ff (.CLK(clk), .D(n4[11]), .RESET_B(rst_b), .SET_B(set_n), .SCD(out[10]), .SCE(sce), .Q(out[11]), .Q_N(out_n[11]));
+  grpadff_sdfrsbp_1 u11_ff (.CLK(clk), .D(n4[11]), .RESET_B(rst_b), .SET_B(set_b), .SCD(out[10]), .SCE(sce), .Q(out[11]), .Q_N(out_n[11]));
   grpadff_inv_1 u12_inv1 (.A(in[12]), .Y(n1[12]));
   grpadff_buf_2 u12_buf2 (.A(n1[12]), .X(n2[12]));
   grpadff_inv_4 u12_inv4 (.A(n2[12]), .Y(n3[12]));
@@ -83,7 +86,7 @@ module grpadff_chain16 (clk, rst_n, set_n, de, sce, in, out, out_n, hi, lo);
   grpadff_buf_2 u13_buf2 (.A(n1[13]), .X(n2[13]));
   grpadff_inv_4 u13_inv4 (.A(n2[13]), .Y(n3[13]));
   grpadff_buf_4 u13_buf4 (.A(n3[13]), .X(n4[13]));
-  grpadff_dfsbp_1 u13_ff (.CLK(clk), .D(n4[13]), .SET_B(set_n), .Q(out[13]), .Q_N(out_n[13]));
+  grpadff_dfsbp_1 u13_ff (.CLK(clk), .D(n4[13]), .SET_B(set_b), .Q(out[13]), .Q_N(out_n[13]));
   grpadff_inv_1 u14_inv1 (.A(in[14]), .Y(n1[14]));
   grpadff_buf_2 u14_buf2 (.A(n1[14]), .X(n2[14]));
   grpadff_inv_4 u14_inv4 (.A(n2[14]), .Y(n3[14]));

@@ -199,8 +199,8 @@ N 1440 -860 1460 -860 {lab=dn}
 N 1440 -930 1400 -930 {lab=dn}
 C {lab_pin.sym} 1400 -930 0 0 {name=l53 sig_type=std_logic lab=dn}
 T {clock inverters: cb = !CLK, c = !cb} 1760 -1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -1000 0 0 {name=MP0 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -860 0 0 {name=MN0 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -1000 0 0 {name=MP0 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -860 0 0 {name=MN0 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1900 -1030 1900 -1050 {lab=VDD}
 C {lab_pin.sym} 1900 -1050 0 1 {name=l54 sig_type=std_logic lab=VDD}
 N 1900 -830 1900 -810 {lab=VSS}
@@ -219,8 +219,8 @@ N 1840 -930 1840 -860 {lab=CLK}
 N 1840 -860 1860 -860 {lab=CLK}
 N 1840 -930 1800 -930 {lab=CLK}
 C {lab_pin.sym} 1800 -930 0 0 {name=l59 sig_type=std_logic lab=CLK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -1000 0 0 {name=MP1 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -860 0 0 {name=MN1 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -1000 0 0 {name=MP1 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -860 0 0 {name=MN1 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2200 -1030 2200 -1050 {lab=VDD}
 C {lab_pin.sym} 2200 -1050 0 1 {name=l60 sig_type=std_logic lab=VDD}
 N 2200 -830 2200 -810 {lab=VSS}
@@ -262,10 +262,10 @@ N 2540 -930 2500 -930 {lab=RESET_B}
 C {lab_pin.sym} 2500 -930 0 0 {name=l71 sig_type=std_logic lab=RESET_B}
 T {master writers (clocked inverters, on while CLK low): m1 = m3 = !da, m2 = m4 = !dn} -420 -450 0 0 0.3 0.3 {}
 T {m1 = !da} -420 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP6 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MP7 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=MN7 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 20 0 0 {name=MN6 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MP6 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MP7 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -80 0 0 {name=MN7 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 20 0 0 {name=MN6 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 -330 -280 -350 {lab=VDD}
 C {lab_pin.sym} -280 -350 0 1 {name=l72 sig_type=std_logic lab=VDD}
 N -280 50 -280 70 {lab=VSS}
@@ -301,10 +301,10 @@ C {lab_pin.sym} -340 -200 0 0 {name=l82 sig_type=std_logic lab=c}
 N -320 -80 -340 -80 {lab=cb}
 C {lab_pin.sym} -340 -80 0 0 {name=l83 sig_type=std_logic lab=cb}
 T {m2 = !dn} -100 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -300 0 0 {name=MP17 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 0 {name=MP18 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -80 0 0 {name=MN18 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 20 0 0 {name=MN17 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -300 0 0 {name=MP17 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -200 0 0 {name=MP18 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -80 0 0 {name=MN18 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 20 0 0 {name=MN17 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 40 -330 40 -350 {lab=VDD}
 C {lab_pin.sym} 40 -350 0 1 {name=l84 sig_type=std_logic lab=VDD}
 N 40 50 40 70 {lab=VSS}
@@ -340,10 +340,10 @@ C {lab_pin.sym} -20 -200 0 0 {name=l94 sig_type=std_logic lab=c}
 N 0 -80 -20 -80 {lab=cb}
 C {lab_pin.sym} -20 -80 0 0 {name=l95 sig_type=std_logic lab=cb}
 T {m3 = !da} 220 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MP8 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MP9 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MN9 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MN8 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MP8 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -200 0 0 {name=MP9 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -80 0 0 {name=MN9 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 20 0 0 {name=MN8 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 -330 360 -350 {lab=VDD}
 C {lab_pin.sym} 360 -350 0 1 {name=l96 sig_type=std_logic lab=VDD}
 N 360 50 360 70 {lab=VSS}
@@ -379,10 +379,10 @@ C {lab_pin.sym} 300 -200 0 0 {name=l106 sig_type=std_logic lab=c}
 N 320 -80 300 -80 {lab=cb}
 C {lab_pin.sym} 300 -80 0 0 {name=l107 sig_type=std_logic lab=cb}
 T {m4 = !dn} 540 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=MP19 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=MP20 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MN20 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 20 0 0 {name=MN19 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=MP19 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=MP20 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MN20 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 20 0 0 {name=MN19 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 -330 680 -350 {lab=VDD}
 C {lab_pin.sym} 680 -350 0 1 {name=l108 sig_type=std_logic lab=VDD}
 N 680 50 680 70 {lab=VSS}
@@ -512,7 +512,7 @@ N 1010 50 2000 50 {lab=m1}
 N 2000 50 2000 -40 {lab=m1}
 N 2000 -40 1940 -40 {lab=m1}
 T {master reset: m1, m3 up, m2, m4 down} 2240 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -260 0 0 {name=MP15 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -260 0 0 {name=MP15 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 -290 2380 -310 {lab=VDD}
 C {lab_pin.sym} 2380 -310 0 1 {name=l140 sig_type=std_logic lab=VDD}
 N 2380 -230 2380 -210 {lab=m1}
@@ -521,7 +521,7 @@ N 2380 -260 2410 -260 {lab=VDD}
 C {lab_pin.sym} 2410 -260 0 1 {name=l142 sig_type=std_logic lab=VDD}
 N 2340 -260 2310 -260 {lab=RESET_B}
 C {lab_pin.sym} 2310 -260 0 0 {name=l143 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -260 0 0 {name=MP16 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -260 0 0 {name=MP16 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 -290 2580 -310 {lab=VDD}
 C {lab_pin.sym} 2580 -310 0 1 {name=l144 sig_type=std_logic lab=VDD}
 N 2580 -230 2580 -210 {lab=m3}
@@ -530,7 +530,7 @@ N 2580 -260 2610 -260 {lab=VDD}
 C {lab_pin.sym} 2610 -260 0 1 {name=l146 sig_type=std_logic lab=VDD}
 N 2540 -260 2510 -260 {lab=RESET_B}
 C {lab_pin.sym} 2510 -260 0 0 {name=l147 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -60 0 0 {name=MN15 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -60 0 0 {name=MN15 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 -90 2380 -110 {lab=m2}
 C {lab_pin.sym} 2380 -110 0 1 {name=l148 sig_type=std_logic lab=m2}
 N 2380 -30 2380 -10 {lab=VSS}
@@ -539,7 +539,7 @@ N 2380 -60 2410 -60 {lab=VSS}
 C {lab_pin.sym} 2410 -60 0 1 {name=l150 sig_type=std_logic lab=VSS}
 N 2340 -60 2310 -60 {lab=rst}
 C {lab_pin.sym} 2310 -60 0 0 {name=l151 sig_type=std_logic lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -60 0 0 {name=MN16 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -60 0 0 {name=MN16 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2580 -90 2580 -110 {lab=m4}
 C {lab_pin.sym} 2580 -110 0 1 {name=l152 sig_type=std_logic lab=m4}
 N 2580 -30 2580 -10 {lab=VSS}
@@ -550,10 +550,10 @@ N 2540 -60 2510 -60 {lab=rst}
 C {lab_pin.sym} 2510 -60 0 0 {name=l155 sig_type=std_logic lab=rst}
 T {slave writers (clocked inverters, on while CLK high): s1 = !m2, s2 = !m1, s3 = !m4, s4 = !m3} -420 250 0 0 0.3 0.3 {}
 T {s1 = !m2} -420 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=MP21 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MP22 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MN22 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MN21 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 400 0 0 {name=MP21 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 500 0 0 {name=MP22 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 620 0 0 {name=MN22 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 720 0 0 {name=MN21 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 370 -280 350 {lab=VDD}
 C {lab_pin.sym} -280 350 0 1 {name=l156 sig_type=std_logic lab=VDD}
 N -280 750 -280 770 {lab=VSS}
@@ -589,10 +589,10 @@ C {lab_pin.sym} -340 500 0 0 {name=l166 sig_type=std_logic lab=cb}
 N -320 620 -340 620 {lab=c}
 C {lab_pin.sym} -340 620 0 0 {name=l167 sig_type=std_logic lab=c}
 T {s2 = !m1} -100 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 400 0 0 {name=MP25 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 500 0 0 {name=MP26 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 620 0 0 {name=MN26 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 720 0 0 {name=MN25 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 400 0 0 {name=MP25 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 500 0 0 {name=MP26 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 620 0 0 {name=MN26 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 720 0 0 {name=MN25 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 40 370 40 350 {lab=VDD}
 C {lab_pin.sym} 40 350 0 1 {name=l168 sig_type=std_logic lab=VDD}
 N 40 750 40 770 {lab=VSS}
@@ -628,10 +628,10 @@ C {lab_pin.sym} -20 500 0 0 {name=l178 sig_type=std_logic lab=cb}
 N 0 620 -20 620 {lab=c}
 C {lab_pin.sym} -20 620 0 0 {name=l179 sig_type=std_logic lab=c}
 T {s3 = !m4} 220 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MP23 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=MP24 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 620 0 0 {name=MN24 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 720 0 0 {name=MN23 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 400 0 0 {name=MP23 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=MP24 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 620 0 0 {name=MN24 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 720 0 0 {name=MN23 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 360 370 360 350 {lab=VDD}
 C {lab_pin.sym} 360 350 0 1 {name=l180 sig_type=std_logic lab=VDD}
 N 360 750 360 770 {lab=VSS}
@@ -667,10 +667,10 @@ C {lab_pin.sym} 300 500 0 0 {name=l190 sig_type=std_logic lab=cb}
 N 320 620 300 620 {lab=c}
 C {lab_pin.sym} 300 620 0 0 {name=l191 sig_type=std_logic lab=c}
 T {s4 = !m3} 540 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=MP27 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 500 0 0 {name=MP28 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MN28 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 720 0 0 {name=MN27 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=MP27 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 500 0 0 {name=MP28 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 620 0 0 {name=MN28 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 720 0 0 {name=MN27 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 370 680 350 {lab=VDD}
 C {lab_pin.sym} 680 350 0 1 {name=l192 sig_type=std_logic lab=VDD}
 N 680 750 680 770 {lab=VSS}
@@ -800,7 +800,7 @@ N 1010 750 2000 750 {lab=s1}
 N 2000 750 2000 660 {lab=s1}
 N 2000 660 1940 660 {lab=s1}
 T {slave reset: s1, s3 up, s2, s4 down} 2240 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 440 0 0 {name=MP35 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 440 0 0 {name=MP35 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2380 410 2380 390 {lab=VDD}
 C {lab_pin.sym} 2380 390 0 1 {name=l224 sig_type=std_logic lab=VDD}
 N 2380 470 2380 490 {lab=s1}
@@ -809,7 +809,7 @@ N 2380 440 2410 440 {lab=VDD}
 C {lab_pin.sym} 2410 440 0 1 {name=l226 sig_type=std_logic lab=VDD}
 N 2340 440 2310 440 {lab=RESET_B}
 C {lab_pin.sym} 2310 440 0 0 {name=l227 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=MP36 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=MP36 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 410 2580 390 {lab=VDD}
 C {lab_pin.sym} 2580 390 0 1 {name=l228 sig_type=std_logic lab=VDD}
 N 2580 470 2580 490 {lab=s3}
@@ -818,7 +818,7 @@ N 2580 440 2610 440 {lab=VDD}
 C {lab_pin.sym} 2610 440 0 1 {name=l230 sig_type=std_logic lab=VDD}
 N 2540 440 2510 440 {lab=RESET_B}
 C {lab_pin.sym} 2510 440 0 0 {name=l231 sig_type=std_logic lab=RESET_B}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 640 0 0 {name=MN35 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 640 0 0 {name=MN35 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2380 610 2380 590 {lab=s2}
 C {lab_pin.sym} 2380 590 0 1 {name=l232 sig_type=std_logic lab=s2}
 N 2380 670 2380 690 {lab=VSS}
@@ -827,7 +827,7 @@ N 2380 640 2410 640 {lab=VSS}
 C {lab_pin.sym} 2410 640 0 1 {name=l234 sig_type=std_logic lab=VSS}
 N 2340 640 2310 640 {lab=rst}
 C {lab_pin.sym} 2310 640 0 0 {name=l235 sig_type=std_logic lab=rst}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=MN36 l=0.13u w=0.64u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 640 0 0 {name=MN36 l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2580 610 2580 590 {lab=s4}
 C {lab_pin.sym} 2580 590 0 1 {name=l236 sig_type=std_logic lab=s4}
 N 2580 670 2580 690 {lab=VSS}
@@ -836,11 +836,11 @@ N 2580 640 2610 640 {lab=VSS}
 C {lab_pin.sym} 2610 640 0 1 {name=l238 sig_type=std_logic lab=VSS}
 N 2540 640 2510 640 {lab=rst}
 C {lab_pin.sym} 2510 640 0 0 {name=l239 sig_type=std_logic lab=rst}
-T {outputs: Q = !s1, Q_N = !s2} 2760 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 440 0 0 {name=MP40 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outputs: Q = NOR(s3, rst), Q_N = !Q} 2760 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 440 0 0 {name=MP40 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 580 0 0 {name=MN40 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2900 410 2900 390 {lab=VDD}
-C {lab_pin.sym} 2900 390 0 1 {name=l240 sig_type=std_logic lab=VDD}
+N 2900 410 2900 390 {lab=nq}
+C {lab_pin.sym} 2900 390 0 1 {name=l240 sig_type=std_logic lab=nq}
 N 2900 610 2900 630 {lab=VSS}
 C {lab_pin.sym} 2900 630 0 1 {name=l241 sig_type=std_logic lab=VSS}
 N 2900 440 2930 440 {lab=VDD}
@@ -851,14 +851,14 @@ N 2900 470 2900 510 {lab=Q}
 N 2900 510 2900 550 {lab=Q}
 N 2900 510 2970 510 {lab=Q}
 C {lab_pin.sym} 2970 510 0 1 {name=l244 sig_type=std_logic lab=Q}
-N 2860 440 2840 440 {lab=s1}
-N 2840 440 2840 510 {lab=s1}
-N 2840 510 2840 580 {lab=s1}
-N 2840 580 2860 580 {lab=s1}
-N 2840 510 2800 510 {lab=s1}
-C {lab_pin.sym} 2800 510 0 0 {name=l245 sig_type=std_logic lab=s1}
+N 2860 440 2840 440 {lab=s3}
+N 2840 440 2840 510 {lab=s3}
+N 2840 510 2840 580 {lab=s3}
+N 2840 580 2860 580 {lab=s3}
+N 2840 510 2800 510 {lab=s3}
+C {lab_pin.sym} 2800 510 0 0 {name=l245 sig_type=std_logic lab=s3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 440 0 0 {name=MP41 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 580 0 0 {name=MN41 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 580 0 0 {name=MN41 l=0.13u w=0.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3200 410 3200 390 {lab=VDD}
 C {lab_pin.sym} 3200 390 0 1 {name=l246 sig_type=std_logic lab=VDD}
 N 3200 610 3200 630 {lab=VSS}
@@ -871,9 +871,41 @@ N 3200 470 3200 510 {lab=Q_N}
 N 3200 510 3200 550 {lab=Q_N}
 N 3200 510 3270 510 {lab=Q_N}
 C {lab_pin.sym} 3270 510 0 1 {name=l250 sig_type=std_logic lab=Q_N}
-N 3160 440 3140 440 {lab=s2}
-N 3140 440 3140 510 {lab=s2}
-N 3140 510 3140 580 {lab=s2}
-N 3140 580 3160 580 {lab=s2}
-N 3140 510 3100 510 {lab=s2}
-C {lab_pin.sym} 3100 510 0 0 {name=l251 sig_type=std_logic lab=s2}
+N 3160 440 3140 440 {lab=Q}
+N 3140 440 3140 510 {lab=Q}
+N 3140 510 3140 580 {lab=Q}
+N 3140 580 3160 580 {lab=Q}
+N 3140 510 3100 510 {lab=Q}
+C {lab_pin.sym} 3100 510 0 0 {name=l251 sig_type=std_logic lab=Q}
+T {second fingers of the clock inverters} 3500 -1150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1000 0 0 {name=MP0B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -970 0 1 {name=l252 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 3620 -1030 0 1 {name=l253 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 -1000 0 1 {name=l254 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 -1000 0 0 {name=l255 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -860 0 0 {name=MN0B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -890 0 1 {name=l256 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 3620 -830 0 1 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 -860 0 1 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 -860 0 0 {name=l259 sig_type=std_logic lab=CLK}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -1000 0 0 {name=MP1B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -970 0 1 {name=l260 sig_type=std_logic lab=c}
+C {lab_pin.sym} 3820 -1030 0 1 {name=l261 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -1000 0 1 {name=l262 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 -1000 0 0 {name=l263 sig_type=std_logic lab=cb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -860 0 0 {name=MN1B l=0.13u w=0.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -890 0 1 {name=l264 sig_type=std_logic lab=c}
+C {lab_pin.sym} 3820 -830 0 1 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3820 -860 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3780 -860 0 0 {name=l267 sig_type=std_logic lab=cb}
+T {Q = NOR(s3, rst): MP42 above MP40, MN42 beside MN40} 3500 250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 380 0 0 {name=MP42 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 410 0 1 {name=l268 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 3620 350 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 380 0 1 {name=l270 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 380 0 0 {name=l271 sig_type=std_logic lab=rst}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 580 0 0 {name=MN42 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 550 0 1 {name=l272 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 3620 610 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 580 0 1 {name=l274 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3580 580 0 0 {name=l275 sig_type=std_logic lab=rst}

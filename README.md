@@ -52,11 +52,11 @@ flip-flops, plus the row cells on the project's own site `grpadff_site`, 0.48 x 
 | `char` | ngspice characterization, one measurement one module (`grpadff/char/`, registry in `procedures.py`): each output's `max_capacitance` (its worst transition at the kit's `max_transition`) and load axis; NLDM delay and transition 7x7 (the kit's slews and thresholds); clear/preset arcs at both CLK levels (the worse kept); setup, hold, recovery, removal as 3x3 tables over the kit's constraint index (constrained pin slew x clock slew), each entry the worst over the data settings `next_state` allows; minimum pulse widths over the slew (CLK high/low: the worse of storing 0 and 1); internal energy of every arc and of every input pin (CLK: clock-only); capacitances; leakage of every input level and stored value, input gate leakage included; the ngspice runs and CPU seconds of each procedure | `build/char/<corner>/<cell>.json` |
 | `views` | Liberty, LEF (pins read back from the GDS), Verilog with `specify`, CDL | `lib/` |
 | `report` | the row cells and flops beside the kit's, same bench | `reports/row_cells.md`, `reports/flops.md` |
-| `seu` | critical charge of every storage node (found from the schematic) of every plain flop and of the kit's `sg13g2_dfrbp_1` and `sg13g2_sdfbbp_1` (schematic and own layout extracted), at tt and ss: a double-exponential strike per node, level, latch phase and strike time across the edge, bisection by count; the weakest node's strike-time curve and fall times 20/200 ps; drain spacing of the storage nodes from the layout | `build/seu/`, `reports/seu.md`, `reports/seu_curve.png` |
+| `seu` | critical charge of every storage node (found from the schematic) of every plain and hardened flop and of the kit's `sg13g2_dfrbp_1` and `sg13g2_sdfbbp_1` (schematic and own layout extracted), at tt and ss: a double-exponential strike per node, level, latch phase and strike time across the edge, bisection by count; the weakest node's strike-time curve and fall times 20/200 ps; drain spacing of the storage nodes and the tie rings from the layout; pair strikes | `build/seu/`, `reports/seu.md`, `reports/seu_curve.png` |
 | `receiver` | receiver family: layout, kit DRC/LVS, klayout-pex, benches, block LEF, report | `lib/grpadff_receiver.lef`, `reports/receiver.md` |
 | `not-met` | the targets of the template table (`targets:`) against the committed reports and views | `reports/not_met.md`, printed |
 | `release` | refuses, naming the rows, while `reports/not_met.md` holds any | exit status |
-| `flow` | a registered block (16 lanes of row cells ending in the seven flop kinds, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows, its SDC and RC written from the template (`grpadff.flowspec`), timed at tt, ss and ff each with its own Liberty and kit RC extraction (`flow/corners.tcl`), setup and hold slack >= 0 required at every corner (ORFS timing repair may add grpadff hold buffers, never change the netlist's cells); kit DRC and kit LVS of the routed GDS (top-level text); headless whatever `DISPLAY` holds (ORFS's pictures rendered offscreen), each stage under `STAGE_TIMEOUT` | `build/flow/`, `reports/flow.md` |
+| `flow` | a registered block (16 lanes of row cells ending in the seven flop kinds and the two hardened ones, clock tree of grpadff buffers) placed and routed with OpenROAD-flow-scripts on `grpadff_site` rows, its SDC and RC written from the template (`grpadff.flowspec`), timed at tt, ss and ff each with its own Liberty and kit RC extraction (`flow/corners.tcl`), setup and hold slack >= 0 required at every corner (ORFS timing repair may add grpadff hold buffers, never change the netlist's cells); kit DRC and kit LVS of the routed GDS (top-level text); headless whatever `DISPLAY` holds (ORFS's pictures rendered offscreen), each stage under `STAGE_TIMEOUT` | `build/flow/`, `reports/flow.md` |
 
 Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_ss, hbt_wcs, res_wcs, 1.08 V, 125 C; ff = mos_ff, hbt_bcs, res_bcs, 1.32 V, -40 C (the kit's three stdcell corners; the kit Liberty of each corner gives the table axes, thresholds and `max_transition`). The flow block times tt with the kit's nominal RC, ss with the maximum, ff with the minimum (template `block.rc`).
 
@@ -66,7 +66,7 @@ Corners (template table): tt = mos_tt, hbt_typ, res_typ, 1.20 V, 25 C; ss = mos_
 |---|---|---|
 | row | `grpadff_tap`, `fill_1/2/4`, `tiehi`, `tielo`, `inv_1`, `inv_2`, `inv_4`, `buf_2`, `buf_4`, `buf_8` | kit DRC 0 (between taps and abutted in flipped rows), LVS match (inverters and buffers also against xschem drawings, `make schematics`), extracted tt/ss/ff benches, Liberty tt/ss/ff, routed in `make flow` |
 | flop | `grpadff_dfrbp_1`, `dfrbp_2`, `dfsbp_1`, `dfrbpe_1`, `sdfrbp_1`, `sdfrbp_2`, `sdfrsbp_1` | kit DRC 0, LVS match against hand schematics (xschem drawings checked against the CDL by `make schematics`), extracted sequential bench tt/ss/ff (capture, hold, enable, scan, set/reset and their priority), Liberty ff group (CLK->Q and RESET_B/SET_B NLDM, timed by OpenSTA with `sta_preset_clear_arcs_enabled`; setup/hold tables per data pin, recovery/removal tables, minimum pulse width tables; internal power on every pin; `cell_footprint`; `test_cell` on the scan flops, used by OpenROAD `scan_replace`; `next_state` on IQ for the enable flop; `clear_preset_var1/2` on the set-reset flop), Verilog with `$setuphold`, `$recrem`, `$width`; all placed, clock-tree synthesized and routed in the `make flow` block. All are drawn in four device tiers (`grpadff/tiers.py`, data `cells/dff/compact*.py`): `dfrbp_1` 14 sites, `dfrbp_2` and `dfsbp_1` 15, `sdfrbp_1` and `dfrbpe_1` 19, `sdfrbp_2` 20, i.e. at or below the area of the kit twins `sg13g2_dfrbp_1/2`, `sg13g2_sdfrbp_1/2`, and `sdfrsbp_1` 27 (12.96 um, 98.0 um2, 1.5x the kit's `sdfbbp_1`); clk->Q against the twins in `reports/flops.md`. Long internal nets cross a cell on the template's Metal3 bridge tracks 8 and 10 (the receiver strap keeps track 9), declared as OBS in the LEF |
-| hardened flop (design stage) | `grpadff_dfrbp_1_h`, `grpadff_sdfrbp_1_h` | not yet in the library (`library.DESIGN`): hand CDL `cells/dff_h/dice.cdl` (DICE master and slave, four C2MOS writers per latch, reset on every node) and xschem drawings (`make schematics` MATCH); the schematic follows the flop bench at tt/ss/ff; `make seu` on the schematic: no single-node upset up to 2560 fC at any node, level or strike time, pair strikes in `reports/seu.md`. `grpadff_dfrbp_1_h` is being drawn by `grpadff/tiers.py` with tie rings (`cells/dff_h/compact_h.py`, 55 of 72 devices; `cells/dff_h/LAYOUT.md`); its targets (rings, spacing, charge, area) are rows of `reports/not_met.md` |
+| hardened flop | `grpadff_dfrbp_1_h`, `grpadff_sdfrbp_1_h` | DICE master and slave (hand CDL `cells/dff_h/dice.cdl`, `dice_scan.cdl`, xschem drawings, `make schematics` MATCH): four C2MOS writers per latch, reset on every node, Q = NOR(s3, rst), Q_N = !Q. Drawn by `grpadff/tiers.py` (`cells/dff_h/compact_h.py`, the scan twin `compact_h_scan.py`): the 56 storage-latch devices inside a closed p+ substrate-tie ring and a closed n+ well-tie ring (33 sites, checked by `grpadff/seu/rings.py`), the shared devices right of the rings; 49 and 58 sites (3.5 x and 3.05 x their plain twins: the area target of 2.5 x is a row of `reports/not_met.md`). Kit DRC 0, LVS match, extracted sequential bench tt/ss/ff, Liberty tt/ss/ff, LEF, Verilog, placed and routed in the `make flow` block (lanes 6 and 8); `make seu` after extraction: no single-node upset up to 2560 fC at any node, level, phase or strike time (tt, ss), pair strikes upset at 8.5 fC and above, the drains of the pairs that upset together 5.38 um apart (target 2 x the twin's 1.375 um); damaged copies (ring opened, drains moved together, a feedback gate cut) in `tests/test_dff_h.py` |
 | receiver | `grpadff_drecl`, `grpadff_vbb`, `grpadff_ecl2cmos` | kit DRC 0, LVS match, klayout-pex; see `reports/receiver.md` for what meets its target and what does not |
 
 ## Substitutions

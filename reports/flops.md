@@ -7,9 +7,11 @@ Recovery/removal of RESET_B (SET_B) and the CLK pulse widths (the worse of stori
 | corner | cell | area um2 | clk->Q rise ps | clk->Q fall ps | setup ps | hold ps | recovery ps | removal ps | CLK high min ps | CLK low min ps | RESET_B/SET_B->Q ps | energy fJ/clock | leakage pW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | grpadff_dfrbp_1 | 50.80 | 180.6 | 167.1 | 165.0 | -75.0 | 150.0 | -130.0 | 117.5 | 222.5 | 133.5 | 69.9 | 750.0 |
+| tt | grpadff_dfrbp_1_h | 177.81 | 443.7 | 478.0 | 460.0 | -300.0 | 465.0 | -435.0 | 337.6 | 257.5 | 163.8 | 155.5 | 1073.2 |
 | tt | sg13g2_dfrbp_1 (schematic) | 52.62 | 188.6 | 169.8 | 120.0 | -20.0 | 130.0 | -100.0 | 112.6 | 152.5 | 245.1 | 38.4 | 527.7 |
 | tt | sg13g2_dfrbp_1 (extracted) | 52.62 | 214.0 | 207.1 | 190.0 | -20.0 | 200.0 | -135.0 | 127.5 | 202.6 | 290.1 | 49.9 | 527.7 |
 | ss | grpadff_dfrbp_1 | 50.80 | 286.5 | 261.5 | 255.0 | -115.0 | 250.0 | -215.0 | 182.5 | 347.6 | 203.8 | 56.0 | 3502.1 |
+| ss | grpadff_dfrbp_1_h | 177.81 | 721.1 | 770.4 | 750.0 | -475.0 | 755.0 | -710.0 | 552.5 | 422.5 | 254.4 | 123.9 | 4962.2 |
 | ss | sg13g2_dfrbp_1 (schematic) | 52.62 | 292.7 | 266.2 | 210.0 | -25.0 | 220.0 | -170.0 | 172.5 | 242.5 | 394.4 | 30.9 | 2602.0 |
 | ss | sg13g2_dfrbp_1 (extracted) | 52.62 | 334.2 | 329.1 | 325.0 | -25.0 | 335.0 | -230.0 | 202.6 | 327.6 | 460.0 | 39.9 | 2601.8 |
 | tt | grpadff_dfrbp_2 | 54.43 | 195.6 | 174.4 | 170.0 | -75.0 | 150.0 | -130.0 | 162.5 | 227.5 | 135.3 | 67.5 | 810.1 |
@@ -21,9 +23,11 @@ Recovery/removal of RESET_B (SET_B) and the CLK pulse widths (the worse of stori
 | tt | grpadff_dfsbp_1 | 54.43 | 242.1 | 270.5 | 185.0 | -100.0 | 140.0 | -125.0 | 137.5 | 232.5 | 187.4 | 54.5 | 679.5 |
 | ss | grpadff_dfsbp_1 | 54.43 | 380.1 | 428.3 | 295.0 | -150.0 | 235.0 | -210.0 | 217.5 | 367.5 | 287.4 | 43.6 | 3139.6 |
 | tt | grpadff_sdfrbp_1 | 68.95 | 185.9 | 157.0 | 320.0 | -225.0 | 160.0 | -135.0 | 97.5 | 262.5 | 134.2 | 55.8 | 852.4 |
+| tt | grpadff_sdfrbp_1_h | 210.47 | 445.6 | 479.7 | 600.0 | -460.0 | 465.0 | -440.0 | 337.6 | 257.5 | 164.5 | 155.9 | 1273.9 |
 | tt | sg13g2_sdfrbp_1 (schematic) | 68.95 | 189.5 | 170.1 | 230.0 | -120.0 | 130.0 | -100.0 | 112.6 | 147.6 | 243.5 | 37.9 | 755.1 |
 | tt | sg13g2_sdfrbp_1 (extracted) | 68.95 | 216.4 | 209.7 | 305.0 | -120.0 | 200.0 | -135.0 | 127.5 | 202.6 | 290.2 | 50.1 | 755.1 |
 | ss | grpadff_sdfrbp_1 | 68.95 | 292.9 | 245.1 | 505.0 | -350.0 | 260.0 | -225.0 | 152.5 | 412.5 | 205.2 | 44.6 | 3936.0 |
+| ss | grpadff_sdfrbp_1_h | 210.47 | 724.1 | 773.2 | 970.0 | -725.0 | 760.0 | -715.0 | 552.5 | 422.5 | 255.4 | 124.2 | 5939.1 |
 | ss | sg13g2_sdfrbp_1 (schematic) | 68.95 | 294.3 | 266.5 | 370.0 | -190.0 | 225.0 | -175.0 | 172.6 | 242.5 | 391.9 | 30.5 | 3616.8 |
 | ss | sg13g2_sdfrbp_1 (extracted) | 68.95 | 338.6 | 332.9 | 490.0 | -180.0 | 335.0 | -230.0 | 202.6 | 327.6 | 460.1 | 40.1 | 3616.5 |
 | tt | grpadff_sdfrbp_2 | 72.58 | 193.2 | 172.4 | 325.0 | -230.0 | 160.0 | -135.0 | 142.6 | 257.5 | 135.3 | 65.7 | 972.6 |
@@ -54,6 +58,10 @@ Setup and hold of every data input (rise / fall edge of the pin, ps) at the smal
 | tt | grpadff_dfrbp_1 | D | 2.5074 / 2.5074 | 385.0 | 210.0 | -360.0 | -115.0 |
 | ss | grpadff_dfrbp_1 | D | 0.0186 / 0.0186 | 240.0 | 255.0 | -170.0 | -115.0 |
 | ss | grpadff_dfrbp_1 | D | 2.5074 / 2.5074 | 550.0 | 320.0 | -505.0 | -180.0 |
+| tt | grpadff_dfrbp_1_h | D | 0.0186 / 0.0186 | 460.0 | 355.0 | -405.0 | -300.0 |
+| tt | grpadff_dfrbp_1_h | D | 2.5074 / 2.5074 | 920.0 | 780.0 | -910.0 | -770.0 |
+| ss | grpadff_dfrbp_1_h | D | 0.0186 / 0.0186 | 750.0 | 580.0 | -650.0 | -475.0 |
+| ss | grpadff_dfrbp_1_h | D | 2.5074 / 2.5074 | 1275.0 | 1080.0 | -1260.0 | -1060.0 |
 | tt | grpadff_dfrbp_2 | D | 0.0186 / 0.0186 | 145.0 | 170.0 | -105.0 | -75.0 |
 | tt | grpadff_dfrbp_2 | D | 2.5074 / 2.5074 | 415.0 | 260.0 | -390.0 | -150.0 |
 | ss | grpadff_dfrbp_2 | D | 0.0186 / 0.0186 | 240.0 | 265.0 | -170.0 | -115.0 |
@@ -74,6 +82,18 @@ Setup and hold of every data input (rise / fall edge of the pin, ps) at the smal
 | ss | grpadff_sdfrbp_1 | SCD | 2.5074 / 2.5074 | 890.0 | 650.0 | -855.0 | -510.0 |
 | ss | grpadff_sdfrbp_1 | SCE | 0.0186 / 0.0186 | 540.0 | 495.0 | -340.0 | -305.0 |
 | ss | grpadff_sdfrbp_1 | SCE | 2.5074 / 2.5074 | 780.0 | 835.0 | -498.8 | -410.0 |
+| tt | grpadff_sdfrbp_1_h | D | 0.0186 / 0.0186 | 600.0 | 515.0 | -540.0 | -460.0 |
+| tt | grpadff_sdfrbp_1_h | D | 2.5074 / 2.5074 | 850.0 | 690.0 | -835.0 | -675.0 |
+| tt | grpadff_sdfrbp_1_h | SCD | 0.0186 / 0.0186 | 590.0 | 520.0 | -535.0 | -460.0 |
+| tt | grpadff_sdfrbp_1_h | SCD | 2.5074 / 2.5074 | 845.0 | 685.0 | -835.0 | -675.0 |
+| tt | grpadff_sdfrbp_1_h | SCE | 0.0186 / 0.0186 | 575.0 | 635.0 | -489.1 | -430.0 |
+| tt | grpadff_sdfrbp_1_h | SCE | 2.5074 / 2.5074 | 780.0 | 820.0 | -674.1 | -625.0 |
+| ss | grpadff_sdfrbp_1_h | D | 0.0186 / 0.0186 | 970.0 | 835.0 | -865.0 | -725.0 |
+| ss | grpadff_sdfrbp_1_h | D | 2.5074 / 2.5074 | 1270.0 | 1035.0 | -1250.0 | -1010.0 |
+| ss | grpadff_sdfrbp_1_h | SCD | 0.0186 / 0.0186 | 960.0 | 835.0 | -855.0 | -730.0 |
+| ss | grpadff_sdfrbp_1_h | SCD | 2.5074 / 2.5074 | 1265.0 | 1035.0 | -1245.0 | -1010.0 |
+| ss | grpadff_sdfrbp_1_h | SCE | 0.0186 / 0.0186 | 940.0 | 1035.0 | -777.5 | -685.0 |
+| ss | grpadff_sdfrbp_1_h | SCE | 2.5074 / 2.5074 | 1170.0 | 1245.0 | -1022.5 | -925.0 |
 | tt | grpadff_sdfrbp_2 | D | 0.0186 / 0.0186 | 285.0 | 325.0 | -240.0 | -230.0 |
 | tt | grpadff_sdfrbp_2 | D | 2.5074 / 2.5074 | 655.0 | 495.0 | -630.0 | -385.0 |
 | tt | grpadff_sdfrbp_2 | SCD | 0.0186 / 0.0186 | 280.0 | 325.0 | -235.0 | -230.0 |
@@ -111,28 +131,34 @@ Setup and hold of every data input (rise / fall edge of the pin, ps) at the smal
 
 CPU-minutes of the ngspice runs of `make char` per flop and corner (each run's own user + system time, read by `grpadff.procs` from the kernel), per procedure of `grpadff/char/` and in all, with the number of runs.
 
-| cell | corner | delay | async_arc | power | leakage | pulse_width | constraint | CPU-min | runs |
+| cell | corner | delay | leakage | async_arc | pulse_width | power | constraint | CPU-min | runs |
 |---|---|---|---|---|---|---|---|---|---|
-| grpadff_dfrbp_1 | tt | 0.9 | 1.3 | 0.1 | 0.1 | 0.4 | 2.9 | 5.7 | 608 |
-| grpadff_dfrbp_1 | ss | 0.9 | 1.5 | 0.1 | 0.1 | 0.5 | 3.1 | 6.2 | 651 |
-| grpadff_dfrbp_1 | ff | 0.9 | 1.3 | 0.1 | 0.1 | 0.4 | 2.6 | 5.4 | 569 |
-| grpadff_dfrbp_2 | tt | 0.9 | 1.4 | 0.1 | 0.1 | 0.5 | 3.0 | 6.0 | 605 |
-| grpadff_dfrbp_2 | ss | 0.9 | 1.3 | 0.1 | 0.1 | 0.5 | 3.2 | 6.0 | 647 |
-| grpadff_dfrbp_2 | ff | 0.9 | 1.1 | 0.1 | 0.1 | 0.4 | 2.6 | 5.2 | 565 |
-| grpadff_dfsbp_1 | tt | 0.9 | 1.1 | 0.1 | 0.1 | 0.5 | 2.8 | 5.4 | 618 |
-| grpadff_dfsbp_1 | ss | 0.9 | 0.9 | 0.1 | 0.1 | 0.5 | 2.9 | 5.3 | 651 |
-| grpadff_dfsbp_1 | ff | 0.8 | 0.9 | 0.1 | 0.1 | 0.5 | 2.7 | 5.1 | 573 |
-| grpadff_sdfrbp_1 | tt | 1.0 | 1.2 | 0.2 | 0.4 | 0.6 | 11.7 | 15.0 | 1443 |
-| grpadff_sdfrbp_1 | ss | 1.1 | 1.5 | 0.3 | 0.5 | 0.6 | 12.5 | 16.5 | 1544 |
-| grpadff_sdfrbp_1 | ff | 1.0 | 1.5 | 0.3 | 0.4 | 0.5 | 10.9 | 14.7 | 1380 |
-| grpadff_sdfrbp_2 | tt | 1.1 | 1.3 | 0.3 | 0.4 | 0.6 | 12.4 | 16.1 | 1448 |
-| grpadff_sdfrbp_2 | ss | 1.2 | 1.4 | 0.3 | 0.4 | 0.6 | 13.7 | 17.6 | 1549 |
-| grpadff_sdfrbp_2 | ff | 1.1 | 1.6 | 0.3 | 0.4 | 0.5 | 11.4 | 15.4 | 1374 |
-| grpadff_dfrbpe_1 | tt | 1.0 | 1.4 | 0.2 | 0.2 | 0.6 | 7.8 | 11.1 | 1050 |
-| grpadff_dfrbpe_1 | ss | 1.0 | 1.4 | 0.2 | 0.2 | 0.6 | 8.3 | 11.7 | 1126 |
-| grpadff_dfrbpe_1 | ff | 1.1 | 1.4 | 0.2 | 0.2 | 0.5 | 6.7 | 10.0 | 950 |
-| grpadff_sdfrsbp_1 | tt | 1.3 | 3.0 | 0.4 | 0.7 | 0.8 | 15.6 | 21.8 | 1827 |
-| grpadff_sdfrsbp_1 | ss | 1.3 | 2.9 | 0.3 | 0.7 | 0.9 | 17.1 | 23.2 | 1961 |
-| grpadff_sdfrsbp_1 | ff | 1.3 | 2.9 | 0.3 | 0.7 | 0.8 | 14.0 | 19.9 | 1718 |
+| grpadff_dfrbp_1 | tt | 0.9 | 0.1 | 1.0 | 0.4 | 0.1 | 3.1 | 5.6 | 608 |
+| grpadff_dfrbp_1 | ss | 1.0 | 0.1 | 1.0 | 0.5 | 0.1 | 3.4 | 6.0 | 651 |
+| grpadff_dfrbp_1 | ff | 1.0 | 0.1 | 1.0 | 0.4 | 0.1 | 2.9 | 5.5 | 569 |
+| grpadff_dfrbp_1_h | tt | 2.0 | 0.1 | 2.0 | 0.9 | 0.1 | 5.6 | 10.9 | 635 |
+| grpadff_dfrbp_1_h | ss | 2.0 | 0.1 | 2.1 | 1.0 | 0.1 | 6.2 | 11.5 | 673 |
+| grpadff_dfrbp_1_h | ff | 2.0 | 0.1 | 2.1 | 0.9 | 0.1 | 5.2 | 10.5 | 591 |
+| grpadff_dfrbp_2 | tt | 1.0 | 0.1 | 1.1 | 0.5 | 0.1 | 3.2 | 5.9 | 605 |
+| grpadff_dfrbp_2 | ss | 1.0 | 0.1 | 1.1 | 0.5 | 0.1 | 3.5 | 6.2 | 647 |
+| grpadff_dfrbp_2 | ff | 1.0 | 0.1 | 1.1 | 0.4 | 0.1 | 2.9 | 5.5 | 565 |
+| grpadff_dfsbp_1 | tt | 0.9 | 0.1 | 1.0 | 0.5 | 0.1 | 3.1 | 5.5 | 618 |
+| grpadff_dfsbp_1 | ss | 0.9 | 0.1 | 1.0 | 0.5 | 0.1 | 3.2 | 5.8 | 651 |
+| grpadff_dfsbp_1 | ff | 1.0 | 0.1 | 1.1 | 0.5 | 0.1 | 2.6 | 5.4 | 573 |
+| grpadff_sdfrbp_1 | tt | 1.2 | 0.4 | 1.3 | 0.6 | 0.3 | 11.5 | 15.3 | 1443 |
+| grpadff_sdfrbp_1 | ss | 1.3 | 0.4 | 1.3 | 0.6 | 0.3 | 12.4 | 16.3 | 1544 |
+| grpadff_sdfrbp_1 | ff | 1.3 | 0.4 | 1.3 | 0.6 | 0.3 | 10.8 | 14.7 | 1380 |
+| grpadff_sdfrbp_1_h | tt | 2.3 | 0.6 | 2.4 | 1.1 | 0.5 | 20.4 | 27.4 | 1429 |
+| grpadff_sdfrbp_1_h | ss | 2.4 | 0.6 | 2.5 | 1.1 | 0.5 | 23.0 | 30.0 | 1552 |
+| grpadff_sdfrbp_1_h | ff | 2.3 | 0.6 | 2.5 | 1.0 | 0.5 | 18.7 | 25.6 | 1331 |
+| grpadff_sdfrbp_2 | tt | 1.4 | 0.4 | 1.4 | 0.6 | 0.3 | 12.1 | 16.2 | 1448 |
+| grpadff_sdfrbp_2 | ss | 1.3 | 0.4 | 1.4 | 0.6 | 0.3 | 13.5 | 17.5 | 1549 |
+| grpadff_sdfrbp_2 | ff | 1.3 | 0.4 | 1.4 | 0.6 | 0.3 | 11.4 | 15.4 | 1374 |
+| grpadff_dfrbpe_1 | tt | 1.3 | 0.2 | 1.4 | 0.6 | 0.2 | 7.6 | 11.3 | 1050 |
+| grpadff_dfrbpe_1 | ss | 1.4 | 0.2 | 1.4 | 0.6 | 0.2 | 8.1 | 11.9 | 1126 |
+| grpadff_dfrbpe_1 | ff | 1.3 | 0.2 | 1.4 | 0.5 | 0.2 | 6.6 | 10.2 | 950 |
+| grpadff_sdfrsbp_1 | tt | 1.5 | 0.7 | 3.3 | 0.9 | 0.3 | 15.6 | 22.3 | 1827 |
+| grpadff_sdfrsbp_1 | ss | 1.5 | 0.7 | 3.1 | 0.9 | 0.3 | 16.9 | 23.4 | 1961 |
+| grpadff_sdfrsbp_1 | ff | 1.5 | 0.7 | 3.1 | 0.8 | 0.3 | 14.2 | 20.6 | 1718 |
 
 grpadff_dfsbp_1 and grpadff_dfrbpe_1 have no kit twin (the kit has no set-only flop and no enable flop); grpadff_sdfrsbp_1 is compared with sg13g2_sdfbbp_1 (its RESET_B row; recovery/removal, pulse widths and SET_B arcs of both pins are in the Liberty).

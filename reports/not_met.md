@@ -18,16 +18,7 @@ Every target of the library that is not met today, one row each; written by `pyt
 | window drecl / vbb, tt (extracted) | >= 2.7 (window_ratio_min) | 1.1 | issue 9; DRECL paper (seed 000) up to 170 % more than the fixed-VBB buffer | `python -m cells.receiver.flow bench --netlist pex` |
 | window drecl / vbb, ss (extracted) | >= 2.7 (window_ratio_min) | 1.11 | issue 9; DRECL paper (seed 000) up to 170 % more than the fixed-VBB buffer | `python -m cells.receiver.flow bench --netlist pex` |
 | grpadff_dfrbp_1_h area | <= 127.008 um2 (2.5 x grpadff_dfrbp_1) | 177.811 um2 | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h guard rings | closed p+ and n+ rings around every storage drain | no layout | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h storage-node spacing | >= 2.75 um (drains of the node pairs one strike upsets) | no layout | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h critical charge, master, tt | >= 34.5 fC (grpadff_sdfrbp_1) | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h critical charge, slave, tt | >= 34.6 fC (grpadff_sdfrbp_1) | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h no single-node upset, tt | >= 100 fC | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h critical charge, master, ss | >= 25.4 fC (grpadff_sdfrbp_1) | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h critical charge, slave, ss | >= 26.5 fC (grpadff_sdfrbp_1) | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h no single-node upset, ss | >= 100 fC | >2560 fC (schematic only: not drawn) | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| grpadff_sdfrbp_1_h area | <= 172.368 um2 (2.5 x grpadff_sdfrbp_1) | no layout | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
-| hardened flop grpadff_sdfrbp_1_h in every view | built | in no view | issue 12 | `python -m grpadff.targets` |
+| grpadff_sdfrbp_1_h area | <= 172.368 um2 (2.5 x grpadff_sdfrbp_1) | 210.47 um2 | issue 12 (hardened flops grpadff_dfrbp_1_h and grpadff_sdfrbp_1_h) | `make seu` |
 | hardened flop grpadff_dfsbp_1_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |
 | hardened flop grpadff_dfrbpe_1_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |
 | hardened flop grpadff_sdfrsbp_1_h in every view | built | in no view | issue 17 | `python -m grpadff.targets` |

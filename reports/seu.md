@@ -30,8 +30,8 @@ The smallest critical charge over every storage node, level, latch phase and str
 | grpadff_dfsbp_1 | ss | 9.9 | m1 | 0 | master (CLK=1) | +25 | 8.9 | 15.9 |
 | grpadff_sdfrbp_1 | tt | 12.2 | s1 | 1 | slave (CLK=0) | +25 | 10.5 | 22.6 |
 | grpadff_sdfrbp_1 | ss | 10.2 | s1 | 1 | slave (CLK=0) | +50 | 9.5 | 16.3 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | tt | > 2560 | every node | - | - | - | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | ss | > 2560 | every node | - | - | - | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | tt | > 2560 | every node | - | - | - | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | ss | > 2560 | every node | - | - | - | > 2560 | > 2560 |
 | grpadff_dfrbpe_1 | tt | 12.7 | m1 | 0 | master (CLK=1) | +12.5 | 10.5 | 24.2 |
 | grpadff_dfrbpe_1 | ss | 10.0 | m1 | 0 | master (CLK=1) | +25 | 9.0 | 16.0 |
 | grpadff_sdfrbp_2 | tt | 13.5 | m1 | 0 | master (CLK=1) | +0 | 11.3 | 25.7 |
@@ -101,22 +101,22 @@ Critical charge (fC, tau_f 50 ps) of each node at each level, in the phase where
 | grpadff_sdfrbp_1 | slave (CLK=0) | s1 | `a_104_530#` | 0 | 19.4 | +1000 | 19.4 | 14.8 | +1000 | 14.8 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 1 | 29.2 | +1000 | 29.2 | 22.6 | +1000 | 22.6 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | sq | `a_36_566#` | 0 | 34.6 | +50 | 35.4 | 26.5 | +1000 | 26.5 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m4 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s4 | `(schematic)` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 | `a_255_1102#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 | `a_255_1102#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 | `a_300_498#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 | `a_300_498#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m3 | `a_670_922#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m3 | `a_670_922#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m4 | `a_1983_1102#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m4 | `a_1983_1102#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 | `a_474_922#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 | `a_474_922#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 | `a_453_604#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 | `a_453_604#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s3 | `a_1648_506#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s3 | `a_1648_506#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s4 | `a_1072_96#` | 1 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s4 | `a_1072_96#` | 0 | > 2560 | - | > 2560 | > 2560 | - | > 2560 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 | `a_232_1220#` | 1 | 18.6 | -25 | 18.7 | 14.9 | -25 | 14.9 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 | `a_232_1220#` | 0 | 12.9 | +25 | 19.1 | 10.0 | +25 | 14.8 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m2 | `a_792_76#` | 1 | 27.6 | +50 | 28.0 | 21.7 | +1000 | 21.7 |
@@ -192,8 +192,8 @@ Critical charge (fC, tau_f 50 ps) of each cell's weakest node (node, level) agai
 | grpadff_dfsbp_1 | ss | m1 at 0 | 15.6 | 14.3 | 13.6 | 12.8 | 11.8 | 11.2 | 10.6 | 10.1 | 9.9 | 10.1 | 11.9 | 13.7 | 14.6 |
 | grpadff_sdfrbp_1 | tt | s1 at 1 | 25.2 | 21.5 | 19.5 | 17.5 | 15.4 | 14.3 | 13.3 | 12.4 | 12.2 | 13.1 | 17.2 | 18.5 | 18.7 |
 | grpadff_sdfrbp_1 | ss | s1 at 1 | 18.0 | 16.1 | 15.1 | 14.1 | 13.0 | 12.4 | 11.7 | 11.1 | 10.6 | 10.2 | 11.6 | 14.7 | 15.0 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | tt | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | ss | m1 at 1 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbpe_1 | tt | m1 at 0 | 21.6 | 19.5 | 18.2 | 16.5 | 14.7 | 13.8 | 13.1 | 12.7 | 12.9 | 14.7 | 18.1 | 18.9 | 19.1 |
 | grpadff_dfrbpe_1 | ss | m1 at 0 | 15.7 | 14.5 | 13.8 | 12.9 | 11.9 | 11.3 | 10.8 | 10.3 | 10.0 | 10.2 | 12.0 | 13.7 | 14.8 |
 | grpadff_sdfrbp_2 | tt | m1 at 0 | 21.0 | 19.1 | 17.9 | 16.3 | 14.6 | 13.9 | 13.5 | 13.5 | 14.4 | 16.6 | 18.3 | 18.8 | 18.9 |
@@ -220,29 +220,29 @@ Two storage nodes of one latch struck together (the same pulse and charge on eac
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 9.8 | 11.0 | 7.9 | 8.3 |
 | grpadff_dfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 13.5 | 10.7 | 10.6 | 8.0 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 0 | 11 | 23.3 | 19.5 | 18.6 | 15.8 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m4 | 0 | 10 | 13.4 | 11.0 | 11.0 | 9.2 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m3 | 0 | 01 | 12.8 | 11.0 | 10.4 | 9.3 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 0 | 11 | 23.3 | 19.5 | 18.7 | 15.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m4 | 0 | 10 | 13.5 | 11.0 | 11.1 | 9.2 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m3 | 0 | 01 | 12.9 | 11.0 | 10.4 | 9.3 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m2 + m4 | 0 | 00 | 28.4 | 25.2 | 21.7 | 18.8 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m2 | 1 | 01 | 12.4 | 10.9 | 10.4 | 9.2 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 1 | 00 | 27.3 | 25.2 | 21.0 | 18.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m2 | 1 | 01 | 12.5 | 10.9 | 10.5 | 9.2 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m1 + m3 | 1 | 00 | 27.4 | 25.2 | 21.1 | 18.8 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m4 | 1 | 11 | 22.3 | 19.4 | 18.0 | 15.8 |
+| grpadff_dfrbp_1_h | master (CLK=1) | m2 + m4 | 1 | 11 | 22.3 | 19.4 | 18.1 | 15.8 |
 | grpadff_dfrbp_1_h | master (CLK=1) | m3 + m4 | 1 | 01 | 12.7 | 10.8 | 10.8 | 9.2 |
 | grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 0 | 11 | 23.6 | 22.7 | 19.5 | 18.2 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.5 | 10.0 | 13.3 | 8.5 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.2 | 14.4 | 13.8 | 11.1 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 0 | 00 | 33.7 | 26.7 | 24.8 | 20.2 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 0 | 11 | 23.7 | 22.7 | 19.5 | 18.2 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.6 | 10.0 | 13.4 | 8.5 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.3 | 14.4 | 13.8 | 11.1 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 0 | 00 | 33.8 | 26.7 | 24.8 | 20.2 |
 | grpadff_dfrbp_1_h | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s2 | 1 | 01 | 16.9 | 10.9 | 14.6 | 9.3 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 1 | 00 | 37.8 | 28.4 | 28.0 | 21.4 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.0 | 10.9 | 14.8 | 9.3 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s3 | 1 | 00 | 37.9 | 28.4 | 28.1 | 21.4 |
 | grpadff_dfrbp_1_h | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
 | grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 1 | 11 | 23.6 | 20.5 | 19.6 | 16.7 |
-| grpadff_dfrbp_1_h | slave (CLK=0) | s3 + s4 | 1 | 01 | 20.4 | 13.6 | 17.7 | 11.4 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s2 + s4 | 1 | 11 | 23.7 | 20.5 | 19.7 | 16.7 |
+| grpadff_dfrbp_1_h | slave (CLK=0) | s3 + s4 | 1 | 01 | 20.6 | 13.6 | 17.9 | 11.5 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.5 | 11.1 | 8.8 | 8.3 |
 | grpadff_dfrbp_2 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
 | grpadff_dfrbp_2 | slave (CLK=0) | s1 + sq | 0 | 10 | 12.5 | 13.6 | 9.9 | 10.5 |
@@ -255,30 +255,30 @@ Two storage nodes of one latch struck together (the same pulse and charge on eac
 | grpadff_sdfrbp_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.6 | 10.7 | 7.5 | 8.0 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 10.0 | 11.0 | 8.2 | 8.3 |
 | grpadff_sdfrbp_1 | slave (CLK=0) | s1 + sq | 1 | 01 | 15.1 | 10.7 | 12.6 | 8.0 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 0 | 11 | 24.9 | 15.7 | 19.4 | 12.5 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 0 | 10 | 13.8 | 8.5 | 11.9 | 7.0 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 0 | 01 | 13.8 | 8.4 | 11.9 | 6.4 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 0 | 00 | 27.7 | 21.1 | 21.1 | 15.2 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m2 | 1 | 01 | 13.8 | 8.4 | 11.5 | 6.4 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m3 | 1 | 00 | 27.7 | 21.1 | 20.7 | 15.2 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m2 + m4 | 1 | 11 | 24.8 | 15.6 | 18.9 | 12.3 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | master (CLK=1) | m3 + m4 | 1 | 01 | 13.8 | 8.7 | 11.5 | 7.1 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 0 | 11 | 20.1 | 13.6 | 16.5 | 10.6 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.9 | 7.3 | 13.9 | 5.7 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.0 | 7.5 | 14.8 | 6.0 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 0 | 00 | 32.6 | 18.6 | 22.7 | 13.2 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.7 | 8.7 | 15.2 | 6.8 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s3 | 1 | 00 | 32.9 | 19.2 | 22.9 | 13.7 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s2 + s4 | 1 | 11 | 20.1 | 13.8 | 16.5 | 10.9 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | slave (CLK=0) | s3 + s4 | 1 | 01 | 14.9 | 6.0 | 13.4 | 4.6 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m3 | 0 | 11 | 23.0 | 19.5 | 18.5 | 15.8 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m4 | 0 | 10 | 13.4 | 11.0 | 11.4 | 9.2 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 + m3 | 0 | 01 | 12.9 | 11.0 | 10.9 | 9.3 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 + m4 | 0 | 00 | 28.2 | 25.2 | 21.6 | 18.8 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m3 + m4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m2 | 1 | 01 | 12.5 | 10.9 | 10.4 | 9.2 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m3 | 1 | 00 | 27.4 | 25.2 | 21.2 | 18.8 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m1 + m4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 + m3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m2 + m4 | 1 | 11 | 22.3 | 19.4 | 18.2 | 15.8 |
+| grpadff_sdfrbp_1_h | master (CLK=1) | m3 + m4 | 1 | 01 | 12.7 | 10.8 | 10.3 | 9.2 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s2 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s3 | 0 | 11 | 23.7 | 22.7 | 19.6 | 18.2 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s4 | 0 | 10 | 15.6 | 10.0 | 13.4 | 8.5 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 + s3 | 0 | 01 | 17.3 | 14.5 | 13.9 | 11.2 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 + s4 | 0 | 00 | 33.8 | 26.7 | 25.0 | 20.2 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s3 + s4 | 0 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s2 | 1 | 01 | 17.0 | 10.9 | 14.8 | 9.3 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s3 | 1 | 00 | 38.0 | 28.4 | 28.1 | 21.4 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s1 + s4 | 1 | 01 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 + s3 | 1 | 10 | > 2560 | > 2560 | > 2560 | > 2560 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s2 + s4 | 1 | 11 | 23.7 | 20.5 | 19.6 | 16.7 |
+| grpadff_sdfrbp_1_h | slave (CLK=0) | s3 + s4 | 1 | 01 | 20.7 | 13.7 | 18.0 | 11.6 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 + m2 | 0 | 10 | 11.8 | 11.2 | 9.3 | 8.4 |
 | grpadff_dfrbpe_1 | master (CLK=1) | m1 + m2 | 1 | 01 | 9.7 | 10.7 | 7.9 | 8.1 |
 | grpadff_dfrbpe_1 | slave (CLK=0) | s1 + sq | 0 | 10 | 11.0 | 12.2 | 8.8 | 9.4 |
@@ -334,6 +334,18 @@ Minimum edge-to-edge distance (um) between the drain diffusions of each pair of 
 | grpadff_dfsbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
 | grpadff_sdfrbp_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
 | grpadff_sdfrbp_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
+| grpadff_sdfrbp_1_h | master | m1 | m2 | 2.500 | 8.260 | 3.670 | 6.747 | 2.500 |
+| grpadff_sdfrbp_1_h | master | m1 | m3 | 5.380 | 5.380 | 3.695 | 4.621 | 3.695 |
+| grpadff_sdfrbp_1_h | master | m1 | m4 | 8.260 | 2.500 | 6.747 | 1.769 | 1.769 |
+| grpadff_sdfrbp_1_h | master | m2 | m3 | 2.500 | 0.680 | 2.244 | 6.304 | 0.680 |
+| grpadff_sdfrbp_1_h | master | m2 | m4 | 5.380 | 5.380 | 4.621 | 8.806 | 4.621 |
+| grpadff_sdfrbp_1_h | master | m3 | m4 | 2.500 | 2.500 | 3.670 | 6.304 | 2.500 |
+| grpadff_sdfrbp_1_h | slave | s1 | s2 | 8.260 | 1.677 | 3.703 | 5.840 | 1.677 |
+| grpadff_sdfrbp_1_h | slave | s1 | s3 | 5.380 | 5.380 | 9.840 | 4.052 | 4.052 |
+| grpadff_sdfrbp_1_h | slave | s1 | s4 | 2.500 | 2.500 | 7.248 | 3.127 | 2.500 |
+| grpadff_sdfrbp_1_h | slave | s2 | s3 | 2.500 | 8.260 | 3.703 | 5.840 | 2.500 |
+| grpadff_sdfrbp_1_h | slave | s2 | s4 | 5.380 | 5.380 | 4.052 | 4.052 | 4.052 |
+| grpadff_sdfrbp_1_h | slave | s3 | s4 | 2.500 | 2.500 | 3.703 | 7.248 | 2.500 |
 | grpadff_dfrbpe_1 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
 | grpadff_dfrbpe_1 | slave | s1 | sq | 2.665 | 1.375 | 2.736 | 1.508 | 1.375 |
 | grpadff_sdfrbp_2 | master | m1 | m2 | 1.931 | 1.518 | 3.070 | 2.826 | 1.518 |
@@ -356,6 +368,7 @@ Tie rings found on each layout by `grpadff/seu/rings.py` (klayout.db: a merged p
 | grpadff_dfrbp_2 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_dfsbp_1 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_sdfrbp_1 | 0 | 0 | 4 | 4 | 0 |
+| grpadff_sdfrbp_1_h | 1 | 1 | 0 | 0 | 0 |
 | grpadff_dfrbpe_1 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_sdfrbp_2 | 0 | 0 | 4 | 4 | 0 |
 | grpadff_sdfrsbp_1 | 0 | 0 | 4 | 4 | 0 |
@@ -369,11 +382,11 @@ ngspice runs and their CPU-minutes (each run's own user + system time) per table
 | cell | tt runs | tt CPU-min | ss runs | ss CPU-min |
 |---|---|---|---|---|
 | grpadff_dfrbp_1 | 900 | 7.7 | 894 | 7.5 |
-| grpadff_dfrbp_1_h | 1883 | 18.5 | 1868 | 18.8 |
+| grpadff_dfrbp_1_h | 1883 | 19.0 | 1868 | 19.8 |
 | grpadff_dfrbp_2 | 899 | 7.9 | 893 | 7.3 |
 | grpadff_dfsbp_1 | 905 | 7.7 | 897 | 7.1 |
 | grpadff_sdfrbp_1 | 904 | 9.4 | 896 | 9.5 |
-| grpadff_sdfrbp_1_h (schematic, not drawn yet) | 1870 | 30.2 | 1863 | 29.4 |
+| grpadff_sdfrbp_1_h | 1883 | 24.3 | 1868 | 23.8 |
 | grpadff_dfrbpe_1 | 905 | 8.7 | 895 | 8.7 |
 | grpadff_sdfrbp_2 | 902 | 10.1 | 895 | 10.0 |
 | grpadff_sdfrsbp_1 | 903 | 10.6 | 893 | 11.3 |
