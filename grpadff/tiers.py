@@ -352,8 +352,28 @@ class TierCell:
         for net, (track, yref) in self.spec.get("pins", {}).items():
             x, yc = self.xref(f"t{track}"), self.y(yref)
             pw, pl = value("pins.width"), value("pins.length")
-            self.d.pin("Metal2", net, x - pw / 2, yc - pl / 2, x + pw / 2, yc + pl / 2)
+            y0, y1 = self.pin_span(net, track, yc - pl / 2, yc + pl / 2)
+            self.d.pin("Metal2", net, x - pw / 2, y0, x + pw / 2, y1)
         return self.d
+
+    def pin_span(self, net, track, y0, y1):
+        """a pin's Metal2 box grown over the Metal2 of its net on its track that it touches: the pin is all of that
+        metal (the LEF writes it so, and a router must not meet the pin's own metal as an obstruction)"""
+        rl = self.rl
+        segs = []
+        for key, ext in (("m2", rl.via1 / 2 + rl.m2_endcap_via1),
+                         ("m2_bare", max(rl.via1 / 2 + rl.m2_endcap_via1, rl.via2 / 2 + rl.m2_endcap_via2))):
+            for n, t, r0, r1 in self.spec.get(key, []):
+                if n == net and abs(float(t) - float(track)) < 1e-6:
+                    ya, yb = sorted(self.y(r) for r in (r0, r1))
+                    segs.append((ya - ext, yb + ext))
+        grown = True
+        while grown:
+            grown = False
+            for a, b in segs:
+                if a <= y1 + 1e-9 and b >= y0 - 1e-9 and (a < y0 - 1e-9 or b > y1 + 1e-9):
+                    y0, y1, grown = min(y0, a), max(y1, b), True
+        return y0, y1
 
     def draw_rings(self):
         """the tie rings (ring_frame), contacted along both rail strips, and the PMOS pSD inside the n+ ring"""

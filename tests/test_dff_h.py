@@ -1,7 +1,7 @@
 """grpadff_dfrbp_1_h drawn: damaged copies of its layout, each caught by its check (issue 12, must show 5).
   - a tie ring opened by one grid step: the ring check names every storage drain that ring guarded;
   - two storage nodes moved closer than the spacing target: the spacing target names the cell's least distance;
-  - one redundant node's feedback cut (MN12's gate, m2 pulled down from m3, parted from its poly): kit LVS fails
+  - one redundant node's feedback cut (MP33's gate, s3 pulled up from s2, parted from its contact): kit LVS fails
     (the critical-charge bench on that cut is tests/test_seu.py::test_a_dice_node_with_its_feedback_cut_...).
 The intact cell passes all three (its LVS is make lvs / tests/test_lvs.py)."""
 import klayout.db as db
@@ -106,21 +106,22 @@ def test_two_nodes_moved_closer_than_the_target_fail_it(monkeypatch, gds):
 
 
 def test_feedback_cut_in_the_layout_fails_lvs(tmp_path, gds):
-    """MN12's gate poly (master DICE: m2 pulled down from m3; one poly with a slave writer's gate, contacted above
-    the inner tier) cut in the lower band: MN12's gate floats and LVS no longer matches"""
+    """MP33's gate poly (slave DICE: s3 pulled up from s2, the feedback cut of tests/test_seu.py) cut between its
+    contact below the outer PMOS tier and the tier: MP33's gate floats and LVS no longer matches"""
     ly, cell, top = _layout()
     data, x, levels = _positions()
-    xg = x[data.col(data.ON_DICE[2], "ON")]
+    xg = x[data.col(data.OP_DICE[3], "OP")]
     g = kit.manufacturing_grid()
     li = ly.layer(*kit.layer("GatPoly"))
-    y0, y1 = levels["ON.t"] + 4 * g + kit.rule("Gat_c"), levels["IN.b"] - kit.rule("Gat_c") - 4 * g
-    cut = db.Region(db.DBox(xg - 0.2, y0, xg + 0.2, y1).to_itype(ly.dbu))
+    pad = (kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")) / 2
+    y0, y1 = levels["un1"] + pad + 2 * g, levels["OP.b"] - kit.rule("Gat_c") - 2 * g
+    cut = db.Region(db.DBox(xg - 0.1, y0, xg + 0.1, y1).to_itype(ly.dbu))
     poly = db.Region(cell.shapes(li))
-    assert not (poly & cut).is_empty(), "no MN12 gate poly crosses the lower band"
+    assert not (poly & cut).is_empty(), "no MP33 gate poly between its contact and the tier"
     cell.shapes(li).clear()
     cell.shapes(li).insert(poly - cut)
     damaged = tmp_path / f"{CELL}.gds"
     ly.write(str(damaged))
     ok, why = lvs.run_one(CELL, (tmp_path / "lvs").resolve(), gds_cell=str(damaged))
     print(why)
-    assert not ok
+    assert not ok and "P33" in why

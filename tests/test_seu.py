@@ -264,15 +264,16 @@ def test_one_spacing_figure_just_past_the_tolerance_is_named_alone(measured_spac
 
 
 def test_a_dice_node_with_its_feedback_cut_upsets_below_the_target():
-    """grpadff_dfrbp_1_h with the NMOS that pulls m2 down from m3 removed (one redundant node's feedback cut):
-    a strike of hardened.no_upset_fc on m1 at 1 or m2 at 0 then upsets it; the intact cell holds both"""
+    """grpadff_dfrbp_1_h (extracted) with the PMOS that pulls s3 up from s2 removed (one redundant node's feedback
+    cut; s3 drives Q): a strike of hardened.no_upset_fc on s3 at 1 while the slave holds then upsets it; the intact
+    cell holds that strike. (A master node's feedback cut is masked: the slave takes all four master nodes.)"""
     cell = "grpadff_dfrbp_1_h"
     view = table.views(cell)[0]
     path = table.snapshot(cell, view)
     names = table.net_names(strike.Bench(cell, view, "tt", path))
-    m2, m3 = names["m2"], names["m3"]
+    s2, s3 = names["s2"], names["s3"]
     circuit = read_file(path, cell)
-    cut = [d.name for d in circuit.devices if d.kind == "n" and d.g == m3 and m2 in d.terminals()]
+    cut = [d.name for d in circuit.devices if d.kind == "p" and d.g == s2 and s3 in d.terminals()]
     assert len(cut) == 1, cut
     text = path.read_text()
     damaged = BUILD / "seu" / "test" / f"{cell}_cut.spice"
@@ -283,13 +284,12 @@ def test_a_dice_node_with_its_feedback_cut_upsets_below_the_target():
     for netlist, tag, expect in ((path, "intact", False), (damaged, "cut", True)):
         bench = strike.Bench(cell, view, "tt", netlist, tag=f"test_{tag}")
         runner = strike.Runner(bench)
-        levels = strike.node_levels(runner, 1, [names[n] for n in ("m1", "m2", "m3", "m4")])
-        for node, level in (("m1", 1), ("m2", 0)):
-            stored = next(v for v in (0, 1) if levels[v][names[node]] == level)
-            point = strike.Point(bench, node, names[node], 1, level, stored, settled, value("seu.tau_fall"))
-            got = strike.upsets(runner, point, q)
-            print(f"{cell} {tag}: {node} at {level}, {q} fC: {'upset' if got else 'held'}")
-            assert got == expect, f"{cell} {tag}: {node} at {level} {'held' if expect else 'upset'} at {q} fC"
+        levels = strike.node_levels(runner, 0, [names[n] for n in ("s1", "s2", "s3", "s4")])
+        stored = next(v for v in (0, 1) if levels[v][s3] == 1)
+        point = strike.Point(bench, "s3", s3, 0, 1, stored, settled, value("seu.tau_fall"))
+        got = strike.upsets(runner, point, q)
+        print(f"{cell} {tag}: s3 at 1, {q} fC: {'upset' if got else 'held'}")
+        assert got == expect, f"{cell} {tag}: s3 at 1 {'held' if expect else 'upset'} at {q} fC"
 
 
 class FakeRunner:
