@@ -10,7 +10,7 @@ import pytest
 from grpadff import kit, lvs, targets
 from grpadff.library import _load
 from grpadff.seu import report, rings, sources, spacing
-from grpadff.template import REPO, value
+from grpadff.template import REPO, site, value
 from grpadff.tiers import report as tier_report
 
 CELL = "grpadff_dfrbp_1_h"
@@ -36,8 +36,9 @@ def _opened(tmp_path, kind):
     data, x, levels = _positions()
     g = kit.manufacturing_grid()
     li = ly.layer(*kit.layer("Activ"))
+    half = value("taps.tie_half_height")      # the rail strips reach this far from the rails: the middle ones do not
     strips = [s.dbox for s in cell.shapes(li).each()
-              if s.dbox.width() > 0.5 * data.RING and s.dbox.bottom > 1.0 and s.dbox.top < 7.0]
+              if s.dbox.width() > 0.5 * data.RING and s.dbox.bottom > half and s.dbox.top < site()["height"] - half]
     strip = next(b for b in strips if (b.center().y < levels["mid"]) == (kind == "p"))
     xc = round(strip.center().x / g) * g
     cut = db.Region(db.DBox(xc, strip.bottom - g, xc + g, strip.top + g).to_itype(ly.dbu))
@@ -115,7 +116,8 @@ def test_feedback_cut_in_the_layout_fails_lvs(tmp_path, gds):
     li = ly.layer(*kit.layer("GatPoly"))
     pad = (kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d")) / 2
     y0, y1 = levels["un1"] + pad + 2 * g, levels["OP.b"] - kit.rule("Gat_c") - 2 * g
-    cut = db.Region(db.DBox(xg - 0.1, y0, xg + 0.1, y1).to_itype(ly.dbu))
+    w = value("devices.l")                    # a cut a gate length either side of MP33's gate centre
+    cut = db.Region(db.DBox(xg - w, y0, xg + w, y1).to_itype(ly.dbu))
     poly = db.Region(cell.shapes(li))
     assert not (poly & cut).is_empty(), "no MP33 gate poly between its contact and the tier"
     cell.shapes(li).clear()
@@ -125,3 +127,30 @@ def test_feedback_cut_in_the_layout_fails_lvs(tmp_path, gds):
     ok, why = lvs.run_one(CELL, (tmp_path / "lvs").resolve(), gds_cell=str(damaged))
     print(why)
     assert not ok and "P33" in why
+
+
+def test_pin_slip_just_inside_and_just_past():
+    """a pin may sit PIN_SLIP off its column (the router's Via2 landing keeps M2.b from the next drain's Metal2): a
+    column that far from a track has a pin track, one grid step farther on either side has none"""
+    data = _load("dff_h/compact_h.py")
+    g, t = kit.manufacturing_grid(), data.track_x(40)
+    for side in (1, -1):
+        assert data.pin_track(t + side * data.PIN_SLIP) == 40
+        assert data.pin_track(t + side * (data.PIN_SLIP + g)) is None
+    landing_gap = 2 * data.RL.pitch - data.PIN_SLIP - kit.rule("M2_a") / 2 - kit.via_landing("Via2", "Metal2") / 2
+    assert abs(landing_gap - kit.rule("M2_b")) < 1e-9
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_periphery_keep_out_just_inside_and_just_past(kind):
+    """a device right of the rings keeps devices.activ_edge_inset from the rings' edge and from the cell's right edge:
+    at the limit it passes, one grid step past on either side it is refused, naming the cell and the periphery"""
+    from grpadff.draw import new_layout
+    from grpadff.tiers import TierCell
+    data = _load("dff_h/compact_h.py")
+    tc = TierCell(new_layout(), data.CELLS[0])
+    g, inset, wr, w = kit.manufacturing_grid(), value("devices.activ_edge_inset"), data.RING, tc.width
+    tc.check_keep(kind, wr + inset, w - inset)
+    for x0, x1 in ((wr + inset - g, w - inset), (wr + inset, w - inset + g)):
+        with pytest.raises(SystemExit, match=f"{CELL}: {kind}MOS Activ .* crosses the periphery keep-out"):
+            tc.check_keep(kind, x0, x1)

@@ -46,6 +46,7 @@ from grpadff import kit
 from grpadff.cmos import Rules
 from grpadff.library import _load
 from grpadff.template import site, track_x, value
+from grpadff.tiers import cdl_devices, is_gate
 
 CORE = _load("dff/tier_core.py")
 
@@ -202,7 +203,7 @@ def first_fit(x_min, offsets):
     """the leftmost column-0 x >= x_min putting every column offset within PIN_SLIP of a track"""
     x = x_min
     while any(pin_track(x + o) is None for o in offsets):
-        x = round(x + 0.005, 3)
+        x = round(x + kit.manufacturing_grid(), 6)
     return x
 
 
@@ -577,8 +578,10 @@ def spec(name=NAME):
                      ring_sites=RING_SITES, band_w={t: STORAGE_W for t in TIERS})
 
 
-STORAGE_W = 0.46   # the widest storage device: the levels are laid out for it (the periphery's wider devices end
-#                    the lanes they would reach)
+# the widest device inside the rings (from the CDL): the levels are laid out for it (the periphery's wider devices end
+#   the lanes they would reach)
+STORAGE_W = max(cdl_devices(CDL, NAME)[it]["w"] for name, ch in CHAINS.items() if name not in PER_X
+                for row in ch["rows"].values() for it in row if is_gate(it))
 
 
 VSS_V, VDD_V, RAIL_V = supply_levels()
